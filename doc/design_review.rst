@@ -1,0 +1,206 @@
+Design review
+=============
+
+The plan of the read path was reviewed before any circuit was drawn. It was
+read three times, independently, by readers who had only the requirements and
+the plan, and each reading looked for one kind of fault: ordinary operation,
+limits and mode changes, and budgets. Every finding was worked through as a
+concrete case and kept only if its failure could be shown with numbers. Nothing
+was simulated in the review itself, so the figures below are the review's
+estimates from hand analysis and the PDK's data, not measurements. All ten
+findings of the first reading were folded into the plan before design work
+began, and no limit was eased. Several budgets closed on recomputation: the
+read chain at ss_cold (about 1.0 ns from wordline to dout and 0.6 ns from se to
+dout), the decision energy (125 to 160 fJ), the read power (about 0.08 mW with
+both columns' bitlines at full swing), the best-of-four statistic after 1 mV
+rounding and its window (0.26 of one sub-unit's sigma), the polarity of the
+crossed path, and 17 mV per sub-unit from near-minimum input pairs within two
+column pitches. A second reading of the fixed plan found three more cases,
+which are tracked with their status in the second table.
+
+.. list-table:: First reading
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In SA2 alone (11) the tail of SA1 is off, but its inner-node reset is
+       driven by its own enable and holds those nodes at VDD. When a shared
+       output falls below VDD - Vtn, the latch NMOS of SA1 conducts from the
+       held inner node into that output. The low output stops at 0.1 to
+       0.36 V and 30 to 160 uA flow while se is high, which is 100 to 500 fJ a
+       cycle (review's estimate).
+     - serious
+     - Every reset PMOS of both sub-units is driven by the common enable
+       (``rst``). The gated enable drives the tail only.
+     - ``bench/sense.sp`` in SA2 alone at tt and ss_cold, probing the low
+       shared node (within 10% of the rail) and the amplifier supply current
+       after the decision. Read power in SA2 alone from ``bench/column.sp``
+       (read_power).
+   * - R2
+     - SA1 has no swap switch, so its PMOS latch pair acts in every
+       configuration. SA2 alone then measures a2 + p2 + p1, and no per-corner
+       weight can remove p1 seed by seed. The PDK's pfet mismatch gives a
+       minimum pair 10 to 20 mV at the input. Even with p1 at 4 mV the 2 mV
+       agreement row fails in every 30-seed draw (review's estimate).
+     - serious
+     - The PMOS pair of each sub-unit sits behind a header, which a static
+       decode level (``hdr_b``) turns off when that sub-unit is not selected.
+     - model_agreement (model_error_mv at tt on 30 seeds) and a model unit test
+       with a latch term. The model is not built yet. Open, listed in
+       signoff/pending.
+   * - R3
+     - The sense lines had no precharge of their own, and the column select
+       rises after the bitline precharge ends. A sense line left at 0 V by the
+       last test write, or pulled low by the last read, shares its charge with
+       the bitline. On a checkerboard the differential at se drops from 100 mV
+       to about 28 mV, and the first read after a write starts 0.4 to 0.7 V
+       against the data (review's estimates).
+     - serious
+     - A precharge and equaliser on sbl and sblb, clocked by pre_b.
+     - ``bench/column.sp``, whose first read after the write has the opposite
+       data, and which prints min_diff_mv for every read at every corner
+       (function_tt, function).
+   * - R4
+     - The swap switch had only ``straight`` and ``cross``. In SA1 alone (10)
+       both are 0, and with each used as the complement of the other every PMOS
+       half is on. This shorts sbl to sblb and outp to outn, and every read in
+       SA1 alone fails.
+     - serious
+     - sense_gate drives straight, straight_b, cross and cross_b, and the
+       configuration table sets the level of every gate.
+     - ``bench/sense.sp`` in SA1 alone (sense_delay). ``bench/column.sp``
+       reads in every configuration (function_tt, function).
+   * - R5
+     - The test gates were to turn off 0.2 ns before se under control of the
+       sequencer. One flop gives one edge a cycle, and the clock-to-Q of
+       dfrtp_1 spreads by 0.45 ns between the fast and slow corners. At ss the
+       gates would turn off after se, and the amplifier would decide with the
+       tester still attached.
+     - serious
+     - tg is a clock of the timing generator, like pre_b and se. The sequencer
+       only raises test_mode.
+     - ``bench/offset.py`` drives tg as a clock with the timing of the column
+       bench (offset_sigma_pre, offset_sigma_post). The sequencer bench check
+       that test_mode changes only between sweeps is not built yet. Open,
+       listed in signoff/pending.
+   * - R6
+     - With rst_n asserted during the SA1 sweep the cells keep 10 while
+       ``best`` resets to 00. Asserted while cfg_wl is high, it can half-write
+       a cell. After power-up with reset held, ``best`` and the cells
+       disagree.
+     - serious
+     - Reset is released through a two-flop synchroniser, and the first state
+       after reset writes 00 (SA1+SA2). cfg_wl falls one cycle before the write
+       data changes.
+     - sequencer_reset in Icarus, with rst_n asserted in every sweep and
+       during a write, checking the 00 write that follows. The sequencer and
+       its reset bench are not built yet. Open, listed in signoff/pending.
+   * - R7
+     - The output swap switch carries the shared nodes through mid-rail during
+       regeneration. Vtn + \|Vtp\| is about 1.5 V at 1.4 V typical and an
+       estimated 1.75 to 1.95 V at ss_cold. Near the combined trip SA2 can lose
+       its hold on the shared nodes, and the two sub-units can fight.
+     - serious at 1.4 V, likely at ss_cold
+     - The on-conductance of the switch is swept over 0 to VDD at ss_cold and
+       at 1.4 V typical before it is sized, outside CI, and recorded. Reads at
+       1.4 V are marked at risk.
+     - The conductance sweep has not been run yet. model_agreement at ss_cold
+       and sf_cold waits for the model. Both are open, listed in
+       signoff/pending. read_low_supply covers the 1.4 V reads.
+   * - R8
+     - The trip of the sequencer (-64 plus the count of zeros) was a ceiling,
+       while the offset bench rounded. Trips of +2.6 and -2.6 mV give a tie in
+       one and SA1-SA2 in the other. In 5% of seeds the picks differ, so 79%
+       of 30-seed draws contain a disagreement. A trip of -64.3 mV is in range
+       for one and out of range for the other.
+     - minor in mV, but fails sequencer_bench
+     - Both use one rule. The trip in half millivolts is 2z - 129, in range
+       for z from 1 to 128, and the offset bench emulates the sweep.
+     - ``tests/test_offset.py`` checks the rule at ±0.3, ±2.6 and ±64.3 mV.
+       The same cases in the sequencer bench, checked against the model, are
+       not built yet. Open, listed in signoff/pending.
+   * - R9
+     - t_ws was to be set at the slowest locked corner. Read current is 21%
+       lower at ss hot than at ss cold (slopes of the PDK's Liberty data), so
+       at ss, 1.62 V and 105 C the differential at se is 79 mV where 100 mV was
+       planned.
+     - minor
+     - t_ws is set at the ss, 1.62 V, 105 C crossing, which is run outside CI
+       and kept as a recorded case. The target at se is raised to 150 mV, six
+       sigma of one sub-unit.
+     - The crossing run with min_diff_mv has not been run yet. Open, listed in
+       signoff/pending. min_diff_mv is printed at every locked corner by
+       ``bench/column.sp``.
+   * - R10
+     - At 20 core-seconds a sample, the offset bench allows only about 0.4 s
+       for each transient. With the bitcells in the deck a sample costs about
+       80 s and CI about an hour. A model fault naming all three offset rows
+       takes CI to 33 minutes.
+     - minor, serious if the cells are in the deck
+     - The offset deck holds the amplifier, the sense-line precharge, the
+       test gate and both muxes, with the bitlines as lumped capacitance. One
+       sample is timed at ss_cold before the bench lands. The model fault
+       names model_agreement alone.
+     - The timed sample at ss_cold has not been run yet and will be recorded
+       in doc/. It must include sr_latch and out_driver (S2). Open, listed in
+       signoff/pending.
+
+.. list-table:: Second reading
+   :header-rows: 1
+   :widths: 5 29 8 24 18 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The sequencer gives the tester one 4 ns cycle for each step and does
+       not wait for it to settle. A tester that lags by 100 ns (25 cycles)
+       leaves every sample with the differential of 25 steps earlier, and every
+       trip reads 25 mV high. With true trips of 0 in SA1+SA2 and -25 mV in
+       SA1-SA2 the sequencer records +25 and 0 mV and writes SA1-SA2, the worse
+       of the two. The return from +64 to -64 mV at the start of each sweep
+       adds to the error.
+     - serious
+     - After every code or configuration change the sequencer waits for a
+       tester-ready input or a programmable settling count before it samples
+       dout.
+     - sequencer_bench run with a slow tester (planned).
+     - Not built yet. The settling rule is part of the sequencer's
+       description. Open, listed in signoff/pending.
+   * - S2
+     - The offset bench left out the set-reset latch, whose input load depends
+       on the previous bit, because the channel of a NAND input NMOS is either
+       formed or not. That is up to about 1 fF on output nodes of about 15 fF,
+       and it shifts the trip by several millivolts according to the last
+       read.
+     - serious
+     - sr_latch buffers outp and outn through a matched pair of inverters
+       ahead of the cross-coupled NANDs, so the amplifier sees the same load
+       whatever bit is stored. The offset bench holds sr_latch and out_driver,
+       and every decision follows a read that leaves dout at 0, as in the
+       upward sweep of the sequencer.
+     - ``bench/offset.py`` (offset_sigma_pre, offset_sigma_post).
+     - Fixed in the circuit, and the offset bench includes the latch. The trip
+       after a read that left dout at 1 is not measured. Open, listed in
+       signoff/pending.
+   * - S3
+     - The offset bench searches again at every corner, but a shipped part
+       keeps one pick over supply and temperature. With o1 = o2 = 30 mV and
+       weights of 0.5 and 0.5 at test, SA1-SA2 trips at 0 and is picked. If
+       the weights are 0.6 and 0.4 at 1.62 V and -40 C, the same pick trips at
+       6 mV, and a fresh search could report less.
+     - serious
+     - For each seed and process the pick is made at the test condition of the
+       datasheet, and that configuration is then measured at the supply and
+       temperature extremes. The worst sigma is held to 7 mV.
+     - offset_sigma_post from ``bench/offset.py`` with the pick held
+       (planned).
+     - Still open, listed in signoff/pending.

@@ -1,0 +1,221 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import offset
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_IN = ROOT / "tests" / "cases" / "offset_comparator.sp"
+
+# sa2 trips at +150 mV in the stand-in, so the bench reports the window edge
+STAND_IN_TRIPS = {"plus": 12.3, "minus": -37.1, "sa1": 5.2, "sa2": 128.0}
+
+
+def comparator(trip_mv):
+    return lambda dv: int(dv * 1e3 > trip_mv)
+
+
+# TRIP SEARCH
+
+@pytest.mark.parametrize("trip_mv", [12.3, -37.1, 0.1, 127.9])
+def test_bisection_finds_trip(trip_mv):
+    assert offset.find_trip(comparator(trip_mv)) * 1e3 == pytest.approx(trip_mv, abs=0.25)
+
+
+def test_bisection_takes_ten_decisions():
+    calls = []
+    offset.find_trip(lambda dv: calls.append(dv) or int(dv > 0.0123))
+    assert len(calls) == 10
+
+
+@pytest.mark.parametrize("trip_mv, edge_mv", [(-200.0, -128.0), (150.0, 128.0)])
+def test_trip_outside_window_is_edge(trip_mv, edge_mv):
+    assert offset.find_trip(comparator(trip_mv)) * 1e3 == edge_mv
+
+
+# SEQUENCER EMULATION
+
+@pytest.mark.parametrize("plus, minus, code", [(3.0, -9.0, 0), (-9.0, 3.0, 1)])
+def test_pick_smaller_magnitude(plus, minus, code):
+    assert offset.pick([plus, minus, 100.0, 100.0]) == (code, False)
+
+
+@pytest.mark.parametrize("plus, minus, half_mv", [(2.6, -2.6, 5), (-2.6, 2.6, 5), (0.3, -0.3, 1)])
+def test_tie_goes_to_plus(plus, minus, half_mv):
+    assert abs(offset.sweep_trip(offset.sweep_zeros(plus))) == half_mv
+    assert abs(offset.sweep_trip(offset.sweep_zeros(minus))) == half_mv
+    assert offset.pick([plus, minus, 100.0, 100.0]) == (0, False)
+
+
+def test_tie_order_among_single_amplifiers():
+    assert offset.pick([100.0, -100.0, -2.6, 2.6]) == (2, False)
+
+
+@pytest.mark.parametrize("trip_mv, zeros, in_range", [
+    (-64.3, 0, False),
+    (64.3, 129, False),
+    (-63.7, 1, True),
+    (-64.0, 1, True),
+    (0.0, 65, True),
+])
+def test_sweep_edges(trip_mv, zeros, in_range):
+    assert offset.sweep_zeros(trip_mv) == zeros
+    assert offset.sweep_in_range(zeros) is in_range
+
+
+def test_pick_skips_out_of_range():
+    assert offset.pick([-64.3, 64.3, -63.7, 128.0]) == (2, False)
+
+
+def test_all_out_of_range_fails_to_plus():
+    assert offset.pick([-70.0, 70.0, 128.0, -128.0]) == (0, True)
+
+
+# OUTPUT CHECKS
+
+def test_clean_messages_pass():
+    offset.check_messages("tran", [
+        "stdout No. of Data Rows : 908",
+        "stderr Warning: vector dout not or not yet available!",
+        "stderr Note: Starting dynamic gmin stepping",
+    ])
+
+
+@pytest.mark.parametrize("message", [
+    "stderr Error: there aren't any circuits loaded.",
+    "stderr doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    "stderr tran simulation(s) aborted",
+    "garbled text",
+    " Reference value :  9.00000e-09\r",
+    "",
+])
+def test_bad_messages_raise(message):
+    with pytest.raises(offset.NgspiceError):
+        offset.check_messages("tran", ["stdout Circuit: offset", message])
+
+
+def test_sample_interpolates():
+    time = [0.0, 3.0e-9, 3.5e-9]
+    assert offset.sample(time, [0.0, 0.0, 1.0], 3.4e-9) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([], []),
+    ([0.0, 3.4e-9], [0.0]),
+    ([0.0, 1e-9, 3.35e-9], [0.0, 1.8, 1.8]),
+    ([0.0, 1.2e-9, 3.4e-9], [0.0, math.nan, 1.8]),
+    ([0.0, 3.4e-9, 3.2e-9], [0.0, 1.8, 1.8]),
+])
+def test_bad_transient_raises(time, values):
+    with pytest.raises(offset.NgspiceError):
+        offset.sample(time, values, 3.3e-9)
+
+
+def test_bits():
+    assert offset.to_bit(1.7, 1.8) == (1, True)
+    assert offset.to_bit(0.1, 1.8) == (0, True)
+    assert offset.to_bit(1.0, 1.8) == (1, False)
+    assert offset.to_bit(0.8, 1.8) == (0, False)
+
+
+def test_a_few_unsettled_decisions_pass_and_more_fail():
+    unsettled = offset.Unsettled()
+    for _ in range(offset.Unsettled.LIMIT):
+        unsettled.add(0.9, 1.8, "at the trip")
+    with pytest.raises(offset.NgspiceError):
+        unsettled.add(0.9, 1.8, "at the trip")
+
+
+# WHOLE BENCH
+
+def signoff_environment(folder, fixture):
+    header = folder / "header.sp"
+    header.write_text(".param vdd=1.8\n.temp 27\n")
+    netlist = folder / "netlist.sp"
+    netlist.write_text("")
+    return dict(
+        os.environ,
+        SIGNOFF_DIR=str(folder),
+        SIGNOFF_HEADER=str(header),
+        SIGNOFF_NETLIST=str(netlist),
+        SIGNOFF_CORNER="tt",
+        SIGNOFF_VDD="1.8",
+        SIGNOFF_TEMP="27",
+        SIGNOFF_SEED="1",
+        OFFSET_FIXTURE=str(fixture),
+    )
+
+
+def run_bench(environment):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "bench" / "offset.py")],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+
+
+def results(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, _, number = line.partition(" = ")
+        values[name] = float(number)
+    return values
+
+
+def test_bench_on_stand_in(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN))
+    assert result.returncode == 0, result.stderr
+
+    values = results(result.stdout)
+    for name, trip_mv in STAND_IN_TRIPS.items():
+        assert values[f"{name}_mv"] == pytest.approx(trip_mv, abs=0.25)
+    assert values["best_code"] == 2
+    assert values["best_mv"] == pytest.approx(5.2, abs=0.25)
+    assert values["trim_fail"] == 0
+    assert values["cpu_s"] > 0
+    assert "sa2" in result.stderr
+
+    deck = (tmp_path / "offset.sp").read_text()
+    assert deck.index("header.sp") < deck.index("netlist.sp") < deck.index(STAND_IN.name)
+    assert "set num_threads=1" in deck
+
+
+SOURCES = "".join(f"v{name} {name} 0 0\n" for name in ("q0", "q0b", "q1", "q1b", "tbl", "tblb"))
+
+
+@pytest.mark.parametrize("fixture, message", [
+    (SOURCES + "bdout dout 0 v = {nosuch}\n", "nosuch"),
+    (SOURCES + "vout out 0 0\n", "dout missing"),
+    (SOURCES + "vdout dout 0 {vdd/2}\n", "unsettled"),
+    ("vout out 0 0\n", "no such device"),
+])
+def test_bench_fails_on_bad_deck(tmp_path, fixture, message):
+    path = tmp_path / "fixture.sp"
+    path.write_text(fixture)
+    result = run_bench(signoff_environment(tmp_path, path))
+    assert result.returncode != 0
+    assert message in result.stderr.lower()
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_SEED"])
+def test_bench_fails_on_missing_variable(tmp_path, name):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    del environment[name]
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+def test_bench_fails_on_missing_header(tmp_path):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    environment["SIGNOFF_HEADER"] = str(tmp_path / "absent.sp")
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
