@@ -216,7 +216,7 @@ def deck():
     power_from = read_list[POWER_READS.start]["start_ns"]
     power_to = read_list[POWER_READS.stop - 1]["start_ns"] + PERIOD_NS
     out += [".control",
-            "save v(dout) v(sbl) v(sblb) v(se) i(vdd) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
+            "save v(vdd) v(dout) v(xrp.sbl) v(xrp.sblb) v(se) i(vdd) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
             f"tran 10p {stop:.0f}n",
             "",
             "* POWER",
@@ -228,7 +228,9 @@ def deck():
             "* WAVEFORMS FOR THE READ CHECK",
             "set wr_singlescale",
             "set wr_vecnames",
-            "wrdata column.txt v(dout) v(sbl) v(sblb) v(se) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
+            "let sbl = v(xrp.sbl)",
+            "let sblb = v(xrp.sblb)",
+            "wrdata column.txt v(dout) sbl sblb v(se) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
             ".endc",
             "",
             ".end"]
