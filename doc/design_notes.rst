@@ -1,0 +1,87 @@
+Design notes
+============
+
+These notes keep the design failures met while building the first cut, with
+their cause and fix, the sizing attempts on a missed row, and the runs made
+outside CI. Every figure is from the schematic. "Full run" means
+``signoff run signoff/readpath.toml`` on the first-cut sources, "sense run" and
+"offset run" mean ``signoff sim signoff/readpath.toml sense`` (or ``offset``)
+``--corner tt`` on the sources of that step.
+
+Amplifier offset
+----------------
+
+The first sa_half had a 1.5/0.25 um input pair and 0.64/0.15 um latch NMOS. A
+trip search on four configurations and eight seeds at tt (one ngspice run a
+seed, outside CI) gave SA1 trips of +75 to -29 mV, a sigma of about 37 mV, and
+SA2 worse, against 17 mV planned for one sub-unit.
+
+- Cause: the cross-coupled NMOS at minimum size dominate. With only the latch
+  NMOS enlarged to 3/0.5 um, SA1's trips on the same seeds fell to within
+  +-14 mV. Enlarging the input pair alone, or the PMOS pair, did much less.
+- Fix: input pair 2.4/0.3 um and latch NMOS 1.6/0.3 um, each in two fingers on
+  a shared drain. The full run gives 16.9 mV (SA1) and 15.2 mV (SA2) at tt, and
+  12.1 mV before and 4.5 mV after the search at the worst corner (ff_hot).
+
+Amplifier energy
+----------------
+
+The larger devices put the decision energy in SA1+SA2 over the 200 fJ limit.
+The energy is integrated from the amplifier's own supply from se rising to the
+end of its reset, and it is almost all charge on the inner and output nodes of
+the two halves, which each took about 60 fC a decision. The sense gate took
+about 17 fC. Driving the tails straight from se saved only 4 fC a half, so the
+crowbar at the end of the reset is small. Attempts, each a sense run at tt:
+
+1. Enable gating at minimum size, tail 0.84 um, latch PMOS 0.55 um: 185 fJ with
+   the small devices of the first cut, then 256 fJ once the input pair (3/0.3)
+   and latch NMOS (2/0.3) were enlarged for offset.
+2. Input pair 2.4/0.3 and latch NMOS 1.6/0.3 in two fingers, halving the
+   drain junctions on the inner nodes: 231 fJ.
+3. Swap switches at 0.64/1.0 um and latch PMOS at 0.42 um: 222.6 fJ, the figure
+   of the full run. The row stays open.
+
+Offset bench speed
+------------------
+
+With alterparam and reset between decisions, one sample took 48 s of CPU,
+because every reset parses the kit's models again. The tester and
+configuration sources are now DC sources changed with ``alter``, which keeps
+one mismatch draw without a reset, and a decision is a 3.4 ns transient with
+the configuration cells' word line held on. In the full run one sample took
+13.0 s on average and 14.9 s at most at ss_cold (16.4 s at most over all
+corners), against 20 core-seconds.
+
+Metastable decisions at a trip
+------------------------------
+
+The first offset run failed four samples with data out between the rails at
+the sample time, in the last bisection steps. A decision within 0.25 mV of the
+trip is slow by nature. The bench now reads data out as the sequencer's flop
+does (above VDD/2 is a 1), reports the count as ``unsettled_decisions``, and
+fails a sample with more than four. In the full run 27 of 150 samples had one,
+two had two and one had three.
+
+Benches
+-------
+
+- The kit inverter on data out was first wired in the order of our own cells.
+  Its ports are A, VGND, VNB, VPB, VPWR and Y.
+- Measurements written as ``.meas`` lines are not visible to the control
+  block, so every measurement is a ``meas`` command inside it.
+- The first energy window ran into the next cycle's configuration write.
+- ``.ic`` on the latch took no brace expression, and the latch output is the
+  top-level node ``q``.
+
+Runs outside CI
+---------------
+
+- Trip after a read that left data out high. Eight tt seeds from the full run
+  were searched again with the latch started at 1 instead of 0. All 32 trips
+  agreed within one 0.25 mV bisection step. The matched inverters at the latch
+  inputs give the amplifier the same load whichever bit is stored. The other
+  corners were not run.
+- Not run yet: the swap switch's on-conductance sweep at ss_cold and at 1.4 V,
+  and the column bench at ss, 1.62 V and 105 C, which sets t_ws. The column
+  bench uses t_ws = 0.5 ns, and its least differential at se in the full run was
+  902 mV (ss_cold), far above the 150 mV target.

@@ -1,0 +1,61 @@
+# bilateral-sense read path
+
+The read path of a packet-buffer SRAM column in SKY130 (nfet_01v8 and pfet_01v8, 1.62 to 1.98 V, -40 to 105 C). One column holds 16 of our own 6T cells with a PMOS precharge and equaliser, and a 2:1 column mux is loaded by a second column. Test gates let a tester drive the sense lines. The sense amplifier is two half-size StrongARM latches, SA1 and SA2, on one pair of output nodes. SA2 reaches the sense lines and the outputs through straight or crossed transmission-gate pairs, so its offset can add to SA1's or cancel it while its signal always adds. Two configuration cells select SA1+SA2, SA1-SA2, SA1 or SA2, and a set-reset latch and driver give data out.
+
+```
+ wl[15:0] pre_b        sel0 sel1                                 tg
+    |       |             |                                      |
+ col0: 16 bitcell + precharge -- column_mux --+-- sbl/sblb --+-- test_gate -- tbl/tblb
+ col1: 16 bitcell + precharge -- column_mux --+              +-- precharge (pre_b)
+                                                             +-- sense_amp -- outp/outn -- sr_latch -- out_driver -- dout
+ se ------------------------------------------------------------>|  SA1 direct
+ cfg_wl cfg_bl0/blb0 cfg_bl1/blb1 ------------------------------>|  SA2 through two swap_switch
+                                                                 |  sense_gate, two cfg_cell
+```
+
+| q1 q0 | Configuration |
+|---|---|
+| 00 | SA1+SA2 |
+| 01 | SA1-SA2 |
+| 10 | SA1 |
+| 11 | SA2 |
+
+## Results
+
+Every figure below is from the schematic (xschem leaf cells with the kit's junction areas, SPICE levels with estimated wire loads), in the run `signoff run signoff/readpath.toml` of the first cut. Nothing is drawn or extracted yet, so no figure is from a layout.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Checkerboard read back, every configuration | 0 errors | 0 | all five corners |
+| Wordline rise to data out | 2.5 ns | 1.56 ns | ss_cold |
+| Read path power at 250 MHz | 0.2 mW | 0.098 mW | tt |
+| Sense enable to data out, 50 mV | 1.2 ns | 1.12 ns | ss_cold, SA2 alone |
+| Amplifier energy per decision, SA1+SA2 | 200 fJ | 222.6 fJ (missed) | tt |
+| Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 12.1 mV | ff_hot |
+| Offset sigma after the search, 30 seeds | 7 mV | 4.5 mV | ff_hot |
+| Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt |
+| Pre to post sigma ratio (stretch, 2.5) | | 2.66 | worst of each row |
+
+The least sense-line differential at se was 902 mV (ss_cold) and one sub-unit alone has an offset sigma of 16.9 mV (SA1) and 15.2 mV (SA2) at tt, from the same run. The model, the test-mode sequencer and the layout are not built yet. They, the missed energy row and the other open items are listed in `signoff/pending`, which CI prints.
+
+## Setup and test
+
+The project needs the machine's xschem, ngspice with its shared library, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+
+```
+python3 -m pip install pytest
+make test
+```
+
+`make` builds the netlists and the column bench, `make sim` runs the column bench at tt, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells |
+| spice/ | column, sense_amp and readpath levels |
+| bench/ | sense and column decks, the offset bench, the column plan and read check |
+| signoff/ | configuration, locked limits and pending list |
+| tests/ | unit tests, cases and planted faults |
+| doc/ | design review and design notes |
