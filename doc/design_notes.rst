@@ -41,6 +41,18 @@ crowbar at the end of the reset is small. Attempts, each a sense run at tt:
 3. Swap switches at 0.64/1.0 um and latch PMOS at 0.42 um: 222.6 fJ, the figure
    of the full run. The row stays open.
 
+A breakdown with zero-volt probes in each half's supply branches (sense deck of
+the full run, edited outside the project) gave, per half and decision, 34 fC
+through the two inner-node resets, 15 fC through the two output resets and
+8 fC through the header. Moving the reset drains between the two finger
+regions of the latch NMOS changed nothing that matters. Holding the resets off
+for 0.3 ns after se falls, so that the tails are off first, cut about 12 fC in
+all (about 22 fJ), which is the crowbar through the input pair at the end of a
+decision. A 12-seed search at tt with the latch NMOS at 1.0/0.3 um gave
+209 fJ but 26 to 30 mV for one sub-unit, so shrinking the latch is no way out.
+The next step is a reset that is released before the tails turn on and taken
+back only after they are off, generated in the sense gate.
+
 Offset bench speed
 ------------------
 
