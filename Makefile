@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim switch-sweep crossing test clean
 
 all: netlists bench/column.sp
 
@@ -22,6 +22,15 @@ bench/column.sp: bench/column_plan.py
 
 sim: all
 	signoff sim signoff/readpath.toml column --corner tt
+
+# swap switch on-conductance at the cold corner and at 1.4 V, outside CI
+switch-sweep: netlists
+	signoff sim signoff/readpath.toml switch --corner ss_cold
+	signoff sim signoff/readpath.toml switch --corner tt --at vdd=1.4
+
+# the weakest read, ss at low supply and 105 C, which sets t_ws; outside CI
+crossing: all
+	signoff sim signoff/readpath.toml column --corner ss_cold --at temp=105
 
 test: all
 	python3 -m pytest -q tests

@@ -93,7 +93,29 @@ Runs outside CI
   agreed within one 0.25 mV bisection step. The matched inverters at the latch
   inputs give the amplifier the same load whichever bit is stored. The other
   corners were not run.
-- Not run yet: the swap switch's on-conductance sweep at ss_cold and at 1.4 V,
-  and the column bench at ss, 1.62 V and 105 C, which sets t_ws. The column
-  bench uses t_ws = 0.5 ns, and its least differential at se in the full run was
-  902 mV (ss_cold), far above the 150 mV target.
+- Swap switch on-conductance (``make switch-sweep``, which runs
+  ``bench/switch.sp`` through ``signoff sim``): one straight pair of the
+  first-cut swap_switch, with 10 mV across it, swept from 0 V to VDD. The
+  conductance collapses near mid-rail where Vtn + |Vtp| nears VDD.
+
+  ========================  ==========  ==========  =====================
+  Corner                    Least (uS)  Most (uS)   Below 20 uS
+  ========================  ==========  ==========  =====================
+  tt, 1.8 V, 27 C           46.7        584         nowhere
+  tt, 1.4 V, 27 C           3.1         453         0.60 to 0.88 V
+  ss, 1.62 V, -40 C         0.64        559         0.72 to 1.06 V
+  ========================  ==========  ==========  =====================
+
+  So the case of the design review holds: at ss_cold and at 1.4 V the output
+  switch nearly opens while the shared nodes pass mid-rail, and SA2 is cut off
+  from them for part of the regeneration. The rows that bear on it pass in the
+  full run (se to data out 1.12 ns at ss_cold in SA2 alone, reads at 1.4 V, and
+  both offset rows at ss_cold), but the split of weights between SA1 and SA2 at
+  these corners is what the model will have to reproduce, and the switch stays
+  an open item.
+- Slow and hot crossing (``make crossing``, the column bench at ss, 1.62 V and
+  105 C through ``signoff sim ... --corner ss_cold --at temp=105``): no read
+  error, 1.55 ns from wordline to data out, 0.079 mW, and a least differential
+  at se of 632 mV with t_ws = 0.5 ns, against the 150 mV target. The same run
+  at 1.4 V also read without error (386 mV at se). t_ws was not shortened in
+  this cut. In the full run the least differential at se was 902 mV (ss_cold).

@@ -109,9 +109,11 @@ which are tracked with their status in the second table.
      - The on-conductance of the switch is swept over 0 to VDD at ss_cold and
        at 1.4 V typical before it is sized, outside CI, and recorded. Reads at
        1.4 V are marked at risk.
-     - The conductance sweep has not been run yet. model_agreement at ss_cold
-       and sf_cold waits for the model. Both are open, listed in
-       signoff/pending. read_low_supply covers the 1.4 V reads.
+     - ``make switch-sweep`` (recorded in the design notes): the least
+       conductance is 0.64 uS at ss_cold and 3.1 uS at 1.4 V, so the case
+       holds. read_low_supply and sense_delay at ss_cold pass.
+       model_agreement at ss_cold and sf_cold waits for the model. Open,
+       listed in signoff/pending.
    * - R8
      - The trip of the sequencer (-64 plus the count of zeros) was a ceiling,
        while the offset bench rounded. Trips of +2.6 and -2.6 mV give a tie in
@@ -133,9 +135,9 @@ which are tracked with their status in the second table.
      - t_ws is set at the ss, 1.62 V, 105 C crossing, which is run outside CI
        and kept as a recorded case. The target at se is raised to 150 mV, six
        sigma of one sub-unit.
-     - The crossing run with min_diff_mv has not been run yet. Open, listed in
-       signoff/pending. min_diff_mv is printed at every locked corner by
-       ``bench/column.sp``.
+     - ``make crossing`` (recorded in the design notes): 632 mV at se and no
+       read error at ss, 1.62 V, 105 C with t_ws = 0.5 ns. min_diff_mv is
+       printed at every locked corner by ``bench/column.sp``.
    * - R10
      - At 20 core-seconds a sample, the offset bench allows only about 0.4 s
        for each transient. With the bitcells in the deck a sample costs about
@@ -146,9 +148,9 @@ which are tracked with their status in the second table.
        test gate and both muxes, with the bitlines as lumped capacitance. One
        sample is timed at ss_cold before the bench lands. The model fault
        names model_agreement alone.
-     - The timed sample at ss_cold has not been run yet and will be recorded
-       in doc/. It must include sr_latch and out_driver (S2). Open, listed in
-       signoff/pending.
+     - Every sample prints its CPU time. With sr_latch and out_driver in the
+       deck (S2), the full run took 13.0 s a sample on average and 14.9 s at
+       most at ss_cold (design notes).
 
 .. list-table:: Second reading
    :header-rows: 1
@@ -183,13 +185,14 @@ which are tracked with their status in the second table.
        read.
      - serious
      - sr_latch buffers outp and outn through a matched pair of inverters
-       ahead of the cross-coupled NANDs, so the amplifier sees the same load
-       whatever bit is stored. The offset bench holds sr_latch and out_driver,
-       and every decision follows a read that leaves dout at 0, as in the
-       upward sweep of the sequencer.
+       ahead of a cross-coupled NOR pair, so the amplifier sees the same load
+       whatever bit is stored. The offset bench holds sr_latch, out_driver and
+       the kit inverter on dout, and every decision starts with dout at 0, as
+       in the upward sweep of the sequencer.
      - ``bench/offset.py`` (offset_sigma_pre, offset_sigma_post).
-     - Fixed in the circuit, and the offset bench includes the latch. The trip
-       after a read that left dout at 1 is not measured. Open, listed in
+     - Fixed in the circuit, and the offset bench includes the latch. Run
+       outside CI at tt on 8 seeds, the trips after a 1 equal those after a 0
+       within one 0.25 mV step. The other corners are open, listed in
        signoff/pending.
    * - S3
      - The offset bench searches again at every corner, but a shipped part

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import column_plan
 
 
@@ -34,3 +36,8 @@ def test_configuration_written_before_its_reads():
             current = cycle["config"]
         elif cycle["kind"] == "read":
             assert cycle["config"] == current
+
+
+def test_committed_deck_is_the_generated_one():
+    deck = Path(__file__).resolve().parent.parent / "bench" / "column.sp"
+    assert deck.read_text() == column_plan.deck()

@@ -36,7 +36,7 @@ Every figure below is from the schematic (xschem leaf cells with the kit's junct
 | Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt |
 | Pre to post sigma ratio (stretch, 2.5) | | 2.66 | worst of each row |
 
-The least sense-line differential at se was 902 mV (ss_cold) and one sub-unit alone has an offset sigma of 16.9 mV (SA1) and 15.2 mV (SA2) at tt, from the same run. The model, the test-mode sequencer and the layout are not built yet. They, the missed energy row and the other open items are listed in `signoff/pending`, which CI prints.
+The least sense-line differential at se was 902 mV (ss_cold) and one sub-unit alone has an offset sigma of 16.9 mV (SA1) and 15.2 mV (SA2) at tt, from the same run. Two runs outside CI are kept in the design notes: the column bench at ss, 1.62 V and 105 C (`make crossing`, no error, 632 mV at se) and the swap switch's conductance sweep (`make switch-sweep`), whose conductance falls below 1 uS near mid-rail at ss_cold. The model, the test-mode sequencer and the layout are not built yet. They, the missed energy row and the other open items are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
