@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Read check of the column bench: errors, access time and differential at se."""
 
 import math
 import os

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Cycle plan of the column bench, and the generator of bench/column.sp."""
 
 import sys
 
