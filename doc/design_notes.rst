@@ -30,8 +30,7 @@ The larger devices put the decision energy in SA1+SA2 over the 200 fJ limit.
 The energy is integrated from the amplifier's own supply from se rising to the
 end of its reset, and it is almost all charge on the inner and output nodes of
 the two halves, which each took about 60 fC a decision. The sense gate took
-about 17 fC. Driving the tails straight from se saved only 4 fC a half, so the
-crowbar at the end of the reset is small. Attempts, each a sense run at tt:
+about 17 fC. Attempts, each a sense run at tt:
 
 1. Enable gating at minimum size, tail 0.84 um, latch PMOS 0.55 um: 185 fJ with
    the small devices of the first cut, then 256 fJ once the input pair (3/0.3)
@@ -48,7 +47,8 @@ through the two inner-node resets, 15 fC through the two output resets and
 regions of the latch NMOS changed nothing that matters. Holding the resets off
 for 0.3 ns after se falls, so that the tails are off first, cut about 12 fC in
 all (about 22 fJ), which is the crowbar through the input pair at the end of a
-decision. A 12-seed search at tt with the latch NMOS at 1.0/0.3 um gave
+decision. Driving the tails straight from se instead saved only 4 fC a half,
+because the reset PMOS still turn on during the same falling edge. A 12-seed search at tt with the latch NMOS at 1.0/0.3 um gave
 209 fJ but 26 to 30 mV for one sub-unit, so shrinking the latch is no way out.
 The next step is a reset that is released before the tails turn on and taken
 back only after they are off, generated in the sense gate.
