@@ -43,13 +43,14 @@ about 17 fC. Attempts, each a sense run at tt:
 A breakdown with zero-volt probes in each half's supply branches (sense deck of
 the full run, edited outside the project) gave, per half and decision, 34 fC
 through the two inner-node resets, 15 fC through the two output resets and
-8 fC through the header. Moving the reset drains between the two finger
-regions of the latch NMOS changed nothing that matters. Holding the resets off
+8 fC through the header. Swapping drain and source of the latch NMOS, so that
+the inner node has one finger region instead of two, changed nothing that
+matters. Holding the resets off
 for 0.3 ns after se falls, so that the tails are off first, cut about 12 fC in
 all (about 22 fJ), which is the crowbar through the input pair at the end of a
 decision. Driving the tails straight from se instead saved only 4 fC a half,
-because the reset PMOS still turn on during the same falling edge. A 12-seed search at tt with the latch NMOS at 1.0/0.3 um gave
-209 fJ but 26 to 30 mV for one sub-unit, so shrinking the latch is no way out.
+because the reset PMOS still turn on during the same falling edge. A 12-seed
+search at tt with the latch NMOS at 1.0/0.3 um gave 209 fJ but 26 to 30 mV for one sub-unit, so shrinking the latch is no way out.
 The next step is a reset that is released before the tails turn on and taken
 back only after they are off, generated in the sense gate.
 
