@@ -208,7 +208,6 @@ def deck():
             "",
             ".include ../spice/readpath.spice",
             ".include ../spice/column.spice",
-            ".include ../spice/sense_amp.spice",
             ""]
 
     read_list = reads(plan)

@@ -9,8 +9,8 @@ from bisect import bisect_left
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = (ROOT / "spice" / "sense_amp.spice", ROOT / "bench" / "offset_fixture.sp")
-FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # one file that replaces both, such as the stand-in comparator in tests
+FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)
+FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces it, such as the stand-in comparator in tests
 
 # TRANSIENT
 TRAN_STEP = 10e-12

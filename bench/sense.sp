@@ -70,7 +70,6 @@ cq q 0 1.2f
 xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2
 cdout dout 0 10f
 
-.include ../spice/sense_amp.spice
 
 .control
 tran 10p 36n
@@ -96,8 +95,8 @@ end
 
 * ENERGY
 * both SA1+SA2 decisions, from se rising to the end of the amplifier's reset
-meas tran q1 integ i(vsa) from=5.9n to=7.95n
-meas tran q2 integ i(vsa) from=9.9n to=11.95n
+meas tran q1 integ i(vsa) from=5.9n to=8.1n
+meas tran q2 integ i(vsa) from=9.9n to=12.1n
 let energy1 = -q1 * vsupply * 1e15
 let energy2 = -q2 * vsupply * 1e15
 echo "energy_fj = $&energy1"
