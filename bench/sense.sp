@@ -18,23 +18,24 @@ vtg tg 0 0
 vsel1 sel1 0 0
 
 * CONFIGURATION WRITES
-* cycles 0, 3, 5 and 7 write 00, 01, 10 and 11; cfg_wl falls a cycle before the data moves
+* cycles 0, 4, 6 and 8 write 00, 01, 10 and 11; cycle 3 is a spare SA1+SA2 read, so that
+* the decisions of cycles 1 and 2 reset with no write in their energy windows
 vcwl cwl_src 0 pwl(0 0 0.15n 0 0.25n {vdd} 0.85n {vdd} 0.95n 0
-+ 12.15n 0 12.25n {vdd} 12.85n {vdd} 12.95n 0
-+ 20.15n 0 20.25n {vdd} 20.85n {vdd} 20.95n 0
-+ 28.15n 0 28.25n {vdd} 28.85n {vdd} 28.95n 0)
++ 16.15n 0 16.25n {vdd} 16.85n {vdd} 16.95n 0
++ 24.15n 0 24.25n {vdd} 24.85n {vdd} 24.95n 0
++ 32.15n 0 32.25n {vdd} 32.85n {vdd} 32.95n 0)
 rcwl cwl_src cfg_wl {rsrc}
-vq0 q0_src 0 pwl(0 0 12n 0 12.1n {vdd} 20n {vdd} 20.1n 0 28n 0 28.1n {vdd})
-vq0b q0b_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 20n 0 20.1n {vdd} 28n {vdd} 28.1n 0)
-vq1 q1_src 0 pwl(0 0 20n 0 20.1n {vdd})
-vq1b q1b_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vq0 q0_src 0 pwl(0 0 16n 0 16.1n {vdd} 24n {vdd} 24.1n 0 32n 0 32.1n {vdd})
+vq0b q0b_src 0 pwl(0 {vdd} 16n {vdd} 16.1n 0 24n 0 24.1n {vdd} 32n {vdd} 32.1n 0)
+vq1 q1_src 0 pwl(0 0 24n 0 24.1n {vdd})
+vq1b q1b_src 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
 rq0 q0_src cfg_bl0 1k
 rq0b q0b_src cfg_blb0 1k
 rq1 q1_src cfg_bl1 1k
 rq1b q1b_src cfg_blb1 1k
 
 * BITLINE-LIKE SOURCES
-* cycle 0 sets data out low, then + and - in each configuration; the low line settles 50 mV down
+* even cycles read -, odd cycles +, from cycle 0, which sets data out low; the low line settles 50 mV down
 vbl bl_src 0 pwl(0 {vdd} 1.1n {vdd} 1.3n {vdd-dv} 3.7n {vdd-dv} 3.9n {vdd}
 + 9.1n {vdd} 9.3n {vdd-dv} 11.7n {vdd-dv} 11.9n {vdd}
 + 17.1n {vdd} 17.3n {vdd-dv} 19.7n {vdd-dv} 19.9n {vdd}
@@ -44,7 +45,8 @@ vblb blb_src 0 pwl(0 {vdd}
 + 5.1n {vdd} 5.3n {vdd-dv} 7.7n {vdd-dv} 7.9n {vdd}
 + 13.1n {vdd} 13.3n {vdd-dv} 15.7n {vdd-dv} 15.9n {vdd}
 + 21.1n {vdd} 21.3n {vdd-dv} 23.7n {vdd-dv} 23.9n {vdd}
-+ 29.1n {vdd} 29.3n {vdd-dv} 31.7n {vdd-dv} 31.9n {vdd})
++ 29.1n {vdd} 29.3n {vdd-dv} 31.7n {vdd-dv} 31.9n {vdd}
++ 37.1n {vdd} 37.3n {vdd-dv} 39.7n {vdd-dv} 39.9n {vdd})
 * a bitline's cell and wire capacitance behind a cell-like source resistance
 rbl bl_src bl0 2k
 rblb blb_src blb0 2k
@@ -72,31 +74,43 @@ cdout dout 0 10f
 
 
 .control
-tran 10p 36n
+tran 10p 40n
 let vsupply = v(vdd)[0]
 let half = vsupply / 2
 let high = 0.9 * vsupply
 let low = 0.1 * vsupply
 
 * DELAY
-* every measured cycle flips data out, + to 1 and - to 0
+* every measured cycle flips data out, + to 1 and - to 0: cycles 1 and 2 in SA1+SA2,
+* then two cycles each in SA1-SA2, SA1 and SA2
 meas tran d1 trig v(se) val=$&half rise=1 td=5n targ v(dout) val=$&high rise=1 td=5n
 meas tran d2 trig v(se) val=$&half rise=1 td=9n targ v(dout) val=$&low fall=1 td=9n
-meas tran d3 trig v(se) val=$&half rise=1 td=13n targ v(dout) val=$&high rise=1 td=13n
-meas tran d4 trig v(se) val=$&half rise=1 td=17n targ v(dout) val=$&low fall=1 td=17n
-meas tran d5 trig v(se) val=$&half rise=1 td=21n targ v(dout) val=$&high rise=1 td=21n
-meas tran d6 trig v(se) val=$&half rise=1 td=25n targ v(dout) val=$&low fall=1 td=25n
-meas tran d7 trig v(se) val=$&half rise=1 td=29n targ v(dout) val=$&high rise=1 td=29n
-meas tran d8 trig v(se) val=$&half rise=1 td=33n targ v(dout) val=$&low fall=1 td=33n
+meas tran d3 trig v(se) val=$&half rise=1 td=17n targ v(dout) val=$&low fall=1 td=17n
+meas tran d4 trig v(se) val=$&half rise=1 td=21n targ v(dout) val=$&high rise=1 td=21n
+meas tran d5 trig v(se) val=$&half rise=1 td=25n targ v(dout) val=$&low fall=1 td=25n
+meas tran d6 trig v(se) val=$&half rise=1 td=29n targ v(dout) val=$&high rise=1 td=29n
+meas tran d7 trig v(se) val=$&half rise=1 td=33n targ v(dout) val=$&low fall=1 td=33n
+meas tran d8 trig v(se) val=$&half rise=1 td=37n targ v(dout) val=$&high rise=1 td=37n
 foreach k 1 2 3 4 5 6 7 8
   let delay = d$k * 1e9
   echo "delay_ns = $&delay"
 end
 
+* EDGE SKEW
+* rising against falling data out in the same configuration
+let skew = abs(d1 - d2) * 1e9
+echo "skew_ns = $&skew"
+let skew = abs(d3 - d4) * 1e9
+echo "skew_ns = $&skew"
+let skew = abs(d5 - d6) * 1e9
+echo "skew_ns = $&skew"
+let skew = abs(d7 - d8) * 1e9
+echo "skew_ns = $&skew"
+
 * ENERGY
-* both SA1+SA2 decisions, from se rising to the end of the amplifier's reset
-meas tran q1 integ i(vsa) from=5.9n to=8.1n
-meas tran q2 integ i(vsa) from=9.9n to=12.1n
+* both SA1+SA2 decisions, from se rising to just before the next one
+meas tran q1 integ i(vsa) from=5.9n to=9.8n
+meas tran q2 integ i(vsa) from=9.9n to=13.8n
 let energy1 = -q1 * vsupply * 1e15
 let energy2 = -q2 * vsupply * 1e15
 echo "energy_fj = $&energy1"
@@ -105,9 +119,9 @@ echo "energy_fj = $&energy2"
 * SA2 ALONE
 * low shared node and amplifier current late in the decision, where a
 * disabled SA1 could hold the node up
-meas tran low_n find v(outn) at=31.4n
+meas tran low_n find v(outn) at=39.4n
 meas tran low_p find v(outp) at=35.4n
-meas tran isa avg i(vsa) from=31n to=31.4n
+meas tran isa avg i(vsa) from=39n to=39.4n
 let sa2_low = max(low_p, low_n) * 1e3
 let sa2_current = -isa * 1e6
 echo "sa2_low_node_mv = $&sa2_low"

@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=se}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=vss}
 T {se inverted once for the enables} 60 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=se}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=se_b}
@@ -166,13 +166,13 @@ C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=en1}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=hdr1_b}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=hdr1_b}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 lab=e1p}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 lab=vdd}
-T {static device on the supply side} 60 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {static device on the supply side, series pair sized for the tail alone} 60 1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l117 lab=e1p}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=se_b}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l119 lab=en1}
@@ -188,12 +188,12 @@ C {devices/lab_pin.sym} 1220 1370 0 0 {name=l125 lab=en2}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 lab=hdr2_b}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=hdr2_b}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 lab=e2p}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l133 lab=e2p}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=se_b}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=en2}
@@ -214,18 +214,18 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=rst_b}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=en2}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=en1}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=r1}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vdd}
 T {slow series pull-up, only the late falling rst} 460 1835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=r1}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=en2}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=r2}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=r2}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=se}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=rst_b}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=rst_b}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l164 lab=vss}
 T {drives the eight reset gates} 60 2035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M42 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1970 0 0 {name=l165 lab=vdd}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l166 lab=rst_b}
 C {devices/lab_pin.sym} 420 2030 0 0 {name=l167 lab=rst}
