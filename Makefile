@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim switch-sweep crossing test clean
+.PHONY: all netlists sim switch-sweep crossing fit test clean
 
 all: netlists bench/column.sp
 
@@ -40,3 +40,10 @@ test: all
 
 clean:
 	rm -rf build
+
+# sub-unit sigmas and the linear fit of the combined trips on the sub-units, outside CI
+FIT_CORNER ?= ff_hot
+FIT_SAMPLES ?= 300
+fit: all
+	signoff sim signoff/readpath.toml offset --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
+	python3 bench/fit.py build/signoff/fit/spec/offset $(FIT_CORNER)
