@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim switch-sweep crossing test clean
+.PHONY: all netlists sim switch-sweep crossing prior-one test clean
 
 all: netlists bench/column.sp
 
@@ -31,6 +31,11 @@ switch-sweep: netlists
 # the weakest read, ss at low supply and 105 C, which sets t_ws; outside CI
 crossing: all
 	signoff sim signoff/readpath.toml column --corner ss_cold --at temp=105
+
+# trip after a 1 against the trip after a 0, 8 seeds at every corner, outside CI
+# The top of each *_shift_mv range is the largest difference of that configuration.
+prior-one: netlists
+	signoff sim signoff/readpath.toml prior_one --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8 -j 2 --out build/prior-one
 
 test: all
 	python3 -m pytest -q tests

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import ctypes
 import ctypes.util
 import math
@@ -24,6 +25,11 @@ STEPS = 10  # 256 mV down to 0.25 mV
 # SEQUENCER SWEEP
 CODES = range(-64, 65)  # mV
 
+# TEST CONDITION
+# The pick is made once at test, at the part's own process, and kept over supply and temperature.
+TEST_VDD = 1.8
+TEST_TEMP = 27
+
 # configuration name, q1, q0 (code = 2*q1 + q0)
 CONFIGURATIONS = (
     ("plus", 0, 0),
@@ -39,8 +45,8 @@ ENVIRONMENT = (
     "SIGNOFF_CORNER",
     "SIGNOFF_VDD",
     "SIGNOFF_TEMP",
-    "SIGNOFF_SEED",
 )
+SEED = "SIGNOFF_SEED"  # empty or unset without mismatch, for the systematic offset
 
 # The kit's models need HSPICE compatibility. It is set by command before the
 # deck is loaded, because ngspice applies it while parsing. The transient
@@ -82,6 +88,44 @@ def find_trip(decide, window=WINDOW, steps=STEPS):
     return (low + high) / 2
 
 
+def count_zeros(decide, guess=None):
+    """Count the codes of the sequencer's sweep that read 0, deciding at those codes only.
+
+    decide takes a code in mV. Without a guess this is a bisection of eight decisions at
+    most. With one, a bracket is widened from the guess by doubling before the bisection,
+    so a right guess costs two."""
+    below, above = -1, len(CODES)  # last index known to read 0, first known to read 1
+    if guess is not None:
+        index = min(max(guess, 0), len(CODES) - 1)
+        step = 1
+        if decide(CODES[index]):
+            above = index
+            while above - step > below:
+                index = above - step
+                if not decide(CODES[index]):
+                    below = index
+                    break
+                above = index
+                step *= 2
+        else:
+            below = index
+            while below + step < above:
+                index = below + step
+                if decide(CODES[index]):
+                    above = index
+                    break
+                below = index
+                step *= 2
+
+    while above - below > 1:
+        middle = (below + above) // 2
+        if decide(CODES[middle]):
+            above = middle
+        else:
+            below = middle
+    return above
+
+
 # SEQUENCER EMULATION
 
 def sweep_zeros(trip_mv):
@@ -96,11 +140,10 @@ def sweep_in_range(zeros):
     return 1 <= zeros <= len(CODES) - 1
 
 
-def pick(trips_mv):
-    """Return (code, failed) for trips in code order, as the sequencer would pick."""
+def pick_zeros(counts):
+    """Return (code, failed) for zero counts in code order, as the sequencer would pick."""
     best_code, best_score = None, None
-    for code, trip_mv in enumerate(trips_mv):
-        zeros = sweep_zeros(trip_mv)
+    for code, zeros in enumerate(counts):
         if not sweep_in_range(zeros):
             continue
         score = abs(sweep_trip(zeros))
@@ -110,6 +153,10 @@ def pick(trips_mv):
     if best_code is None:
         return 0, True
     return best_code, False
+
+
+def pick(trips_mv):
+    return pick_zeros([sweep_zeros(trip_mv) for trip_mv in trips_mv])
 
 
 # OUTPUT CHECKS
@@ -268,7 +315,7 @@ def tester_levels(dv, vdd):
 
 def decision(spice, dv, q1, q0, vdd, unsettled):
     # Sources are changed with alter rather than alterparam and reset, because a
-    # reset re-parses the kit's models (most of the run time) and redraws mismatch.
+    # reset parses the kit's models again.
     try:
         tbl, tblb = tester_levels(dv, vdd)
         spice.command(f"alter vq0 dc = {q0 * vdd:.9g}")
@@ -293,6 +340,16 @@ def decision(spice, dv, q1, q0, vdd, unsettled):
 
 # DECK
 
+def read_number(settings, name):
+    try:
+        value = float(settings[name])
+    except ValueError:
+        raise BenchError(f"{name} {settings[name]} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} {settings[name]} is not finite")
+    return value
+
+
 def read_environment():
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
@@ -304,12 +361,15 @@ def read_environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(settings[name]).is_file():
             raise BenchError(f"{name} {settings[name]} is not a file")
-    try:
-        settings["vdd"] = float(settings["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {settings['SIGNOFF_VDD']} is not a number") from None
+    settings["vdd"] = read_number(settings, "SIGNOFF_VDD")
     if settings["vdd"] <= 0:
         raise BenchError(f"SIGNOFF_VDD {settings['vdd']} is not positive")
+    settings["temp"] = read_number(settings, "SIGNOFF_TEMP")
+
+    # signoff leaves the seed empty in a run without mismatch. Any other value must be a sample number.
+    settings["seed"] = os.environ.get(SEED) or None
+    if settings["seed"] is not None and not re.fullmatch(r"[0-9]+", settings["seed"]):
+        raise BenchError(f"{SEED} {settings['seed']!r} is not a whole number")
 
     override = os.environ.get(FIXTURE_OVERRIDE)
     settings["fixture"] = [Path(path).resolve() for path in ([override] if override else FIXTURE)]
@@ -331,7 +391,7 @@ def write_deck(settings):
             settings["SIGNOFF_CORNER"],
             settings["SIGNOFF_VDD"],
             settings["SIGNOFF_TEMP"],
-            settings["SIGNOFF_SEED"],
+            settings["seed"] or "none",
         ),
         *(f'.include "{path}"' for path in includes),
         "",
@@ -344,41 +404,120 @@ def write_deck(settings):
     return deck
 
 
+# CONDITIONS
+
+def start(settings, log):
+    spice = Ngspice(log)
+    for command in SETUP_COMMANDS:
+        spice.command(command)
+    spice.load(write_deck(settings))
+    set_temperature(spice, settings["temp"])
+    return spice
+
+
+def set_temperature(spice, temp):
+    spice.command(f"option temp={temp:.9g}")
+
+
+def reload(spice, temp, **parameters):
+    # A reset keeps every device's mismatch draw but goes back to the deck's own
+    # temperature, so the temperature is set again after it.
+    for name, value in parameters.items():
+        spice.command(f"alterparam {name}={value:.9g}")
+    spice.command("reset")
+    set_temperature(spice, temp)
+
+
+# SEARCHES
+
+def search_trips(spice, vdd, unsettled):
+    trips_mv = {}
+    for name, q1, q0 in CONFIGURATIONS:
+        trip = find_trip(lambda dv: decision(spice, dv, q1, q0, vdd, unsettled))
+        if abs(trip) >= WINDOW:
+            print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
+        trips_mv[name] = trip * 1e3
+    return trips_mv
+
+
+def search_zeros(spice, vdd, guesses_mv, unsettled):
+    counts = {}
+    for name, q1, q0 in CONFIGURATIONS:
+        counts[name] = count_zeros(
+            lambda code: decision(spice, code * 1e-3, q1, q0, vdd, unsettled),
+            guess=sweep_zeros(guesses_mv[name]),
+        )
+    return counts
+
+
 # MAIN
 
 def run(settings):
-    deck = write_deck(settings)
-    vdd = settings["vdd"]
-    trips_mv = {}
     unsettled = Unsettled()
 
     with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
-        spice = Ngspice(log)
-        for command in SETUP_COMMANDS:
-            spice.command(command)
-        spice.load(deck)
+        spice = start(settings, log)
 
-        for name, q1, q0 in CONFIGURATIONS:
-            trip = find_trip(lambda dv: decision(spice, dv, q1, q0, vdd, unsettled))
-            if abs(trip) >= WINDOW:
-                print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
-            trips_mv[name] = trip * 1e3
+        # The corner is searched first, so that its trips seed the search at the
+        # test condition and one reset serves both.
+        trips_mv = search_trips(spice, settings["vdd"], unsettled)
 
-    code, failed = pick([trips_mv[name] for name, _, _ in CONFIGURATIONS])
+        reload(spice, TEST_TEMP, vdd=TEST_VDD)
+        counts = search_zeros(spice, TEST_VDD, trips_mv, unsettled)
+
+    names = [name for name, _, _ in CONFIGURATIONS]
+    code, failed = pick_zeros([counts[name] for name in names])
+    search_code, search_failed = pick([trips_mv[name] for name in names])
+
+    sweep = ", ".join(f"{name} {sweep_trip(counts[name]) / 2:+.1f}" for name in names)
+    print(f"offset: sweep at {TEST_VDD:g} V {TEST_TEMP:g} C reads {sweep} mV, picks {names[code]}", file=sys.stderr)
     if failed:
-        print("offset: no configuration is in the sequencer's range, SA1+SA2 is kept", file=sys.stderr)
+        print("offset: no configuration is in the sequencer's range at test, SA1+SA2 is kept", file=sys.stderr)
+    if search_failed:
+        print("offset: a search at the corner would find no configuration in range", file=sys.stderr)
 
-    for name, _, _ in CONFIGURATIONS:
+    for name in names:
         print(f"{name}_mv = {trips_mv[name]:.3f}")
-    print(f"best_mv = {trips_mv[CONFIGURATIONS[code][0]]:.3f}")
+    print(f"best_mv = {trips_mv[names[code]]:.3f}")
     print(f"best_code = {code}")
+    print(f"search_mv = {trips_mv[names[search_code]]:.3f}")
     print(f"trim_fail = {int(failed)}")
     print(f"unsettled_decisions = {unsettled.count}")
 
 
-def main():
+def run_prior_one(settings):
+    unsettled = Unsettled()
+
+    with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
+        spice = start(settings, log)
+        after_zero = search_trips(spice, settings["vdd"], unsettled)
+        reload(spice, settings["temp"], prior=1)
+        after_one = search_trips(spice, settings["vdd"], unsettled)
+
+    shifts = {name: after_one[name] - after_zero[name] for name, _, _ in CONFIGURATIONS}
+    for name, _, _ in CONFIGURATIONS:
+        print(f"{name}_mv = {after_zero[name]:.3f}")
+        print(f"{name}_after_one_mv = {after_one[name]:.3f}")
+        print(f"{name}_shift_mv = {abs(shifts[name]):.3f}")
+    print(f"shift_mv = {max(abs(shift) for shift in shifts.values()):.3f}")
+    print(f"unsettled_decisions = {unsettled.count}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Offset and trim search of the sense amplifier", allow_abbrev=False)
+    parser.add_argument(
+        "--prior-one",
+        action="store_true",
+        help="search again with data out left high by the previous read, and print the trip shifts",
+    )
+    options = parser.parse_args(arguments)
+
     try:
-        run(read_environment())
+        settings = read_environment()
+        if options.prior_one:
+            run_prior_one(settings)
+        else:
+            run(settings)
     except (BenchError, OSError) as error:
         print(f"offset: error: {error}", file=sys.stderr)
         return 1

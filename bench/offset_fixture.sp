@@ -54,5 +54,7 @@ xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2
 cdout dout 0 10f
 
 * LATCH STATE
-* data out starts low, as in the upward sweep before the trip
-.ic v(q)=0
+* Data out starts low, as in the upward sweep before the trip. The bench sets
+* prior to 1 to start it high, as after a read of a 1.
+.param prior=0
+.ic v(q)={prior*vdd}

@@ -10,6 +10,9 @@ import offset
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "offset_comparator.sp"
+HELD_PICK = ROOT / "tests" / "cases" / "offset_held_pick.sp"
+PRIOR = ROOT / "tests" / "cases" / "offset_prior.sp"
+NAMES = [name for name, _, _ in offset.CONFIGURATIONS]
 
 # sa2 trips at +150 mV in the stand-in, so the bench reports the window edge
 STAND_IN_TRIPS = {"plus": 12.3, "minus": -37.1, "sa1": 5.2, "sa2": 128.0}
@@ -17,6 +20,10 @@ STAND_IN_TRIPS = {"plus": 12.3, "minus": -37.1, "sa1": 5.2, "sa2": 128.0}
 
 def comparator(trip_mv):
     return lambda dv: int(dv * 1e3 > trip_mv)
+
+
+def code_comparator(trip_mv, calls):
+    return lambda code: calls.append(code) or int(code > trip_mv)
 
 
 # TRIP SEARCH
@@ -73,6 +80,37 @@ def test_pick_skips_out_of_range():
 
 def test_all_out_of_range_fails_to_plus():
     assert offset.pick([-70.0, 70.0, 128.0, -128.0]) == (0, True)
+
+
+# ZERO COUNT AT THE TEST CONDITION
+
+@pytest.mark.parametrize("trip_mv", [-70.0, -64.0, -63.7, -0.5, 0.0, 2.6, 63.9, 64.3])
+@pytest.mark.parametrize("guess_mv", [None, -200.0, -3.0, 0.4, 5.0, 64.0])
+def test_zero_count_is_the_sweep(trip_mv, guess_mv):
+    guess = None if guess_mv is None else offset.sweep_zeros(guess_mv)
+    calls = []
+    assert offset.count_zeros(code_comparator(trip_mv, calls), guess) == offset.sweep_zeros(trip_mv)
+    assert all(code in offset.CODES for code in calls)
+
+
+@pytest.mark.parametrize("trip_mv", [-70.0, -40.2, -0.5, 0.0, 31.0, 64.3])
+def test_zero_count_takes_eight_decisions_at_most(trip_mv):
+    calls = []
+    offset.count_zeros(code_comparator(trip_mv, calls))
+    assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("trip_mv, guess_mv, most", [(3.4, 3.4, 2), (3.4, 2.6, 2), (3.4, 5.1, 4), (3.4, -40.0, 14)])
+def test_zero_count_from_a_guess(trip_mv, guess_mv, most):
+    calls = []
+    offset.count_zeros(code_comparator(trip_mv, calls), offset.sweep_zeros(guess_mv))
+    assert len(calls) <= most
+
+
+@pytest.mark.parametrize("trips_mv", [(3.0, -9.0, 100.0, 100.0), (2.6, -2.6, 1.0, 1.0), (-70.0, 70.0, 128.0, -128.0)])
+def test_pick_from_zero_counts(trips_mv):
+    counts = [offset.sweep_zeros(trip_mv) for trip_mv in trips_mv]
+    assert offset.pick_zeros(counts) == offset.pick(trips_mv)
 
 
 # OUTPUT CHECKS
@@ -150,9 +188,16 @@ def signoff_environment(folder, fixture):
     )
 
 
-def run_bench(environment):
+def corner_environment(folder, fixture):
+    environment = signoff_environment(folder, fixture)
+    (folder / "header.sp").write_text(".param vdd=1.62\n.temp -40\n")
+    environment.update(SIGNOFF_CORNER="ss_cold", SIGNOFF_VDD="1.62", SIGNOFF_TEMP="-40")
+    return environment
+
+
+def run_bench(environment, *arguments):
     return subprocess.run(
-        [sys.executable, str(ROOT / "bench" / "offset.py")],
+        [sys.executable, str(ROOT / "bench" / "offset.py"), *arguments],
         cwd=ROOT,
         env=environment,
         capture_output=True,
@@ -204,7 +249,11 @@ def test_bench_fails_on_bad_deck(tmp_path, fixture, message):
     assert message in result.stderr.lower()
 
 
-@pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_SEED"])
+# A run without a seed is the systematic-offset run of signoff sim --samples 0.
+SEED_IS_OPTIONAL = pytest.mark.xfail(reason="an unset seed is a run without mismatch", strict=True)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", pytest.param("SIGNOFF_SEED", marks=SEED_IS_OPTIONAL), "SIGNOFF_TEMP"])
 def test_bench_fails_on_missing_variable(tmp_path, name):
     environment = signoff_environment(tmp_path, STAND_IN)
     del environment[name]
@@ -219,3 +268,87 @@ def test_bench_fails_on_missing_header(tmp_path):
     result = run_bench(environment)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_SEED", "one"),
+    ("SIGNOFF_SEED", "-3"),
+    ("SIGNOFF_TEMP", "cold"),
+    ("SIGNOFF_TEMP", "nan"),
+    ("SIGNOFF_VDD", "1.8V"),
+])
+def test_bench_fails_on_garbled_variable(tmp_path, name, value):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    environment[name] = value
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+def test_bench_fails_on_unknown_option(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--prior")
+    assert result.returncode != 0
+    assert "--prior" in result.stderr
+
+
+# RUN WITHOUT MISMATCH
+
+@pytest.mark.parametrize("seed", [None, ""])
+def test_bench_runs_without_seed(tmp_path, seed):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    if seed is None:
+        del environment["SIGNOFF_SEED"]
+    else:
+        environment["SIGNOFF_SEED"] = seed
+    result = run_bench(environment)
+    assert result.returncode == 0, result.stderr
+
+    values = results(result.stdout)
+    for name, trip_mv in STAND_IN_TRIPS.items():
+        assert values[f"{name}_mv"] == pytest.approx(trip_mv, abs=0.25)
+    assert "seed none" in (tmp_path / "offset.sp").read_text()
+
+
+# PICK KEPT FROM THE TEST CONDITION
+
+@pytest.mark.parametrize("test_mv, corner_mv, code, failed, best_mv, search_mv", [
+    ((1.2, 6.3, -20.0, 30.0), (9.1, -2.4, -20.0, 30.0), 0, 0, 9.1, -2.4),
+    ((-7.7, 0.4, -20.0, 30.0), (3.3, -12.6, -20.0, 30.0), 1, 0, -12.6, 3.3),
+    ((-70.0, 70.0, 100.0, -100.0), (4.1, 1.3, -2.2, 0.9), 0, 1, 4.1, 0.9),
+])
+def test_pick_made_at_test_is_kept_at_corner(tmp_path, test_mv, corner_mv, code, failed, best_mv, search_mv):
+    lines = [f".param test_{name}={test / 1e3:g} corner_{name}={corner / 1e3:g}"
+             for name, test, corner in zip(NAMES, test_mv, corner_mv)]
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("\n".join([*lines, f'.include "{HELD_PICK}"']) + "\n")
+    result = run_bench(corner_environment(tmp_path, fixture))
+    assert result.returncode == 0, result.stderr
+
+    values = results(result.stdout)
+    for name, trip_mv in zip(NAMES, corner_mv):
+        assert values[f"{name}_mv"] == pytest.approx(trip_mv, abs=0.25)
+    assert values["best_code"] == code
+    assert values["trim_fail"] == failed
+    assert values["best_mv"] == pytest.approx(best_mv, abs=0.25)
+    assert values["search_mv"] == pytest.approx(search_mv, abs=0.25)
+
+
+# TRIP AFTER A ONE
+
+def test_prior_one_gives_trip_shift(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, PRIOR), "--prior-one")
+    assert result.returncode == 0, result.stderr
+
+    values = results(result.stdout)
+    shifts_mv = {"plus": 0.7, "minus": 0.0, "sa1": 1.1, "sa2": 0.0}
+    for name, shift_mv in shifts_mv.items():
+        assert values[f"{name}_shift_mv"] == pytest.approx(shift_mv, abs=0.25)
+    assert values["plus_mv"] == pytest.approx(12.3, abs=0.25)
+    assert values["sa1_after_one_mv"] == pytest.approx(4.1, abs=0.25)
+    assert values["shift_mv"] == pytest.approx(1.1, abs=0.25)
+
+
+def test_prior_one_fails_without_latch_state(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--prior-one")
+    assert result.returncode != 0
+    assert "prior" in result.stderr
