@@ -5,10 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-<<<<<<< HEAD
-=======
 .PHONY: all netlists sim switch-sweep crossing prior-one fit test clean
->>>>>>> offset
 
 all: netlists bench/column.sp
 
