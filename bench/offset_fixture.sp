@@ -48,8 +48,8 @@ csblb sblb 0 3.6f
 * AMPLIFIER, LATCH AND DRIVER
 xsa se sbl sblb outp outn cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 vdd 0 sense_amp
 xlatch outn outp q qb vdd 0 sr_latch
-xdrv q dout vdd 0 out_driver
-cq q 0 1.2f
+xdrv qb dout vdd 0 out_driver
+cq qb 0 1.2f
 xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2
 cdout dout 0 10f
 

@@ -63,10 +63,10 @@ vtbl tbl 0 {vdd}
 vtblb tblb 0 {vdd}
 xsa se sbl sblb outp outn cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 vsa 0 sense_amp
 xlatch outn outp q qb vdd 0 sr_latch
-xdrv q dout vdd 0 out_driver
+xdrv qb dout vdd 0 out_driver
 csbl sbl 0 3.6f
 csblb sblb 0 3.6f
-cq q 0 1.2f
+cq qb 0 1.2f
 
 * DATA OUT LOAD
 xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2

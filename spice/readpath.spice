@@ -17,13 +17,13 @@ xtg tg tbl tblb sbl sblb vdd vss test_gate
 * AMPLIFIER AND OUTPUT
 xsa se sbl sblb outp outn cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 vdd vss sense_amp
 xlatch outn outp q qb vdd vss sr_latch
-xdrv q dout vdd vss out_driver
+xdrv qb dout vdd vss out_driver
 
 * WIRE LOAD
 * sense lines run about 30 um from the muxes past the test gate to the amplifier, 0.12 fF/um
 csbl sbl vss 3.6f
 csblb sblb vss 3.6f
 * latch to driver, about 10 um
-cq q vss 1.2f
+cq qb vss 1.2f
 
 .ends

@@ -8,25 +8,14 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -400 -260 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=mid}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=y}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {small first stage, light load on the latch} 60 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {one inverter from the latch's qb, drives an inv_2 and 10 fF of wire} 60 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=1.8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=mid}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=y}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=y}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=mid}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-T {drives an inv_2 and 10 fF of wire, PMOS wide for an even rising edge at the slow corner} 860 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=3.0 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=mid}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=y}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
