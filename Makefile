@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim switch-sweep crossing test clean
+.PHONY: all netlists sim switch-sweep crossing contribution test clean
 
 all: netlists bench/column.sp
 
@@ -31,6 +31,11 @@ switch-sweep: netlists
 # the weakest read, ss at low supply and 105 C, which sets t_ws; outside CI
 crossing: all
 	signoff sim signoff/readpath.toml column --corner ss_cold --at temp=105
+
+# offset share of every amplifier device with mismatch off, outside CI, one folder per corner
+contribution: netlists
+	signoff sim signoff/readpath.toml contribution --corner tt --samples 0 --out build/signoff/contribution.tt
+	signoff sim signoff/readpath.toml contribution --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
 
 test: all
 	python3 -m pytest -q tests
