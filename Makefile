@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim switch-sweep crossing prior-one fit test clean
+.PHONY: all netlists sim switch-sweep crossing prior-one contribution fit test clean
 
 all: netlists bench/column.sp
 
@@ -36,6 +36,11 @@ crossing: all
 # The top of each *_shift_mv range is the largest difference of that configuration.
 prior-one: netlists
 	signoff sim signoff/readpath.toml prior_one --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8 -j 2 --out build/prior-one
+
+# offset share of every amplifier device with mismatch off, outside CI, one folder per corner
+contribution: netlists
+	signoff sim signoff/readpath.toml contribution --corner tt --samples 0 --out build/signoff/contribution.tt
+	signoff sim signoff/readpath.toml contribution --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
 
 test: all
 	python3 -m pytest -q tests
