@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim switch-sweep crossing test clean
+.PHONY: all netlists layout picture sim switch-sweep crossing test clean
 
-all: netlists bench/column.sp
+all: netlists layout bench/column.sp
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,15 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sense_amp.gds
+
+build/layout/sense_amp.gds: layout/sense_amp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl > build/layout/sense_amp.log 2>&1
 	@test -s $@
 
 bench/column.sp: bench/column_plan.py

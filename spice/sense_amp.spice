@@ -16,14 +16,4 @@ xcfg0 cfg_wl cfg_bl0 cfg_blb0 q0 q0b vdd vss cfg_cell
 xcfg1 cfg_wl cfg_bl1 cfg_blb1 q1 q1b vdd vss cfg_cell
 xgate se q0 q0b q1 q1b en1 en2 rst hdr1_b hdr2_b straight straight_b cross cross_b vdd vss sense_gate
 
-* WIRE LOAD
-* shared outputs run about 20 um over both halves to the latch, 0.12 fF/um
-coutp outp vss 2.4f
-coutn outn vss 2.4f
-* SA2's own nodes are about 10 um to their switches
-cinp2 inp2 vss 1.2f
-cinn2 inn2 vss 1.2f
-coutp2 outp2 vss 1.2f
-coutn2 outn2 vss 1.2f
-
 .ends
