@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bitcell precharge column_mux test_gate sa_half swap_switch sense_gate cfg_cell sr_latch out_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -23,8 +24,13 @@ layout: build/layout/sense_amp.gds
 
 build/layout/sense_amp.gds: layout/sense_amp.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl > build/layout/sense_amp.log 2>&1
-	@test -s $@
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_amp.tcl < /dev/null > build/layout/sense_amp.log 2>&1
+	@test -s $@ || { tail -20 build/layout/sense_amp.log; exit 1; }
+
+# the datasheet's picture of the drawn core, committed
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/sense_amp.gds doc/sense_amp_layout.png
 
 bench/column.sp: bench/column_plan.py
 	python3 bench/column_plan.py > $@

@@ -50,23 +50,23 @@ array set sense_gate {
     M23 {0.42 0.15 1}
     M24 {0.84 0.15 1}
     M25 {0.42 0.15 1}
-    M26 {0.84 0.15 1}
+    M26 {0.42 0.15 1}
     M27 {0.42 0.15 1}
     M28 {0.42 0.15 1}
-    M29 {1.26 0.15 1}
-    M30 {1.26 0.15 1}
+    M29 {0.84 0.15 1}
+    M30 {0.84 0.15 1}
     M31 {0.42 0.15 1}
     M32 {0.42 0.15 1}
-    M33 {1.26 0.15 1}
-    M34 {1.26 0.15 1}
+    M33 {0.84 0.15 1}
+    M34 {0.84 0.15 1}
     M35 {0.42 0.15 1}
     M36 {0.42 0.15 1}
     M37 {0.42 0.15 1}
-    M38 {0.84 0.15 1}
-    M39 {0.84 0.15 1}
-    M40 {0.84 0.15 1}
+    M38 {0.42 0.15 1}
+    M39 {0.42 0.15 1}
+    M40 {0.42 0.15 1}
     M41 {0.42 0.15 1}
-    M42 {1.26 0.15 1}
+    M42 {0.84 0.15 1}
 }
 array set cfg_cell {
     M1 {0.64 0.15 1}
@@ -463,14 +463,13 @@ proc sa_half {unit x0 sign y0} {
     lv m1 $x_v $y_p2 $y_vdd 0.23
     foreach x [list [expr {-2 * $p}] [expr {2 * $p}]] { lv m1 $x $y_p $y_vdd 0.23 }
 
-    # reset and header gates, fed from the outer columns
+    # reset gates to the middle, header gate to the outer column
     foreach m {M11 M9 M10 M12} {
         lgpad ${unit}_$m 0 top
         lv m1 [lgate ${unit}_$m 0] [gy ${unit}_$m top] $y_rst 0.2
         lvia1 [lgate ${unit}_$m 0] $y_rst h h
     }
-    lh m2 $y_rst $sa(x_rst) [lgate ${unit}_M12 0] 0.26
-    lvia2 $sa(x_rst) $y_rst
+    lh m2 $y_rst [lgate ${unit}_M11 0] $sa(x_rst) 0.26
     lgpad ${unit}_M8 0 top
     lvia1 [lgate ${unit}_M8 0] $y_hb h h
     lh m2 $y_hb $sa(x_hdr) 0 0.26
@@ -525,12 +524,14 @@ proc swap_switch {unit x0 sign y_sp} {
     set x_b [expr {([lsd ${unit}_M8 1] + [lsd ${unit}_M4 0]) / 2}]
     lstack $x_a $y_sp h
     lstack $x_b $y_sp h
-    foreach {net y one two} [list ya $y_ya [lsd ${unit}_M1 0] [lsd ${unit}_M7 0] yb $y_yb [lsd ${unit}_M5 1] [lsd ${unit}_M3 1]] {
-        lvia1 $one $y v h
-        lvia1 $two $y v h
-        lh m2 $y $one $two 0.26
-        set sw($unit,$net) [list $one $two $y]
-    }
+    lvia1 [lsd ${unit}_M1 0] $y_ya v h
+    lvia1 [lsd ${unit}_M7 0] $y_ya v h
+    lh m2 $y_ya [lsd ${unit}_M1 0] [lsd ${unit}_M7 0] 0.26
+    lvia1 [lsd ${unit}_M5 1] $y_yb v h
+    lvia1 [lsd ${unit}_M3 1] $y_yb v h
+    lh m2 $y_yb [lsd ${unit}_M5 1] [lsd ${unit}_M3 1] 0.26
+    set sw($unit,ya) [list [lsd ${unit}_M1 0] [lsd ${unit}_M7 0] $y_ya]
+    set sw($unit,yb) [list [lsd ${unit}_M5 1] [lsd ${unit}_M3 1] $y_yb]
 
     # gates: straight on the outer columns, crossed on the inner two
     set y_ppad [gy ${unit}_M2 bottom]
@@ -707,20 +708,24 @@ proc logic_row {unit x0 y0 columns tracks} {
 
 # FLOOR PLAN
 # SA1 and SA2 are mirror images about x = 0, with the sense lines between them.
+# The gates that switch in every read (se_b, en1, en2, rst) sit in a row under
+# the amplifier, next to the tails; decode and configuration cells sit above.
 set x_half 4.5
 set x_sbl -1.0
 set x_sblb -0.35
 set x_inn2 0.35
 set x_inp2 1.0
-set x_rst 8.5
-set x_hdr 9.2
-set x_en 9.9
-set x_vss -10.6
-set x_vdd -11.2
-set x_right 10.3
-set sa(x_rst) [expr {$x_half - $x_rst}]
+set x_hdr 9.1
+set x_vss -10.3
+set x_vdd -10.9
+set x_rst 2.5
+set x_cross -6.2
+set x_straight 6.2
+set x_straight_b 6.85
+set x_cross_b 7.72
+set sa(x_rst) $x_half
 set sa(x_hdr) [expr {$x_half - $x_hdr}]
-set sa(x_en) [expr {$x_half - $x_en}]
+set sa(x_en) -1.0
 set sa(x_inp) [expr {$x_half + $x_sbl}]
 set sa(x_inn) [expr {$x_half + $x_sblb}]
 
@@ -729,12 +734,29 @@ load sense_amp
 drc off
 snap internal
 
+# ENABLE AND RESET ROW
+set l0 [concat \
+    [nor2 {sense_gate M28} {sense_gate M29} hdr1_b {sense_gate M27} {sense_gate M30} se_b en1 e1p] \
+    [inv {sense_gate M25} {sense_gate M26} se se_b] \
+    [inv {sense_gate M17} {sense_gate M18} cross_b cross] \
+    [nor3 {sense_gate M36} {sense_gate M38} en1 {sense_gate M37} {sense_gate M39} en2 {sense_gate M35} {sense_gate M40} se rst_b r1 r2] \
+    [inv {sense_gate M41} {sense_gate M42} rst_b rst] \
+    [nor2 {sense_gate M32} {sense_gate M33} hdr2_b {sense_gate M31} {sense_gate M34} se_b en2 e2p] \
+    [nor2 {sense_gate M19} {sense_gate M21} cross {sense_gate M20} {sense_gate M22} hdr2_b straight st1] \
+    [inv {sense_gate M23} {sense_gate M24} straight straight_b]]
+logic_row l0 -6.0 0 $l0 {se 0 hdr2_b 0 se_b 1 en1 2 en2 2 straight 2 cross 3 hdr1_b 3 cross_b 4 rst_b 5}
+set y_ja [expr {$lrow(l0,y_vdd) + 0.45}]
+set y_je [expr {$y_ja + 0.65}]
+set y_jb [expr {$y_je + 0.65}]
+set y_jd [expr {$y_jb + 0.65}]
+set y_sa [expr {$y_jd + 0.6}]
+
 # SENSE AMPLIFIER
-sa_half sa1 [expr {-$x_half}] 1 0
-sa_half sa2 $x_half -1 0
+sa_half sa1 [expr {-$x_half}] 1 $y_sa
+sa_half sa2 $x_half -1 $y_sa
 frame 0 1
-tap p [expr {$x_vdd - 0.2}] $x_right 0
-hwire m1 $sa(y_vdd) [expr {$x_vdd - 0.2}] $x_right 0.48
+tap p [expr {$x_vdd - 0.2}] 9.8 $y_sa
+hwire m1 $sa(y_vdd) [expr {$x_vdd - 0.2}] 9.8 0.48
 foreach x0 [list [expr {-$x_half}] $x_half] {
     tap n [expr {$x0 - 2.9}] [expr {$x0 + 2.9}] $sa(y_vdd)
 }
@@ -751,7 +773,7 @@ set y_cl [expr {$sw(y_npad) + 0.45}]
 hwire m2 $y_ppad -2.1 7.9 0.26
 hwire m1 $y_cbl -2.1 7.9 0.23
 hwire m2 $sw(y_npad) -2.1 7.9 0.26
-hwire m1 $y_cl -2.1 7.9 0.23
+hwire m1 $y_cl -6.5 7.9 0.23
 foreach x0 [list 0 $x_half] {
     vwire m1 $x0 $y_cbl $y_ppad 0.23
     vwire m1 $x0 $sw(y_npad) $y_cl 0.23
@@ -783,29 +805,32 @@ via2 $x_ya $y_ya
 foreach x [list [expr {$x_half - $sa(x_outp)}] [expr {$x_half - $sa(x_outn)}]] {
     vwire m3 $x $sa(y_p) $y_sp 0.3
 }
-set y_busn [expr {$y_cl + 0.35}]
-set y_busp [expr {$y_busn + 0.65}]
+# The two bus lines run 2.4 um apart, outn over the amplifier and outp under the
+# switches, so that they see almost no coupling between them. outn runs on past
+# its tap, up to the straight control drop, to come near the length of outp.
+set y_busn [expr {$sa(y_vdd) - 1.0}]
+set y_busp [expr {$y_ppad + 0.45}]
 set x_busp [expr {-$x_half + $sa(x_outp)}]
 set x_busn [expr {-$x_half + $sa(x_outn)}]
 vwire m3 $x_busp $sa(y_p) $y_busp 0.3
 vwire m3 $x_busn $sa(y_p) $y_busn 0.3
 via3 $x_busp $y_busp
 via3 $x_busn $y_busn
-set x_tapp 5.5
-set x_tapn 4.5
+set x_tapp 4.6
+set x_tapn 2.8
 lassign $sw(swout,ya) one two y_ya
-vwire m3 $x_tapp $y_ya $y_busp 0.3
+vwire m3 $x_tapp $y_busp $y_ya 0.3
 via2 $x_tapp $y_ya
 via3 $x_tapp $y_busp
 lassign $sw(swout,yb) one two y_yb
-vwire m3 $x_tapn $y_yb $y_busn 0.3
+vwire m3 $x_tapn $y_busn $y_yb 0.3
 via2 $x_tapn $y_yb
 via3 $x_tapn $y_busn
-hwire m4 $y_busp $x_busp $x_tapp 0.3
-hwire m4 $y_busn $x_busp $x_tapp 0.3
+hwire m4 $y_busp [expr {$x_busp - 0.19}] [expr {$x_tapp + 0.19}] 0.3
+hwire m4 $y_busn [expr {$x_busn - 0.19}] [expr {$x_straight - 0.64}] 0.3
 
-# LOGIC
-set y_l1 [expr {$y_busp + 0.2}]
+# DECODE AND CONFIGURATION ROW
+set y_l1 [expr {$y_cl + 0.6}]
 set l1 [concat \
     [pass {cfg_cell M5 0} cfg_wl cfg_bl0 q0] \
     [inv_flipped {cfg_cell M1 0} {cfg_cell M3 0} q0b q0] \
@@ -822,69 +847,62 @@ set l1 [concat \
     [nand2 {sense_gate M14} {sense_gate M16} q0 {sense_gate M13} {sense_gate M15} q1b cross_b c1s]]
 logic_row l1 -7.5 $y_l1 $l1 {q0 0 q0b 1 q1 2 q1b 3 cfg_wl 4 n1 4 n2 4}
 
-set y_j0 [expr {$lrow(l1,y_vdd) + 0.3}]
-set y_j1 [expr {$y_j0 + 0.65}]
-set y_j2 [expr {$y_j1 + 0.65}]
-set y_j3 [expr {$y_j2 + 0.65}]
-set y_l2 [expr {$lrow(l1,y_vdd) + 1.6}]
-set l2 [concat \
-    [nor2 {sense_gate M28} {sense_gate M29} hdr1_b {sense_gate M27} {sense_gate M30} se_b en1 e1p] \
-    [inv {sense_gate M25} {sense_gate M26} se se_b] \
-    [nor2 {sense_gate M32} {sense_gate M33} hdr2_b {sense_gate M31} {sense_gate M34} se_b en2 e2p] \
-    [nor3 {sense_gate M36} {sense_gate M38} en1 {sense_gate M37} {sense_gate M39} en2 {sense_gate M35} {sense_gate M40} se rst_b r1 r2] \
-    [inv {sense_gate M41} {sense_gate M42} rst_b rst] \
-    [inv {sense_gate M17} {sense_gate M18} cross_b cross] \
-    [nor2 {sense_gate M19} {sense_gate M21} cross {sense_gate M20} {sense_gate M22} hdr2_b straight st1] \
-    [inv {sense_gate M23} {sense_gate M24} straight straight_b]]
-logic_row l2 -6.0 $y_l2 $l2 {se 0 se_b 1 cross 1 en1 2 rst_b 2 straight 2 hdr1_b 3 en2 3 cross_b 3 hdr2_b 4}
-
 # BETWEEN THE ROWS
-# Signals cross between the logic rows, the switch band and the outer columns
-# on fourth metal, so that the third-metal drops never meet.
-proc drop {x_from y_from y_jog x_to y_to} {
+# Long runs that pass over the amplifier go on fourth metal.
+proc jog {x_from y_from y_jog x_to} {
     vwire m3 $x_from $y_from $y_jog 0.3
     via3 $x_from $y_jog
-    hwire m4 $y_jog $x_from $x_to 0.3
-    via3 $x_to $y_jog
-    vwire m3 $x_to $y_jog $y_to 0.3
+    hwire m4 $y_jog [expr {min($x_from, $x_to) - 0.19}] [expr {max($x_from, $x_to) + 0.19}] 0.38
 }
-drop $lrow(l1,hdr1_b) $lrow(l1,y_p) $y_j0 [expr {-$x_hdr}] $lrow(l2,track,hdr1_b)
-drop $lrow(l1,hdr2_b) $lrow(l1,y_p) $y_j0 $x_hdr $lrow(l2,track,hdr2_b)
-vwire m3 [expr {-$x_hdr}] $sa(y_hb) $y_j0 0.3
-vwire m3 $x_hdr $sa(y_hb) $y_j0 0.3
-foreach {x net} [list [expr {-$x_hdr}] hdr1_b $x_hdr hdr2_b] {
-    set y $lrow(l2,track,$net)
+
+# a fourth-metal wire landing on second metal
+proc land {x y} {
+    via3 $x $y
     via2 $x $y
-    hwire m2 $y $x [lindex [dict get $lrow(l2,pins) $net] 0] 0.28
+    pad m3 $x $y 0.38 0.64
 }
-set x_cb $lrow(l1,cross_b)
-vwire m3 $x_cb $y_cbl $lrow(l2,track,cross_b) 0.3
-stack $x_cb $y_cbl h
-via2 $x_cb $lrow(l2,track,cross_b)
-hwire m2 $lrow(l2,track,cross_b) [lindex [dict get $lrow(l2,pins) cross_b] 0] $x_cb 0.28
 
-drop $lrow(l2,straight) $lrow(l2,y_n) $y_j1 3.8 $sw(y_npad)
-via2 3.8 $sw(y_npad)
-drop $lrow(l2,cross) $lrow(l2,y_n) $y_j2 0.7 $y_cl
-stack 0.7 $y_cl h
-drop $lrow(l2,straight_b) $lrow(l2,y_n) $y_j3 6.9 $y_ppad
-via2 6.9 $y_ppad
+# enables and reset, up from the row below
+vwire m3 $lrow(l0,en1) $lrow(l0,y_p) $sa(y_tpad) 0.3
+jog $lrow(l0,en2) $lrow(l0,y_p) $y_ja [expr {$x_half - $sa(x_en)}]
+via3 [expr {$x_half - $sa(x_en)}] $y_ja
+vwire m3 [expr {$x_half - $sa(x_en)}] $y_ja $sa(y_tpad) 0.3
+jog $lrow(l0,rst) $lrow(l0,y_p) $y_jb $x_rst
+vwire m4 $x_rst [expr {$y_jb - 0.15}] $sa(y_rst) 0.3
+land $x_rst $sa(y_rst)
 
-# enables and reset down the outer columns
-set y_en $lrow(l2,track,en1)
-hwire m2 $y_en [expr {-$x_en}] $lrow(l2,en1) 0.28
-via2 [expr {-$x_en}] $y_en
-vwire m3 [expr {-$x_en}] $sa(y_tpad) $y_en 0.3
-set y_j4 [expr {$lrow(l2,y_vdd) + 0.5}]
-set y_j5 [expr {$y_j4 + 0.65}]
-drop $lrow(l2,en2) $lrow(l2,y_p) $y_j4 $x_en $sa(y_tpad)
-vwire m3 $lrow(l2,rst) $lrow(l2,y_p) $y_j5 0.3
-hwire m4 $y_j5 [expr {-$x_rst}] $x_rst 0.3
-foreach x [list [expr {-$x_rst}] $lrow(l2,rst) $x_rst] { via3 $x $y_j5 }
-foreach x [list [expr {-$x_rst}] $x_rst] { vwire m3 $x $sa(y_rst) $y_j5 0.3 }
+# switch controls: cross_b from the decode row, the others from below
+jog $lrow(l0,straight) $lrow(l0,y_p) $y_jd $x_straight
+vwire m4 $x_straight [expr {$y_jd - 0.15}] $sw(y_npad) 0.3
+land $x_straight $sw(y_npad)
+jog $lrow(l0,straight_b) $lrow(l0,y_p) $y_je $x_straight_b
+vwire m4 $x_straight_b [expr {$y_je - 0.15}] $y_ppad 0.3
+land $x_straight_b $y_ppad
+jog $lrow(l0,cross) $lrow(l0,y_p) $y_ja $x_cross
+vwire m4 $x_cross [expr {$y_ja - 0.15}] $y_cl 0.3
+land $x_cross $y_cl
+via1 $x_cross $y_cl h h
+vwire m3 $x_cross_b $y_cbl $lrow(l1,y_n) 0.3
+stack $x_cross_b $y_cbl h
+via3 $x_cross_b $y_cbl
+vwire m4 $x_cross_b $lrow(l0,track,cross_b) $y_cbl 0.3
+land $x_cross_b $lrow(l0,track,cross_b)
+hwire m2 $lrow(l0,track,cross_b) [lindex [dict get $lrow(l0,pins) cross_b] 0] $x_cross_b 0.28
+
+# header controls down the outer columns
+set y_jt [expr {$lrow(l1,y_vdd) + 0.5}]
+foreach {net x track} [list hdr1_b [expr {-$x_hdr}] hdr1_b hdr2_b $x_hdr hdr2_b] {
+    jog $lrow(l1,$net) $lrow(l1,y_p) $y_jt $x
+    via3 $x $y_jt
+    set y $lrow(l0,track,$track)
+    vwire m3 $x $y $y_jt 0.3
+    via2 $x $y
+    set pins [dict get $lrow(l0,pins) $net]
+    hwire m2 $y $x [expr {$x < 0 ? [lindex $pins 0] : [lindex $pins end]}] 0.28
+}
 
 # SUPPLIES
-foreach {net x rails} [list vss $x_vss [list 0 $y_l1 $y_l2] vdd $x_vdd [list $sa(y_vdd) $lrow(l1,y_vdd) $lrow(l2,y_vdd)]] {
+foreach {net x rails} [list vss $x_vss [list 0 $y_sa $y_l1] vdd $x_vdd [list $lrow(l0,y_vdd) $sa(y_vdd) $lrow(l1,y_vdd)]] {
     vwire m2 $x [lindex $rails 0] [lindex $rails end] 0.4
     foreach y $rails {
         hwire m1 $y [expr {$x_vdd - 0.2}] -6.0 0.48
@@ -897,8 +915,8 @@ foreach {net x rails} [list vss $x_vss [list 0 $y_l1 $y_l2] vdd $x_vdd [list $sa
 label_at sbl m3 $x_sbl [expr {$sa(y_inp) + 0.5}]
 label_at sblb m3 $x_sblb [expr {$sa(y_inn) + 0.5}]
 label_at outp m4 [expr {$x_busp + 0.5}] $y_busp
-label_at outn m4 [expr {$x_busp + 0.5}] $y_busn
-label_at se m2 [lindex [dict get $lrow(l2,pins) se] 0] $lrow(l2,track,se)
+label_at outn m4 [expr {$x_busn + 0.5}] $y_busn
+label_at se m2 [lindex [dict get $lrow(l0,pins) se] 0] $lrow(l0,track,se)
 label_at cfg_wl m2 [lindex [dict get $lrow(l1,pins) cfg_wl] 0] $lrow(l1,track,cfg_wl)
 foreach net {cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1} { label_at $net m1 $lrow(l1,$net) $lrow(l1,y_n) }
 
