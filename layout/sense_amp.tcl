@@ -153,7 +153,9 @@ proc mos {name kind size x y pads} {
     # the generator centres the cell's box, not the gate, when one contact row is missing
     set contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
     set reach [expr {$contact + 0.165 - 0.13}]
-    set shift [expr {$pads eq "top" ? $reach / 2 : ($pads eq "bottom" ? -$reach / 2 : 0)}]
+    set half [expr {ceil($reach * 100 - 1e-6) / 200.0}]
+    set shift [expr {$pads eq "top" ? $half : ($pads eq "bottom" ? -$half : 0)}]
+    set y [snapped $y]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snapped $x]um [snapped [expr {$y + $shift}]]um
     identify $name
@@ -285,7 +287,7 @@ proc sa_half {unit x0 sign y0} {
 
     # TAIL
     set tail_f [expr {double($tail_w) / $tail_nf}]
-    set y_t [expr {$y0 + 0.5 + $tail_f / 2}]
+    set y_t [snapped [expr {$y0 + 0.5 + $tail_f / 2}]]
     lmos ${unit}_M1 nfet $sa_half(M1) 0 $y_t top
     set y_tpad [gy ${unit}_M1 top]
     set y_tb [expr {$y_tpad + 0.385}]
@@ -304,7 +306,7 @@ proc sa_half {unit x0 sign y0} {
     lstack $sa(x_en) $y_tpad h
 
     # INPUT PAIR: A B B A with A = M2 (inp) and B = M3 (inn), dummies apart
-    set y_i [expr {$y_tb + 0.27 + $in_f / 2}]
+    set y_i [snapped [expr {$y_tb + 0.27 + $in_f / 2}]]
     set row ${unit}_IN
     lmos $row nfet [list [expr {4 * $in_f}] $in_l 4] 0 $y_i top
     set pi [dev $row pitch]
@@ -330,9 +332,9 @@ proc sa_half {unit x0 sign y0} {
     # INNER NODES
     # xp sits at the ends of the input row and in the middle of the latch row,
     # xn the other way round, so both nodes carry the same diffusion.
-    set y_c1 [expr {$y_inn + 0.45}]
+    set y_c1 [expr {$y_inn + 0.9}]
     set y_c2 [expr {$y_c1 + 0.7}]
-    set y_l [expr {$y_c2 + $latch_f / 2 + 0.5}]
+    set y_l [snapped [expr {$y_c2 + $latch_f / 2 + 0.5}]]
     set left ${unit}_LL
     set middle ${unit}_LM
     set right ${unit}_LR
@@ -377,8 +379,7 @@ proc sa_half {unit x0 sign y0} {
     lgpad $right 0 top
 
     set y_o1 [expr {$y_lpad + 0.45}]
-    set y_o2 [expr {$y_o1 + 0.45}]
-    set y_xr [expr {$y_o2 + 0.45}]
+    set y_o2 [expr {$y_o1 + 0.9}]
     set x_b $x_e
     set x_out [expr {$x_e - $pl / 2}]
     foreach x [list [lsd $middle 0] [lsd $middle 2]] {
@@ -398,7 +399,7 @@ proc sa_half {unit x0 sign y0} {
     lv m1 0 $y_lpad $y_o2 0.2
     lvia1 0 $y_o2 v h
     lh m2 $y_o2 [expr {-$x_out}] $x_out 0.26
-    lv m3 0 $y_c2 $y_xr 0.3
+    lv m3 0 $y_c2 $y_l 0.3
 
     # PMOS ROW: M11 M9 M7 M6 M10 M12, the resets outside the latch pair
     set p_f 0
@@ -410,10 +411,13 @@ proc sa_half {unit x0 sign y0} {
         set p_l [expr {max($p_l, $l)}]
     }
     set p [expr {$p_l + 0.58 + 0.27}]
-    set y_p [expr {$y_xr + 0.55 + $p_f / 2}]
+    set y_p [snapped [expr {$y_o2 + 0.55 + $p_f / 2}]]
+    # the inner-node resets sit further out, so that their drops clear the latch row
     set k 0
     foreach {m pads} {M11 top M9 top M7 bottom M6 bottom M10 top M12 top} {
-        lmos ${unit}_$m pfet $sa_half($m) [expr {($k - 2.5) * $p}] $y_p $pads
+        set x [expr {($k - 2.5) * $p}]
+        if {$m in {M11 M12}} { set x [expr {$x + ($x < 0 ? -0.4 : 0.4)}] }
+        lmos ${unit}_$m pfet $sa_half($m) $x $y_p $pads
         incr k
     }
     set bars [list M11 1 M9 0 vdd  M9 1 M7 0 outp  M7 1 M6 0 hdr  M6 1 M10 0 outn  M10 1 M12 0 vdd]
@@ -436,24 +440,23 @@ proc sa_half {unit x0 sign y0} {
     lv m1 [lgate ${unit}_M6 0] [gy ${unit}_M6 bottom] $y_o2 0.2
     lvia1 [lgate ${unit}_M6 0] $y_o2 v h
 
-    # resets of the inner nodes
+    # resets of the inner nodes, each down to its node's track
     set x_rp [lsd ${unit}_M11 0]
     lstack $x_rp $y_p
-    lv m3 $x_rp $y_xr $y_p 0.3
-    lvia2 $x_rp $y_xr
-    lh m2 $y_xr $x_rp 0 0.28
-    lvia2 0 $y_xr
+    lv m3 $x_rp $y_c2 $y_p 0.3
+    lvia2 $x_rp $y_c2
+    lh m2 $y_c2 $x_rp [lsd $row 0] 0.28
     set x_rn [lsd ${unit}_M12 1]
     lstack $x_rn $y_p
-    lv m3 $x_rn $y_xr $y_p 0.3
-    lv m3 $x_qv $y_l $y_xr 0.3
-    lh m3 $y_xr [expr {$x_qv - 0.15}] [expr {$x_rn + 0.15}] 0.3
+    lv m3 $x_rn $y_c1 $y_p 0.3
+    lvia2 $x_rn $y_c1
+    lh m2 $y_c1 $x_qv $x_rn 0.28
 
     # header in its own row above the latch pair
     lassign $sa_half(M8) w8 l8 nf8
     if {$nf8 != 1} { error "sa_half M8 is drawn with one finger" }
     set y_rst [expr {$y_p + $p_f / 2 + 0.32}]
-    set y_p2 [expr {$y_p + $p_f / 2 + 0.3 + $w8 / 2.0}]
+    set y_p2 [snapped [expr {$y_p + $p_f / 2 + 0.3 + $w8 / 2.0}]]
     lmos ${unit}_M8 pfet $sa_half(M8) 0 $y_p2 top
     set y_hb [gy ${unit}_M8 top]
     set y_vdd [expr {$y_hb + 0.52}]
@@ -476,7 +479,7 @@ proc sa_half {unit x0 sign y0} {
     lvia2 $sa(x_hdr) $y_hb
 
     # nwell over both PMOS rows
-    lrect nwell [expr {-3 * $p - 0.1}] [expr {$y_p - $p_f / 2 - 0.3}] [expr {3 * $p + 0.1}] [expr {$y_vdd + 0.5}]
+    lrect nwell [expr {-3 * $p - 0.5}] [expr {$y_p - $p_f / 2 - 0.6}] [expr {3 * $p + 0.5}] [expr {$y_vdd + 0.5}]
 
     foreach name {y_t y_tpad y_i y_inp y_inn y_l y_p y_rst y_hb y_vdd x_q p} {
         set sa($name) [set $name]
@@ -504,7 +507,7 @@ proc swap_switch {unit x0 sign y_sp} {
     }
     set y_ya [expr {$y_sp + $p_w / 2 + 0.3}]
     set y_yb [expr {$y_ya + 0.45}]
-    set y_sn [expr {$y_yb + 0.3 + $n_w / 2}]
+    set y_sn [snapped [expr {$y_yb + 0.3 + $n_w / 2}]]
     foreach {t n p x left right} $gates {
         lmos ${unit}_$p pfet $swap_switch($p) $x $y_sp bottom
         lmos ${unit}_$n nfet $swap_switch($n) $x $y_sn top
@@ -586,11 +589,11 @@ proc logic_row {unit x0 y0 columns tracks} {
         if {$n ne ""} { set n_w [expr {max($n_w, [lindex [size_of $n] 0])}] }
         if {$p ne ""} { set p_w [expr {max($p_w, [lindex [size_of $p] 0])}] }
     }
-    set y_n [expr {$y0 + 0.5 + $n_w / 2}]
+    set y_n [snapped [expr {$y0 + 0.5 + $n_w / 2}]]
     set y_track0 [expr {$y_n + $n_w / 2 + 0.275 + 0.115 + 0.14 + 0.14}]
     set count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
     set lrow($unit,x1) [expr {$x0 + ([llength $columns] - 1) * $pitch}]
-    set y_p [expr {$y_track0 + ($count - 1) * 0.45 + 0.14 + 0.14 + 0.115 + 0.32 + $p_w / 2}]
+    set y_p [snapped [expr {$y_track0 + ($count - 1) * 0.45 + 0.14 + 0.14 + 0.115 + 0.32 + $p_w / 2}]]
     set y_vdd [expr {$y_p + $p_w / 2 + 0.5}]
 
     # DEVICES AND GATE WIRES
@@ -710,19 +713,20 @@ proc logic_row {unit x0 y0 columns tracks} {
 # SA1 and SA2 are mirror images about x = 0, with the sense lines between them.
 # The gates that switch in every read (se_b, en1, en2, rst) sit in a row under
 # the amplifier, next to the tails; decode and configuration cells sit above.
-set x_half 4.5
+set x_half 4.8
 set x_sbl -1.0
 set x_sblb -0.35
 set x_inn2 0.35
 set x_inp2 1.0
-set x_hdr 9.1
-set x_vss -10.3
-set x_vdd -10.9
-set x_rst 2.5
-set x_cross -6.2
-set x_straight 6.2
-set x_straight_b 6.85
-set x_cross_b 7.72
+set x_hdr [expr {$x_half + 4.6}]
+set x_vss [expr {-$x_half - 5.6}]
+set x_vdd [expr {$x_vss - 0.6}]
+set x_right [expr {$x_half + 5.3}]
+set x_rst [expr {$x_half - 2.0}]
+set x_cross -6.7
+set x_straight 6.5
+set x_straight_b 7.2
+set x_l1 -7.3
 set sa(x_rst) $x_half
 set sa(x_hdr) [expr {$x_half - $x_hdr}]
 set sa(x_en) -1.0
@@ -744,19 +748,19 @@ set l0 [concat \
     [nor2 {sense_gate M32} {sense_gate M33} hdr2_b {sense_gate M31} {sense_gate M34} se_b en2 e2p] \
     [nor2 {sense_gate M19} {sense_gate M21} cross {sense_gate M20} {sense_gate M22} hdr2_b straight st1] \
     [inv {sense_gate M23} {sense_gate M24} straight straight_b]]
-logic_row l0 -6.0 0 $l0 {se 0 hdr2_b 0 se_b 1 en1 2 en2 2 straight 2 cross 3 hdr1_b 3 cross_b 4 rst_b 5}
-set y_ja [expr {$lrow(l0,y_vdd) + 0.45}]
-set y_je [expr {$y_ja + 0.65}]
-set y_jb [expr {$y_je + 0.65}]
-set y_jd [expr {$y_jb + 0.65}]
+logic_row l0 [expr {-$x_half + $sa(x_en) - 0.5}] 0 $l0 {se 0 hdr2_b 0 se_b 1 en1 2 en2 2 straight 2 cross 3 hdr1_b 3 cross_b 4 rst_b 5}
+set y_je [expr {$lrow(l0,y_vdd) + 0.45}]
+set y_ja [expr {$y_je + 0.7}]
+set y_jb [expr {$y_ja + 0.7}]
+set y_jd [expr {$y_jb + 0.7}]
 set y_sa [expr {$y_jd + 0.6}]
 
 # SENSE AMPLIFIER
 sa_half sa1 [expr {-$x_half}] 1 $y_sa
 sa_half sa2 $x_half -1 $y_sa
 frame 0 1
-tap p [expr {$x_vdd - 0.2}] 9.8 $y_sa
-hwire m1 $sa(y_vdd) [expr {$x_vdd - 0.2}] 9.8 0.48
+tap p [expr {$x_vdd - 0.2}] $x_right $y_sa
+hwire m1 $sa(y_vdd) [expr {$x_vdd - 0.2}] $x_right 0.48
 foreach x0 [list [expr {-$x_half}] $x_half] {
     tap n [expr {$x0 - 2.9}] [expr {$x0 + 2.9}] $sa(y_vdd)
 }
@@ -770,15 +774,15 @@ swap_switch swin 0 1 $y_sp
 swap_switch swout $x_half -1 $y_sp
 frame 0 1
 set y_cl [expr {$sw(y_npad) + 0.45}]
-hwire m2 $y_ppad -2.1 7.9 0.26
-hwire m1 $y_cbl -2.1 7.9 0.23
-hwire m2 $sw(y_npad) -2.1 7.9 0.26
-hwire m1 $y_cl -6.5 7.9 0.23
+hwire m2 $y_ppad -2.1 [expr {$x_straight_b + 0.3}] 0.26
+hwire m1 $y_cbl -2.1 8.2 0.23
+hwire m2 $sw(y_npad) -2.1 [expr {$x_straight + 0.3}] 0.26
+hwire m1 $y_cl [expr {$x_cross - 0.3}] [expr {$x_half + 0.5}] 0.23
 foreach x0 [list 0 $x_half] {
     vwire m1 $x0 $y_cbl $y_ppad 0.23
     vwire m1 $x0 $sw(y_npad) $y_cl 0.23
 }
-rect nwell -2.4 [expr {$sa(y_vdd) - 0.5}] 7.2 [expr {$y_sp + $p_w / 2 + 0.4}]
+rect nwell [expr {-$x_half - 3.5}] [expr {$sa(y_vdd) - 0.5}] [expr {$x_half + 3.5}] [expr {$y_sp + $p_w / 2 + 0.4}]
 
 # sense lines and SA2's inputs
 set y_j2 $sa(y_vdd)
@@ -816,8 +820,8 @@ vwire m3 $x_busp $sa(y_p) $y_busp 0.3
 vwire m3 $x_busn $sa(y_p) $y_busn 0.3
 via3 $x_busp $y_busp
 via3 $x_busn $y_busn
-set x_tapp 4.6
-set x_tapn 2.8
+set x_tapp [expr {$x_half + 0.1}]
+set x_tapn [expr {$x_half - 1.7}]
 lassign $sw(swout,ya) one two y_ya
 vwire m3 $x_tapp $y_busp $y_ya 0.3
 via2 $x_tapp $y_ya
@@ -845,7 +849,7 @@ set l1 [concat \
     [nand2 {sense_gate M8} {sense_gate M10} q0b {sense_gate M7} {sense_gate M9} q1 n2 n2s] \
     [inv {sense_gate M11} {sense_gate M12} n2 hdr2_b] \
     [nand2 {sense_gate M14} {sense_gate M16} q0 {sense_gate M13} {sense_gate M15} q1b cross_b c1s]]
-logic_row l1 -7.5 $y_l1 $l1 {q0 0 q0b 1 q1 2 q1b 3 cfg_wl 4 n1 4 n2 4}
+logic_row l1 $x_l1 $y_l1 $l1 {q0 0 q0b 1 q1 2 q1b 3 cfg_wl 4 n1 4 n2 4}
 
 # BETWEEN THE ROWS
 # Long runs that pass over the amplifier go on fourth metal.
@@ -882,6 +886,7 @@ jog $lrow(l0,cross) $lrow(l0,y_p) $y_ja $x_cross
 vwire m4 $x_cross [expr {$y_ja - 0.15}] $y_cl 0.3
 land $x_cross $y_cl
 via1 $x_cross $y_cl h h
+set x_cross_b $lrow(l1,cross_b)
 vwire m3 $x_cross_b $y_cbl $lrow(l1,y_n) 0.3
 stack $x_cross_b $y_cbl h
 via3 $x_cross_b $y_cbl
