@@ -472,7 +472,7 @@ proc sa_half {unit x0 sign y0} {
         lv m1 [lgate ${unit}_$m 0] [gy ${unit}_$m top] $y_rst 0.2
         lvia1 [lgate ${unit}_$m 0] $y_rst h h
     }
-    lh m2 $y_rst [lgate ${unit}_M11 0] $sa(x_rst) 0.26
+    lh m2 $y_rst [lgate ${unit}_M11 0] $sa(x_rst) 0.14
     lgpad ${unit}_M8 0 top
     lvia1 [lgate ${unit}_M8 0] $y_hb h h
     lh m2 $y_hb $sa(x_hdr) 0 0.26
@@ -577,8 +577,9 @@ proc size_of {key} {
 }
 
 # Draws the row with its first column at x0 and its vss rail at y0. tracks maps
-# each net that needs a horizontal wire to its track, counted upwards.
-proc logic_row {unit x0 y0 columns tracks} {
+# each net that needs a horizontal wire to its track, counted upwards, and the
+# tracks are spacing apart.
+proc logic_row {unit x0 y0 columns tracks {spacing 0.45}} {
     global lrow
     frame 0 1
     set pitch 1.0
@@ -593,7 +594,7 @@ proc logic_row {unit x0 y0 columns tracks} {
     set y_track0 [expr {$y_n + $n_w / 2 + 0.275 + 0.115 + 0.14 + 0.14}]
     set count [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
     set lrow($unit,x1) [expr {$x0 + ([llength $columns] - 1) * $pitch}]
-    set y_p [snapped [expr {$y_track0 + ($count - 1) * 0.45 + 0.14 + 0.14 + 0.115 + 0.32 + $p_w / 2}]]
+    set y_p [snapped [expr {$y_track0 + ($count - 1) * $spacing + 0.14 + 0.14 + 0.115 + 0.32 + $p_w / 2}]]
     set y_vdd [expr {$y_p + $p_w / 2 + 0.5}]
 
     # DEVICES AND GATE WIRES
@@ -618,7 +619,7 @@ proc logic_row {unit x0 y0 columns tracks} {
             set top_y [gy $name bottom]
             foreach net $p_nets j {0 1} { lappend strips [list p $k [sd $name $j] $net [dev $name w]] }
         }
-        if {$top_y eq ""} { set top_y [expr {$y_track0 + [dict get $tracks $gate] * 0.45}] }
+        if {$top_y eq ""} { set top_y [expr {$y_track0 + [dict get $tracks $gate] * $spacing}] }
         vwire m1 $x $bottom_y $top_y 0.29
         dict lappend pins $gate $x
         incr k
@@ -672,7 +673,7 @@ proc logic_row {unit x0 y0 columns tracks} {
         dict set ends $net [list $x_v $ys]
     }
     dict for {net track} $tracks {
-        set y [expr {$y_track0 + $track * 0.45}]
+        set y [expr {$y_track0 + $track * $spacing}]
         set xs {}
         set ys [list $y]
         if {[dict exists $ends $net]} {
@@ -722,7 +723,7 @@ set x_hdr [expr {$x_half + 4.6}]
 set x_vss [expr {-$x_half - 5.6}]
 set x_vdd [expr {$x_vss - 0.6}]
 set x_right [expr {$x_half + 5.3}]
-set x_rst [expr {$x_half - 2.0}]
+set x_rst [expr {$x_half - 2.1}]
 set x_cross -6.7
 set x_straight 6.5
 set x_straight_b 7.2
@@ -748,7 +749,7 @@ set l0 [concat \
     [nor2 {sense_gate M32} {sense_gate M33} hdr2_b {sense_gate M31} {sense_gate M34} se_b en2 e2p] \
     [nor2 {sense_gate M19} {sense_gate M21} cross {sense_gate M20} {sense_gate M22} hdr2_b straight st1] \
     [inv {sense_gate M23} {sense_gate M24} straight straight_b]]
-logic_row l0 [expr {-$x_half + $sa(x_en) - 0.5}] 0 $l0 {se 0 hdr2_b 0 se_b 1 en1 2 en2 2 straight 2 cross 3 hdr1_b 3 cross_b 4 rst_b 5}
+logic_row l0 [expr {-$x_half + $sa(x_en) - 0.5}] 0 $l0 {en1 0 rst_b 0 straight 0 se 1 hdr2_b 1 hdr1_b 2 en2 2 cross 3 cross_b 4 se_b 5} 0.6
 set y_je [expr {$lrow(l0,y_vdd) + 0.45}]
 set y_ja [expr {$y_je + 0.7}]
 set y_jb [expr {$y_ja + 0.7}]
