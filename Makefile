@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture sim switch-sweep crossing test clean
+.PHONY: all netlists layout picture sim switch-sweep crossing prior-one fit test clean
 
 all: netlists layout bench/column.sp
 
@@ -47,6 +47,11 @@ switch-sweep: netlists
 crossing: all
 	signoff sim signoff/readpath.toml column --corner ss_cold --at temp=105
 
+# trip after a 1 against the trip after a 0, 8 seeds at every corner, outside CI
+# The top of each *_shift_mv range is the largest difference of that configuration.
+prior-one: netlists
+	signoff sim signoff/readpath.toml prior_one --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8 -j 2 --out build/prior-one
+
 test: all
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
@@ -55,3 +60,10 @@ test: all
 
 clean:
 	rm -rf build
+
+# sub-unit sigmas and the linear fit of the combined trips on the sub-units, outside CI
+FIT_CORNER ?= ff_hot
+FIT_SAMPLES ?= 300
+fit: all
+	signoff sim signoff/readpath.toml offset --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
+	python3 bench/fit.py build/signoff/fit/spec/offset $(FIT_CORNER)
