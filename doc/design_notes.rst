@@ -86,6 +86,36 @@ Benches
 - ``.ic`` on the latch took no brace expression, and the latch output is the
   top-level node ``q``.
 
+Drawn core
+----------
+
+The first cut of ``layout/sense_amp.tcl`` passes DRC, LVS and its planted
+fault, and works at tt, ff_hot and fs_hot, but it carries 157 fF of wiring.
+Sense runs of the extracted core (``signoff sim signoff/sense_amp.toml sense``,
+and the same deck with the wiring capacitors of chosen nets removed or scaled,
+outside the project) gave:
+
+- With all wiring removed, ss_cold reads in 0.78 to 0.91 ns, close to the
+  schematic's 0.80 to 0.94 ns. With every wiring capacitor at 0.7 times its
+  value the worst read is 1.25 ns, and at 0.5 times 1.15 ns, so this floor plan
+  needs its switching nets at about half their present wiring to meet 1.2 ns.
+- At ss_cold and sf_cold SA1 alone and SA2 alone stop following the input.
+  After a decision rst falls 1.48 ns after se, against 0.70 ns on the
+  schematic, because the three 0.42 um pull-ups of rst_b and the 0.42 um rst
+  inverter drive 3.3 fF and 8 fF of wire, and outp then starts the next
+  decision 0.2 V below outn. Removing the wiring of rst_b alone, of rst alone
+  or of the four output nodes alone each brings the reads back, at 1.06 to
+  1.48 ns.
+- The first cut put the enable and reset gates in the top row, 20 um from the
+  tails, with 15 fF on rst, and failed at ss_cold in every configuration. They
+  now sit in a row under the amplifier.
+- The two output bus lines first ran side by side and gave 3.6 fF between outp
+  and outn. They now run 2.4 um apart, which leaves 2.2 fF, of which 1.5 fF is
+  inside each sub-unit's latch.
+- The decision energy at tt is 407 fJ against 231 fJ on the schematic: the
+  output, inner, enable and reset nets, which all switch in a decision, carry
+  about 70 fF of wiring together.
+
 Runs outside CI
 ---------------
 

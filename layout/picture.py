@@ -1,4 +1,3 @@
-"""Render the drawn amplifier core to a PNG for the datasheet."""
 import os
 import sys
 

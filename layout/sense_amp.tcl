@@ -150,7 +150,8 @@ proc mos {name kind size x y pads} {
     dict set params botc [expr {$pads ne "top"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 {*}$params]
 
-    # the generator centres the cell's box, not the gate, when one contact row is missing
+    # Shift the cell by half the missing contact row, because the generator centres
+    # the cell's box and not the gate when one row of poly contacts is left out.
     set contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
     set reach [expr {$contact + 0.165 - 0.13}]
     set half [expr {ceil($reach * 100 - 1e-6) / 200.0}]
@@ -305,7 +306,7 @@ proc sa_half {unit x0 sign y0} {
     lh m1 $y_tpad $sa(x_en) [lgate ${unit}_M1 [expr {$tail_nf - 1}]] 0.23
     lstack $sa(x_en) $y_tpad h
 
-    # INPUT PAIR: A B B A with A = M2 (inp) and B = M3 (inn), dummies apart
+    # INPUT PAIR, A B B A (A = M2 on inp, B = M3 on inn), dummies apart
     set y_i [snapped [expr {$y_tb + 0.27 + $in_f / 2}]]
     set row ${unit}_IN
     lmos $row nfet [list [expr {4 * $in_f}] $in_l 4] 0 $y_i top
@@ -371,7 +372,7 @@ proc sa_half {unit x0 sign y0} {
     lvia2 0 $y_c2
     lstack 0 $y_l
 
-    # LATCH NMOS: B | A A | B, A = M4 (gate outp), B = M5 (gate outn)
+    # LATCH NMOS, B | A A | B (A = M4 gated by outp, B = M5 gated by outn)
     lgpad $middle 0 top
     lgpad $middle 1 top
     lh m1 $y_lpad [lgate $middle 0] [lgate $middle 1] 0.23
@@ -401,7 +402,7 @@ proc sa_half {unit x0 sign y0} {
     lh m2 $y_o2 [expr {-$x_out}] $x_out 0.26
     lv m3 0 $y_c2 $y_l 0.3
 
-    # PMOS ROW: M11 M9 M7 M6 M10 M12, the resets outside the latch pair
+    # PMOS ROW, M11 M9 M7 M6 M10 M12 with the resets outside the latch pair
     set p_f 0
     set p_l 0
     foreach m {M6 M7 M9 M10 M11 M12} {
@@ -536,7 +537,7 @@ proc swap_switch {unit x0 sign y_sp} {
     set sw($unit,ya) [list [lsd ${unit}_M1 0] [lsd ${unit}_M7 0] $y_ya]
     set sw($unit,yb) [list [lsd ${unit}_M5 1] [lsd ${unit}_M3 1] $y_yb]
 
-    # gates: straight on the outer columns, crossed on the inner two
+    # straight gates on the outer columns, crossed on the inner two
     set y_ppad [gy ${unit}_M2 bottom]
     set y_npad [gy ${unit}_M1 top]
     foreach {one two} {M2 M4 M1 M3} { foreach m [list $one $two] { lvia1 [lgate ${unit}_$m 0] [gy ${unit}_$m [expr {$m in {M2 M4} ? "bottom" : "top"}]] h h } }
@@ -713,7 +714,7 @@ proc logic_row {unit x0 y0 columns tracks {spacing 0.45}} {
 # FLOOR PLAN
 # SA1 and SA2 are mirror images about x = 0, with the sense lines between them.
 # The gates that switch in every read (se_b, en1, en2, rst) sit in a row under
-# the amplifier, next to the tails; decode and configuration cells sit above.
+# the amplifier, next to the tails. Decode and configuration cells sit above.
 set x_half 4.8
 set x_sbl -1.0
 set x_sblb -0.35
@@ -876,7 +877,7 @@ jog $lrow(l0,rst) $lrow(l0,y_p) $y_jb $x_rst
 vwire m4 $x_rst [expr {$y_jb - 0.15}] $sa(y_rst) 0.3
 land $x_rst $sa(y_rst)
 
-# switch controls: cross_b from the decode row, the others from below
+# switch controls, cross_b from the decode row and the others from below
 jog $lrow(l0,straight) $lrow(l0,y_p) $y_jd $x_straight
 vwire m4 $x_straight [expr {$y_jd - 0.15}] $sw(y_npad) 0.3
 land $x_straight $sw(y_npad)

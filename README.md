@@ -36,7 +36,22 @@ Every figure below is from the schematic (xschem leaf cells with the kit's junct
 | Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt |
 | Pre to post sigma ratio (stretch, 2.5) | | 2.66 | worst of each row |
 
-The least sense-line differential at se was 902 mV (ss_cold) and one sub-unit alone has an offset sigma of 16.9 mV (SA1) and 15.2 mV (SA2) at tt, from the same run. Two runs outside CI are kept in the design notes: the column bench at ss, 1.62 V and 105 C (`make crossing`, no error, 632 mV at se) and the swap switch's conductance sweep (`make switch-sweep`), whose conductance falls below 1 uS near mid-rail at ss_cold. The model, the test-mode sequencer and the layout are not built yet. They, the missed energy row and the other open items are listed in `signoff/pending`, which CI prints.
+The least sense-line differential at se was 902 mV (ss_cold) and one sub-unit alone has an offset sigma of 16.9 mV (SA1) and 15.2 mV (SA2) at tt, from the same run. Two runs outside CI are kept in the design notes: the column bench at ss, 1.62 V and 105 C (`make crossing`, no error, 632 mV at se) and the swap switch's conductance sweep (`make switch-sweep`), whose conductance falls below 1 uS near mid-rail at ss_cold. The model and the test-mode sequencer are not built yet. They, the missed energy row and the other open items are listed in `signoff/pending`, which CI prints.
+
+## Drawn core
+
+`layout/sense_amp.tcl` draws the amplifier core as one Magic cell, `sense_amp`, from the kit's device generators, and `make layout` writes `build/layout/sense_amp.gds`. SA1 and SA2 are mirror images about the sense lines. In each sub-unit the input pair is one common-centroid row (A B B A, two fingers a device, a dummy finger at each end on its own diffusion) and the latch NMOS are a B A A B row, so that xp and xn carry the same number of diffusion regions. The swap switches sit above SA2, with the straight and crossed tracks of equal length, and the decode with the two configuration cells sits above them. The gates that switch in every read (se_b, en1, en2, rst_b, rst) are in a row under the amplifier, next to the tails. Every device size is a variable at the top of the script, named after its schematic device. `make picture` renders `doc/sense_amp_layout.png`.
+
+`signoff run signoff/sense_amp.toml` passes DRC (Magic and the kit's KLayout deck), LVS and the planted fault on this cut.
+
+| Figure | Drawn core |
+|---|---|
+| Area | 735 um², 21.3 by 33.3 um |
+| Wiring capacitance | 157 fF |
+| Sense enable to data out, worst configuration | 0.96 ns tt, 0.89 ns fs_hot, 0.75 ns ff_hot |
+| Amplifier energy per decision, SA1+SA2, tt | 407 fJ (231 fJ on the schematic) |
+
+This cut misses at ss_cold and sf_cold: in SA1 alone and SA2 alone the shared nodes are not reset before the next se, so data out stops following the input. It also doubles the decision energy. Both come from the wiring on the switching nets, and the design notes give the figures.
 
 ## Setup and test
 
@@ -47,7 +62,7 @@ python3 -m pip install pytest
 make test
 ```
 
-`make` builds the netlists and the column bench, `make sim` runs the column bench at tt, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`.
+`make` builds the netlists, the drawn core and the column bench, `make sim` runs the column bench at tt, and `make test` runs the unit tests and `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the repository
 
@@ -55,6 +70,7 @@ make test
 |---|---|
 | xschem/ | leaf cells |
 | spice/ | column, sense_amp and readpath levels |
+| layout/ | Magic script of the drawn core and its picture script |
 | bench/ | sense and column decks, the offset bench, the column plan and read check |
 | signoff/ | configuration, locked limits and pending list |
 | tests/ | unit tests, cases and planted faults |
