@@ -24,19 +24,19 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {input pair, sized with the latch NMOS for 17 mV a half, two fingers on a shared drain} 460 35 0 0 0.2 0.2 {}
+T {input pair, two fingers a device, common-centroid in the layout} 460 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.3 W=2.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=xn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.3 W=1.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=outp}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=xp}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {latch NMOS mismatch dominated at minimum size} 1260 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.3 W=1.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {latch NMOS at minimum length: a strong pair follows the input pair, so its own mismatch counts less (0.76 against 1.09 at 0.3 um)} 1260 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=outn}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=xn}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=rst}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
-T {resets on the common enable} 60 435 0 0 0.2 0.2 {}
+T {resets on rst, released ahead of the tails} 60 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=rst}

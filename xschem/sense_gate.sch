@@ -214,23 +214,23 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=rst_b}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=en2}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=en1}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=r1}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vdd}
-T {slow series pull-up, only the late falling rst} 460 1835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series pull-up, sets the late fall of rst; fast enough to reset before the next read at the cold corners} 460 1835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=r1}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=en2}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=r2}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=r2}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=se}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=rst_b}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l161 lab=rst}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=rst_b}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l163 lab=vss}
