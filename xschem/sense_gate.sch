@@ -144,100 +144,109 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l94 lab=straight}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l95 lab=straight_b}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=se_b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=e1b}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=se}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=e1s}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=vss}
-T {se inverted once for the enables} 60 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=se}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=se_b}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=en1}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=se_b}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vss}
-T {en1 = se and SA1 selected} 860 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=en1}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=hdr1_b}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=hdr1_b}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 lab=e1p}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 lab=vdd}
-T {static device on the supply side, series pair sized for the tail alone} 60 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l117 lab=e1p}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=se_b}
+T {en1 = se and SA1 selected; se drives the gates, so the clock source pays for them} 60 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=e1s}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=n1}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=se}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=e1b}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=n1}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=e1b}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 lab=en1}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=e1b}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 lab=vss}
+T {drives one tail gate, small so that the tail starts no earlier than rst rises} 60 1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=e1b}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l119 lab=en1}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 0 {name=l121 lab=en2}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=se_b}
-C {devices/lab_pin.sym} 820 1430 0 0 {name=l123 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l121 lab=e2b}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=se}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l123 lab=e2s}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l124 lab=vss}
 T {en2 = se and SA2 selected} 860 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l125 lab=en2}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 lab=hdr2_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M32 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l125 lab=e2s}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 lab=n2}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=hdr2_b}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 lab=e2p}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=se}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 lab=e2b}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l133 lab=e2p}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=se_b}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=en2}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=n2}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=e2b}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l136 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 0 {name=l137 lab=rst_b}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=se}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l137 lab=en2}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=e2b}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l140 lab=vss}
-T {rst = se or en1 or en2: released straight from se, taken back after both tails are off} 860 1635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l141 lab=rst_b}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l142 lab=en1}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l142 lab=e2b}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l143 lab=en2}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l144 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=rst_b}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=en2}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=se}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=vdd}
+T {rst = se or en1 or en2: released straight from se, taken back after both tails are off} 60 1835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=rst_b}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=en1}
-C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=r1}
-C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vdd}
-T {series pull-up, sets the late fall of rst; fast enough to reset before the next read at the cold corners} 460 1835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=r1}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=rst_b}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=en2}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=r2}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=r2}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=se}
-C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=rst_b}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=en1}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=r1}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l161 lab=rst}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=rst_b}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l163 lab=vss}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l164 lab=vss}
-T {drives the eight reset gates} 60 2035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1970 0 0 {name=l165 lab=vdd}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l166 lab=rst_b}
-C {devices/lab_pin.sym} 420 2030 0 0 {name=l167 lab=rst}
+T {series pull-up, only the late fall of rst} 1260 1835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l161 lab=r1}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=en2}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l163 lab=r2}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l164 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l165 lab=r2}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l166 lab=se}
+C {devices/lab_pin.sym} 420 2030 0 0 {name=l167 lab=rst_b}
 C {devices/lab_pin.sym} 420 2000 0 0 {name=l168 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l169 lab=rst}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l170 lab=rst_b}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l172 lab=vss}
+T {drives the eight reset gates, wide for an early rise} 860 2035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M44 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l174 lab=rst_b}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=l175 lab=rst}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=l176 lab=vdd}
