@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture sim switch-sweep crossing prior-one contribution fit test clean
+.PHONY: all netlists layout picture sim switch-sweep crossing prior-one contribution branches fit test clean
 
 all: netlists layout bench/column.sp
 
@@ -53,9 +53,15 @@ prior-one: netlists
 	signoff sim signoff/readpath.toml prior_one --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8 -j 2 --out build/prior-one
 
 # offset share of every amplifier device with mismatch off, outside CI, one folder per corner
-contribution: netlists
-	signoff sim signoff/readpath.toml contribution --corner tt --samples 0 --out build/signoff/contribution.tt
-	signoff sim signoff/readpath.toml contribution --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
+# VIEW=--schematic runs these on the schematic in place of the drawn core
+VIEW ?=
+contribution: all
+	signoff sim signoff/readpath.toml contribution $(VIEW) --corner tt --samples 0 --out build/signoff/contribution.tt
+	signoff sim signoff/readpath.toml contribution $(VIEW) --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
+
+# supply charge of every amplifier device over one SA1+SA2 decision, outside CI
+branches: all
+	signoff sim signoff/readpath.toml branches --schematic --corner tt --out build/signoff/branches
 
 test: all
 	python3 -m pytest -q tests
@@ -70,5 +76,5 @@ clean:
 FIT_CORNER ?= ff_hot
 FIT_SAMPLES ?= 300
 fit: all
-	signoff sim signoff/readpath.toml offset --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
+	signoff sim signoff/readpath.toml offset $(VIEW) --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
 	python3 bench/fit.py build/signoff/fit/spec/offset $(FIT_CORNER)

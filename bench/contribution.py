@@ -58,7 +58,7 @@ GROUPS = (
     ("latch_nmos", "sa_half", ("outp", "outn"), "nfet"),
     ("latch_pmos", "sa_half", ("outp", "outn"), "pfet"),
     ("reset", "sa_half", ("rst",), None),
-    ("tail_header", "sa_half", ("en", "hdr_b"), None),
+    ("tail_header", "sa_half", ("en", "sel", "hdr_b"), None),
     ("switch_straight", "swap_switch", ("straight", "straight_b"), None),
     ("switch_crossed", "swap_switch", ("cross", "cross_b"), None),
     ("latch_input", "sr_latch", ("s_b", "r_b"), None),

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=en}
+C {devices/ipin.sym} -300 -300 0 0 {name=p10 lab=sel}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=rst}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=hdr_b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=inp}
@@ -16,9 +17,9 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=tail_s}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {tail, half of the full amplifier} 60 35 0 0 0.2 0.2 {}
+T {tail on the shared enable} 60 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.3 W=2.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
@@ -79,3 +80,9 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=rst}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M13 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=tail_s}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=sel}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
+T {static select below the tail, so its node stays at ground in a read} 60 635 0 0 0.2 0.2 {}

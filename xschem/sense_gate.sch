@@ -9,8 +9,9 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=q0}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=q0b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=q1}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=q1b}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=en1}
-C {devices/opin.sym} -400 -180 0 0 {name=p7 lab=en2}
+C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=en}
+C {devices/opin.sym} -400 -190 0 0 {name=p7 lab=sel1}
+C {devices/opin.sym} -400 -185 0 0 {name=p17 lab=sel2}
 C {devices/opin.sym} -300 -180 0 0 {name=p16 lab=rst}
 C {devices/opin.sym} -400 -160 0 0 {name=p8 lab=hdr1_b}
 C {devices/opin.sym} -400 -140 0 0 {name=p9 lab=hdr2_b}
@@ -21,11 +22,11 @@ C {devices/opin.sym} -400 -60 0 0 {name=p13 lab=cross_b}
 C {devices/iopin.sym} -400 -40 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -400 -20 0 0 {name=p15 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=n1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=sel1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=q1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=n1s}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {SA2 alone: n1 low} 60 35 0 0 0.2 0.2 {}
+T {sel1 low in SA2 alone} 60 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=n1s}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=q0}
@@ -34,29 +35,29 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=q1}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=n1}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=sel1}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=q0}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=n1}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=sel1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=hdr1_b}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=n1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=sel1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=n1}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=sel1}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l23 lab=hdr1_b}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l25 lab=n2}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l25 lab=sel2}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=q1}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l27 lab=n2s}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
-T {SA1 alone: n2 low} 860 235 0 0 0.2 0.2 {}
+T {sel2 low in SA1 alone} 860 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=n2s}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=q0b}
@@ -65,21 +66,21 @@ C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=q1}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=n2}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=sel2}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=q0b}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=n2}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=sel2}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=hdr2_b}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=n2}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=sel2}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=n2}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=sel2}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=hdr2_b}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -144,109 +145,58 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l94 lab=straight}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l95 lab=straight_b}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=e1b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=se_b}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=se}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=e1s}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=vss}
-T {en1 = se and SA1 selected; se drives the gates, so the clock source pays for them} 60 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=e1s}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=n1}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=se}
-C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=e1b}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {one enable for both tails, each tail's static select picks the sub-units} 60 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=se}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=se_b}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=en}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=se_b}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vss}
+T {drives both tail gates} 860 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=n1}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=e1b}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=se_b}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=en}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 lab=en1}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=e1b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 lab=rst_b}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=se}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 lab=vss}
-T {drives one tail gate, small so that the tail starts no earlier than rst rises} 60 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=e1b}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l119 lab=en1}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 0 {name=l121 lab=e2b}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=se}
-C {devices/lab_pin.sym} 820 1430 0 0 {name=l123 lab=e2s}
-C {devices/lab_pin.sym} 820 1400 0 0 {name=l124 lab=vss}
-T {en2 = se and SA2 selected} 860 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M32 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l125 lab=e2s}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 lab=n2}
-C {devices/lab_pin.sym} 1220 1430 0 0 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 1220 1400 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=se}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 lab=e2b}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {rst = se or en: released straight from se, taken back after the tails are off} 60 1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l117 lab=rst_b}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=en}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=en}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l123 lab=r1}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l124 lab=vdd}
+T {series pull-up, only the late fall of rst} 860 1435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l125 lab=r1}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 lab=se}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l127 lab=rst_b}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l128 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 lab=rst}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=rst_b}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 lab=vss}
+T {drives the eight reset gates, wide for an early rise} 60 1635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=n2}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=e2b}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=rst_b}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=rst}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 0 {name=l137 lab=en2}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=e2b}
-C {devices/lab_pin.sym} 820 1630 0 0 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 820 1600 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l141 lab=vdd}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l142 lab=e2b}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l143 lab=en2}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l145 lab=rst_b}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l146 lab=se}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 20 1800 0 0 {name=l148 lab=vss}
-T {rst = se or en1 or en2: released straight from se, taken back after both tails are off} 60 1835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1770 0 0 {name=l149 lab=rst_b}
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l150 lab=en1}
-C {devices/lab_pin.sym} 420 1830 0 0 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 420 1800 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1770 0 0 {name=l153 lab=rst_b}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l154 lab=en2}
-C {devices/lab_pin.sym} 820 1830 0 0 {name=l155 lab=vss}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1770 0 0 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l158 lab=en1}
-C {devices/lab_pin.sym} 1220 1830 0 0 {name=l159 lab=r1}
-C {devices/lab_pin.sym} 1220 1800 0 0 {name=l160 lab=vdd}
-T {series pull-up, only the late fall of rst} 1260 1835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l161 lab=r1}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l162 lab=en2}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l163 lab=r2}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l164 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2000 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1970 0 0 {name=l165 lab=r2}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l166 lab=se}
-C {devices/lab_pin.sym} 420 2030 0 0 {name=l167 lab=rst_b}
-C {devices/lab_pin.sym} 420 2000 0 0 {name=l168 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1970 0 0 {name=l169 lab=rst}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l170 lab=rst_b}
-C {devices/lab_pin.sym} 820 2030 0 0 {name=l171 lab=vss}
-C {devices/lab_pin.sym} 820 2000 0 0 {name=l172 lab=vss}
-T {drives the eight reset gates, wide for an early rise} 860 2035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M44 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1970 0 0 {name=l173 lab=vdd}
-C {devices/lab_pin.sym} 1180 2000 0 0 {name=l174 lab=rst_b}
-C {devices/lab_pin.sym} 1220 2030 0 0 {name=l175 lab=rst}
-C {devices/lab_pin.sym} 1220 2000 0 0 {name=l176 lab=vdd}
