@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture sim switch-sweep crossing prior-one contribution branches fit test clean
+.PHONY: all deps netlists layout picture sim switch-sweep crossing prior-one contribution branches fit test clean
 
 all: netlists layout bench/column.sp
 
@@ -63,7 +63,11 @@ contribution: all
 branches: all
 	signoff sim signoff/readpath.toml branches --schematic --corner tt --out build/signoff/branches
 
-test: all
+# the only package the tests need beyond the machine's tools
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check pytest
+
+test: deps all
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
