@@ -116,6 +116,32 @@ outside the project) gave:
   output, inner, enable and reset nets, which all switch in a decision, carry
   about 70 fF of wiring together.
 
+Second cut
+----------
+
+The second cut puts the switches between the sub-units and the enable and reset
+gates in one row under them, and joins shared diffusion wherever a node allows
+it (tail, latch NMOS pair, the six PMOS of a sub-unit, the inner nodes on li).
+Wire capacitance from ``signoff extract`` on each switching net, in fF:
+
+===========  =========  ==========  ======
+Net          First cut  Second cut  Target
+===========  =========  ==========  ======
+outp, outn   7.7, 7.5   4.5, 4.7    3.5
+outp2, outn2 5.6, 5.4   4.4, 4.5    2.5
+inp2, inn2   6.5, 6.1   3.9, 3.5    2.5
+sbl, sblb    5.0, 5.7   3.5, 3.4    3.0
+xp, xn       4.1 - 4.5  1.75 - 1.89 1.5
+rst          7.9        5.6         4.0
+se_b, rst_b  5.1, 3.3   1.4, 1.6    2.0
+===========  =========  ==========  ======
+
+The enable is now one net for both tails (en, 4.0 fF), so it spans the full
+width under the sub-units. Most of what remains is coupling inside the pairs:
+the output and input lines of a sub-unit leave it 0.34 um apart, and each pair
+meets its switch on parallel tracks. The next cut should take the pairs apart
+vertically at the sub-unit edge and shorten the switch tracks.
+
 Runs outside CI
 ---------------
 

@@ -40,18 +40,18 @@ The least sense-line differential at se was 902 mV (ss_cold) and one sub-unit al
 
 ## Drawn core
 
-`layout/sense_amp.tcl` draws the amplifier core as one Magic cell, `sense_amp`, from the kit's device generators, and `make layout` writes `build/layout/sense_amp.gds`. SA1 and SA2 are mirror images about the sense lines. In each sub-unit the input pair is one common-centroid row (A B B A, two fingers a device, a dummy finger at each end on its own diffusion) and the latch NMOS are a B A A B row, so that xp and xn carry the same number of diffusion regions. The swap switches sit above SA2, with the straight and crossed tracks of equal length, and the decode with the two configuration cells sits above them. The gates that switch in every read (se_b, en1, en2, rst_b, rst) are in a row under the amplifier, next to the tails. Every device size is a variable at the top of the script, named after its schematic device. `make picture` renders `doc/sense_amp_layout.png`.
+`layout/sense_amp.tcl` draws the amplifier core as one Magic cell, `sense_amp`, from the kit's device generators, and `make layout` writes `build/layout/sense_amp.gds`. SA1 and SA2 are mirror images about the axis, with both swap switches between them. In each sub-unit the input pair is one common-centroid row (A B B A, a dummy finger at each end on its own diffusion), the latch NMOS are a B A A B row, and the PMOS latch pair, output resets and inner-node resets share one diffusion under the header. The gates that switch in every read (se_b, en, rst_b, rst) sit in one row under the sub-units on the axis, and the decode with the two configuration cells sits above. Every device size is a variable at the top of the script, named after its schematic device. `make picture` renders `doc/sense_amp_layout.png`.
 
-`signoff run signoff/sense_amp.toml` passes DRC (Magic and the kit's KLayout deck), LVS and the planted fault on this cut.
+`signoff run signoff/sense_amp.toml` passes DRC (Magic and the kit's KLayout deck), LVS and the planted fault.
 
-| Figure | Drawn core |
-|---|---|
-| Area | 735 um², 21.3 by 33.3 um |
-| Wiring capacitance | 157 fF |
-| Sense enable to data out, worst configuration | 0.96 ns tt, 0.89 ns fs_hot, 0.75 ns ff_hot |
-| Amplifier energy per decision, SA1+SA2, tt | 407 fJ (231 fJ on the schematic) |
+| Figure | First cut | Second cut |
+|---|---|---|
+| Area | 735 um² | 491 um² |
+| Wiring capacitance | 157 fF | 118 fF |
+| Sense enable to data out, worst configuration | 0.96 ns tt, fails at ss_cold | 0.77 ns tt, 1.14 ns ss_cold |
+| Amplifier energy per decision, SA1+SA2, tt | 407 fJ | 306 to 312 fJ |
 
-This cut misses at ss_cold and sf_cold: in SA1 alone and SA2 alone the shared nodes are not reset before the next se, so data out stops following the input. It also doubles the decision energy. Both come from the wiring on the switching nets, and the design notes give the figures.
+The second cut reads at every corner but still misses the 200 fJ energy limit, and the design notes list the wire on each switching net.
 
 ## Setup and test
 
