@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists layout picture sim switch-sweep crossing prior-one contribution branches fit test clean
 
-all: netlists layout bench/column.sp
+all: netlists layout bench/column.sp build/bench/fixtures.spice
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,12 @@ build/layout/sense_amp.gds: layout/sense_amp.tcl
 # the datasheet's picture of the drawn core, committed
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/sense_amp.gds doc/sense_amp_layout.png
+
+# the sense bench's fixtures as plain subcircuits, for the drawn core's own configuration
+FIXTURES := column_mux precharge test_gate sr_latch out_driver
+build/bench/fixtures.spice: $(FIXTURES:%=build/xschem/%.spice)
+	@mkdir -p build/bench
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 bench/column.sp: bench/column_plan.py
 	python3 bench/column_plan.py > $@

@@ -68,6 +68,10 @@ csbl sbl 0 3.6f
 csblb sblb 0 3.6f
 cq qb 0 1.2f
 
+* FIXTURES
+* Where these cells are listed, the sign-off tool supplies them and drops this copy.
+.include ../build/bench/fixtures.spice
+
 * DATA OUT LOAD
 xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2
 cdout dout 0 10f
