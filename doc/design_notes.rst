@@ -1,15 +1,179 @@
 Design notes
 ============
 
-These notes keep the design failures met while building the first cut, with
+These notes keep the design failures met while building the read path, with
 their cause and fix, the sizing attempts on a missed row, and the runs made
-outside CI. Every figure is from the schematic. "Full run" means
-``signoff run signoff/readpath.toml`` on the first-cut sources, "sense run" and
-"offset run" mean ``signoff sim signoff/readpath.toml sense`` (or ``offset``)
-``--corner tt`` on the sources of that step.
+outside CI. Each figure names the run that made it and says whether it comes
+from the schematic or the extracted core. "Sense run", "offset run" and
+"branch run" mean ``signoff sim signoff/readpath.toml sense`` (``offset``,
+``branches``) at the corner given, with ``--schematic`` where the figure is
+from the schematic. ``make branches`` gives the supply charge of every
+amplifier device over one SA1+SA2 decision, ``make contribution`` the offset
+share of every device, ``make fit`` the 300-sample sigmas and linear fit.
 
-Amplifier offset
-----------------
+Energy measurement
+------------------
+
+The first cut integrated the amplifier supply from se rising to 0.35 ns after
+se fell. The reset was still recharging the inner and output nodes then, so
+the 222.6 fJ of the first cut's full run left part of the decision out, and
+its second window ran into a configuration write. The sense bench now has a
+spare SA1+SA2 read in cycle 3, and both windows run from se rising to just
+before the next se. The first cut measured this way (branch run at tt,
+schematic) takes 131.4 fC, 236.5 fJ. ``bench/branches.py`` gives every device
+of the amplifier its own zero-volt supply branch and integrates it over the
+same window, and its branches add up to the supply's charge exactly.
+
+=============================  ===========  ===========
+Branch, fC a decision (tt)     First cut    Second cut
+=============================  ===========  ===========
+Header, each half              8.4          5.2
+Output reset, losing side      19.3         15.1
+Output reset, winning side     -4.8         -3.9
+Inner-node resets, each half   33.9         27.9
+Sense gate                     17.7         31.0
+Total                          131.4        119.8
+Energy at 1.8 V (fJ)           236.5        215.6
+=============================  ===========  ===========
+
+The second cut's sense gate spends 4.9 fC on se_b, 8.5 fC on en, 7.8 fC on
+rst_b and 9.7 fC on rst, which drives the eight reset gates. The first cut's
+gate drove only the two enables; its resets hung on se, which the timing
+generator pays for, and it paid a crowbar instead.
+
+Amplifier energy, second cut
+----------------------------
+
+Attempts on the schematic, each a sense run at tt (the 200 fJ limit applies to
+the extracted core, 170 fJ is the schematic target):
+
+1. rst from the sense gate, enables through an inverter of se and two NOR
+   gates, and the first output latch (below): 254.3 fJ. The rst driver and the
+   NOR gates cost 36 fC in the gate against 17.7 fC, more than the crowbar
+   they remove.
+2. Latch NMOS at 2.0/0.15 um in place of 1.6/0.3 um and the final output
+   latch: 230.2 fJ.
+3. Enables from NAND gates on se, so that the clock pays for their gates:
+   228.8 fJ, and 0.06 ns faster.
+4. One enable for both tails, with a static select device (sel, 1.68/0.15 um)
+   below each tail: 215.6 fJ. This is the schematic figure of the final circuit.
+
+Tried and not kept:
+
+- Inner-node resets removed: 222.6 fJ against 246 fJ at that step, but the trip
+  then depends on the previous read. A two-cycle transient (a read at
+  +-50 mV, the reset, then the search) gave trips after a 1 and after a 0
+  2.1 mV apart at ss_cold and 0.25 mV apart at tt, against 0.125 mV with the
+  resets, so they stay.
+- Input pair 1.6/0.3 um: -23 fJ, but one sub-unit's predicted sigma rises to
+  21 mV.
+- Tail at 0.64 um: -4 fJ, 0.06 ns slower at ss_cold. Switches at 0.42/0.64 um:
+  -7 fJ, with a larger switch share of SA2's offset.
+- rst as a third input of the enable gates, which orders the edges by logic:
+  +22 fJ and 0.08 ns.
+- Latch NMOS 2.6/0.15 um with 1.5 um switch PMOS, for matching (below): +17 fJ.
+
+On the drawn core the wiring of the switching nets adds the rest: 407 fJ with
+the first cut and 306 to 312 fJ with the second (sense run at tt, extracted).
+The row stays open. Every node that swings in a decision is already near the
+smallest device that meets the offset and delay rows, and 200 fJ at 1.8 V
+allows only 62 fF of full-swing capacitance, of which the two sub-units' own
+nodes take about 49 fF and the sense gate 17 fF before any wire.
+
+Reset timing
+------------
+
+rst is built in the sense gate as se or en: its rising edge comes from se
+through a NOR and an inverter, and it falls only after the tails' enable has
+fallen, so no reset conducts into a running tail at the end of a decision. At
+the rising edge the enable and rst cross their devices' thresholds within
+15 ps of each other at every corner (sense runs, schematic), rather than rst
+clearly first. We measured what that costs: over 5.9 to 6.4 ns the reset PMOS
+carry -0.1 to -0.4 fC (branch run at tt), that is, nothing flows into the
+tails, because the reset PMOS' drains are still at VDD until the tail has
+pulled the tail node down. Ordering the edges by logic costs 22 fJ, so the
+inverter driving en is kept small and the one driving rst wide instead.
+
+Output latch
+------------
+
+The first latch of this cut pulled q up with a PMOS whose gate was the falling
+set node, and pulled qb up from the reset node the same way, so that both
+amplifier outputs carried the same gates. The offset bench with the latch
+started at 1 instead of 0 moved the trips by up to 6 mV at ff_hot in SA1
+alone, and 7 to 19 mV once the keepers were cut while a side drives (4 seeds).
+
+- Cause: the shared outputs dip to about 0.95 V at ff_hot before the PMOS pair
+  resolves them, so those PMOS conduct during the decision, and their drains
+  (q and qb) and channel charge couple the stored bit back into the outputs.
+- Fix: matched inverters are the only load on outp and outn. Their outputs
+  s and r pull qb and q down through NMOS, each side's pull-up is cut while the
+  other side drives, and data out is one inverter from qb. The same run then
+  moved no trip at all (0 mV, 4 seeds at ff_hot). The rising data out now has
+  two gates after the amplifier and the falling one three, and sizing the qb
+  pull-up and the driver brings them within 0.03 ns of each other at every
+  corner (sense runs, schematic).
+
+Offset shares and sizing
+------------------------
+
+``make contribution`` steps the threshold of one device at a time by 5 mV
+(the kit's mismatch is a delvto term, and alter of that term is what the
+bench uses) and multiplies each trip shift by that device's Pelgrom sigma from
+the kit. At tt on the first cut the latch NMOS took 71% of one sub-unit's
+variance and the input pair 28%, and the latch NMOS moved the trip by 1.17 mV
+per mV of threshold against 0.98 for the input pair. There is no integration
+gain to divide the latch's share: with the inputs at VDD the input pair runs at
+a large overdrive.
+
+A latch NMOS at minimum length follows the input pair more closely, so its own
+threshold counts less: 0.74 mV per mV at 2.0/0.15 um against 1.09 at
+1.6/0.3 um (sensitivity runs at tt, schematic). A weaker input pair, longer
+or narrower, did the opposite or cost energy. The final sizes at tt
+(contribution run, schematic):
+
+==================  =========  =========  =========  =========
+Group, mV           SA1+SA2    SA1-SA2    SA1        SA2
+==================  =========  =========  =========  =========
+Input pairs         5.30       5.31       7.57       7.36
+Latch NMOS          7.33       7.36       11.68      12.76
+Switches            0.29       0.29       0.01       1.67
+Everything else     0.38       0.37       0.61       0.50
+Predicted sigma     9.06       9.09       13.93      14.84
+==================  =========  =========  =========  =========
+
+The linear fit of the combined trips on the sub-units' trips is set by how
+each group's weight in SA1+SA2 compares with its weight alone: 0.50 for the
+input pairs and 0.45 (SA1) or 0.40 (SA2) for the latch NMOS. From the
+sensitivities alone the fit leaves 0.91 mV rms in SA1+SA2 and 1.06 mV in
+SA1-SA2, against 1.38 and 1.59 mV for the first cut. Matching against energy:
+latch NMOS at 2.6/0.15 um with 1.5 um switch PMOS leaves 0.85 and 0.88 mV
+for 17 fJ more, and 4.0/0.15 um about 0.5 mV for 40 fJ more. We kept 2.0/0.15
+um: the fit stays above 0.7 mV either way, the energy row is already missed,
+and the smaller latch keeps SA2 within 10% of SA1.
+
+300 samples at ff_hot (``make fit`` with ``VIEW=--schematic``, seeds 1 to 300):
+
+======================  ===========  ===========
+Figure                  First cut    Second cut
+======================  ===========  ===========
+SA1 alone, sigma        16.8 mV      15.1 mV
+SA2 alone, sigma        19.7 mV      16.5 mV
+SA2 over SA1            1.17         1.09
+SA1+SA2, sigma          (not kept)   9.7 mV
+After the search        (not kept)   3.96 mV
+Pre over post           2.19         2.45
+Fit weights, SA1+SA2    0.43, 0.40   0.46, 0.40
+Fit residual, rms       1.6 - 1.9    1.06, 1.24 mV
+Fit residual, largest   4.5 - 5.3    3.3, 4.1 mV
+======================  ===========  ===========
+
+SA2 now matches SA1 within 10%, but the fit residual misses the 0.7 mV target
+and the weights still add to 0.86, not 1. Both come from the latch NMOS share,
+which the parallel sub-units weigh differently from the input pairs.
+
+First cut: amplifier offset
+---------------------------
 
 The first sa_half had a 1.5/0.25 um input pair and 0.64/0.15 um latch NMOS. A
 trip search on four configurations and eight seeds at tt (one ngspice run a
@@ -23,8 +187,8 @@ SA2 worse, against 17 mV planned for one sub-unit.
   a shared drain. The full run gives 16.9 mV (SA1) and 15.2 mV (SA2) at tt, and
   12.1 mV before and 4.5 mV after the search at the worst corner (ff_hot).
 
-Amplifier energy
-----------------
+First cut: amplifier energy
+---------------------------
 
 The larger devices put the decision energy in SA1+SA2 over the 200 fJ limit.
 The energy is integrated from the amplifier's own supply from se rising to the
