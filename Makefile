@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture sim switch-sweep crossing prior-one contribution fit test clean
+.PHONY: all netlists layout picture sim switch-sweep crossing crossings prior-one contribution fit test clean
 
 all: netlists layout bench/column.sp
 
@@ -47,10 +47,34 @@ switch-sweep: netlists
 crossing: all
 	signoff sim signoff/readpath.toml column --corner ss_cold --at temp=105
 
-# trip after a 1 against the trip after a 0, 8 seeds at every corner, outside CI
-# The top of each *_shift_mv range is the largest difference of that configuration.
+# sense, column and offset benches at the crossings of signoff/crossings/readpath.toml, outside CI
+# The drawn core is simulated where there is one, or the schematics with SCHEMATIC=1. signoff sim
+# exits non-zero on a missed row and on the model row, which has no figure yet, so the table
+# script judges the runs.
+CROSSINGS := ss_hot ff_hot_low_vdd ff_cold ss_cold_low_rc ff_hot_high_rc
+CROSSINGS_OUT := build/crossings$(if $(SCHEMATIC),-schematic)
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	  mkdir -p $(CROSSINGS_OUT)/$$corner; \
+	  for bench in sense column "offset --samples 4"; do \
+	    name=$${bench%% *}; \
+	    echo "signoff sim $$bench at $$corner"; \
+	    signoff sim signoff/crossings/readpath.toml $$bench --corner $$corner -j 3 \
+	      $(if $(SCHEMATIC),--schematic) --out $(CROSSINGS_OUT)/$$corner/$$name \
+	      > $(CROSSINGS_OUT)/$$corner/$$name.txt 2>&1 || true; \
+	  done; \
+	done
+	python3 bench/crossings.py $(CROSSINGS_OUT) $(CROSSINGS)
+
+# trip after a real read of a 1 against one after a read of a 0, 8 seeds at every corner, outside CI
+# The schematic of the amplifier is simulated, not the drawn core. PRIOR_SAMPLES=0 runs without mismatch.
+PRIOR_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+PRIOR_SAMPLES ?= 8
 prior-one: netlists
-	signoff sim signoff/readpath.toml prior_one --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 8 -j 2 --out build/prior-one
+	signoff sim signoff/readpath.toml previous_read --schematic --corner $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) \
+	  -j 3 --out build/prior-one/samples-$(PRIOR_SAMPLES); status=$$?; \
+	python3 bench/shift_table.py build/prior-one/samples-$(PRIOR_SAMPLES)/spec/previous_read \
+	  --corners $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) || exit 1; exit $$status
 
 # offset share of every amplifier device with mismatch off, outside CI, one folder per corner
 contribution: netlists

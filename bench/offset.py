@@ -11,12 +11,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)
-FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces it, such as the stand-in comparator in tests
+HISTORY_FIXTURE = (ROOT / "bench" / "offset_history.sp",)
+FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces either, such as the stand-in comparator in tests
 
 # TRANSIENT
 TRAN_STEP = 10e-12
 TRAN_STOP = 3.4e-9
 SAMPLE_TIME = 3.3e-9
+
+# PREVIOUS READ
+# The history fixture runs one calibration step at +-50 mV before the searched
+# step, whose timing is that of the one-step fixture moved by one cycle.
+CYCLE = 4e-9
+PREVIOUS_DV = 0.05  # V
+PREVIOUS_SAMPLE_TIME = 4.6e-9  # data out of the previous read, just before the next se
+HISTORY_STOP = CYCLE + TRAN_STOP
+HISTORY_SAMPLE_TIME = CYCLE + SAMPLE_TIME
 
 # TRIP SEARCH
 WINDOW = 0.128  # V, either side of zero
@@ -313,29 +323,64 @@ def tester_levels(dv, vdd):
     return vdd + min(dv, 0.0), vdd - max(dv, 0.0)
 
 
+def set_configuration(spice, q1, q0, vdd):
+    spice.command(f"alter vq0 dc = {q0 * vdd:.9g}")
+    spice.command(f"alter vq0b dc = {(1 - q0) * vdd:.9g}")
+    spice.command(f"alter vq1 dc = {q1 * vdd:.9g}")
+    spice.command(f"alter vq1b dc = {(1 - q1) * vdd:.9g}")
+
+
+def set_tester(spice, dv, vdd, sources=("vtbl", "vtblb")):
+    for source, level in zip(sources, tester_levels(dv, vdd)):
+        spice.command(f"alter {source} dc = {level:.9g}")
+
+
+def transient(spice, stop, times):
+    spice.command(f"tran {TRAN_STEP:g} {stop:g}")
+    time, dout = spice.vector("time"), spice.vector("dout")
+    voltages = [sample(time, dout, at, stop) for at in times]
+
+    # Drop the plot so a failed run cannot be read back from an earlier one.
+    spice.command("destroy all")
+    return voltages
+
+
 def decision(spice, dv, q1, q0, vdd, unsettled):
     # Sources are changed with alter rather than alterparam and reset, because a
     # reset parses the kit's models again.
     try:
-        tbl, tblb = tester_levels(dv, vdd)
-        spice.command(f"alter vq0 dc = {q0 * vdd:.9g}")
-        spice.command(f"alter vq0b dc = {(1 - q0) * vdd:.9g}")
-        spice.command(f"alter vq1 dc = {q1 * vdd:.9g}")
-        spice.command(f"alter vq1b dc = {(1 - q1) * vdd:.9g}")
-        spice.command(f"alter vtbl dc = {tbl:.9g}")
-        spice.command(f"alter vtblb dc = {tblb:.9g}")
-        spice.command(f"tran {TRAN_STEP:g} {TRAN_STOP:g}")
-
-        voltage = sample(spice.vector("time"), spice.vector("dout"), SAMPLE_TIME)
-
-        # Drop the plot so a failed run cannot be read back from an earlier one.
-        spice.command("destroy all")
+        set_configuration(spice, q1, q0, vdd)
+        set_tester(spice, dv, vdd)
+        (voltage,) = transient(spice, TRAN_STOP, [SAMPLE_TIME])
         bit, settled = to_bit(voltage, vdd)
         if not settled:
             unsettled.add(voltage, vdd, f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV")
         return bit
     except NgspiceError as error:
         raise NgspiceError(f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV: {error}") from None
+
+
+def history_decision(spice, dv, previous_dv, q1, q0, vdd, unsettled):
+    """Decide at dv one cycle after a read at previous_dv, in one transient of the history fixture."""
+    where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {previous_dv * 1e3:+.0f} mV"
+    try:
+        set_configuration(spice, q1, q0, vdd)
+        set_tester(spice, previous_dv, vdd, ("vptbl", "vptblb"))
+        set_tester(spice, dv, vdd)
+        previous, voltage = transient(spice, HISTORY_STOP, (PREVIOUS_SAMPLE_TIME, HISTORY_SAMPLE_TIME))
+
+        # A sub-unit with more offset than the previous differential reads it wrong,
+        # and the searched step would then follow the other bit, so the sample stops.
+        expected = int(previous_dv > 0)
+        if to_bit(previous, vdd) != (expected, True):
+            raise BenchError(f"{where}: the previous read left dout at {previous:.4g} V, not a settled {expected}")
+
+        bit, settled = to_bit(voltage, vdd)
+        if not settled:
+            unsettled.add(voltage, vdd, where)
+        return bit
+    except NgspiceError as error:
+        raise NgspiceError(f"{where}: {error}") from None
 
 
 # DECK
@@ -350,7 +395,7 @@ def read_number(settings, name):
     return value
 
 
-def read_environment():
+def read_environment(fixture=FIXTURE):
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -372,7 +417,7 @@ def read_environment():
         raise BenchError(f"{SEED} {settings['seed']!r} is not a whole number")
 
     override = os.environ.get(FIXTURE_OVERRIDE)
-    settings["fixture"] = [Path(path).resolve() for path in ([override] if override else FIXTURE)]
+    settings["fixture"] = [Path(path).resolve() for path in ([override] if override else fixture)]
     for path in settings["fixture"]:
         if not path.is_file():
             raise BenchError(f"fixture {path} is missing")
@@ -430,10 +475,13 @@ def reload(spice, temp, **parameters):
 
 # SEARCHES
 
-def search_trips(spice, vdd, unsettled):
+def search_trips(spice, vdd, unsettled, previous_dv=None):
     trips_mv = {}
     for name, q1, q0 in CONFIGURATIONS:
-        trip = find_trip(lambda dv: decision(spice, dv, q1, q0, vdd, unsettled))
+        if previous_dv is None:
+            trip = find_trip(lambda dv: decision(spice, dv, q1, q0, vdd, unsettled))
+        else:
+            trip = find_trip(lambda dv: history_decision(spice, dv, previous_dv, q1, q0, vdd, unsettled))
         if abs(trip) >= WINDOW:
             print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
         trips_mv[name] = trip * 1e3
@@ -485,6 +533,10 @@ def run(settings):
     print(f"unsettled_decisions = {unsettled.count}")
 
 
+def trip_shifts(after_zero, after_one):
+    return {name: abs(after_one[name] - after_zero[name]) for name, _, _ in CONFIGURATIONS}
+
+
 def run_prior_one(settings):
     unsettled = Unsettled()
 
@@ -494,30 +546,54 @@ def run_prior_one(settings):
         reload(spice, settings["temp"], prior=1)
         after_one = search_trips(spice, settings["vdd"], unsettled)
 
-    shifts = {name: after_one[name] - after_zero[name] for name, _, _ in CONFIGURATIONS}
+    shifts = trip_shifts(after_zero, after_one)
     for name, _, _ in CONFIGURATIONS:
         print(f"{name}_mv = {after_zero[name]:.3f}")
         print(f"{name}_after_one_mv = {after_one[name]:.3f}")
-        print(f"{name}_shift_mv = {abs(shifts[name]):.3f}")
-    print(f"shift_mv = {max(abs(shift) for shift in shifts.values()):.3f}")
+        print(f"{name}_shift_mv = {shifts[name]:.3f}")
+    print(f"shift_mv = {max(shifts.values()):.3f}")
+    print(f"unsettled_decisions = {unsettled.count}")
+
+
+def run_previous_read(settings):
+    unsettled = Unsettled()
+
+    with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
+        spice = start(settings, log)
+        after_zero = search_trips(spice, settings["vdd"], unsettled, -PREVIOUS_DV)
+        after_one = search_trips(spice, settings["vdd"], unsettled, PREVIOUS_DV)
+
+    shifts = trip_shifts(after_zero, after_one)
+    for name, _, _ in CONFIGURATIONS:
+        print(f"{name}_after_zero_mv = {after_zero[name]:.3f}")
+        print(f"{name}_after_one_mv = {after_one[name]:.3f}")
+        print(f"{name}_shift_mv = {shifts[name]:.3f}")
+    print(f"shift_mv = {max(shifts.values()):.3f}")
     print(f"unsettled_decisions = {unsettled.count}")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Offset and trim search of the sense amplifier", allow_abbrev=False)
-    parser.add_argument(
+    history = parser.add_mutually_exclusive_group()
+    history.add_argument(
         "--prior-one",
         action="store_true",
-        help="search again with data out left high by the previous read, and print the trip shifts",
+        help="search again with the output latch alone started high, and print the trip shifts",
+    )
+    history.add_argument(
+        "--previous-read",
+        action="store_true",
+        help="precede every decision by a read at -50 mV, then at +50 mV, in the same transient, and print the trip shifts",
     )
     options = parser.parse_args(arguments)
 
     try:
-        settings = read_environment()
-        if options.prior_one:
-            run_prior_one(settings)
+        if options.previous_read:
+            run_previous_read(read_environment(HISTORY_FIXTURE))
+        elif options.prior_one:
+            run_prior_one(read_environment())
         else:
-            run(settings)
+            run(read_environment())
     except (BenchError, OSError) as error:
         print(f"offset: error: {error}", file=sys.stderr)
         return 1

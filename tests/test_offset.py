@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -352,3 +353,139 @@ def test_prior_one_fails_without_latch_state(tmp_path):
     result = run_bench(signoff_environment(tmp_path, STAND_IN), "--prior-one")
     assert result.returncode != 0
     assert "prior" in result.stderr
+
+
+# TRIP AFTER A PREVIOUS READ
+
+HISTORY = ROOT / "tests" / "cases" / "offset_history.sp"
+
+
+def history_fixture(folder, zero_mv, shift_mv):
+    lines = [f".param zero_{name}={zero / 1e3:g} shift_{name}={shift / 1e3:g}"
+             for name, zero, shift in zip(NAMES, zero_mv, shift_mv)]
+    fixture = folder / "fixture.sp"
+    fixture.write_text("\n".join([*lines, f'.include "{HISTORY}"']) + "\n")
+    return fixture
+
+
+def test_previous_read_gives_trip_shift(tmp_path):
+    zero_mv = (12.3, -37.1, 5.2, -20.0)
+    shift_mv = (0.7, 0.0, -1.1, 2.6)
+    fixture = history_fixture(tmp_path, zero_mv, shift_mv)
+    result = run_bench(signoff_environment(tmp_path, fixture), "--previous-read")
+    assert result.returncode == 0, result.stderr
+
+    values = results(result.stdout)
+    for name, zero, shift in zip(NAMES, zero_mv, shift_mv):
+        assert values[f"{name}_after_zero_mv"] == pytest.approx(zero, abs=0.25)
+        assert values[f"{name}_after_one_mv"] == pytest.approx(zero + shift, abs=0.25)
+        assert values[f"{name}_shift_mv"] == pytest.approx(abs(shift), abs=0.25)
+    assert values["shift_mv"] == pytest.approx(2.6, abs=0.25)
+    assert values["unsettled_decisions"] == 0
+
+
+def test_previous_read_misread_fails(tmp_path):
+    fixture = history_fixture(tmp_path, (12.3, -37.1, 5.2, 61.0), (0.0, 0.0, 0.0, 0.0))
+    result = run_bench(signoff_environment(tmp_path, fixture), "--previous-read")
+    assert result.returncode != 0
+    assert "previous read" in result.stderr
+    assert "q1q0 11" in result.stderr
+
+
+def test_previous_read_fails_on_one_step_fixture(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--previous-read")
+    assert result.returncode != 0
+    assert "vptbl" in result.stderr
+
+
+def test_previous_read_and_prior_one_exclude_each_other(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--previous-read", "--prior-one")
+    assert result.returncode != 0
+    assert "not allowed" in result.stderr
+
+
+def test_previous_read_takes_one_transient_a_decision(tmp_path):
+    fixture = history_fixture(tmp_path, (12.3, -37.1, 5.2, -20.0), (0.7, 0.0, -1.1, 2.6))
+    result = run_bench(signoff_environment(tmp_path, fixture), "--previous-read")
+    assert result.returncode == 0, result.stderr
+
+    log = (tmp_path / "offset.log").read_text()
+    transients = [line for line in log.splitlines() if line.startswith("> tran ")]
+    assert len(transients) == 2 * len(NAMES) * offset.STEPS
+    assert all(line == f"> tran {offset.TRAN_STEP:g} {offset.HISTORY_STOP:g}" for line in transients)
+    assert "reset" not in log
+
+
+# HISTORY TIMING
+
+ONE_STEP = ROOT / "bench" / "offset_fixture.sp"
+TWO_STEP = ROOT / "bench" / "offset_history.sp"
+
+
+def pwl(deck, source):
+    """Corner points of a PWL source as (seconds, share of vdd)."""
+    line = next(line for line in deck.read_text().splitlines() if line.startswith(source + " "))
+    words = line[line.index("pwl(") + 4: line.index(")")].split()
+    scale = {"n": 1e-9, "p": 1e-12}
+    times = [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in words[::2]]
+    levels = [1.0 if word == "{vdd}" else float(word) for word in words[1::2]]
+    return list(zip(times, levels))
+
+
+def edges(points):
+    """(start, end, rising) of each edge."""
+    return [(start, end, high > low) for (start, low), (end, high) in zip(points, points[1:]) if high != low]
+
+
+def section(deck, title):
+    """Lines under a heading in capitals, up to the next one."""
+    lines = deck.read_text().splitlines()
+    start = lines.index(f"* {title}") + 1
+    end = next((index for index in range(start, len(lines)) if re.fullmatch(r"\* [A-Z ,]+", lines[index])), len(lines))
+    return [line for line in lines[start:end] if line.strip()]
+
+
+def test_previous_step_timing():
+    tg, se = edges(pwl(TWO_STEP, "vtg")), edges(pwl(TWO_STEP, "vse"))
+    assert [rising for *_, rising in tg] == [False, True, False]
+    assert [rising for *_, rising in se] == [True, False, True]
+
+    # tg falls 0.2 ns before se rises, in both steps
+    for tg_fall, se_rise in ((tg[0], se[0]), (tg[2], se[2])):
+        assert se_rise[0] - tg_fall[0] == pytest.approx(0.2e-9)
+
+    # se high for about 1.5 ns, then low for the rest of a 4 ns cycle
+    high = (se[1][0] + se[1][1]) / 2 - (se[0][0] + se[0][1]) / 2
+    assert 1.4e-9 <= high <= 1.6e-9
+    assert se[2][0] - se[0][0] == pytest.approx(offset.CYCLE)
+
+    # the tester moves after se has fallen and before tg turns on again
+    move = edges(pwl(TWO_STEP, "vmove"))
+    assert len(move) == 1
+    assert se[1][1] <= move[0][0] and move[0][1] <= tg[1][0]
+
+
+def test_searched_step_is_the_one_step_fixture_a_cycle_later():
+    for source in ("vtg", "vse"):
+        one = edges(pwl(ONE_STEP, source))
+        two = edges(pwl(TWO_STEP, source))[-len(one):]
+        assert [rising for *_, rising in two] == [rising for *_, rising in one]
+        moved = [time - offset.CYCLE for start, end, _ in two for time in (start, end)]
+        assert moved == pytest.approx([time for start, end, _ in one for time in (start, end)])
+    assert offset.HISTORY_STOP - offset.CYCLE == pytest.approx(offset.TRAN_STOP)
+    assert offset.HISTORY_SAMPLE_TIME - offset.CYCLE == pytest.approx(offset.SAMPLE_TIME)
+
+
+def test_previous_bit_is_read_before_the_next_se():
+    se = edges(pwl(TWO_STEP, "vse"))
+    assert se[1][1] < offset.PREVIOUS_SAMPLE_TIME < se[2][0]
+
+
+def test_history_fixture_has_the_same_circuit():
+    for title in ("SENSE LINES WITH THEIR LOADS", "AMPLIFIER, LATCH AND DRIVER", "SUPPLY", "CONFIGURATION"):
+        assert section(TWO_STEP, title) == section(ONE_STEP, title)
+
+
+def test_history_fixture_forces_no_state():
+    lines = [line.strip().lower() for line in TWO_STEP.read_text().splitlines()]
+    assert not any(line.startswith((".ic", ".nodeset")) for line in lines)
