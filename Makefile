@@ -6,9 +6,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture sim switch-sweep crossing crossings prior-one contribution fit test clean
+.PHONY: all deps netlists layout picture sim switch-sweep crossing crossings prior-one contribution branches fit test clean
 
-all: netlists layout bench/column.sp
+all: netlists layout bench/column.sp build/bench/fixtures.spice
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,12 @@ build/layout/sense_amp.gds: layout/sense_amp.tcl
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/sense_amp.gds doc/sense_amp_layout.png
 
+# the sense bench's fixtures as plain subcircuits, for the drawn core's own configuration
+FIXTURES := column_mux precharge test_gate sr_latch out_driver
+build/bench/fixtures.spice: $(FIXTURES:%=build/xschem/%.spice)
+	@mkdir -p build/bench
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
 bench/column.sp: bench/column_plan.py
 	python3 bench/column_plan.py > $@
 
@@ -48,11 +54,11 @@ crossing: all
 	signoff sim signoff/readpath.toml column --corner ss_cold --at temp=105
 
 # sense, column and offset benches at the crossings of signoff/crossings/readpath.toml, outside CI
-# The drawn core is simulated where there is one, or the schematics with SCHEMATIC=1. signoff sim
+# The drawn core is simulated where there is one, or the schematics with VIEW=--schematic. signoff sim
 # exits non-zero on a missed row and on the model row, which has no figure yet, so the table
 # script judges the runs.
 CROSSINGS := ss_hot ff_hot_low_vdd ff_cold ss_cold_low_rc ff_hot_high_rc
-CROSSINGS_OUT := build/crossings$(if $(SCHEMATIC),-schematic)
+CROSSINGS_OUT = build/crossings$(if $(VIEW),-schematic)
 crossings: all
 	@for corner in $(CROSSINGS); do \
 	  mkdir -p $(CROSSINGS_OUT)/$$corner; \
@@ -60,7 +66,7 @@ crossings: all
 	    name=$${bench%% *}; \
 	    echo "signoff sim $$bench at $$corner"; \
 	    signoff sim signoff/crossings/readpath.toml $$bench --corner $$corner -j 3 \
-	      $(if $(SCHEMATIC),--schematic) --out $(CROSSINGS_OUT)/$$corner/$$name \
+	      $(VIEW) --out $(CROSSINGS_OUT)/$$corner/$$name \
 	      > $(CROSSINGS_OUT)/$$corner/$$name.txt 2>&1 || true; \
 	  done; \
 	done
@@ -77,11 +83,21 @@ prior-one: netlists
 	  --corners $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) || exit 1; exit $$status
 
 # offset share of every amplifier device with mismatch off, outside CI, one folder per corner
-contribution: netlists
-	signoff sim signoff/readpath.toml contribution --corner tt --samples 0 --out build/signoff/contribution.tt
-	signoff sim signoff/readpath.toml contribution --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
+# VIEW=--schematic runs these on the schematic in place of the drawn core
+VIEW ?=
+contribution: all
+	signoff sim signoff/readpath.toml contribution $(VIEW) --corner tt --samples 0 --out build/signoff/contribution.tt
+	signoff sim signoff/readpath.toml contribution $(VIEW) --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
 
-test: all
+# supply charge of every amplifier device over one SA1+SA2 decision, outside CI
+branches: all
+	signoff sim signoff/readpath.toml branches --schematic --corner tt --out build/signoff/branches
+
+# the only package the tests need beyond the machine's tools
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check pytest
+
+test: deps all
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
@@ -94,5 +110,5 @@ clean:
 FIT_CORNER ?= ff_hot
 FIT_SAMPLES ?= 300
 fit: all
-	signoff sim signoff/readpath.toml offset --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
+	signoff sim signoff/readpath.toml offset $(VIEW) --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
 	python3 bench/fit.py build/signoff/fit/spec/offset $(FIT_CORNER)
