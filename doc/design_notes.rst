@@ -133,20 +133,20 @@ or narrower, did the opposite or cost energy. The final sizes at tt
 (contribution run, schematic):
 
 ==================  =========  =========  =========  =========
-Group, mV           SA1+SA2    SA1-SA2    SA1        SA2
+Group, mV (tt)      SA1+SA2    SA1-SA2    SA1        SA2
 ==================  =========  =========  =========  =========
-Input pairs         5.30       5.31       7.57       7.36
-Latch NMOS          7.33       7.36       11.68      12.76
-Switches            0.29       0.29       0.01       1.67
-Everything else     0.38       0.37       0.61       0.50
-Predicted sigma     9.06       9.09       13.93      14.84
+Input pairs         5.29       5.29       7.54       7.39
+Latch NMOS          7.12       7.15       11.63      12.69
+Switches            0.25       0.25       0.02       1.51
+Everything else     0.36       0.37       0.61       0.46
+Predicted sigma     8.88       8.90       13.87      14.77
 ==================  =========  =========  =========  =========
 
 The linear fit of the combined trips on the sub-units' trips is set by how
 each group's weight in SA1+SA2 compares with its weight alone: 0.50 for the
 input pairs and 0.45 (SA1) or 0.40 (SA2) for the latch NMOS. From the
-sensitivities alone the fit leaves 0.91 mV rms in SA1+SA2 and 1.06 mV in
-SA1-SA2, against 1.38 and 1.59 mV for the first cut. Matching against energy:
+sensitivities alone the fit leaves 0.93 mV rms in SA1+SA2 and 1.03 mV in
+SA1-SA2, against 1.38 and 1.59 mV with the first cut's sizes. Matching against energy:
 latch NMOS at 2.6/0.15 um with 1.5 um switch PMOS leaves 0.85 and 0.88 mV
 for 17 fJ more, and 4.0/0.15 um about 0.5 mV for 40 fJ more. We kept 2.0/0.15
 um: the fit stays above 0.7 mV either way, the energy row is already missed,
@@ -229,6 +229,23 @@ the configuration cells' word line held on. In the full run one sample took
 13.0 s on average and 14.9 s at most at ss_cold (16.4 s at most over all
 corners), against 20 core-seconds.
 
+The pick a part keeps
+--------------------
+
+A part is searched once at the test condition and keeps its pick, so the
+offset bench now searches each sample twice in one ngspice instance: at the
+corner's own supply and temperature, then, after ``alterparam vdd`` and one
+``reset``, at 1.8 V and 27 C (``option temp``), with the same mismatch draw.
+The corner's trips seed the test search, which needs only the sequencer's
+count of zeros and takes three or four decisions a configuration. best_mv is
+the held configuration's trip at the corner and search_mv what a fresh search
+there would give. Without a seed (``--samples 0``) the bench runs with mismatch
+off and prints the systematic offsets. One sample at ss_cold took 17.9 s on
+average and 19.6 s at most over 10 seeds (offset run, first drawn core), and
+22 to 27 s on the second cut's extraction (2 seeds, machine loaded), against
+30 core-seconds. A shorter transient (2.8 ns) or a coarser step (50 ps) saves
+time but moves trips by up to 0.5 mV and 3 mV, so neither was kept.
+
 Metastable decisions at a trip
 ------------------------------
 
@@ -309,11 +326,16 @@ vertically at the sub-unit edge and shorten the switch tracks.
 Runs outside CI
 ---------------
 
-- Trip after a read that left data out high. Eight tt seeds from the full run
-  were searched again with the latch started at 1 instead of 0. All 32 trips
-  agreed within one 0.25 mV bisection step. The matched inverters at the latch
-  inputs give the amplifier the same load whichever bit is stored. The other
-  corners were not run.
+- Trip after a read that left data out high (``make prior-one``, schematic).
+  Every decision of the search follows, in the same transient, a complete
+  calibration read at +50 mV or -50 mV, so the amplifier's and the latch's own
+  state after a 1 or a 0 is what the search sees. The largest difference
+  between the trip after a 1 and after a 0, over the four configurations, is
+  0.25 mV (one bisection step) at tt, ss_cold, ff_hot and fs_hot and 0 at
+  sf_cold on 8 seeds, and 0.25 mV at every corner without mismatch. The first
+  cut's version of this run only started the latch at 1 through ``.ic`` and
+  cannot see the amplifier's memory: with the inner-node resets removed it
+  gives 0 mV where the real previous read gives 2.0 mV (ss_cold, seed 1).
 - Swap switch on-conductance (``make switch-sweep``, which runs
   ``bench/switch.sp`` through ``signoff sim``): one straight pair of the
   first-cut swap_switch, with 10 mV across it, swept from 0 V to VDD. The

@@ -185,15 +185,15 @@ which are tracked with their status in the second table.
        read.
      - serious
      - sr_latch buffers outp and outn through a matched pair of inverters
-       ahead of a cross-coupled NOR pair, so the amplifier sees the same load
-       whatever bit is stored. The offset bench holds sr_latch, out_driver and
+       ahead of the storage, so the amplifier sees the same load whatever bit
+       is stored. The offset bench holds sr_latch, out_driver and
        the kit inverter on dout, and every decision starts with dout at 0, as
        in the upward sweep of the sequencer.
      - ``bench/offset.py`` (offset_sigma_pre, offset_sigma_post).
-     - Fixed in the circuit, and the offset bench includes the latch. Run
-       outside CI at tt on 8 seeds, the trips after a 1 equal those after a 0
-       within one 0.25 mV step. The other corners are open, listed in
-       signoff/pending.
+     - Fixed in the circuit, and the offset bench includes the latch.
+       ``make prior-one`` runs every decision after a real read of a 1 or of
+       a 0, at every corner on 8 seeds: the trips agree within one 0.25 mV
+       step (schematic).
    * - S3
      - The offset bench searches again at every corner, but a shipped part
        keeps one pick over supply and temperature. With o1 = o2 = 30 mV and
@@ -204,6 +204,97 @@ which are tracked with their status in the second table.
      - For each seed and process the pick is made at the test condition of the
        datasheet, and that configuration is then measured at the supply and
        temperature extremes. The worst sigma is held to 7 mV.
-     - offset_sigma_post from ``bench/offset.py`` with the pick held
-       (planned).
-     - Still open, listed in signoff/pending.
+     - offset_sigma_post from ``bench/offset.py`` with the pick held.
+     - Built. The bench picks at the test condition of the corner's process
+       and judges the held configuration at the corner (best_mv), and prints
+       search_mv for a fresh search beside it.
+
+The plan was changed after the first cut was measured, and the changed plan
+was reviewed again in the same way by one reader, with two more cases taken
+from the first cut's own measurements. The table keeps those six cases, with
+what was built for each and what covers it now.
+
+.. list-table:: Review of the changed plan
+   :header-rows: 1
+   :widths: 5 27 8 22 20 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Removing the reset crowbar saves about 12 fC, which leaves about 201 fJ
+       on the schematic and more once wired, against 200 fJ extracted, and the
+       first cut's branch breakdown added up to more than the charge taken from
+       the supply, so it could not show where to cut.
+     - serious
+     - Measure the breakdown again branch by branch, cut the crowbar with rst
+       from the sense gate, shrink the latch NMOS once the input pair
+       dominates, keep the inner-node resets unless the trip shows no memory
+       without them, and measure the drawn core's energy when it extracts.
+     - sense_energy on the schematic and the extracted core; ``make branches``;
+       the design notes (energy measurement and attempts).
+     - The breakdown now adds up exactly. The first cut's window ended before
+       its reset did: measured to the next decision it took 236.5 fJ, not
+       222.6 fJ. Four schematic steps reach 215.6 fJ; the rst driver costs
+       about as much as the crowbar it removes. The inner-node resets stay
+       (2.1 mV of memory at ss_cold without them). The drawn core takes
+       306 to 312 fJ. Open, listed in signoff/pending with its attempts.
+   * - T2
+     - A tester-ready level says nothing about which code has settled, so a
+       tester lagging 25 cycles gives stale zeros and a wrong pick.
+     - serious
+     - A toggle handshake (tester_req, tester_ack through two flops) and a
+       settling count before each sample.
+     - sequencer_bench with a tester that lags by 25 cycles.
+     - Waits for the sequencer, which is not built. Listed in
+       signoff/pending.
+   * - T3
+     - No latch answers both edges of data out in one gate, and a PMOS gate on
+       one output with an inverter on the other is about 1.3 mV of systematic
+       offset for 0.1 fF of imbalance.
+     - serious
+     - q pulled up from the falling set node, pulled down through one
+       inverter from the reset node, with a keeper and dummies for equal
+       loads; one inverter of skew allowed.
+     - sense_delay per edge (skew_ns in the sense bench), the systematic
+       offset without mismatch (``--samples 0``), and ``make prior-one``
+       (a real previous read at every corner, 8 seeds).
+     - Built in another form, because the latch of the plan made the trip
+       depend on the stored bit (up to 19 mV at ff_hot): the outputs dip to
+       mid-rail before they resolve, so the direct PMOS conducts during the
+       decision. Matched inverters are the only load on the outputs, data out
+       is one inverter from qb, and rising and falling data out are within
+       0.03 ns at every corner. After a real read of a 1 or a 0 the trips agree
+       within one 0.25 mV step at every corner.
+   * - T4
+     - The configuration cells are volatile, so a part that wakes in the field
+       holds a different configuration from the one picked at test.
+     - serious
+     - trim[1:0] and trim_valid hand back a stored pick, written after reset.
+     - sequencer_reset: restore after reset, reset mid-sweep and mid-write.
+     - Waits for the sequencer. Listed in signoff/pending.
+   * - T5
+     - SA2 alone had about 10 mV more offset than SA1 alone (19.7 against
+       16.8 mV over 300 samples at ff_hot), and a fresh draw gave a pre to post
+       ratio of 2.19.
+     - serious for the ratio, the post-search sigma and the model
+     - Make the input pairs dominate, with an offset contribution table at tt
+       and ss_cold to show the shares.
+     - ``make contribution``; ``make fit`` (300 samples at ff_hot).
+     - SA2 alone is now 16.5 mV against SA1's 15.1 mV (1.09), and the ratio
+       is 2.45 (300 samples, ff_hot, schematic). The latch NMOS still take
+       about two thirds of the variance.
+   * - T6
+     - The best linear fit of SA1+SA2 and SA1-SA2 on the sub-units' trips
+       left 1.6 to 1.9 mV rms, so a model fed the sub-units' trips cannot
+       agree within 2 mV on every seed.
+     - serious for model_agreement
+     - Bring the residual to 0.7 mV rms or less before the model is written.
+     - ``make fit``; then model_agreement.
+     - Open. 1.06 and 1.24 mV rms (300 samples, ff_hot, schematic). The latch
+       NMOS weigh about 0.40 to 0.45 in SA1+SA2 against 0.50 for the input
+       pairs, and a latch large enough to bring the fit to 0.5 mV costs
+       40 fJ. Recorded in the design notes; the model is not built.
