@@ -142,11 +142,16 @@ Everything else     0.36       0.37       0.61       0.46
 Predicted sigma     8.88       8.90       13.87      14.77
 ==================  =========  =========  =========  =========
 
+At ss_cold (same run) the input pairs give 5.19, 5.19, 7.37 and 7.00 mV, the
+latch NMOS 6.12, 6.14, 10.12 and 10.07 mV, SA2's straight switches 1.86 mV,
+and the predicted sigmas are 8.04, 8.05, 12.53 and 12.42 mV.
+
 The linear fit of the combined trips on the sub-units' trips is set by how
 each group's weight in SA1+SA2 compares with its weight alone: 0.50 for the
 input pairs and 0.45 (SA1) or 0.40 (SA2) for the latch NMOS. From the
 sensitivities alone the fit leaves 0.93 mV rms in SA1+SA2 and 1.03 mV in
-SA1-SA2, against 1.38 and 1.59 mV with the first cut's sizes. Matching against energy:
+SA1-SA2 at tt (0.89 and 1.07 mV at ss_cold), against 1.38 and 1.59 mV with the
+first cut's sizes. Matching against energy:
 latch NMOS at 2.6/0.15 um with 1.5 um switch PMOS leaves 0.85 and 0.88 mV
 for 17 fJ more, and 4.0/0.15 um about 0.5 mV for 40 fJ more. We kept 2.0/0.15
 um: the fit stays above 0.7 mV either way, the energy row is already missed,
