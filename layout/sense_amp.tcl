@@ -235,294 +235,349 @@ proc strip {name j y} {
     vwire li [sd $name $j] [dev $name y] $y 0.17
 }
 
-# SENSE AMPLIFIER HALF
-# Drawn in its own x, with +x toward the mirror axis and y0 on its vss rail.
-# Rows from the bottom: tail, input pair, latch NMOS, PMOS chain, header.
-proc sa_half {unit x0 sign y0} {
-    global sa_half sa
-    frame $x0 $sign
-    foreach pair {{M2 M3} {M4 M5}} {
-        lassign $pair a b
-        if {[lindex $sa_half($a) 2] != 2 || $sa_half($a) ne $sa_half($b)} {
-            error "sa_half $a and $b must be a matched pair of two fingers"
+# a poly head for a gate at x whose diffusion edge is at edge, contacted at xh y
+proc gate_head {x length edge xh y} {
+    set half [expr {$length / 2}]
+    rect poly [expr {$x - $half}] $edge [expr {$x + $half}] $y
+    rect poly [expr {min($x - $half, $xh)}] [expr {$y - 0.165}] [expr {max($x + $half, $xh)}] [expr {$y + 0.165}]
+    pcon $xh $y
+}
+
+# TWISTED PAIRS
+# Two second-metal tracks whose nets swap at every x in twists. low names the
+# net on the low track before the first twist. At each twist the net named in
+# bridges crosses on third metal from xt - g to xt + g, and the other one
+# turns on second metal at xt under the crossing. Returns the net on each track, segment by segment.
+proc pair_bus {low high y_low y_high x1 x2 twists bridges g} {
+    set start_low $x1
+    set start_high $x1
+    set segments [list [list $x1 $low $high]]
+    foreach xt $twists bridge $bridges {
+        if {$bridge eq $high} {
+            # low turns up at xt, high bridges down
+            hwire m2 $y_low [expr {$start_low - 0.07}] [expr {$xt + 0.07}]
+            vwire m2 $xt $y_low $y_high
+            hwire m2 $y_high [expr {$start_high - 0.07}] [expr {$xt - $g}]
+            via2 [expr {$xt - $g}] $y_high
+            hwire m3 $y_high [expr {$xt - $g - 0.19}] [expr {$xt + 0.19}] 0.38
+            vwire m3 $xt [expr {$y_low - 0.19}] [expr {$y_high + 0.19}] 0.38
+            hwire m3 $y_low [expr {$xt - 0.19}] [expr {$xt + $g + 0.19}] 0.38
+            via2 [expr {$xt + $g}] $y_low
+            set start_high $xt
+            set start_low [expr {$xt + $g}]
+        } else {
+            # high turns down at xt, low bridges up
+            hwire m2 $y_high [expr {$start_high - 0.07}] [expr {$xt + 0.07}]
+            vwire m2 $xt $y_low $y_high
+            hwire m2 $y_low [expr {$start_low - 0.07}] [expr {$xt - $g}]
+            via2 [expr {$xt - $g}] $y_low
+            hwire m3 $y_low [expr {$xt - $g - 0.19}] [expr {$xt + 0.19}] 0.38
+            vwire m3 $xt [expr {$y_low - 0.19}] [expr {$y_high + 0.19}] 0.38
+            hwire m3 $y_high [expr {$xt - 0.19}] [expr {$xt + $g + 0.19}] 0.38
+            via2 [expr {$xt + $g}] $y_high
+            set start_low $xt
+            set start_high [expr {$xt + $g}]
         }
+        lassign [list $high $low] low high
+        lappend segments [list $xt $low $high]
     }
-    lassign $sa_half(M1) tail_w tail_l
+    hwire m2 $y_low [expr {$start_low - 0.07}] [expr {$x2 + 0.07}]
+    hwire m2 $y_high [expr {$start_high - 0.07}] [expr {$x2 + 0.07}]
+    return $segments
+}
+
+# SENSE AMPLIFIER HALF
+# Drawn in its own x with +x toward the mirror axis and y0 on its vss rail.
+# The sub-unit is two columns centred on x = -c and x = +c. In each column every
+# row holds one finger of both devices of a pair, drawn as mirror images about
+# the column's centre line with p and n swapped, and the pair lines cross the
+# sub-unit on twisted tracks that swap on each centre line. Within a column u
+# is the distance from the centre line toward x = 0.
+set c 1.5
+set pitch 0.8 ;# track to track within a pair
+
+proc cu {side u} {
+    global c
+    return [expr {$side * ($c - $u)}]
+}
+
+proc sa_half {unit x0 sign y0} {
+    global sa_half sa c pitch
+    frame $x0 $sign
+    foreach pair {{M2 M3} {M4 M5} {M6 M7} {M9 M10} {M11 M12}} {
+        lassign $pair a b
+        if {$sa_half($a) ne $sa_half($b)} { error "sa_half $a and $b must be a matched pair" }
+    }
+    if {[lindex $sa_half(M2) 2] != 2 || [lindex $sa_half(M4) 2] != 2} {
+        error "sa_half input and latch pairs must have two fingers"
+    }
     lassign $sa_half(M2) in_w in_l
     lassign $sa_half(M4) latch_w latch_l
     lassign $sa_half(M6) p_w p_l
-    set tail_f [list [expr {$tail_w / 2.0}] $tail_l 1]
     set in_f [expr {$in_w / 2.0}]
-    set latch_f [list [expr {$latch_w / 2.0}] $latch_l 1]
-    set t_f [expr {$tail_w / 4.0}]
+    set latch_f [expr {$latch_w / 2.0}]
+    set x_edge [expr {2 * $c}]
+    set x_in [expr {$in_l + 0.29}]
+    set x_lt [expr {($latch_l + 0.29) / 2}]
 
     # LEVELS
     set y_eh [expr {$y0 + 0.54}]
-    set y_t [snapped [expr {$y_eh + $t_f + 0.275}]]
-    set y_tb [expr {$y_t + $t_f + 0.275}]
-    set y_bs [expr {$y_tb + 0.34}]
-    set y_h1 [expr {$y_bs + 0.37}]
-    set y_i [snapped [expr {$y_h1 + $in_f / 2 + 0.275}]]
-    set y_c1 [expr {$y_i + $in_f / 2 + 0.16}]
-    set y_c2 [expr {$y_c1 + 0.55}]
-    set y_l [snapped [expr {$y_c2 + 0.275 + [lindex $latch_f 0] / 2}]]
-    set y_tap [expr {($y_i + $in_f / 2 + $y_l - [lindex $latch_f 0] / 2) / 2}]
+    set y_t [expr {$y_eh + 0.485}]
+    set y_m [expr {$y0 + 0.925}]
+    set y_sh [expr {$y_m + 0.42 + 0.275}]
+    set t_in [list 2.1 [expr {2.1 + $pitch}]]
+    set y_tb [expr {[lindex $t_in 1] + 0.4}]
+    set y_ih [expr {$y_tb + 0.35}]
+    set y_i [expr {$y_ih + 0.275 + $in_f / 2}]
+    set t_x [list [expr {$y_i + $in_f / 2 + 0.525}] [expr {$y_i + $in_f / 2 + 0.525 + $pitch}]]
+    set y_tap [expr {$y_i + $in_f / 2 + 0.8}]
+    set y_l [expr {$y_i + $in_f / 2 + 1.6 + $latch_f / 2}]
+    set y_lh [expr {$y_l + $latch_f / 2 + 0.525}]
+    set t_out [list [expr {$y_lh + 0.425}] [expr {$y_lh + 0.425 + $pitch}]]
+    set y_p [snapped [expr {[lindex $t_out 1] + 0.4 + $p_w / 2}]]
+    set p_top [expr {$y_p + $p_w / 2}]
+    set y_rh [expr {$p_top + 0.505}]
 
-    # TAIL, two fingers on a shared tail strip
-    fet ${unit}_M1a nfet $tail_f [expr {-$tail_l / 2 - 0.145}] $y_t
-    fet ${unit}_M1b nfet $tail_f [expr {$tail_l / 2 + 0.145}] $y_t
-    set x_vss [sd ${unit}_M1b 1]
-    rect poly [expr {-$x_vss + 0.145}] [expr {$y_eh - 0.165}] [expr {$x_vss - 0.145}] [expr {[bottom ${unit}_M1a] - 0.11}]
-    foreach name [list ${unit}_M1a ${unit}_M1b] {
-        set x [gate $name 0]
-        rect poly [expr {$x - 0.075}] [bottom $name] [expr {$x + 0.075}] [expr {[bottom $name] - 0.13}]
-    }
+    # TAIL AND SELECT, mirror images about x = 0
+    lassign $sa_half(M1) tail_w tail_l
+    lassign $sa_half(M13) sel_w sel_l
+    set tail_f [list [expr {$tail_w / 2.0}] $tail_l 1]
+    set sel_f [list [expr {$sel_w / 2.0}] $sel_l 1]
+    set x_t [expr {($tail_l + 0.29) / 2}]
+    fet ${unit}_M1a nfet $tail_f [expr {-$x_t}] $y_t
+    fet ${unit}_M1b nfet $tail_f $x_t $y_t
+    rect poly [expr {-$x_t - $tail_l / 2}] [expr {$y_eh - 0.165}] [expr {$x_t + $tail_l / 2}] [expr {[bottom ${unit}_M1a] - 0.11}]
     pcon 0 $y_eh h
     up 0 $y_eh v
-    vwire li 0 $y_t $y_tb 0.17
-
-    # SELECT, in series below the tail on the outer side, two fingers on a shared source
-    lassign $sa_half(M13) sel_w sel_l
-    set sel_f [list [expr {$sel_w / 2.0}] $sel_l 1]
-    set sp [expr {$sel_l + 0.29}]
-    set x_m [expr {-$x_vss - 0.145 - 0.33 - 1.5 * $sp}]
-    set y_m [snapped [expr {$y0 + 0.505 + $sel_w / 4}]]
-    fet ${unit}_M13a nfet $sel_f [expr {$x_m - $sp / 2}] $y_m
-    fet ${unit}_M13b nfet $sel_f [expr {$x_m + $sp / 2}] $y_m
-    set y_sh [expr {[top ${unit}_M13a] + 0.275}]
-    rect poly [expr {$x_m - $sp / 2 - $sel_l / 2}] [expr {[top ${unit}_M13a] + 0.11}] [expr {$x_m + $sp / 2 + $sel_l / 2}] [expr {$y_sh + 0.165}]
-    foreach name [list ${unit}_M13a ${unit}_M13b] {
-        set x [gate $name 0]
-        rect poly [expr {$x - $sel_l / 2}] [top $name] [expr {$x + $sel_l / 2}] [expr {[top $name] + 0.13}]
-    }
-    pcon $x_m $y_sh h
-    foreach x [list [sd ${unit}_M13a 0] [sd ${unit}_M13b 1]] { vwire li $x $y0 $y_m 0.17 }
-    foreach x [list [expr {-$x_vss}] $x_vss $x_m] { mcon $x $y_t h }
-    hwire m1 $y_t $x_m $x_vss 0.23
-
-    # INPUT PAIR, A B B A on one diffusion (A = M2 on inp, B = M3 on inn)
-    set row ${unit}_IN
-    fet $row nfet [list [expr {4 * $in_f}] $in_l 4] 0 $y_i
-    set edge [bottom $row]
-    foreach i {1 2} {
-        set x [gate $row $i]
-        rect poly [expr {$x - $in_l / 2}] $edge [expr {$x + $in_l / 2}] [expr {$edge - 0.13}]
-    }
-    rect poly [expr {[gate $row 1] - $in_l / 2}] [expr {$y_h1 - 0.165}] [expr {[gate $row 2] + $in_l / 2}] [expr {$edge - 0.11}]
-    pcon 0 $y_h1 h
-    vwire li 0 $y_h1 $y_bs 0.17
-    mcon 0 $y_bs h
-    set x_a [expr {[gate $row 3] + 0.165}]
-    foreach i {0 3} s {-1 1} {
-        head $row $i -1 [expr {$s * 0.165}]
-        mcon [expr {$s * $x_a}] $y_h1 h
-    }
-    hwire m1 $y_h1 [expr {-$x_a}] $x_a 0.23
-
-    # tail strips down to the tail
-    foreach j {1 3} {
-        set x [sd $row $j]
-        vwire li $x $y_tb [bottom $row] 0.17
-    }
-    hwire li $y_tb [expr {[sd $row 1] - 0.085}] [expr {[sd $row 3] + 0.085}] 0.17
-
-    # INPUT DUMMIES, on their own diffusion, tied with the latch dummies to a tap
-    set x_di [expr {[sd $row 4] + 0.145 + 0.27 + $in_l / 2 + 0.29}]
+    set x_s [expr {2 * $x_t + 0.145 + 0.27 + $sel_l / 2 + 0.29}]
     foreach s {-1 1} {
-        set name ${unit}_DI[expr {$s > 0 ? "R" : "L"}]
-        fet $name nfet [list $in_f $in_l 1] [expr {$s * $x_di}] $y_i
-        set y [head $name 0 -1]
-        hwire li $y [expr {[sd $name 0] - 0.085}] [expr {[sd $name 1] + 0.085}] 0.17
-        foreach j {0 1} { vwire li [sd $name $j] $y $y_i 0.17 }
-        vwire li [sd $name [expr {$s > 0 ? 1 : 0}]] $y $y_tap 0.17
+        set name ${unit}_M13[expr {$s < 0 ? "a" : "b"}]
+        fet $name nfet $sel_f [expr {$s * $x_s}] $y_m
+        gate_head [expr {$s * $x_s}] $sel_l [top $name] [expr {$s * $x_s}] $y_sh
+        mcon [expr {$s * $x_s}] $y_sh h
+        set x_out [expr {$s * ($x_s + $x_t)}]
+        set x_in_s [expr {$s * ($x_s - $x_t)}]
+        vwire li $x_out $y0 $y_m 0.17
+        hwire li $y_t $x_in_s [expr {$s * 2 * $x_t}] 0.17
+        mcon [expr {$s * ($x_s - $x_t - 0.28)}] $y_t h
     }
+    hwire m1 $y_t [expr {-($x_s - $x_t - 0.28)}] [expr {$x_s - $x_t - 0.28}] 0.14
+    hwire m1 $y_sh [expr {-$x_edge}] $x_edge 0.23
+    foreach s {-1 1} { via1 [expr {$s * $x_edge}] $y_sh h; via2 [expr {$s * $x_edge}] $y_sh }
+    vwire li 0 [top ${unit}_M1a] $y_tb 0.17
 
-    # LOWER CHANNEL, xn on second metal low and xp on li high
-    mcon 0 [expr {$y_i + $in_f / 2 - 0.2}] v
-    vwire m1 0 [expr {$y_i + $in_f / 2 - 0.2}] $y_c1 0.23
-    via1 0 $y_c1 h
-    foreach s {-1 1} {
-        vwire li [sd $row [expr {$s > 0 ? 4 : 0}]] [top $row] $y_c2 0.17
-    }
-    hwire li $y_c2 [expr {[sd $row 0] - 0.085}] [expr {[sd $row 4] + 0.085}] 0.17
-
-    # LATCH NMOS, B | A A | B (A = M4 gated by outp, B = M5 gated by outn)
-    fet ${unit}_M4a nfet $latch_f -0.22 $y_l
-    fet ${unit}_M4b nfet $latch_f 0.22 $y_l
-    set pl [dev ${unit}_M4a pitch]
-    set x_s [expr {[sd ${unit}_M4b 1] + 0.145 + 0.27 + $latch_l / 2 + 0.29}]
-    fet ${unit}_M5a nfet $latch_f [expr {-$x_s}] $y_l
-    fet ${unit}_M5b nfet $latch_f $x_s $y_l
-    set x_dl [expr {$x_s + 2 * ($latch_l / 2 + 0.29) + 0.27}]
-    set lt [top ${unit}_M4a]
-    set lb [bottom ${unit}_M4a]
-    set y_h2 [expr {$lt + 0.275}]
-    set y_n [expr {$y_h2 + 0.34}]
-    set x_xo [expr {$x_s + $pl / 2}]
-    set x_oi [expr {$x_s - $pl / 2}]
-
-    # xp up into the shared source, xn up into the outer strips
-    vwire li 0 $y_c2 $lb 0.17
-    hwire m2 $y_c1 [expr {-$x_xo}] $x_xo 0.26
-    foreach s {-1 1} {
-        via1 [expr {$s * $x_xo}] $y_c1 h
-        vwire m1 [expr {$s * $x_xo}] $y_c1 [expr {$lb + 0.2}] 0.14
-        mcon [expr {$s * $x_xo}] [expr {$lb + 0.2}] v
-    }
-
-    # M4 gates joined over the shared source, M5 gates bent out over xn
-    rect poly -0.295 [expr {$lt + 0.11}] 0.295 [expr {$lt + 0.44}]
-    foreach name [list ${unit}_M4a ${unit}_M4b] {
-        set x [gate $name 0]
-        rect poly [expr {$x - 0.075}] $lt [expr {$x + 0.075}] [expr {$lt + 0.13}]
-    }
-    pcon 0 $y_h2 h
-    mcon 0 $y_h2 h
-    foreach s {-1 1} {
-        set name ${unit}_M5[expr {$s > 0 ? "b" : "a"}]
-        head $name 0 1 [expr {$s * ($x_xo - $x_s)}]
-        vwire li [expr {$s * $x_xo}] $y_h2 $y_n 0.17
-        # outp strips up to the outp bar, outn strips of M4 up to the outn bar
-        vwire li [expr {$s * $x_oi}] $lt $y_h2 0.17
-        mcon [expr {$s * $x_oi}] $y_h2 h
-        vwire li [expr {$s * $pl}] $lt $y_n 0.17
-    }
-    hwire m1 $y_h2 [expr {-$x_oi}] $x_oi 0.23
-    hwire li $y_n [expr {-$x_xo - 0.085}] [expr {$x_xo + 0.085}] 0.17
-
-    # LATCH DUMMIES
-    foreach s {-1 1} {
-        set name ${unit}_DL[expr {$s > 0 ? "R" : "L"}]
-        fet $name nfet $latch_f [expr {$s * $x_dl}] $y_l
-        set y [head $name 0 1]
-        hwire li $y [expr {[sd $name 0] - 0.085}] [expr {[sd $name 1] + 0.085}] 0.17
-        foreach j {0 1} { vwire li [sd $name $j] $y_l $y 0.17 }
-        vwire li [sd $name [expr {$s > 0 ? 1 : 0}]] $y_tap $y 0.17
-        set x_tap [expr {$s * ($x_dl + $pl / 2)}]
-        ptap $x_tap $y_tap 0.45 0.41
-        hwire li $y_tap [expr {$s * ($x_di + 0.21)}] [expr {$s * ($x_dl + $pl / 2 + 0.085)}] 0.25
-    }
-
-    # PMOS CHAIN, xp M11 vdd M9 outp M7 hdr M6 outn M10 vdd M12 xn
-    set y_7h [expr {$y_h2 + 0.54}]
-    set y_p [snapped [expr {$y_7h + 0.52 + $p_w / 2}]]
-    set p_f [list $p_w $p_l 1]
-    set pp [expr {$p_l + 0.29}]
-    foreach m {M11 M9 M7 M6 M10 M12} k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
-        fet ${unit}_$m pfet $sa_half($m) [expr {$k * $pp}] $y_p
-    }
-    set pt [top ${unit}_M7]
-    set pb [bottom ${unit}_M7]
-
-    # M7 gate down to the outn bar, M6 gate down into the M4 gates as one poly line
-    set x7 [expr {-0.5 * $pp - 0.015}]
-    head ${unit}_M7 0 -1 -0.015 0.2
-    rect li [expr {-$pl - 0.085}] [expr {$y_n - 0.085}] [expr {$x7 + 0.165}] [expr {$y_7h + 0.085}]
-    vwire poly [gate ${unit}_M6 0] [expr {$lt + 0.3}] $pb $p_l
-    strip ${unit}_M6 1 $y_n
-
-    # outp strip down to the outp bar
-    mcon [sd ${unit}_M7 0] $y_p v
-    vwire m1 [sd ${unit}_M7 0] $y_h2 $y_p 0.23
-
-    # resets: M11 with M9 and M10 with M12 on one poly bar each, contacted over xp and xn
-    set y_rh [expr {$pt + 0.32}]
-    foreach s {-1 1} {
-        set x_e [expr {$s * 3 * $pp}]
-        rect poly [expr {$x_e + $s * 0.165}] [expr {$pt + 0.11}] [expr {$s * (1.5 * $pp - $p_l / 2)}] [expr {$pt + 0.26}]
-        foreach m [expr {$s < 0 ? {M11 M9} : {M10 M12}}] {
-            set x [gate ${unit}_$m 0]
-            rect poly [expr {$x - $p_l / 2}] $pt [expr {$x + $p_l / 2}] [expr {$pt + 0.26}]
+    # INPUT PAIR, A B | B A on two diffusions with dummies at both ends and
+    # between (A = M2 on inp, B = M3 on inn)
+    foreach s {-1 1} t {L R} {
+        fet ${unit}_IN$t nfet [list $in_w $in_l 2] [cu $s 0] $y_i
+        vwire li [cu $s 0] $y_tb [bottom ${unit}_IN$t] 0.17
+        foreach u [list [expr {-$x_in / 2}] [expr {$x_in / 2}]] k {-1 1} {
+            set xh [cu $s [expr {$k * 0.45}]]
+            gate_head [cu $s $u] $in_l [bottom ${unit}_IN$t] $xh $y_ih
+            mcon $xh $y_ih h
+            vwire m1 $xh [lindex $t_in 1] $y_ih 0.14
+            via1 $xh [lindex $t_in 1] h
         }
-        pcon $x_e $y_rh h
-        up $x_e $y_rh h
     }
-    hwire m2 $y_rh [expr {-3 * $pp}] [expr {3 * $pp}] 0.26
+    hwire li $y_tb [expr {-$x_edge}] $x_edge 0.17
+    set inputs [pair_bus inn inp {*}$t_in [expr {-$x_edge - 0.15}] [expr {$x_edge + 0.45}] [list [expr {-$c}] $c] {inn inp} 0.45]
 
-    # inner-node resets: xn straight down into the inner M5 strip, xp down
-    # over the outer M5 gate to the xp track
-    set x_r [expr {3 * $pp}]
-    up $x_r $y_p v
-    hwire m2 $y_p $x_r $x_xo 0.32
-    vwire m2 $x_xo [expr {$lt - 0.2}] $y_p 0.14
-    up $x_xo [expr {$lt - 0.2}] v
-    set x_xl [expr {-$x_s + 0.17}]
-    up [expr {-$x_r}] $y_p v
-    hwire m2 $y_p [expr {-$x_r}] $x_xl 0.32
-    vwire m2 $x_xl $y_c2 $y_p 0.14
-    up $x_xl $y_c2 v
+    # DUMMIES, tied on li to a tap between the input and latch rows
+    foreach x [list [expr {-$x_edge}] 0 $x_edge] k {0 1 2} {
+        set name ${unit}_DI$k
+        fet $name nfet [list $in_f $in_l 1] $x $y_i
+        set y [expr {[top $name] + 0.275}]
+        gate_head $x $in_l [top $name] $x $y
+        hwire li $y [expr {[sd $name 0] - 0.085}] [expr {[sd $name 1] + 0.085}] 0.17
+        foreach j {0 1} { vwire li [sd $name $j] $y_i $y 0.17 }
+        vwire li $x $y $y_tap 0.17
+        ptap $x $y_tap 0.41 0.41
+        set name ${unit}_DL$k
+        fet $name nfet [list $latch_f $latch_l 1] $x $y_l
+        set y [expr {[bottom $name] - 0.275}]
+        gate_head $x $latch_l [bottom $name] $x $y
+        hwire li $y [expr {[sd $name 0] - 0.085}] [expr {[sd $name 1] + 0.085}] 0.17
+        foreach j {0 1} { vwire li [sd $name $j] $y $y_l 0.17 }
+        vwire li $x $y_tap $y 0.17
+    }
 
-    # HEADER above the chain, on the shared hdr strip
+    # LATCH NMOS, A B | B A (A = M4 gated by outp, B = M5 gated by outn), one
+    # finger a diffusion
+    set latch [list $latch_f $latch_l 1]
+    set u_l [expr {$x_lt + 0.135 + 0.145}]
+    foreach s {-1 1} t {L R} {
+        fet ${unit}_M4$t nfet $latch [cu $s [expr {-$u_l}]] $y_l
+        fet ${unit}_M5$t nfet $latch [cu $s $u_l] $y_l
+        set top [top ${unit}_M4$t]
+
+        # xp and xn down to the input pair, over the link track
+        foreach k {-1 1} {
+            set u_in [expr {$k * $x_in}]
+            set u_lt [expr {$k * ($u_l - $x_lt)}]
+            set y_j [lindex $t_x 0]
+            vwire li [cu $s $u_in] [top ${unit}_IN$t] $y_j 0.17
+            hwire li $y_j [expr {min([cu $s $u_in], [cu $s $u_lt]) - 0.085}] [expr {max([cu $s $u_in], [cu $s $u_lt]) + 0.085}] 0.17
+            vwire li [cu $s $u_lt] $y_j [bottom ${unit}_M4$t] 0.17
+            up [cu $s [expr {$k * 0.45}]] $y_j h
+        }
+
+        # gates out past the drains, drains up to the upper output track
+        foreach k {-1 1} name [list ${unit}_M4$t ${unit}_M5$t] {
+            set xh [cu $s [expr {$k * 1.14}]]
+            gate_head [cu $s [expr {$k * $u_l}]] $latch_l $top $xh $y_lh
+            mcon $xh $y_lh h
+            vwire m1 $xh $y_lh [lindex $t_out 0] 0.14
+            via1 $xh [lindex $t_out 0] h
+            set xd [cu $s [expr {$k * ($u_l + $x_lt)}]]
+            vwire li $xd $top [lindex $t_out 1] 0.17
+            up $xd [lindex $t_out 1] h
+        }
+    }
+    set links [pair_bus xp xn {*}$t_x [expr {-$x_edge - 0.15}] [expr {$x_edge + 0.15}] [list [expr {-$c}] $c] {xn xp} 0.45]
+    set outputs [pair_bus outp outn {*}$t_out [expr {-$x_edge - 0.15}] [expr {$x_edge + 0.45}] [list [expr {-$c}] $c] {outn outp} 0.4]
+
+    # OUTER COLUMN PMOS, vdd M10 outn M6 hdr M7 outp M9 vdd on one diffusion
+    set pp [expr {$p_l + 0.29}]
+    foreach m {M10 M6 M7 M9} k {-1.5 -0.5 0.5 1.5} {
+        fet ${unit}_$m pfet $sa_half($m) [cu -1 [expr {$k * $pp}]] $y_p
+    }
+    set p_bottom [bottom ${unit}_M6]
+
+    # latch PMOS gates down into the latch NMOS gates
+    set y_pj [expr {([lindex $t_out 0] + [lindex $t_out 1]) / 2}]
+    foreach k {-1 1} {
+        set x_p [cu -1 [expr {$k * $pp / 2}]]
+        set x_n [cu -1 [expr {$k * $u_l}]]
+        vwire poly $x_n $top [expr {$y_pj + 0.075}] $latch_l
+        hwire poly $y_pj [expr {min($x_p, $x_n) - 0.075}] [expr {max($x_p, $x_n) + 0.075}] 0.15
+        vwire poly $x_p [expr {$y_pj - 0.075}] $p_bottom $p_l
+    }
+
+    # drains joined to the latch drains below the upper output track
+    foreach k {-1 1} {
+        set xd [cu -1 [expr {$k * ($u_l + $x_lt)}]]
+        set xp [cu -1 [expr {$k * $pp}]]
+        set y_j [expr {$p_bottom - 0.275}]
+        vwire li $xd [lindex $t_out 1] $y_j 0.17
+        hwire li $y_j [expr {min($xd, $xp) - 0.085}] [expr {max($xd, $xp) + 0.085}] 0.17
+        vwire li $xp $y_j $y_p 0.17
+    }
+
+    # resets, contacted inward of the vdd strips over the latch PMOS
+    foreach k {-1 1} m {M10 M9} {
+        gate_head [cu -1 [expr {$k * 1.5 * $pp}]] $p_l $p_top [cu -1 [expr {$k * 0.45}]] $y_rh
+        up [cu -1 [expr {$k * 0.45}]] $y_rh h
+    }
+    hwire m1 $y_rh [cu -1 -0.45] [cu -1 0.45] 0.23
+
+    # INNER COLUMN PMOS, the inner-node resets facing each other
+    foreach m {M11 M12} k {-1 1} {
+        fet ${unit}_$m pfet $sa_half($m) [cu 1 [expr {$k * $u_l}]] $y_p
+        vwire li [cu 1 [expr {$k * ($u_l - $x_lt)}]] $top $y_p 0.17
+        vwire poly [cu 1 [expr {$k * $u_l}]] $p_top [expr {$y_rh + 0.165}] $p_l
+    }
+    rect poly [cu 1 [expr {-$u_l - $p_l / 2}]] [expr {$y_rh - 0.165}] [cu 1 [expr {$u_l + $p_l / 2}]] [expr {$y_rh + 0.165}]
+    pcon $c $y_rh h
+    up $c $y_rh h
+    hwire m2 $y_rh [expr {-$x_edge - 0.15}] [expr {$x_edge + 0.15}] 0.26
+
+    # HEADER, two fingers over the outer column on the hdr strip
     lassign $sa_half(M8) h_w h_l
-    set y_8 [snapped [expr {$pt + 0.47 + $h_w / 2}]]
-    fet ${unit}_M8 pfet $sa_half(M8) [expr {$h_l / 2 + 0.145}] $y_8
-    vwire li 0 $pt [bottom ${unit}_M8] 0.17
-    set y_hb [expr {[top ${unit}_M8] + 0.32}]
-    rect poly -0.165 [expr {$y_hb - 0.165}] [expr {[gate ${unit}_M8 0] + $h_l / 2}] [expr {$y_hb + 0.165}]
-    vwire poly [gate ${unit}_M8 0] [top ${unit}_M8] $y_hb $h_l
-    pcon 0 $y_hb h
-    up 0 $y_hb h
+    set header [list [expr {$h_w / 2.0}] $h_l 1]
+    set x_h [expr {($h_l + 0.29) / 2}]
+    set y_8 [expr {$y_rh + 0.165 + 0.34 + $h_w / 4}]
+    foreach k {-1 1} t {a b} {
+        fet ${unit}_M8$t pfet $header [cu -1 [expr {$k * $x_h}]] $y_8
+    }
+    vwire li [expr {-$c}] $p_top [bottom ${unit}_M8a] 0.17
+    set y_hb [expr {[top ${unit}_M8a] + 0.32}]
+    foreach k {-1 1} {
+        set x [cu -1 [expr {$k * $x_h}]]
+        rect poly [expr {$x - $h_l / 2}] [top ${unit}_M8a] [expr {$x + $h_l / 2}] $y_hb
+    }
+    rect poly [cu -1 [expr {-$x_h - $h_l / 2}]] [expr {$y_hb - 0.165}] [cu -1 [expr {$x_h + $h_l / 2}]] [expr {$y_hb + 0.165}]
+    pcon [expr {-$c}] $y_hb h
     set y_v [expr {$y_hb + 0.165 + 0.3 + 0.205}]
-    foreach x [list [expr {-2 * $pp}] [expr {2 * $pp}]] { vwire li $x $pt $y_v 0.17 }
-    vwire li [sd ${unit}_M8 1] $y_8 $y_v 0.17
 
-    set sa(y_well) [expr {$pb - 0.3}]
-    foreach name {y_eh y_bs y_h1 x_a y_h2 y_n x_oi x_xo y_rh y_hb y_v x_m y_sh} {
+    # vdd strips up to the rail
+    foreach k {-1 1} { vwire li [cu -1 [expr {$k * 2 * $x_h}]] $y_8 $y_v 0.17 }
+    foreach k {-2 2} { vwire li [cu -1 [expr {$k * $pp}]] $y_p $y_v 0.17 }
+    foreach k {-1 1} { vwire li [cu 1 [expr {$k * ($u_l + $x_lt)}]] $y_p $y_v 0.17 }
+    rect nwell [expr {-$x_edge + 0.1}] [expr {$p_bottom - 0.35}] [expr {$x_edge - 0.1}] [expr {$y_v + 0.5}]
+
+    set sa(y_well) [expr {$p_bottom - 0.35}]
+    set sa(t_in) $t_in
+    set sa(t_out) $t_out
+    set sa(inputs) $inputs
+    set sa(outputs) $outputs
+    set sa(x_edge) $x_edge
+    foreach name {y_eh y_sh y_rh y_hb y_v} {
         set sa($name) [set $name]
     }
+    frame 0 1
 }
-
 # SWAP SWITCH
-# Four transmission gates in columns, NMOS below PMOS, the straight pair and the
-# crossed pair side by side in the order given. a and b run over the NMOS row and
-# ya and yb over the PMOS row, each on its own full-width second-metal track
-# (t_a and t_y above or below the row centre), so the straight and crossed
-# paths see the same wire and the same neighbours.
-proc swap_switch {unit x0 sign y_n t_a t_y order} {
+# Four transmission gates in columns about x = 0, the straight pair outside and
+# the crossed pair inside, so that each column is the mirror image of another
+# with a and b and ya and yb swapped. Each pair runs on two second-metal tracks
+# that swap at x = 0, over the NMOS row at y_n and the PMOS row at y_p, and the
+# gate heads are outside the rows.
+proc swap_switch {unit y_n y_p t_ab t_y} {
     global swap_switch sw
-    frame $x0 $sign
-    set gates {straight {M1 M2 ya a  M3 M4 b yb} cross {M5 M6 a yb  M7 M8 ya b}}
-    set columns [concat [dict get $gates [lindex $order 0]] [dict get $gates [lindex $order 1]]]
-    set n_w [lindex $swap_switch(M1) 0]
-    set p_w [lindex $swap_switch(M2) 0]
-    set y_p [snapped [expr {$y_n + $n_w / 2 + 0.66 + $p_w / 2}]]
+    frame 0 1
+    set columns {M1 M2 ya a  M5 M6 a yb  M7 M8 ya b  M3 M4 b yb}
+    set side_n [expr {$y_n < $y_p ? -1 : 1}]
     set k 0
-    foreach {n p left right} $columns {
-        set x [expr {$k - 1.5}]
+    foreach {n p left right} $columns x {-1.75 -0.75 0.75 1.75} {
         fet ${unit}_$n nfet $swap_switch($n) $x $y_n
         fet ${unit}_$p pfet $swap_switch($p) $x $y_p
-        set y_nh [head ${unit}_$n 0 -1]
-        set y_ph [head ${unit}_$p 0 1]
         foreach net [list $left $right] j {0 1} {
             set xs [sd ${unit}_$n $j]
             mcon $xs $y_n v
             mcon $xs $y_p v
+            vwire m1 $xs [tcl::mathfunc::min $y_n $y_p {*}$t_ab {*}$t_y] [tcl::mathfunc::max $y_n $y_p {*}$t_ab {*}$t_y] 0.26
             dict lappend strips $net $xs
         }
         incr k
     }
 
-    # TRACKS, from the bottom
-    set reach [tcl::mathfunc::max {*}[concat {*}[dict values $strips]]]
-    foreach {net y_t x1 x2} [list a [expr {$y_n + $t_a}] -2.2 $reach b [expr {$y_n - $t_a}] -2.2 $reach \
-            ya [expr {$y_p + $t_y}] -$reach 2.2 yb [expr {$y_p - $t_y}] -$reach 2.2] {
-        hwire m2 $y_t [expr {$x1 - 0.07}] [expr {$x2 + 0.07}] 0.14
-        foreach xs [dict get $strips $net] {
-            via1 $xs $y_t h
-            vwire m1 $xs [expr {min($y_n, $y_t) - 0.16}] [expr {max($y_p, $y_t) + 0.16}] 0.14
+    # TRACKS
+    set tracks [dict create]
+    foreach {low high t g bridge} [list b a $t_ab 0.4 a ya yb $t_y 0.53 ya] {
+        pair_bus $low $high {*}$t -2.2 2.2 0 $bridge $g
+        lassign $t y_low y_high
+        dict set tracks $low [list $y_low $y_high]
+        dict set tracks $high [list $y_high $y_low]
+        set sw($unit,$low) $y_low
+        set sw($unit,$high) $y_high
+    }
+    dict for {net xs} $strips {
+        foreach xs $xs {
+            lassign [dict get $tracks $net] y_left y_right
+            via1 $xs [expr {$xs < 0 ? $y_left : $y_right}] v
         }
-        set sw($unit,$net) $y_t
     }
 
-    # GATES: each pair of heads on one li bar
-    foreach {y a b} [list $y_nh M1 M3 $y_ph M2 M4 $y_nh M5 M7 $y_ph M6 M8] {
-        hwire li $y [gate ${unit}_$a 0] [gate ${unit}_$b 0] 0.17
+    # GATES, two heads a bar; the bars reach the control drops
+    set edge_n [expr {$y_n + $side_n * [lindex $swap_switch(M1) 0] / 2}]
+    set edge_p [expr {$y_p - $side_n * [lindex $swap_switch(M2) 0] / 2}]
+    set ys [concat $t_ab $t_y]
+    set y_c [expr {$side_n > 0 ? max($edge_n + 0.275, [tcl::mathfunc::max {*}$ys] + 0.5) : min($edge_n - 0.275, [tcl::mathfunc::min {*}$ys] - 0.5)}]
+    set y_s [expr {$y_c + $side_n * 0.34}]
+    set y_sb [expr {$side_n > 0 ? min($edge_p - 0.32, [tcl::mathfunc::min {*}$ys] - 0.5) : max($edge_p + 0.32, [tcl::mathfunc::max {*}$ys] + 0.5)}]
+    set y_cb [expr {$y_sb - $side_n * 0.34}]
+    foreach {a b y edge reach} [list M5 M7 $y_c $edge_n 1.2 M1 M3 $y_s $edge_n 1.75 \
+            M6 M8 $y_cb $edge_p 1.9 M2 M4 $y_sb $edge_p 1.9] {
+        foreach m [list $a $b] {
+            set x [gate ${unit}_$m 0]
+            gate_head $x 0.15 $edge $x $y
+        }
+        hwire li $y [expr {-$reach}] $reach 0.17
     }
-    rect nwell -2.05 [expr {$y_p - $p_w / 2 - 0.31}] 2.05 [expr {$y_p + $p_w / 2 + 0.31}]
-    set sw($unit,nh) $y_nh
-    set sw($unit,ph) $y_ph
-    set sw($unit,y_p) $y_p
-    frame 0 1
+    foreach net {cross straight cross_b straight_b} y [list $y_c $y_s $y_cb $y_sb] {
+        set sw($unit,$net) $y
+    }
+    set sw($unit,edge_p) $edge_p
 }
 
 # ENABLE AND RESET ROW
@@ -826,24 +881,55 @@ proc logic_row {unit x0 y0 columns tracks {spacing 0.45}} {
 }
 
 
+
 # FLOOR PLAN
 # SA1 and SA2 are mirror images about x = 0, with both swap switches between
-# them, the enable and reset row under them and the decode row above.
-set x_half 5.55
-set x_edge 10.2
+# them at the heights of the lines they meet, the enable and reset row under
+# them and the decode row above.
+set x_half 7.0
+set x_edge 10.9
 
 cellname rename (UNNAMED) sense_amp
 load sense_amp
 drc off
 snap internal
 
+proc up3 {x y} {
+    up $x $y v
+    via2 $x $y
+}
+
+proc via3 {x y} {
+    pad via3 $x $y 0.32 0.32
+    pad m3 $x $y 0.38 0.38
+    pad m4 $x $y 0.38 0.38
+}
+
+# first metal to third metal
+proc m1m3 {x y} {
+    via1 $x $y v
+    via2 $x $y
+}
+
 # SENSE AMPLIFIER
 sa_half sa1 [expr {-$x_half}] 1 0
 sa_half sa2 $x_half -1 0
-frame 0 1
+set x_sa [expr {$sa(x_edge) - 0.35}]
 tap p [expr {-$x_edge}] $x_edge 0
-tap n [expr {-$x_edge}] $x_edge $sa(y_v)
-rect nwell [expr {-$x_edge - 0.3}] $sa(y_well) [expr {$x_edge + 0.3}] [expr {$sa(y_v) + 0.5}]
+hwire m1 $sa(y_v) [expr {-$x_edge}] $x_edge 0.48
+foreach s {-1 1} {
+    set x0 [expr {$s * $x_half}]
+    tap n [expr {$x0 - $x_sa}] [expr {$x0 + $x_sa}] $sa(y_v)
+
+    # sel on third metal over both ends of the sub-unit, vss between them
+    # under the reset drop, so that both columns see the same shapes above
+    foreach k {-1 1} {
+        vwire m3 [expr {$x0 + $k * $sa(x_edge)}] $sa(y_sh) [expr {$sa(y_rh) + 0.5}] 0.3
+    }
+    vwire m3 $x0 0 [expr {$sa(y_rh) - 0.55}] 0.6
+    hwire m3 0 [expr {$x0 - 0.5}] [expr {$x0 + 0.5}] 0.38
+    foreach k {-1 1} { m1m3 [expr {$x0 + $k * 0.5}] 0 }
+}
 
 # ENABLE AND RESET ROW
 gate_row 0
@@ -856,63 +942,58 @@ foreach s {-1 1} {
     via1 [expr {$s * $x_half}] $track(en) h
 }
 
-# SWAP SWITCHES
-# a and b over the NMOS rows, level with the lines they meet, and ya and yb
-# over the PMOS rows with the same jog for both of a pair
-set y_inp $sa(y_h1)
-set y_inn $sa(y_bs)
-set y_outp $sa(y_h2)
-set y_outn $sa(y_n)
-set y_in [expr {($y_inp + $y_inn) / 2}]
-swap_switch swin 0 1 $y_in 0.2 0.2 {cross straight}
-swap_switch swout 0 -1 6.055 -0.2 -0.2 {straight cross}
-
-# a sub-unit line out to a switch track, jogging at x_jog
-proc exit_to {x_from y_from x_jog y_track x_end} {
-    set s [expr {$y_track > $y_from ? 1 : -1}]
-    hwire m1 $y_from $x_from $x_jog 0.14
-    vwire m1 $x_jog [expr {$y_from - $s * 0.07}] [expr {$y_track + $s * 0.07}] 0.14
-    hwire m1 $y_track $x_jog $x_end 0.14
-    via1 $x_end $y_track h
-}
-set x_in [expr {$x_half - $sa(x_a)}]
-set x_out [expr {$x_half - $sa(x_oi)}]
-set x_n 3.0
-foreach s {-1 1} {
-    foreach {x_from y_from} [list [expr {$s * $x_half}] $y_inn [expr {$s * $x_in}] $y_inp] \
-            net [expr {$s < 0 ? {b a} : {yb ya}}] jog {2.6 2.9} {
-        exit_to $x_from $y_from [expr {$s * $jog}] $sw(swin,$net) [expr {$s * 2.2}]
-    }
-    hwire li $y_outn [expr {$s * ($x_half - $sa(x_xo))}] [expr {$s * $x_n}] 0.17
-    mcon [expr {$s * $x_n}] $y_outn h
-    foreach {x_from y_from} [list [expr {$s * $x_out}] $y_outp [expr {$s * $x_n}] $y_outn] \
-            net [expr {$s < 0 ? {ya yb} : {a b}}] jog [expr {$s < 0 ? {2.6 3.0} : {2.6 2.6}}] {
-        exit_to $x_from $y_from [expr {$s * $jog}] $sw(swout,$net) [expr {$s * 2.2}]
-    }
-}
-
 # RESET
-# up from its inverter beside SA2, and over the output switch's gate contacts
+# On fourth metal from its inverter along the vss rail and up the middle of
+# each sub-unit over the vss shield, into the reset bar over the PMOS.
+set y_r -0.3
 set x_rst [lindex [lindex [dict get $gr(links) rst] 0] 0]
 foreach end [dict get $gr(links) rst] {
-    vwire m2 $x_rst [lindex $end 1] $sa(y_rh) 0.26
+    vwire m2 $x_rst [lindex $end 1] $y_r 0.26
 }
-set y_over [expr {$sw(swout,ph) + 0.5}]
-hwire m2 $sa(y_rh) [expr {-$x_half + 1.32}] -2.75 0.26
-vwire m2 -2.75 $sa(y_rh) $y_over 0.26
-hwire m2 $y_over -2.75 $x_rst 0.26
-vwire m2 $x_rst $sa(y_rh) $y_over 0.26
-hwire m2 $sa(y_rh) $x_rst [expr {$x_half - 1.32}] 0.26
+via2 $x_rst $y_r
+via3 $x_rst $y_r
+pad m3 $x_rst $y_r 0.5 0.5
+hwire m4 $y_r [expr {-$x_half - 0.19}] [expr {$x_half + 0.19}] 0.38
+foreach s {-1 1} {
+    set x0 [expr {$s * $x_half}]
+    vwire m4 $x0 $y_r $sa(y_rh) 0.3
+    via3 $x0 $sa(y_rh)
+    via2 $x0 $sa(y_rh)
+    pad m3 $x0 $sa(y_rh) 0.5 0.5
+}
 
-# SWITCH CONTROLS
-# on third metal over the switches: the NMOS gates from below, the PMOS gates from above
-proc up3 {x y} {
-    up $x $y v
-    via2 $x $y
+# SWAP SWITCHES
+set t_in $sa(t_in)
+set t_out $sa(t_out)
+set t_in2 [list [expr {[lindex $t_in 0] + 1.6}] [expr {[lindex $t_in 1] + 1.6}]]
+set t_out2 [list [expr {[lindex $t_out 0] + 1.5}] [expr {[lindex $t_out 1] + 1.5}]]
+swap_switch swin [expr {[lindex $t_in 0] + 0.4}] [expr {[lindex $t_in2 0] + 0.4}] $t_in $t_in2
+swap_switch swout [expr {[lindex $t_out2 0] + 0.4}] [expr {[lindex $t_out 0] + 0.4}] $t_out2 $t_out
+set x_exit [expr {$x_half - $sa(x_edge) - 0.45}]
+
+# SA1 straight in, SA2 up to the upper pair of tracks, the upper line first
+foreach t [list $t_in $t_out] t2 [list $t_in2 $t_out2] {
+    foreach y $t { hwire m2 $y [expr {-$x_exit - 0.07}] -2.13 }
+    lassign $t y_low y_high
+    lassign $t2 y_low2 y_high2
+    hwire m2 $y_high 3.23 [expr {$x_exit + 0.07}]
+    vwire m2 3.3 [expr {$y_high - 0.07}] [expr {$y_high2 + 0.07}]
+    hwire m2 $y_high2 2.13 3.37
+    hwire m2 $y_low 2.88 [expr {$x_exit + 0.07}]
+    vwire m2 2.95 [expr {$y_low - 0.07}] [expr {$y_low2 + 0.07}]
+    hwire m2 $y_low2 2.13 3.02
 }
-foreach {net x side} {cross -0.7 nh straight 0.7 nh cross_b -1.4 ph straight_b 1.4 ph} {
-    foreach unit {swin swout} { up3 $x $sw($unit,$side) }
-    set control($net) $x
+
+# switch well, tied between the two PMOS rows and up to the vdd rail on first metal
+set y_tie [expr {($sw(swin,cross_b) + $sw(swout,cross_b)) / 2}]
+rect nwell -2.8 [expr {$sw(swin,edge_p) - [lindex $swap_switch(M2) 0] - 0.31}] 2.8 [expr {$sw(swout,edge_p) + [lindex $swap_switch(M2) 0] + 0.31}]
+foreach s {-1 1} {
+    set x [expr {$s * 2.4}]
+    pad nsd $x $y_tie 0.41 0.41
+    pad nsc $x $y_tie 0.17 0.17
+    pad li $x $y_tie 0.25 0.33
+    mcon $x $y_tie v
+    vwire m1 $x $y_tie $sa(y_v) 0.14
 }
 
 # DECODE AND CONFIGURATION ROW
@@ -949,46 +1030,48 @@ proc jog {x_from y_from y_jog x_to y_to} {
     }
     vwire m3 $x_to $y_to $y_jog 0.3
 }
-proc via3 {x y} {
-    pad via3 $x $y 0.32 0.32
-    pad m3 $x $y 0.38 0.38
-    pad m4 $x $y 0.38 0.38
-}
-foreach net {cross_b cross straight straight_b} k {0 1 0 1} {
+
+# switch controls: the NMOS gates inside, the PMOS gates outside, dropped on
+# fourth metal so that they stay clear of the third-metal crossings of the tracks
+foreach net {cross_b cross straight straight_b} x {-1.9 -1.2 1.2 1.9} k {0 1 0 1} {
+    foreach unit {swin swout} {
+        up3 $x $sw($unit,$net)
+        via3 $x $sw($unit,$net)
+        pad m3 $x $sw($unit,$net) 0.5 0.5
+    }
     set y_j [expr {$y_dec - 0.5 - 0.7 * $k}]
-    jog $lrow(l1,$net) $lrow(l1,y_n) $y_j $control($net) $sw(swin,[expr {$net in {straight cross} ? "nh" : "ph"}])
+    set x_from $lrow(l1,$net)
+    vwire m3 $x_from $y_j $lrow(l1,y_n) 0.3
+    via3 $x_from $y_j
+    hwire m4 $y_j [expr {min($x_from, $x) - 0.19}] [expr {max($x_from, $x) + 0.19}] 0.38
+    vwire m4 $x [expr {min($sw(swin,$net), $sw(swout,$net))}] $y_j 0.38
 }
 foreach s {-1 1} hdr {hdr1_b hdr2_b} sel {sel1 sel2} {
-    set x_m8 [expr {$s * $x_half}]
-    via2 $x_m8 $sa(y_hb)
+    set x_m8 [expr {$s * ($x_half + $c)}]
+    up3 $x_m8 $sa(y_hb)
     jog $lrow(l1,$hdr) $lrow(l1,y_n) [expr {$y_dec - 0.5}] $x_m8 $sa(y_hb)
-    set x_m13 [expr {$s * ($x_half - $sa(x_m))}]
-    up3 $x_m13 $sa(y_sh)
-    jog $lrow(l1,$sel) $lrow(l1,y_n) [expr {$y_dec - 1.2}] $x_m13 $sa(y_sh)
+    jog $lrow(l1,$sel) $lrow(l1,y_n) [expr {$y_dec - 1.2}] [expr {$s * ($x_half + $sa(x_edge))}] $sa(y_sh)
 }
 
 # SUPPLIES
-# vdd on third metal down the axis side of SA1, which also ties the input
-# switch's well; vss beside it
-set x_vdd -2.345
-set x_vss -4.0
-set y_wt [expr {$sw(swin,y_p) - 0.425}]
-rect nwell -2.73 [expr {$sw(swin,y_p) - 0.81}] -2.0 [expr {$sw(swin,y_p) + 0.81}]
-pad nsd $x_vdd $y_wt 0.41 0.41
-pad nsc $x_vdd $y_wt 0.17 0.17
-pad li $x_vdd $y_wt 0.17 0.41
-foreach y [list $gr(y_vdd) $y_wt $sa(y_v) $lrow(l1,y_vdd)] { up3 $x_vdd $y }
-vwire m3 $x_vdd $gr(y_vdd) $lrow(l1,y_vdd) 0.3
-foreach y [list 0 $y_dec] { up3 $x_vss $y }
-vwire m3 $x_vss 0 $y_dec 0.3
+# vss on second metal along the SA1 edge, vdd on third metal along the SA2 edge
+set x_supply [expr {$x_edge - 0.1}]
+foreach y [list $y_dec $lrow(l1,y_vdd)] {
+    hwire m1 $y [expr {-$x_supply}] [expr {-$lrow(l1,x1) - 0.7}] 0.48
+    hwire m1 $y [expr {$lrow(l1,x1) + 0.7}] $x_supply 0.48
+}
+foreach y [list 0 $y_dec] { via1 [expr {-$x_supply}] $y v }
+vwire m2 [expr {-$x_supply}] 0 $y_dec 0.26
+foreach y [list $gr(y_vdd) $sa(y_v) $lrow(l1,y_vdd)] { m1m3 $x_supply $y }
+vwire m3 $x_supply $gr(y_vdd) $lrow(l1,y_vdd) 0.3
 
 # PORTS
 label_at vss m1 [expr {-$x_edge + 0.3}] 0
 label_at vdd m1 [expr {-$x_edge + 0.3}] $sa(y_v)
-label_at sbl m2 -1.0 $sw(swin,a)
-label_at sblb m2 -1.0 $sw(swin,b)
-label_at outp m2 -1.0 $sw(swout,ya)
-label_at outn m2 -1.0 $sw(swout,yb)
+label_at sbl m2 [expr {-$x_exit + 0.2}] [lindex $t_in 1]
+label_at sblb m2 [expr {-$x_exit + 0.2}] [lindex $t_in 0]
+label_at outp m2 [expr {-$x_exit + 0.2}] [lindex $t_out 0]
+label_at outn m2 [expr {-$x_exit + 0.2}] [lindex $t_out 1]
 label_at se m1 [lindex [dict get $gr(heads) se] 0] $track(se)
 label_at cfg_wl m2 [lindex [dict get $lrow(l1,pins) cfg_wl] 0] $lrow(l1,track,cfg_wl)
 foreach net {cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1} { label_at $net m1 $lrow(l1,$net) $lrow(l1,y_n) }
