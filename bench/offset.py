@@ -10,6 +10,10 @@ from bisect import bisect_left
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.readpath import CODES, pick, pick_zeros, sweep_in_range, sweep_trip, sweep_zeros  # noqa: E402
+
 FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)
 HISTORY_FIXTURE = (ROOT / "bench" / "offset_history.sp",)
 FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces either, such as the stand-in comparator in tests
@@ -31,9 +35,6 @@ HISTORY_SAMPLE_TIME = CYCLE + SAMPLE_TIME
 # TRIP SEARCH
 WINDOW = 0.128  # V, either side of zero
 STEPS = 10  # 256 mV down to 0.25 mV
-
-# SEQUENCER SWEEP
-CODES = range(-64, 65)  # mV
 
 # TEST CONDITION
 # The pick is made once at test, at the part's own process, and kept over supply and temperature.
@@ -134,39 +135,6 @@ def count_zeros(decide, guess=None):
         else:
             below = middle
     return above
-
-
-# SEQUENCER EMULATION
-
-def sweep_zeros(trip_mv):
-    return sum(1 for code in CODES if code <= trip_mv)
-
-
-def sweep_trip(zeros):
-    return 2 * zeros - len(CODES)  # half mV
-
-
-def sweep_in_range(zeros):
-    return 1 <= zeros <= len(CODES) - 1
-
-
-def pick_zeros(counts):
-    """Return (code, failed) for zero counts in code order, as the sequencer would pick."""
-    best_code, best_score = None, None
-    for code, zeros in enumerate(counts):
-        if not sweep_in_range(zeros):
-            continue
-        score = abs(sweep_trip(zeros))
-        if best_score is None or score < best_score:
-            best_code, best_score = code, score
-
-    if best_code is None:
-        return 0, True
-    return best_code, False
-
-
-def pick(trips_mv):
-    return pick_zeros([sweep_zeros(trip_mv) for trip_mv in trips_mv])
 
 
 # OUTPUT CHECKS

@@ -74,7 +74,8 @@ Tried and not kept:
 - Latch NMOS 2.6/0.15 um with 1.5 um switch PMOS, for matching (below): +17 fJ.
 
 On the drawn core the wiring of the switching nets adds the rest: 407 fJ with
-the first cut and 306 to 312 fJ with the second (sense run at tt, extracted).
+the first cut, 306 to 312 fJ with the second and 343 to 344 fJ with the third,
+which is kept for its symmetry (sense runs at tt, extracted; see Drawn core).
 The row stays open. Every node that swings in a decision is already near the
 smallest device that meets the offset and delay rows, and 200 fJ at 1.8 V
 allows only 62 fF of full-swing capacitance, of which the two sub-units' own
@@ -275,58 +276,45 @@ Benches
 Drawn core
 ----------
 
-The first cut of ``layout/sense_amp.tcl`` passes DRC, LVS and its planted
-fault, and works at tt, ff_hot and fs_hot, but it carries 157 fF of wiring.
-Sense runs of the extracted core (``signoff sim signoff/sense_amp.toml sense``,
-and the same deck with the wiring capacitors of chosen nets removed or scaled,
-outside the project) gave:
+``layout/sense_amp.tcl`` was drawn three times. Every cut passes DRC, LVS and
+its planted faults (``signoff run signoff/sense_amp.toml``). The figures are
+from sense and offset runs on the extracted core, and the wiring from
+``signoff extract``.
 
-- With all wiring removed, ss_cold reads in 0.78 to 0.91 ns, close to the
-  schematic's 0.80 to 0.94 ns. With every wiring capacitor at 0.7 times its
-  value the worst read is 1.25 ns, and at 0.5 times 1.15 ns, so this floor plan
-  needs its switching nets at about half their present wiring to meet 1.2 ns.
-- At ss_cold and sf_cold SA1 alone and SA2 alone stop following the input.
-  After a decision rst falls 1.48 ns after se, against 0.70 ns on the
-  schematic, because the three 0.42 um pull-ups of rst_b and the 0.42 um rst
-  inverter drive 3.3 fF and 8 fF of wire, and outp then starts the next
-  decision 0.2 V below outn. Removing the wiring of rst_b alone, of rst alone
-  or of the four output nodes alone each brings the reads back, at 1.06 to
-  1.48 ns.
-- The first cut put the enable and reset gates in the top row, 20 um from the
-  tails, with 15 fF on rst, and failed at ss_cold in every configuration. They
-  now sit in a row under the amplifier.
-- The two output bus lines first ran side by side and gave 3.6 fF between outp
-  and outn. They now run 2.4 um apart, which leaves 2.2 fF, of which 1.5 fF is
-  inside each sub-unit's latch.
-- The decision energy at tt is 407 fJ against 231 fJ on the schematic: the
-  output, inner, enable and reset nets, which all switch in a decision, carry
-  about 70 fF of wiring together.
+==================================  ==========  ==========  ==========
+Figure                              First cut   Second cut  Third cut
+==================================  ==========  ==========  ==========
+Area (um2)                          735         491         589
+Wiring, all nets (fF)               157         118         145
+outp, outn (fF)                     7.7, 7.5    4.5, 4.7    6.6, 6.4
+Each inner node (fF)                4.1 - 4.5   1.8 - 1.9   2.9
+rst, en (fF)                        7.9, 4.6    5.6, 4.0    9.1, 4.4
+Energy, SA1+SA2, tt (fJ)            407         306 - 312   343 - 344
+Worst se to data out, ss_cold (ns)  no read     1.14        1.19
+SA1 alone without mismatch, tt (mV) not run     21.9        -2.9
+SA1+SA2 without mismatch, tt (mV)   not run     13.4        -2.4
+==================================  ==========  ==========  ==========
 
-Second cut
-----------
-
-The second cut puts the switches between the sub-units and the enable and reset
-gates in one row under them, and joins shared diffusion wherever a node allows
-it (tail, latch NMOS pair, the six PMOS of a sub-unit, the inner nodes on li).
-Wire capacitance from ``signoff extract`` on each switching net, in fF:
-
-===========  =========  ==========  ======
-Net          First cut  Second cut  Target
-===========  =========  ==========  ======
-outp, outn   7.7, 7.5   4.5, 4.7    3.5
-outp2, outn2 5.6, 5.4   4.4, 4.5    2.5
-inp2, inn2   6.5, 6.1   3.9, 3.5    2.5
-sbl, sblb    5.0, 5.7   3.5, 3.4    3.0
-xp, xn       4.1 - 4.5  1.75 - 1.89 1.5
-rst          7.9        5.6         4.0
-se_b, rst_b  5.1, 3.3   1.4, 1.6    2.0
-===========  =========  ==========  ======
-
-The enable is now one net for both tails (en, 4.0 fF), so it spans the full
-width under the sub-units. Most of what remains is coupling inside the pairs:
-the output and input lines of a sub-unit leave it 0.34 um apart, and each pair
-meets its switch on parallel tracks. The next cut should take the pairs apart
-vertically at the sub-unit edge and shorten the switch tracks.
+- First cut: the enable and reset gates sat 20 um from the tails. rst fell
+  1.48 ns after se through 8 fF of wire at ss_cold, the shared outputs were
+  not reset before the next se, and SA1 alone and SA2 alone stopped following
+  the input there. Fix: the gates that switch in every read moved to a row on
+  the mirror axis, next to the tails, and the switches between the sub-units.
+- Second cut: fast enough, but 13 to 22 mV of systematic offset. Experiments
+  on edited copies of the extraction at tt placed it: with every capacitor
+  removed SA1 alone tripped at 3.4 mV, with only the couplings to rst, en, se,
+  se_b and rst_b removed at 3.9 mV. rst coupled 0.30 fF to outn and 0.10 fF to
+  outp, and its edge kicks the outputs just as they are released. The finger
+  order also gave xp 1.108 um2 of junction against 1.050 um2 for xn.
+- Third cut: each column is mirrored with its p and n halves swapped, the
+  pair tracks are twisted, and the junctions of each pair are equal. The
+  systematic offset falls to 0.1 to 3.9 mV over the four configurations and
+  five corners, but the wiring grows, so the energy and the ss_cold delay
+  are worse than in the second cut. This is the cut we keep: the offset is the
+  part's main figure. It still misses the 1 mV target of the plan in SA1 alone,
+  SA2 alone and SA1+SA2 (2.9, 2.4 and 2.4 mV at tt, 3.9, 3.4 and 3.1 mV at
+  ff_hot), while SA1-SA2, which the search picks without mismatch, is within
+  0.4 mV at every corner.
 
 Runs outside CI
 ---------------

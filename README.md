@@ -42,7 +42,25 @@ SA1 and SA2 are mirror images. Each input pair is a common-centroid row (two fin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the run `signoff run signoff/readpath.toml` (SIGNOFF OPEN) and `signoff run signoff/sense_amp.toml` (SIGNOFF PASS) on these sources. The amplifier core is the extraction of the drawn core (capacitance only). The column, muxes, precharge, test gate, output latch and driver stay schematics with the kit's junction areas and estimated wire loads, which signoff reports as "met on the schematic" because not every cell is drawn.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Checkerboard read back, every configuration | 0 errors | 0 | all five corners |
+| Wordline rise to data out | 2.5 ns | 1.62 ns | ss_cold |
+| Read path power at 250 MHz | 0.2 mW | 0.127 mW | tt |
+| Sense enable to data out, 50 mV, every configuration | 1.2 ns | 1.193 ns | ss_cold |
+| Same, drawn core's own configuration | 1.2 ns | 1.195 ns | ss_cold |
+| Amplifier energy per decision, SA1+SA2 | 200 fJ | 343.9 fJ (missed) | tt |
+| Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 12.7 mV | ff_hot |
+| Offset sigma after the search, held pick, 30 seeds | 7 mV | 5.08 mV | fs_hot |
+| Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt |
+| Pre to post sigma ratio (stretch, 2.5) | | 2.51 | worst of each row |
+| Drawn core area (`sense_amp.area_um2`) | | 588.8 um² | |
+
+Rising and falling data out are within 0.02 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 19.3 mV (SA1) and 19.1 mV (SA2) at tt on the extracted core, against 15.1 and 16.5 mV over 300 samples at ff_hot on the schematic. One offset sample takes 25.2 s of CPU on average and 28.6 s at most at ss_cold. The drawn core is DRC clean and matches its schematic, and the three planted faults (SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both found by LVS, and data out wired from q, found by the typical read-back row) are caught.
+
+Measured outside CI and kept in the design notes: without mismatch the drawn core trips at -2.4 mV in SA1+SA2, 0.4 mV in SA1-SA2, -2.9 mV in SA1 and -2.4 mV in SA2 at tt (3.9 mV at most over the corners, against a 1 mV target), the schematic within 0.1 mV; after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner; the energy on the schematic is 215.6 fJ; and the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms. The energy row, these misses, the model and the sequencer are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
