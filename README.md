@@ -60,7 +60,7 @@ Every figure below is from the run `signoff run signoff/readpath.toml` (SIGNOFF 
 
 Rising and falling data out are within 0.02 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 19.3 mV (SA1) and 19.1 mV (SA2) at tt on the extracted core, against 15.1 and 16.5 mV over 300 samples at ff_hot on the schematic. One offset sample takes 25.2 s of CPU on average and 28.6 s at most at ss_cold. The drawn core is DRC clean and matches its schematic, and the three planted faults (SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both found by LVS, and data out wired from q, found by the typical read-back row) are caught.
 
-Measured outside CI and kept in the design notes: without mismatch the drawn core trips at -2.4 mV in SA1+SA2, 0.4 mV in SA1-SA2, -2.9 mV in SA1 and -2.4 mV in SA2 at tt (3.9 mV at most over the corners, against a 1 mV target), the schematic within 0.1 mV; after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner; the energy on the schematic is 215.6 fJ; and the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms. The energy row, these misses, the model and the sequencer are listed in `signoff/pending`, which CI prints.
+Measured outside CI and kept in the design notes: without mismatch the drawn core trips at -2.4 mV in SA1+SA2, 0.4 mV in SA1-SA2, -2.9 mV in SA1 and -2.4 mV in SA2 at tt (3.9 mV at most over the corners, against a 1 mV target), the schematic within 0.1 mV; after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner; the energy on the schematic is 215.6 fJ; and the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms. At the crossings beyond the five corners (`make crossings`, drawn core) every read is correct, but se to data out in SA2 alone reaches 1.265 ns at ss, 1.62 V, 105 C, against 0.894 ns on the schematic. The energy row, these misses and the parts still to build are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
