@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists layout picture sim switch-sweep crossing crossings prior-one contribution branches fit test clean
+.PHONY: all deps netlists layout picture plots sim switch-sweep crossing crossings prior-one contribution branches fit test clean
 
 all: netlists layout bench/column.sp build/bench/fixtures.spice
 
@@ -31,6 +31,11 @@ build/layout/sense_amp.gds: layout/sense_amp.tcl
 # the datasheet's picture of the drawn core, committed
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/sense_amp.gds doc/sense_amp_layout.png
+
+# the datasheet's plots from the last signoff run of the read path, committed
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py build/signoff/readpath doc
 
 # the sense bench's fixtures as plain subcircuits, for the drawn core's own configuration
 FIXTURES := column_mux precharge test_gate sr_latch out_driver
