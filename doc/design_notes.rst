@@ -314,7 +314,10 @@ SA1+SA2 without mismatch, tt (mV)   not run     13.4        -2.4
   part's main figure. It still misses the 1 mV target of the plan in SA1 alone,
   SA2 alone and SA1+SA2 (2.9, 2.4 and 2.4 mV at tt, 3.9, 3.4 and 3.1 mV at
   ff_hot), while SA1-SA2, which the search picks without mismatch, is within
-  0.4 mV at every corner.
+  0.4 mV at every corner. The rows ``systematic_plus``, ``systematic_minus``,
+  ``systematic_sa1`` and ``systematic_sa2`` of ``signoff/readpath.toml`` run
+  the offset bench without mismatch at every corner and hold each trip to
+  1 mV, so the three misses stay in ``signoff/pending``.
 
 Crossings
 ---------
@@ -346,7 +349,8 @@ ff, 1.98 V, 105 C, high R, C    0.613      0       1.04    1369    0
   the drawn core's wiring on those nodes leaves the low shared node at 335 mV
   late in the decision, against 139 mV on the schematic. The mend is a
   shorter output path for SA2 in a fourth cut of the core, which this cut does
-  not have, so the case is listed in ``signoff/pending``.
+  not have, so the case is kept as the row ``sense_delay_slow_hot`` of
+  ``signoff/readpath.toml`` and listed in ``signoff/pending``.
 - The passives swapped against the transistors give the same figures as the
   locked corners with the same process, supply and temperature (ss_cold
   1.193 ns, 595 mV at se), because the read path has no resistor or

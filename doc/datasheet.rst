@@ -1,0 +1,143 @@
+bilateral-sense read path
+=========================
+
+The read path of one packet-buffer SRAM column in SKY130, for 1.62 to 1.98 V
+and -40 to 105 C. A column of 16 6T cells with its precharge feeds a 2:1
+column mux, which a second column loads. Test gates let a tester drive the
+sense lines. The sense amplifier is two half-size StrongARM latches, SA1 and
+SA2, on one pair of output nodes. SA2 reaches the sense lines and the output
+nodes through straight or crossed transmission-gate pairs, so its offset can
+add to SA1's or cancel it while its signal always adds. Two configuration
+cells choose one of four configurations, and a test-mode sequencer finds the
+one whose offset is nearest zero on a tester. A set-reset latch and a driver
+give data out.
+
+.. code-block:: text
+
+    wl[15:0] pre_b       sel0 sel1                              tg
+       |       |            |                                   |
+    col0: 16 cells + precharge -- column_mux --+-- sbl/sblb --+-- test_gate -- tbl/tblb (tester)
+    col1: 16 cells + precharge -- column_mux --+              +-- precharge (pre_b)
+                                                              +-- sense_amp -- sr_latch -- out_driver -- dout
+    se ------------------------------------------------------------->|
+    cfg_wl cfg_bl[1:0] cfg_blb[1:0] <-- sequencer (test mode) ------>|
+
+Pins
+----
+
+Read path (``spice/readpath.spice``, one supply):
+
+=================================  =========  ===============================================
+Pin                                Direction  Function
+=================================  =========  ===============================================
+wl0 to wl15                        in         wordlines, each shared by both columns
+pre_b                              in         precharge and equalise, active low
+sel0, sel1                         in         column select, at most one high
+tg                                 in         test-gate strobe from the timing generator
+tbl, tblb                          inout      tester lines
+se                                 in         sense enable, t_ws after the wordline
+cfg_wl, cfg_bl0, cfg_blb0,         in         configuration cell write port
+cfg_bl1, cfg_blb1
+dout                               out        data out, high when sbl was above sblb
+vdd, vss                           supply     1.62 to 1.98 V
+=================================  =========  ===============================================
+
+Sequencer (``rtl/sequencer.sv``, on the 250 MHz test clock):
+
+=================================  =========  ===============================================
+Pin                                Direction  Function
+=================================  =========  ===============================================
+clk, rst_n                         in         test clock, asynchronous reset
+start                              in         starts a calibration
+dout                               in         read path output
+tester_req                         out        toggles with every new code or configuration
+tester_ack                         in         set equal to tester_req by the tester once settled
+settle[7:0]                        in         extra cycles after the acknowledge, static
+trim[1:0], trim_valid              in         stored pick, written after reset
+dv_code[7:0]                       out        signed tester differential in mV
+test_mode                          out        asks the timing generator for calibration cycles
+cfg_wl, cfg_bl[1:0], cfg_blb[1:0]  out        configuration cell write
+best[1:0], done, fail              out        result
+=================================  =========  ===============================================
+
+Configurations
+--------------
+
+The two configuration cells are volatile and wake in any state. Every state
+is a working configuration.
+
+=====  =============  =====================================================
+q1 q0  Configuration  Offset
+=====  =============  =====================================================
+00     SA1+SA2        both sub-units, offsets averaged (after reset)
+01     SA1-SA2        both sub-units, SA2 crossed, offsets cancel in part
+10     SA1            SA1 alone
+11     SA2            SA2 alone
+=====  =============  =====================================================
+
+Read timing
+-----------
+
+One read takes a 4 ns cycle at 250 MHz, with 100 ps clock edges.
+
+==================================  ===========================================
+Event                               Time from the cycle start
+==================================  ===========================================
+pre_b low (precharge, latch reset)  0 to 1.0 ns
+wordline and column select rise     1.1 ns
+se rises                            t_ws = 0.5 ns after the wordline's 50% point
+wordline falls                      1.75 ns
+se falls                            3.6 ns
+dout valid                          within 2.5 ns of the wordline's rise
+==================================  ===========================================
+
+The set-reset latch holds dout while the amplifier resets, so dout changes
+only after the next se.
+
+Test procedure
+--------------
+
+A part is calibrated once, at 1.8 V and 27 C, and keeps its pick over supply
+and temperature.
+
+1. Set the tester to hold both tester lines at VDD, and give the timing
+   generator the calibration cycle: pre_b held high, both column selects low,
+   tg high while the tester charges the sense lines and falling 0.2 ns before
+   se. The sequencer asks for these cycles with test_mode.
+2. Set ``settle`` to the cycles the tester needs after it reports a code, and
+   assert ``start``.
+3. For each configuration in the order SA1+SA2, SA1-SA2, SA1, SA2 the
+   sequencer writes the configuration cells and sweeps ``dv_code`` from -64 to
+   +64 mV in 1 mV steps. A positive code means that sbl is above sblb. The
+   tester holds one line at VDD and the other at VDD minus the code.
+4. At every new code the sequencer toggles ``tester_req``. The tester sets the
+   lines, waits until they have settled and then sets ``tester_ack`` equal to
+   ``tester_req``. The sequencer waits for the acknowledge through two flops,
+   then ``settle`` cycles and the read path's latency, and samples dout once.
+   A slow tester costs time, never a wrong trip.
+5. With z the number of codes that read 0, the trip is (2z - 129)/2 mV. A
+   sweep is in range for z from 1 to 128.
+6. The sequencer writes the configuration with the smallest trip magnitude
+   (SA1+SA2, SA1-SA2, SA1, SA2 in that order on a tie) and raises ``done``. If
+   no sweep is in range it raises ``fail`` and leaves SA1+SA2.
+7. Read ``best`` and store it outside the read path, with its valid bit.
+8. At every power-up, hold ``trim`` at the stored pick with ``trim_valid``
+   high. The first state after reset writes it into the configuration cells.
+   Without ``trim_valid`` the cells are written to SA1+SA2.
+
+CALIBRATION_TIME
+
+Results
+-------
+
+RESULTS_TABLE
+
+Plots
+-----
+
+PLOTS
+
+Not verified
+------------
+
+NOT_VERIFIED
