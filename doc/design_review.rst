@@ -241,7 +241,7 @@ what was built for each and what covers it now.
        222.6 fJ. Four schematic steps reach 215.6 fJ; the rst driver costs
        about as much as the crowbar it removes. The inner-node resets stay
        (2.1 mV of memory at ss_cold without them). The drawn core takes
-       306 to 312 fJ. Open, listed in signoff/pending with its attempts.
+       343 to 344 fJ (third cut). Open, listed in signoff/pending with its attempts.
    * - T2
      - A tester-ready level says nothing about which code has settled, so a
        tester lagging 25 cycles gives stale zeros and a wrong pick.
