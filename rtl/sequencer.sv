@@ -1,4 +1,4 @@
-// Test-mode sequencer that sweeps the tester differential and keeps the amplifier configuration with the smallest trip.
+// Test-mode sequencer that picks the sense amplifier configuration with the smallest trip.
 module sequencer #(
     parameter int unsigned LATENCY = 2,      // read path, cycles from a settled code to dout
     parameter int unsigned WRITE_CYCLES = 2  // configuration word line pulse
