@@ -6,7 +6,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists layout picture sim switch-sweep crossing crossings prior-one contribution branches fit test clean
+.PHONY: all deps netlists layout picture sim switch-sweep crossing crossings prior-one contribution branches fit test clean \
+	sequencer-bench sequencer-reset-bench sequencer-cases
 
 all: netlists layout bench/column.sp build/bench/fixtures.spice
 
@@ -112,3 +113,20 @@ FIT_SAMPLES ?= 300
 fit: all
 	signoff sim signoff/readpath.toml offset $(VIEW) --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
 	python3 bench/fit.py build/signoff/fit/spec/offset $(FIT_CORNER)
+
+# sequencer benches in Icarus, compiled on every run so that a patched copy of the RTL is never stale
+SEQUENCER_RTL := rtl/sequencer.sv
+
+sequencer-bench:
+	@mkdir -p build/bench
+	iverilog -g2012 -o build/bench/sequencer_tb.vvp $(SEQUENCER_RTL) bench/sequencer_tb.sv
+	vvp -n build/bench/sequencer_tb.vvp
+
+sequencer-reset-bench:
+	@mkdir -p build/bench
+	iverilog -g2012 -o build/bench/sequencer_reset_tb.vvp $(SEQUENCER_RTL) bench/sequencer_reset_tb.sv
+	vvp -n build/bench/sequencer_reset_tb.vvp
+
+# cases of the sequencer bench, from the model's pick
+sequencer-cases:
+	$(PYTHON_EXE) tests/cases/sequencer_cases.py

@@ -12,7 +12,7 @@ module sequencer_tb;
 
     // DUT
     logic              clk = 1'b0;
-    logic              rst_n = 1'b0;
+    logic              rst_n;
     logic              start = 1'b0;
     logic              dout;
     logic              tester_req;
@@ -41,7 +41,7 @@ module sequencer_tb;
 
     task automatic miss(input string message);
         failures++;
-        $display("MISS at %0t ns: %s", $time, message);
+        $display("MISS at %0d ns: %s", $time, message);
     endtask
 
     // TESTER
@@ -60,11 +60,13 @@ module sequencer_tb;
     assign tester_ack = (lag == 0) ? tester_req : req_history[lag - 1];
     assign applied_mv = (lag + SETTLE == 0) ? int'(dv_code) : code_history[lag + SETTLE - 1];
 
+    initial
+        for (int k = 0; k < DEPTH; k++)
+            req_history[k] = 1'b0;
+
     task automatic park_tester();
-        for (int k = 0; k < DEPTH; k++) begin
-            req_history[k] = tester_req;
+        for (int k = 0; k < DEPTH; k++)
             code_history[k] = PARKED_MV;
-        end
     endtask
 
     // CONFIGURATION CELLS
@@ -87,9 +89,9 @@ module sequencer_tb;
         int distance_uv;
         distance_uv = applied_mv * 1000 - trip_uv[cells];
         if (!test_mode)
-            compared = $random(seed) & 1;
+            compared = $random(seed) < 0;
         else if (cells == chatter_index && distance_uv < chatter_uv && distance_uv > -chatter_uv)
-            compared = $random(seed) & 1;
+            compared = $random(seed) < 0;
         else
             compared = distance_uv > 0;
         for (int k = LATENCY - 1; k > 0; k--)
@@ -109,6 +111,7 @@ module sequencer_tb;
     logic              in_sweep = 1'b0;
     logic              written = 1'b0;   // a write ended, no request since
     int                toggles = 0;
+    int                acks = 0;
     int                sweep_toggles = 0;
     int                writes = 0;
     logic [1:0]        written_cells[$];
@@ -133,8 +136,10 @@ module sequencer_tb;
                 written = 1'b1;
             end
 
+            // A lag of an even number of requests leaves the levels equal, so
+            // the acknowledges are counted rather than compared.
             if (tester_req !== last_req) begin
-                if (last_ack !== last_req)
+                if (acks != toggles)
                     miss("request toggled before the previous one was acknowledged");
                 if (written) begin
                     written = 1'b0;
@@ -154,6 +159,8 @@ module sequencer_tb;
 
             if (in_sweep && test_mode !== last_test_mode)
                 miss("test_mode changed during a sweep");
+            if (tester_ack !== last_ack)
+                acks++;
         end
         last_req = tester_req;
         last_ack = tester_ack;
@@ -234,7 +241,8 @@ module sequencer_tb;
             rst_n = 1'b0;
             repeat (3) @(negedge clk);
             rst_n = 1'b1;
-            repeat (20) @(negedge clk);
+            repeat (DEPTH) @(negedge clk);
+            acks = toggles;
             return;
         end
 
@@ -269,6 +277,7 @@ module sequencer_tb;
         read_cases(path);
 
         park_tester();
+        #0.5 rst_n = 1'b0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (20) @(negedge clk);
@@ -282,6 +291,10 @@ module sequencer_tb;
                 slow_cycles = cycles;
         end
 
+        repeat (DEPTH) @(negedge clk);
+        if (acks != toggles)
+            miss($sformatf("%0d requests unacknowledged at the end", toggles - acks));
+        acks = toggles;
         lag = 0;
         for (int i = 0; i < case_count; i++) begin
             calibrate(i, cycles);

@@ -355,3 +355,112 @@ Runs outside CI
   at se of 632 mV with t_ws = 0.5 ns, against the 150 mV target. The same run
   at 1.4 V also read without error (386 mV at se). t_ws was not shortened in
   this cut. In the full run the least differential at se was 902 mV (ss_cold).
+
+Sequencer
+---------
+
+``rtl/sequencer.sv`` runs the test-mode calibration. After reset it writes the
+stored pick (trim when trim_valid is high, SA1+SA2 otherwise) and waits in
+idle. A start raises test_mode and runs four sweeps in the pick order. Each
+sweep writes the configuration cells, then steps dv_code from -64 to +64 mV.
+Every new code, the first one included, toggles tester_req. The sample is
+taken once the acknowledge, through two flops, equals the request and a
+further settle plus LATENCY cycles have passed. The count of zeros is scored
+as \|2z - 129\| after the sweep, and a smaller score, in range, replaces the
+pick, so a tie keeps the earlier configuration. The pick (SA1+SA2 when no
+sweep was in range) is written last, then done rises, with fail beside it when
+no sweep was in range, and test_mode falls.
+
+=====================  =============================================================
+Signal                 Behaviour
+=====================  =============================================================
+rst_n                  asserted asynchronously, released through two flops
+start                  two flops; starts one calibration from idle, and must fall
+                       before the next one (a start held through a reset starts one
+                       after the restore write)
+tester_req/tester_ack  toggle handshake, tester_ack through two flops
+cfg_wl                 high for WRITE_CYCLES (2) cycles, one cycle after the data
+cfg_bl, cfg_blb        held from one cycle before cfg_wl rises to at least one cycle
+                       after it falls, cfg_blb = ~cfg_bl
+test_mode              high from the start to the end of the pick write
+done, fail             done at the end of every calibration, fail with it when every
+                       sweep is out of range; both cleared by the next start
+best                   the value in the cells after the restore and the pick write
+=====================  =============================================================
+
+A request is toggled only while the synchronised acknowledge equals the
+request, so a tester still answering a request from before a reset cannot
+acknowledge the first code after it. dout goes through one flop before the zero
+count, because a decision near the trip can be late, and a late bit must upset
+one flop rather than the adder. A reset drops cfg_wl and the data together, so
+a write that is cut can leave a cell half written. The restore write that
+follows every release repairs it.
+
+One calibration takes 6 cycles a code plus the tester's lag (2 synchroniser
+cycles, settle = 2 and LATENCY = 2), 516 codes in all, and 35 cycles for the
+start, the five writes and the scoring. The estimate of about 2,700 and 15,500
+cycles assumed about one cycle a code less.
+
+==========================  ======================
+Tester                      Cycles, start to done
+==========================  ======================
+Immediate acknowledge       3,131
+Lagging by 25 cycles        16,031
+==========================  ======================
+
+Both figures are cycles_immediate and cycles_lag_25 of ``signoff sim
+signoff/readpath.toml sequencer --corner tt`` (``make sequencer-bench``).
+``yosys synth`` of the RTL, before mapping, gives 74 flip-flops.
+
+The sequencer bench reads its cases from ``tests/cases/sequencer_cases.txt``,
+written by ``make sequencer-cases`` from sub-unit trips and weights through
+``model.readpath.configurations`` and ``pick``. The bench's tester acknowledges
+25 cycles after a request, its differential reaches the code settle cycles
+later, and it starts every calibration parked at -100 mV. Every case then runs
+a second time with an immediate tester. The read path answers after LATENCY
+cycles from the configuration in the modelled cells, and dout is random while
+test_mode is low and within a chatter width of a chattering trip. The reset
+bench (``make sequencer-reset-bench``) resets at power-up, for each of the four
+trims, in each sweep with and without a trim, and twice with cfg_wl high, and
+then runs one calibration. Its failures figure is judged by the
+sequencer_reset_checks row, beside unknown_outputs.
+
+Faults planted by hand on copies of the RTL, each compiled and run with
+the commands of the bench's make rule:
+
+=====================================================  ==================  =========================
+Fault                                                  Bench               Result
+=====================================================  ==================  =========================
+Tie to the later configuration (planted fault)         sequencer           failures = 18
+Acknowledge not waited for                             sequencer           failures = 7747
+test_mode low from code 60 of each sweep               sequencer           failures = 246
+Write data cleared as cfg_wl falls                     sequencer           failures = 108
+cfg_bl without reset                                   sequencer_reset     unknown_outputs = 20
+No restore write after reset                           sequencer_reset     failures = 29
+=====================================================  ==================  =========================
+
+Failures met while building the benches:
+
+- Icarus 13 stops at unpacked structs ("sorry: Unpacked structs not
+  supported"), so the cases are held in parallel arrays.
+- ``before`` is a keyword of SystemVerilog, and a variable of that name gave
+  only syntax errors. It was renamed.
+- rst_n initialised to 0 in its declaration gives no falling edge, so the flops
+  stayed unknown until the first clock edge and the reset bench reported
+  cfg_wl not low in reset at 2 ns. Both benches now start rst_n unknown and
+  drive it low at 0.5 ns, as at power-up.
+- Variables declared with an initial value inside the reset bench's loops are
+  static in Icarus and were set once, so every wait after the first began at
+  its time-out, and 5 sweeps were reported as not reached. They are now
+  assigned at the top of each pass.
+- The reset bench first drew the half-written cell at random, and one draw
+  equalled the restore value (11 with trim 11), which would pass without any
+  restore write. The cell is now left at the complement of the restore value.
+- The bench first checked the handshake by comparing the acknowledge with the
+  request before each toggle. With the acknowledge not waited for, requests
+  came every 4 cycles, and a lag of 25 cycles then left the two levels equal
+  at almost every toggle, so only 6 of 516 early requests a calibration were
+  seen. The bench now counts acknowledges and requests.
+- A chatter half width of 1.5 mV on the runner-up (SA2 alone at 2.2 mV) lets a
+  count of 65 beat the winner, which the case script refused. That case uses
+  0.9 mV.
