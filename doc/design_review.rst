@@ -249,8 +249,11 @@ what was built for each and what covers it now.
      - A toggle handshake (tester_req, tester_ack through two flops) and a
        settling count before each sample.
      - sequencer_bench with a tester that lags by 25 cycles.
-     - Waits for the sequencer, which is not built. Listed in
-       signoff/pending.
+     - Built. The sequencer bench runs every case with a tester that
+       acknowledges 25 cycles late and starts at -100 mV, then with an
+       immediate one, and reports no failure (``signoff sim
+       signoff/readpath.toml sequencer``). With the acknowledge not waited
+       for, a copy of the RTL gives 7747 failures.
    * - T3
      - No latch answers both edges of data out in one gate, and a PMOS gate on
        one output with an inverter on the other is about 1.3 mV of systematic
@@ -275,7 +278,10 @@ what was built for each and what covers it now.
      - serious
      - trim[1:0] and trim_valid hand back a stored pick, written after reset.
      - sequencer_reset: restore after reset, reset mid-sweep and mid-write.
-     - Waits for the sequencer. Listed in signoff/pending.
+     - Built. The reset bench restores each of the four trims, resets in every
+       sweep with and without a trim and twice with cfg_wl high, and sees no
+       unknown output and no failed check (``signoff sim
+       signoff/readpath.toml sequencer_reset``).
    * - T5
      - SA2 alone had about 10 mV more offset than SA1 alone (19.7 against
        16.8 mV over 300 samples at ff_hot), and a fresh draw gave a pre to post
