@@ -12,11 +12,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.readpath import CODES, pick, pick_zeros, sweep_in_range, sweep_trip, sweep_zeros  # noqa: E402
+from model.readpath import (  # noqa: E402
+    CODES,
+    NOISE_FLOOR_HZ,
+    ModelError,
+    dv_fail_mv,
+    input_noise_mv,
+    integration_time,
+    model_error_mv,
+    noise_bandwidth,
+    pick,
+    pick_zeros,
+    sweep_in_range,
+    sweep_trip,
+    sweep_zeros,
+    weights,
+)
 
 FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)
 HISTORY_FIXTURE = (ROOT / "bench" / "offset_history.sp",)
 FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces either, such as the stand-in comparator in tests
+MODEL_FIXTURE = ROOT / "bench" / "model_bias.sp"
+MODEL_FIXTURE_OVERRIDE = "MODEL_FIXTURE"
 
 # TRANSIENT
 TRAN_STEP = 10e-12
@@ -200,13 +217,17 @@ class Unsettled:
 
 # NGSPICE SHARED LIBRARY
 
+class Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [
         ("name", ctypes.c_char_p),
         ("type", ctypes.c_int),
         ("flags", ctypes.c_short),
         ("real", ctypes.POINTER(ctypes.c_double)),
-        ("complex", ctypes.c_void_p),
+        ("complex", ctypes.POINTER(Complex)),
         ("length", ctypes.c_int),
     ]
 
@@ -233,9 +254,11 @@ class Ngspice:
         self.library.ngSpice_Circ.restype = ctypes.c_int
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
 
         self.log = log
         self.messages = []
+        self.last_messages = []
         self.exit_status = None
 
         # Callbacks must stay referenced for as long as the library can call them.
@@ -259,6 +282,7 @@ class Ngspice:
 
     def _check(self, what, status):
         messages, self.messages = self.messages, []
+        self.last_messages = messages
         if status != 0 or self.exit_status is not None:
             detail = [message.partition(" ")[2] for message in messages if message.startswith("stderr")][:6]
             raise NgspiceError(f"ngspice failed on '{what}': " + " / ".join(detail or ["no message"]))
@@ -282,6 +306,20 @@ class Ngspice:
         if not info.real or info.length < 1:
             raise NgspiceError(f"vector {name} is empty or not real")
         return info.real[: info.length]
+
+    def complex_vector(self, name):
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        self.messages = []
+        if not pointer:
+            raise NgspiceError(f"vector {name} missing")
+        info = pointer.contents
+        if not info.complex or info.length < 1:
+            raise NgspiceError(f"vector {name} is empty or not complex")
+        return [complex(value.real, value.imag) for value in info.complex[: info.length]]
+
+    def plot(self):
+        name = self.library.ngSpice_CurPlot()
+        return name.decode() if name else ""
 
 
 # DECISION
@@ -389,6 +427,10 @@ def read_environment(fixture=FIXTURE):
     for path in settings["fixture"]:
         if not path.is_file():
             raise BenchError(f"fixture {path} is missing")
+
+    settings["model_fixture"] = Path(os.environ.get(MODEL_FIXTURE_OVERRIDE) or MODEL_FIXTURE).resolve()
+    if not settings["model_fixture"].is_file():
+        raise BenchError(f"model fixture {settings['model_fixture']} is missing")
     return settings
 
 
@@ -407,6 +449,27 @@ def write_deck(settings):
             settings["seed"] or "none",
         ),
         *(f'.include "{path}"' for path in includes),
+        "",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def write_bias_deck(settings):
+    # The bias point is the corner's own, so mismatch is switched off after the header.
+    deck = Path(settings["SIGNOFF_DIR"]).resolve() / "model_bias.sp"
+    lines = [
+        "model bias point corner {} vdd {} temp {}".format(
+            settings["SIGNOFF_CORNER"], settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"]
+        ),
+        f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
+        ".param MC_MM_SWITCH=0",
+        f'.include "{Path(settings["SIGNOFF_NETLIST"]).resolve()}"',
+        f'.include "{settings["model_fixture"]}"',
         "",
         ".control",
         "set num_threads=1",
@@ -466,6 +529,105 @@ def search_zeros(spice, vdd, guesses_mv, unsettled):
     return counts
 
 
+# MODEL BIAS POINT
+# Tails on, every sub-unit output held at the reset level by its own source, and the
+# sense lines split about the precharge level by vin. d1 and d2 carry SA1's and SA2's
+# differential output currents.
+
+GAIN_FREQUENCY = 1e6  # Hz, flat gain, below every pole
+CAPACITANCE_FREQUENCY = 1e8  # Hz
+NOISE_SWEEP = f"dec 10 {NOISE_FLOOR_HZ:g} 100g"
+HOLDERS = ("voutp", "voutn", "voutp2", "voutn2")
+
+# configuration name, held sources of the outputs that integrate, per side, and noise output
+HELD = {
+    "plus": ((("voutp", "voutp2"), ("voutn", "voutn2")), "v(d1,d2n)"),
+    "minus": ((("voutp", "voutp2"), ("voutn", "voutn2")), "v(d1,d2)"),
+    "sa1": ((("voutp",), ("voutn",)), "v(d1)"),
+    "sa2": ((("voutp", "voutp2"), ("voutn", "voutn2")), "v(d2)"),
+}
+
+
+def operating_point(spice):
+    # A failed operating point falls back to a transient one without an error, so its note fails the run.
+    spice.command("op")
+    notes = [message for message in spice.last_messages if re.search(r"transient op|gmin|source stepping", message, re.IGNORECASE)]
+    if notes:
+        raise NgspiceError("operating point did not converge directly: " + notes[0].partition(" ")[2].strip())
+
+
+def ac_point(spice, frequency, vectors):
+    spice.command(f"ac lin 1 {frequency:g} {frequency:g}")
+    values = {name: spice.complex_vector(name)[0] for name in vectors}
+    spice.command("destroy all")
+    return values
+
+
+def set_ac(spice, magnitudes):
+    for source, magnitude in magnitudes.items():
+        spice.command(f"alter {source} acmag = {magnitude:g}")
+
+
+def bias_point(spice, settings, held):
+    sides, output = HELD[held]
+    vdd = settings["vdd"]
+    spice.load(write_bias_deck(settings))
+    set_temperature(spice, settings["temp"])
+    spice.command("option sparse")  # KLU gives wrong .noise results
+
+    # TRANSCONDUCTANCE SHARES, both tails on
+    set_configuration(spice, 0, 0, vdd)
+    operating_point(spice)
+    spice.command("destroy all")
+    gains = ac_point(spice, GAIN_FREQUENCY, ("v(d1)", "v(d2)"))
+
+    # HELD CONFIGURATION
+    _, q1, q0 = next(configuration for configuration in CONFIGURATIONS if configuration[0] == held)
+    set_configuration(spice, q1, q0, vdd)
+    operating_point(spice)
+    threshold = spice.vector("v(vtp)")[0]
+    currents = {source: abs(spice.vector(f"i({source})")[0]) for source in HOLDERS}
+    spice.command("destroy all")
+
+    set_ac(spice, {"vin": 0, **{source: 1 for source in HOLDERS}})
+    admittances = ac_point(spice, CAPACITANCE_FREQUENCY, [f"i({source})" for source in HOLDERS])
+    set_ac(spice, {"vin": 1, **{source: 0 for source in HOLDERS}})
+    capacitances = {source: -admittances[f"i({source})"].imag / (2 * math.pi * CAPACITANCE_FREQUENCY) for source in HOLDERS}
+
+    spice.command(f"noise {output} vin {NOISE_SWEEP}")
+    totals = spice.plot()
+    match = re.fullmatch(r"noise(\d+)", totals)
+    if not match:
+        raise NgspiceError(f"noise left plot {totals!r}, not a noise plot")
+    spice.command(f"setplot noise{int(match.group(1)) - 1}")
+    frequencies, spectrum = spice.vector("frequency"), spice.vector("inoise_spectrum")
+    spice.command("destroy all")
+
+    return {
+        "gm1": abs(gains["v(d1)"]),
+        "gm2": abs(gains["v(d2)"]),
+        "threshold": threshold,
+        "capacitance": sum(sum(capacitances[source] for source in side) for side in sides) / len(sides),
+        "current": sum(sum(currents[source] for source in side) for side in sides) / len(sides),
+        "frequencies": frequencies,
+        "spectrum": spectrum,
+    }
+
+
+def model_figures(trips_mv, held, bias):
+    w1, w2 = weights(bias["gm1"], bias["gm2"])
+    time = integration_time(bias["capacitance"], bias["threshold"], bias["current"])
+    noise_mv = input_noise_mv(bias["frequencies"], bias["spectrum"], noise_bandwidth(time))
+    return {
+        "w1": w1,
+        "w2": w2,
+        "integration_ps": time * 1e12,
+        "noise_mv": noise_mv,
+        "model_error_mv": model_error_mv(trips_mv, w1, w2),
+        "dv_fail_mv": dv_fail_mv(trips_mv[held], noise_mv),
+    }
+
+
 # MAIN
 
 def run(settings):
@@ -481,8 +643,14 @@ def run(settings):
         reload(spice, TEST_TEMP, vdd=TEST_VDD)
         counts = search_zeros(spice, TEST_VDD, trips_mv, unsettled)
 
-    names = [name for name, _, _ in CONFIGURATIONS]
-    code, failed = pick_zeros([counts[name] for name in names])
+        names = [name for name, _, _ in CONFIGURATIONS]
+        code, failed = pick_zeros([counts[name] for name in names])
+        bias = bias_point(spice, settings, names[code])
+
+    try:
+        figures = model_figures(trips_mv, names[code], bias)
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
     search_code, search_failed = pick([trips_mv[name] for name in names])
 
     sweep = ", ".join(f"{name} {sweep_trip(counts[name]) / 2:+.1f}" for name in names)
@@ -499,6 +667,8 @@ def run(settings):
     print(f"search_mv = {trips_mv[names[search_code]]:.3f}")
     print(f"trim_fail = {int(failed)}")
     print(f"unsettled_decisions = {unsettled.count}")
+    for name in ("w1", "w2", "integration_ps", "noise_mv", "model_error_mv", "dv_fail_mv"):
+        print(f"{name} = {figures[name]:.4g}")
 
 
 def trip_shifts(after_zero, after_one):

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "offset_comparator.sp"
 HELD_PICK = ROOT / "tests" / "cases" / "offset_held_pick.sp"
 PRIOR = ROOT / "tests" / "cases" / "offset_prior.sp"
+MODEL_STAND_IN = ROOT / "tests" / "cases" / "model_bias.sp"
 NAMES = [name for name, _, _ in offset.CONFIGURATIONS]
 
 # sa2 trips at +150 mV in the stand-in, so the bench reports the window edge
@@ -186,6 +187,7 @@ def signoff_environment(folder, fixture):
         SIGNOFF_TEMP="27",
         SIGNOFF_SEED="1",
         OFFSET_FIXTURE=str(fixture),
+        MODEL_FIXTURE=str(MODEL_STAND_IN),
     )
 
 
@@ -231,6 +233,54 @@ def test_bench_on_stand_in(tmp_path):
     deck = (tmp_path / "offset.sp").read_text()
     assert deck.index("header.sp") < deck.index("netlist.sp") < deck.index(STAND_IN.name)
     assert "set num_threads=1" in deck
+
+
+# MODEL ON THE STAND-IN BIAS POINT
+# 300 and 100 uS, and in SA1 alone 10 fF, 180 uA and a 0.5 V threshold, so 27.8 ps and
+# 18 GHz, over which two 10 kohm resistors give 8kT/R/gm^2.
+
+def test_model_on_stand_in(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN))
+    assert result.returncode == 0, result.stderr
+
+    values = results(result.stdout)
+    assert values["w1"] == pytest.approx(0.75, rel=1e-3)
+    assert values["w2"] == pytest.approx(0.25, rel=1e-3)
+    assert values["integration_ps"] == pytest.approx(27.78, rel=1e-3)
+
+    kt = 1.380649e-23 * 300.15
+    noise_mv = math.sqrt(8 * kt / 10e3 / 300e-6 ** 2 * (18e9 - 1e3)) * 1e3
+    assert values["noise_mv"] == pytest.approx(noise_mv, rel=0.01)
+    assert values["dv_fail_mv"] == pytest.approx(abs(values["sa1_mv"]) + 6 * noise_mv, rel=0.01)
+
+    plus = 0.75 * values["sa1_mv"] + 0.25 * values["sa2_mv"]
+    minus = 0.75 * values["sa1_mv"] - 0.25 * values["sa2_mv"]
+    error = max(abs(plus - values["plus_mv"]), abs(minus - values["minus_mv"]))
+    assert values["model_error_mv"] == pytest.approx(error, abs=0.01)
+
+    log = (tmp_path / "offset.log").read_text()
+    assert "> option sparse" in log
+    assert log.index("> option sparse") < log.index("> noise ")
+    assert "MC_MM_SWITCH=0" in (tmp_path / "model_bias.sp").read_text()
+
+
+def test_model_fails_without_its_fixture(tmp_path):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    environment["MODEL_FIXTURE"] = str(tmp_path / "absent.sp")
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert "model fixture" in result.stderr
+
+
+def test_model_fails_without_the_threshold_probe(tmp_path):
+    fixture = tmp_path / "bias.sp"
+    lines = [line for line in MODEL_STAND_IN.read_text().splitlines() if not line.startswith("vvtp")]
+    fixture.write_text("\n".join(lines) + "\n")
+    environment = signoff_environment(tmp_path, STAND_IN)
+    environment["MODEL_FIXTURE"] = str(fixture)
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert "vtp" in result.stderr
 
 
 SOURCES = "".join(f"v{name} {name} 0 0\n" for name in ("q0", "q0b", "q1", "q1b", "tbl", "tblb"))
