@@ -549,9 +549,10 @@ HELD = {
 
 
 def operating_point(spice):
-    # A failed operating point falls back to a transient one without an error, so its note fails the run.
+    # A failed operating point falls back to a transient one without an error, so its note fails
+    # the run. Gmin stepping that completes is a converged point.
     spice.command("op")
-    notes = [message for message in spice.last_messages if re.search(r"transient op|gmin|source stepping", message, re.IGNORECASE)]
+    notes = [message for message in spice.last_messages if re.search(r"transient op", message, re.IGNORECASE)]
     if notes:
         raise NgspiceError("operating point did not converge directly: " + notes[0].partition(" ")[2].strip())
 
@@ -578,7 +579,12 @@ def bias_point(spice, settings, held):
     # TRANSCONDUCTANCE SHARES, both tails on
     set_configuration(spice, 0, 0, vdd)
     operating_point(spice)
+    held_currents = [abs(spice.vector(f"i({source})")[0]) for source in HOLDERS]
     spice.command("destroy all")
+
+    # A net name missing from the netlist gives a new, unconnected node rather than an error.
+    if min(held_currents) < 0.01 * max(held_currents):
+        raise NgspiceError("a held output carries no current in SA1+SA2: " + ", ".join(f"{current:.3g} A" for current in held_currents))
     gains = ac_point(spice, GAIN_FREQUENCY, ("v(d1)", "v(d2)"))
 
     # HELD CONFIGURATION

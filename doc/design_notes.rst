@@ -355,3 +355,139 @@ Runs outside CI
   at se of 632 mV with t_ws = 0.5 ns, against the 150 mV target. The same run
   at 1.4 V also read without error (386 mV at se). t_ws was not shortened in
   this cut. In the full run the least differential at se was 902 mV (ss_cold).
+
+Model
+-----
+
+The model gives the two combined configurations from the sub-units' own trips
+(o1 for SA1 alone, o2 for SA2 alone) at the same corner:
+
+- SA1+SA2: o+ = w1 o1 + w2 o2
+- SA1-SA2: o- = w1 o1 - w2 o2
+
+Both sub-units integrate the same input onto the shared nodes, so each one's
+offset counts by its share of the input transconductance,
+w_k = Gm_k / (Gm1 + Gm2), and w1 + w2 = 1. Crossing SA2's inputs and outputs
+together leaves its signal adding and changes the sign of its offset, so the
+same weights serve SA1-SA2. The offset bench prints model_error_mv, the larger
+of |o+ - plus_mv| and |o- - minus_mv|, for every sample.
+
+Weights
+~~~~~~~
+
+The weights come from a bias point that the offset bench runs at the corner,
+after its searches, in the same ngspice process (``bench/model_bias.sp``):
+
+- The corner's header is included with mismatch switched off after it
+  (``.param MC_MM_SWITCH=0``), so the weights belong to the corner and not to
+  the seed.
+- se is held high, so the tails are on and the resets released, and the sense
+  lines sit at the precharge level, split about it by the input source.
+- The shared outputs and SA2's own outputs (outp2, outn2, reached by their
+  flattened names) are held at the reset level by voltage sources. Holding
+  only the shared outputs does not work: SA2's DC current drops about 0.4 V
+  across the output switch, and SA2's latch behind that resistance regenerates,
+  which at tt gave SA2 a held transconductance of the wrong sign.
+- Gm1 and Gm2 are the differential currents of the two pairs of sources per
+  volt of input, from a 1 MHz small-signal run in SA1+SA2.
+
+Because the extraction is capacitance only, SA1 and SA2 have the same DC
+circuit once both are held, and the weights come out at 0.5 and 0.5 at tt and
+ss_cold, the two corners we ran. The 300-sample fit on the schematic at ff_hot gave 0.46 and
+0.40; the difference is the latch NMOS share, which the parallel sub-units
+weigh less than the input pairs (see Offset shares and sizing). The bias point
+cannot tell the latch's part of a sub-unit's trip from the input pair's, so a
+correction of the latch share alone could not be computed from it without a
+variance split taken from another run.
+
+Input noise
+~~~~~~~~~~~
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and
+its devices are silent in a transient, so we take the ``.noise`` spectrum at
+the same bias point in the held configuration and integrate it over the
+bandwidth of the decision's integration:
+
+- The noise output is the held configuration's differential output current
+  (SA1's, SA2's, their sum or their difference), and the spectrum is
+  referred to the input source, in V/sqrt(Hz).
+- The outputs integrate until their common mode has fallen by a PMOS
+  threshold, T = C |Vtp| / I, after which the latch takes over. C is the
+  held outputs' capacitance from a 100 MHz run, I the current into them, and
+  |Vtp| the constant-current threshold (100 nA times W/L) of a latch-size PMOS
+  probe in the same deck. An integration over T passes noise up to 1/(2T).
+- The input-referred sigma is the square root of the density squared,
+  integrated from 1 kHz to 1/(2T). Flicker noise below 1 kHz is left out.
+- ``.noise`` is run with ``option sparse``, because KLU gives wrong noise
+  results, and the log shows "Using SPARSE 1.3".
+
+dv_fail_mv, the bitline differential for a 1e-9 read failure rate, is the held
+configuration's residual offset plus 6.0 noise sigmas: |best_mv| + 6.0 sigma.
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+Offset runs of 30 samples on the drawn core (extracted), ``signoff sim
+signoff/readpath.toml offset --corner tt --samples 30 -j 3`` and the same at
+ss_cold. The least-squares line is a check of the model's form only, fitted on
+the same samples, and is not used by the model.
+
+=================================  ===========  ===========
+Figure (30 samples, extracted)     tt           ss_cold
+=================================  ===========  ===========
+w1, w2 from the bias point         0.5, 0.5     0.5, 0.5
+model_error_mv, largest            6.75         7.625
+Samples over 2 mV                  16           15
+Residual rms, SA1+SA2, SA1-SA2     2.22, 2.15   2.41, 1.90
+Least-squares weights, largest     5.6          6.9
+Integration time T (ps)            96 - 151     207 - 321
+Noise sigma, estimate (mV)         1.48 - 2.03  1.02 - 1.38
+dv_fail_mv                         9.3 - 20.8   7.0 - 19.3
+cpu_s, mean and largest            21.0, 23.0   24.9, 31.4
+=================================  ===========  ===========
+
+The model_agreement row misses at both corners, and it stays on the pending
+list. The sub-units' trips on the drawn core carry about 2 mV rms that no pair
+of weights reproduces, against 1.06 and 1.24 mV on the schematic at ff_hot
+(see Offset shares and sizing). The bias point adds about 0.7 s of CPU to a
+sample (mostly the second parse of the kit's models), and one sample at
+ss_cold took 31.4 s against the 30 core-seconds allowed, the next largest
+28.9 s.
+
+Attempts
+~~~~~~~~
+
+1. Transconductance shares at 1 MHz with every output held (the model):
+   0.5 and 0.5, 6.75 mV at tt and 7.625 mV at ss_cold.
+2. Shares at the integration bandwidth 1/(2T), about 5 GHz at tt, on the
+   argument that the pairs integrate for T only. SA2's input switch puts a
+   pole near 3 GHz into SA2's transconductance (189.6 uS at 1 MHz, about
+   89 uS at 5.2 GHz against 195 uS for SA1, bias point at tt). The weights
+   become 0.69 and 0.31, and the tt samples above give 11.6 mV. The input is
+   settled on the sense lines before se, so the switch's RC does not filter
+   it, and this was not kept.
+
+We found no correction of the latch share that the bias point can compute:
+the model only sees each sub-unit's whole trip, and splitting it into an
+input-pair part and a latch part needs the per-device shares of a
+contribution run.
+
+Failures met
+~~~~~~~~~~~~
+
+- Only the shared outputs held: SA2 regenerated behind the output switch and
+  its held transconductance came out with the wrong sign (+46 uS against
+  -190 uS for SA1 at tt, bias point without mismatch). Fix: SA2's own
+  outputs are held too.
+- The first ss_cold run failed every sample, because the bench treated gmin
+  stepping as a failed operating point. Only the fallback to a transient
+  operating point ("Transient op started") now fails the run.
+- A planted layout fault (the crossed PMOS of the swap switch drawn at
+  0.42 um) could not be used for the model row. LVS no longer matches the
+  faulted core, so the extraction's internal nets lose their schematic names,
+  outp2 and outn2 no longer exist, and the bias point's holding sources land
+  on new, unconnected nodes. The operating point then fell back to a
+  transient one and the bench stopped, which is a crash and not a catch. The
+  bench now also fails when a held output carries no current. A fault for
+  this row must leave the netlist matched (a wiring or capacitance slip) or
+  the bias point must find SA2's outputs without their names.
