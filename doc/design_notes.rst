@@ -446,6 +446,9 @@ dv_fail_mv                         9.3 - 20.8   7.0 - 19.3
 cpu_s, mean and largest            21.0, 23.0   24.9, 31.4
 =================================  ===========  ===========
 
+Without mismatch (``--samples 0`` at tt, extracted) the model is within
+0.625 mV, with 1.49 mV of noise and a dv_fail_mv of 9.3 mV in SA1-SA2.
+
 The model_agreement row misses at both corners, and it stays on the pending
 list. The sub-units' trips on the drawn core carry about 2 mV rms that no pair
 of weights reproduces, against 1.06 and 1.24 mV on the schematic at ff_hot
