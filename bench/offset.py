@@ -36,7 +36,7 @@ MODEL_FIXTURE = ROOT / "bench" / "model_bias.sp"
 MODEL_FIXTURE_OVERRIDE = "MODEL_FIXTURE"
 
 # TRANSIENT
-TRAN_STEP = 10e-12
+TRAN_STEP = 20e-12  # also the largest internal step; 10 ps gave trips within one bisection step for a third more CPU
 TRAN_STOP = 3.4e-9
 SAMPLE_TIME = 3.3e-9
 
