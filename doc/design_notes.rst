@@ -626,6 +626,13 @@ Attempts
    settled on the sense lines before se, so the switch's RC does not filter
    it, and this was not kept.
 
+3. The best any pair of weights can do, as analysis and not as a model:
+   least-squares weights fitted on the same 30 samples, which the model may
+   not use because it would then be judged on its own fit. They still leave
+   5.6 mV at tt and 6.9 mV at ss_cold, so no choice of two weights, from the
+   bias point or elsewhere, meets 2 mV on these samples. The row stays on the
+   pending list with the figures of the first attempt.
+
 We found no correction of the latch share that the bias point can compute:
 the model only sees each sub-unit's whole trip, and splitting it into an
 input-pair part and a latch part needs the per-device shares of a
