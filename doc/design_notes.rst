@@ -235,6 +235,18 @@ the configuration cells' word line held on. In the full run one sample took
 13.0 s on average and 14.9 s at most at ss_cold (16.4 s at most over all
 corners), against 20 core-seconds.
 
+The held pick and the search at the test condition took the sample to 25.2 s
+on average and 28.6 s at most at ss_cold (full run of the drawn core), and the
+model's bias point added about 0.7 s, so one sample reached 31.4 s under a
+loaded machine, against 30 core-seconds. The transient step was then raised
+from 10 to 20 ps. ngspice also takes it as its largest internal step, so the
+quiet parts of the cycle cost half the points. On three seeds at ss_cold the
+12 trips were equal but one, which moved by one bisection step (0.25 mV), and
+the trips without mismatch were equal. Over 30 samples at ss_cold
+(``signoff sim signoff/readpath.toml offset --corner ss_cold --samples 30
+-j 4``, extracted core) one sample now takes 18.0 s on average and 24.2 s at
+most.
+
 The pick a part keeps
 --------------------
 
@@ -599,7 +611,7 @@ Least-squares weights, largest     5.6          6.9
 Integration time T (ps)            96 - 151     207 - 321
 Noise sigma, estimate (mV)         1.48 - 2.03  1.02 - 1.38
 dv_fail_mv                         9.3 - 20.8   7.0 - 19.3
-cpu_s, mean and largest            21.0, 23.0   24.9, 31.4
+cpu_s, mean and largest, 10 ps     21.0, 23.0   24.9, 31.4
 =================================  ===========  ===========
 
 Without mismatch (``--samples 0`` at tt, extracted) the model is within
