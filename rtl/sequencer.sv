@@ -26,14 +26,16 @@ module sequencer #(
     localparam logic signed [7:0] LAST_CODE = 8'sd64;
     localparam logic [7:0] CODES = 8'd129;
 
-    typedef enum logic [2:0] {
-        LOAD,   // write data set, word line low
+    typedef enum logic [3:0] {
+        LOAD,      // write data set, word line low
         RAISE,
         PULSE,
         IDLE,
-        STEP,   // first code of a sweep
-        WAIT,   // acknowledge, settle and latency, then sample
-        DRAIN,  // last sample into the count
+        STEP,      // first code of a sweep
+        WAIT,      // acknowledge, settle and latency, then sample
+        DRAIN,     // last sample into the count
+        DISTANCE,
+        MAGNITUDE,
         SCORE
     } state_t;
 
@@ -72,13 +74,25 @@ module sequencer #(
     assign acked = (ack_sync[1] == tester_req);
 
     // SCORE OF A SWEEP
-    // trip = 2z - 129 half millivolts, in range for z from 1 to 128
-    logic [7:0] zeros;
-    logic       in_range;
-    logic [6:0] magnitude;
+    // trip = 2z - 129 half millivolts, in range for z from 1 to 128. Its magnitude is
+    // 2m + 1, with m = z - 65 above mid-sweep and 64 - z below, so m ranks the sweeps.
+    // The two steps are registered because the slow corner cannot make both and the
+    // comparison in one 4 ns cycle.
+    logic [7:0]        zeros;
+    logic signed [8:0] distance;   // z - 65
+    logic [6:0]        magnitude;  // m
+    logic              in_range;
 
-    assign in_range = (zeros != 8'd0) && (zeros < CODES);
-    assign magnitude = (zeros > 8'd64) ? 7'(2 * zeros - CODES) : 7'(CODES - 2 * zeros);
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            distance <= '0;
+            magnitude <= '0;
+            in_range <= 1'b0;
+        end else begin
+            distance <= $signed({1'b0, zeros}) - 9'sd65;
+            magnitude <= distance[8] ? 7'(~distance) : 7'(distance);
+            in_range <= (zeros != 8'd0) && (zeros < CODES);
+        end
 
     // CONTROL
     state_t     state;
@@ -208,6 +222,12 @@ module sequencer #(
                     end
 
                 DRAIN:
+                    state <= DISTANCE;
+
+                DISTANCE:
+                    state <= MAGNITUDE;
+
+                MAGNITUDE:
                     state <= SCORE;
 
                 // ties keep the earlier configuration
