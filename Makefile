@@ -93,6 +93,11 @@ contribution: all
 branches: all
 	signoff sim signoff/readpath.toml branches --schematic --corner tt --out build/signoff/branches
 
+# sequencer through the stock flow on sky130hd
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # the only package the tests need beyond the machine's tools
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check pytest

@@ -355,3 +355,94 @@ Runs outside CI
   at se of 632 mV with t_ws = 0.5 ns, against the 150 mV target. The same run
   at 1.4 V also read without error (386 mV at se). t_ws was not shortened in
   this cut. In the full run the least differential at se was 902 mV (ss_cold).
+
+Sequencer flow
+--------------
+
+``flow/run.sh`` takes ``rtl/sequencer.sv`` through the stock OpenROAD flow
+(ORFS) on sky130hd, from synthesis to the routed and filled layout, and writes
+everything under ``build/flow``. After the flow it loads ``6_final.odb`` with
+the flow's own SPEF and both corners, reads ``flow/constraint.sdc`` again and
+prints the worst setup and hold slack over both corners and the detailed
+router's final violation count. It is the sequencer_flow bench of
+``signoff/readpath.toml`` and ``make flow``. A missing log or report stops it
+with a non-zero exit.
+
+=========================  ======================================================
+Setting                    Value
+=========================  ======================================================
+Clock                      clk, 4.0 ns, uncertainty 0.1 ns setup, 0.05 ns hold
+Derate                     0.95 early, 1.05 late, on cell and net delays
+Input delay                0.8 ns max, 0.1 ns min, driven by buf_4
+Output delay               0.8 ns max, 0 min, 10 fF load
+Corners repaired           ss_100C_1v60 (slow), ff_n40C_1v95 (fast)
+Repair margins             0.05 ns setup and hold
+Synthesis                  stock, read_slang, typical Liberty
+Floorplan                  40% utilization, 4 um core margin, density 0.6
+=========================  ======================================================
+
+The two corners are the ones signoff times on sky130hd. Every input is
+timed as if it came from a tester register on the same clock, the two
+synchronised inputs (start, tester_ack) and the reset too. No exception is
+set, so the figures are the pessimistic ones. The hold margin leaves room for
+the difference between the flow's extraction and a later sign-off.
+
+The 4 um core margin is unusual for a block this small. With the default
+margin the met3 pins on the right edge sat next to the via stacks of a met4
+strap on the core's edge, and the router held six met3 spacing violations for
+30 iterations. The margin keeps the straps away from the pins.
+
+Results of ``signoff sim signoff/readpath.toml sequencer_flow --corner tt``
+on two cores:
+
+=========================  ===============  ===============
+Figure                     Slow             Fast
+=========================  ===============  ===============
+Setup slack (ns)           -1.509           2.146
+Hold slack (ns)            0.151            0.052
+=========================  ===============  ===============
+
+=========================  ======================================================
+Figure                     Value
+=========================  ======================================================
+Period                     4.0 ns
+Router violations          0
+Cells                      644 (74 flip-flops, 109 repair buffers, 129 taps)
+Cell area                  5,806 um2, 62% of a 9,415 um2 core
+Die                        107.4 um square
+Run time                   175 to 200 s for the flow, 3.0 to 3.4 min for the bench
+=========================  ======================================================
+
+The flow's own final report gives the same slacks (-1.509 ns and 0.052 ns).
+Period, hold and routing meet their rows. Setup misses by 1.5 ns at the
+slow corner, where the score of a sweep is formed and compared in one cycle.
+The worst path runs from a zeros flop through the half-adder chain that forms
+\|2z - 129\|, the magnitude compare with pick_magnitude and the enable mux into
+pick_magnitude, and takes 5.2 ns from the clock pin after repair, where 3.6
+ns are left. At ss_100C_1v60 a dfrtp's clock to Q is 0.87 ns and an o31a 0.72
+ns, so the RTL will need about one more cycle on this path (the
+magnitude registered before the compare, for example). We tried the flow's
+synthesis settings on the same logic with a 1 um core margin first:
+
+================================================  ================
+Synthesis                                         Setup slack (ns)
+================================================  ================
+Stock (typical Liberty, adder cells)              -1.608
+Stock with ABC aimed at 2 ns                      -1.608
+No adder cells, ABC aimed at 2 ns                 -1.824
+Slow Liberty for mapping, no adder cells          -1.916
+================================================  ================
+
+None comes near, so we keep the stock synthesis. With the 4 um margin the
+stock run gives -1.509 ns and the run without adder cells -1.854 ns.
+
+Failures met while building the flow:
+
+- The timing script stopped at ``env_var_exists_and_non_empty``, because the
+  flow's ``read_liberty.tcl`` needs its ``util.tcl`` sourced first.
+- ``report_worst_slack -corner`` is refused by this OpenSTA (STA-0562). The
+  script uses ``worst_slack -corner`` for the figures of each corner.
+- The met3 spacing trap above. One run (no adder cells) spent about 22
+  minutes in the detailed router on one core before it reached 0 violations
+  at the 35th iteration. With the 4 um margin the same synthesis routed clean
+  after 3 iterations in 94 s.
