@@ -125,7 +125,12 @@ and temperature.
    high. The first state after reset writes it into the configuration cells.
    Without ``trim_valid`` the cells are written to SA1+SA2.
 
-CALIBRATION_TIME
+Each code costs six cycles after the tester's acknowledge (two of
+synchroniser, ``settle`` and the read path's latency of two) plus the tester's
+own lag. With settle = 2, one calibration takes 3,131 cycles (12.5 us at
+250 MHz) with a tester that acknowledges at once and 16,031 cycles (64.1 us)
+with one that lags by 25 cycles (``signoff sim signoff/readpath.toml
+sequencer``, RTL simulation in Icarus).
 
 Results
 -------
@@ -140,4 +145,20 @@ PLOTS
 Not verified
 ------------
 
-NOT_VERIFIED
+- The model's agreement with the transistors misses the specification's
+  2 mV. The combined configurations' trips on the drawn core follow the
+  sub-units' trips only to within 5.6 mV or more, whatever the weights.
+- dv_fail_mv is an estimate. ngspice has no periodic noise analysis and its
+  devices are silent in a transient, so the input noise is taken from
+  ``.noise`` at a held bias point and integrated up to the decision's
+  integration bandwidth.
+- Only the amplifier core is drawn and extracted (capacitance only). The
+  columns, muxes, precharge, test gate, output latch and driver are
+  schematics with the kit's junction areas and estimated wire loads.
+- The sequencer is simulated as RTL against a behavioural read path. Its
+  gate-level netlist from the flow was not simulated, and no tester was
+  connected to the transistor-level read path through it.
+- The energy per decision, the systematic offset of the drawn core and se to
+  data out at ss, 1.62 V and 105 C miss their limits or targets (below).
+- Mismatch is judged on 30 seeds at each corner. Sigmas from 30 samples lie
+  up to about 25% above the true value at their 95th percentile.
