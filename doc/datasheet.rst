@@ -127,8 +127,8 @@ and temperature.
 
 Each code costs six cycles after the tester's acknowledge (two of
 synchroniser, ``settle`` and the read path's latency of two) plus the tester's
-own lag. With settle = 2, one calibration takes 3,131 cycles (12.5 us at
-250 MHz) with a tester that acknowledges at once and 16,031 cycles (64.1 us)
+own lag. With settle = 2, one calibration takes 3,139 cycles (12.6 us at
+250 MHz) with a tester that acknowledges at once and 16,039 cycles (64.2 us)
 with one that lags by 25 cycles (``signoff sim signoff/readpath.toml
 sequencer``, RTL simulation in Icarus).
 

@@ -425,8 +425,9 @@ sweep writes the configuration cells, then steps dv_code from -64 to +64 mV.
 Every new code, the first one included, toggles tester_req. The sample is
 taken once the acknowledge, through two flops, equals the request and a
 further settle plus LATENCY cycles have passed. The count of zeros is scored
-as \|2z - 129\| after the sweep, and a smaller score, in range, replaces the
-pick, so a tie keeps the earlier configuration. The pick (SA1+SA2 when no
+after the sweep in two registered steps, the distance d = z - 65 and then
+m = d or -1 - d, so that \|2z - 129\| = 2m + 1. A smaller score, in range,
+replaces the pick, so a tie keeps the earlier configuration. The pick (SA1+SA2 when no
 sweep was in range) is written last, then done rises, with fail beside it when
 no sweep was in range, and test_mode falls.
 
@@ -456,20 +457,20 @@ a write that is cut can leave a cell half written. The restore write that
 follows every release repairs it.
 
 One calibration takes 6 cycles a code plus the tester's lag (2 synchroniser
-cycles, settle = 2 and LATENCY = 2), 516 codes in all, and 35 cycles for the
+cycles, settle = 2 and LATENCY = 2), 516 codes in all, and 43 cycles for the
 start, the five writes and the scoring. The estimate of about 2,700 and 15,500
 cycles assumed about one cycle a code less.
 
 ==========================  ======================
 Tester                      Cycles, start to done
 ==========================  ======================
-Immediate acknowledge       3,131
-Lagging by 25 cycles        16,031
+Immediate acknowledge       3,139
+Lagging by 25 cycles        16,039
 ==========================  ======================
 
 Both figures are cycles_immediate and cycles_lag_25 of ``signoff sim
 signoff/readpath.toml sequencer --corner tt`` (``make sequencer-bench``).
-``yosys synth`` of the RTL, before mapping, gives 74 flip-flops.
+The routed sequencer has 97 flip-flops (Sequencer flow, below).
 
 The sequencer bench reads its cases from ``tests/cases/sequencer_cases.txt``,
 written by ``make sequencer-cases`` from sub-unit trips and weights through
@@ -707,36 +708,25 @@ strap on the core's edge, and the router held six met3 spacing violations for
 30 iterations. The margin keeps the straps away from the pins.
 
 Results of ``signoff sim signoff/readpath.toml sequencer_flow --corner tt``
-on two cores:
-
-=========================  ===============  ===============
-Figure                     Slow             Fast
-=========================  ===============  ===============
-Setup slack (ns)           -1.509           2.146
-Hold slack (ns)            0.151            0.052
-=========================  ===============  ===============
+(``NUM_CORES=4``), on the RTL after the three changes below:
 
 =========================  ======================================================
 Figure                     Value
 =========================  ======================================================
 Period                     4.0 ns
+Worst setup slack          0.150 ns (slow corner)
+Worst hold slack           0.043 ns
 Router violations          0
-Cells                      644 (74 flip-flops, 109 repair buffers, 129 taps)
-Cell area                  5,806 um2, 62% of a 9,415 um2 core
-Die                        107.4 um square
-Run time                   175 to 200 s for the flow, 3.0 to 3.4 min for the bench
+Cells                      631, of which 97 flip-flops
+Cell area                  5,732 um2, 53% of a 10,888 um2 core
+Die                        12,915 um2, 113.6 um square
+Run time                   2.1 to 2.8 min for the bench on four cores
 =========================  ======================================================
 
-The flow's own final report gives the same slacks (-1.509 ns and 0.052 ns).
-Period, hold and routing meet their rows. Setup misses by 1.5 ns at the
-slow corner, where the score of a sweep is formed and compared in one cycle.
-The worst path runs from a zeros flop through the half-adder chain that forms
-\|2z - 129\|, the magnitude compare with pick_magnitude and the enable mux into
-pick_magnitude, and takes 5.2 ns from the clock pin after repair, where 3.6
-ns are left. At ss_100C_1v60 a dfrtp's clock to Q is 0.87 ns and an o31a 0.72
-ns, so the RTL will need about one more cycle on this path (the
-magnitude registered before the compare, for example). We tried the flow's
-synthesis settings on the same logic with a 1 um core margin first:
+The first RTL missed setup by 1.509 ns at the slow corner (ss_100C_1v60),
+where a dfrtp's clock to Q is 0.87 ns and a half adder's carry 0.26 ns, so
+about ten cells fit in a cycle. We tried the flow's synthesis settings on it
+first, with a 1 um core margin:
 
 ================================================  ================
 Synthesis                                         Setup slack (ns)
@@ -747,8 +737,21 @@ No adder cells, ABC aimed at 2 ns                 -1.824
 Slow Liberty for mapping, no adder cells          -1.916
 ================================================  ================
 
-None comes near, so we keep the stock synthesis. With the 4 um margin the
-stock run gives -1.509 ns and the run without adder cells -1.854 ns.
+None comes near, so the flow keeps the stock synthesis and the RTL was
+changed, one path at a time:
+
+- The score of a sweep was formed and compared in one cycle, through the
+  half-adder chain of \|2z - 129\|, the compare with pick_magnitude and its
+  enable mux (5.2 ns). It is now two registered steps ahead of the compare,
+  which costs two cycles a sweep (-0.318 ns after this change).
+- The write pulse's counter was 8 bits wide, and synthesis took its zero test
+  from the decrement's borrow chain into the enable of best. It is now as
+  wide as the pulse needs (-0.334 ns).
+- The settling count was one 10-bit counter, reloaded with settle plus the
+  latency and tested against one. The sum is now registered, the count runs
+  in two 5-bit halves, and its end is a flop set one cycle ahead, because
+  synthesis again took the zero test from the borrow chain (-0.485 ns with
+  the halves alone, +0.150 ns with the flop).
 
 Failures met while building the flow:
 

@@ -25,6 +25,7 @@ module sequencer #(
     localparam logic signed [7:0] FIRST_CODE = -8'sd64;
     localparam logic signed [7:0] LAST_CODE = 8'sd64;
     localparam logic [7:0] CODES = 8'd129;
+    localparam int unsigned PULSE_BITS = $clog2(WRITE_CYCLES + 1);
 
     typedef enum logic [3:0] {
         LOAD,      // write data set, word line low
@@ -94,12 +95,26 @@ module sequencer #(
             in_range <= (zeros != 8'd0) && (zeros < CODES);
         end
 
+    // SETTLING COUNT
+    // settle is static, so its sum with the latency is registered outside the loop, and
+    // the count runs in two halves with its end registered, because synthesis takes a
+    // zero test from the borrow chain and the slow corner's 4 ns cycle cannot hold both.
+    logic [9:0] wait_load;   // cycles from the acknowledge to the sample
+    logic [4:0] wait_low;
+    logic [4:0] wait_high;
+    logic       wait_over;   // count at zero
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)
+            wait_load <= '0;
+        else
+            wait_load <= 10'(settle) + 10'(LATENCY - 1);
+
     // CONTROL
     state_t     state;
     phase_t     phase;
     logic [1:0] config_index;   // configuration under sweep
-    logic [9:0] wait_count;
-    logic [7:0] pulse_count;
+    logic [PULSE_BITS-1:0] pulse_count;  // narrow, because synthesis takes its zero test from the borrow chain
     logic       start_armed;
     logic       sample_zero;
     logic       sample_valid;
@@ -112,7 +127,9 @@ module sequencer #(
             state <= LOAD;
             phase <= RESTORE;
             config_index <= 2'd0;
-            wait_count <= '0;
+            wait_low <= '0;
+            wait_high <= '0;
+            wait_over <= 1'b0;
             pulse_count <= '0;
             start_armed <= 1'b1;
             sample_zero <= 1'b0;
@@ -152,14 +169,14 @@ module sequencer #(
 
                 RAISE: begin
                     cfg_wl <= 1'b1;
-                    pulse_count <= 8'(WRITE_CYCLES - 1);
+                    pulse_count <= PULSE_BITS'(WRITE_CYCLES - 1);
                     state <= PULSE;
                 end
 
                 // the write data holds for at least one cycle after the word line falls
                 PULSE: begin
-                    if (pulse_count != 8'd0)
-                        pulse_count <= pulse_count - 8'd1;
+                    if (pulse_count != '0)
+                        pulse_count <= pulse_count - 1'b1;
                     else begin
                         cfg_wl <= 1'b0;
                         case (phase)
@@ -200,15 +217,22 @@ module sequencer #(
                         zeros <= '0;
                         dv_code <= FIRST_CODE;
                         tester_req <= !tester_req;
-                        wait_count <= 10'(settle) + 10'(LATENCY);
+                        {wait_high, wait_low} <= wait_load;
+                        wait_over <= 1'b0;
                         state <= WAIT;
                     end
 
                 WAIT:
                     if (acked) begin
-                        if (wait_count > 10'd1)
-                            wait_count <= wait_count - 10'd1;
-                        else begin
+                        if (!wait_over) begin
+                            wait_over <= (wait_high == '0) && (wait_low == 5'd1);
+                            if (wait_low != '0)
+                                wait_low <= wait_low - 5'd1;
+                            else begin
+                                wait_low <= '1;
+                                wait_high <= wait_high - 5'd1;
+                            end
+                        end else begin
                             sample_zero <= !dout;
                             sample_valid <= 1'b1;
                             if (dv_code == LAST_CODE)
@@ -216,7 +240,8 @@ module sequencer #(
                             else begin
                                 dv_code <= dv_code + 8'sd1;
                                 tester_req <= !tester_req;
-                                wait_count <= 10'(settle) + 10'(LATENCY);
+                                {wait_high, wait_low} <= wait_load;
+                                wait_over <= 1'b0;
                             end
                         end
                     end
