@@ -1,6 +1,6 @@
 # bilateral-sense read path
 
-The read path of a packet-buffer SRAM column in SKY130 (nfet_01v8 and pfet_01v8, 1.62 to 1.98 V, -40 to 105 C). One column holds 16 of our own 6T cells with a PMOS precharge and equaliser, and a 2:1 column mux is loaded by a second column. Test gates let a tester drive the sense lines. The sense amplifier is two half-size StrongARM latches, SA1 and SA2, on one pair of output nodes. SA2 reaches the sense lines and the outputs through straight or crossed transmission-gate pairs, so its offset can add to SA1's or cancel it while its signal always adds. Two configuration cells select SA1+SA2, SA1-SA2, SA1 or SA2. A set-reset latch, isolated from the amplifier by matched inverters, and one driver give data out.
+The read path of a packet-buffer SRAM column in SKY130 (nfet_01v8 and pfet_01v8, 1.62 to 1.98 V, -40 to 105 C). One column holds 16 of our own 6T cells with a PMOS precharge and equaliser, and a 2:1 column mux is loaded by a second column. Test gates let a tester drive the sense lines. The sense amplifier is two half-size StrongARM latches, SA1 and SA2, on one pair of output nodes. SA2 reaches the sense lines and the outputs through straight or crossed transmission-gate pairs, so its offset can add to SA1's or cancel it while its signal always adds. Two configuration cells select SA1+SA2, SA1-SA2, SA1 or SA2. A set-reset latch, isolated from the amplifier by matched inverters, and one driver give data out. On a tester, a test-mode sequencer (`rtl/sequencer.sv`) sweeps the tester's differential for each configuration, writes the one whose trip is nearest zero and hands it back for storage, and a Python model (`model/`) predicts the combined configurations from the sub-units and estimates the differential for a 1e-9 read failure rate. The datasheet is `doc/datasheet.rst`.
 
 ```
  wl[15:0] pre_b        sel0 sel1                                 tg
@@ -10,6 +10,8 @@ The read path of a packet-buffer SRAM column in SKY130 (nfet_01v8 and pfet_01v8,
                                                              +-- sense_amp -- outp/outn -- sr_latch -- out_driver -- dout
  se ------------------------------------------------------------>|  (drawn core, below)
  cfg_wl cfg_bl0/blb0 cfg_bl1/blb1 ------------------------------>|
+        ^                                                                                               |
+        +-- sequencer (test mode): dv_code, tester_req/tester_ack, trim <-- dout ------------------------+
 ```
 
 | q1 q0 | Configuration |
@@ -64,16 +66,16 @@ Measured outside CI and kept in the design notes: without mismatch the drawn cor
 
 ## Setup and test
 
-The project needs the machine's xschem, Magic, ngspice with its shared library, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the machine's xschem, Magic, ngspice with its shared library, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool, which judges every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
 make sim
 make test
 ```
 
-`make sim` builds the netlists, the drawn core and the column bench and reads the column at tt with the extracted core. `make test` installs pytest, runs the unit tests and then `signoff run` on `signoff/readpath.toml` (the read path, kind models) and `signoff/sense_amp.toml` (the drawn core, kind analog: DRC, LVS and its delay row).
+`make sim` builds the netlists, the drawn core and the column bench and reads the column at tt with the extracted core. `make test` installs pytest, runs the unit tests and then `signoff run` on `signoff/readpath.toml` (the read path, kind models, with the offset bench and its model, the sequencer's Icarus benches and its flow) and `signoff/sense_amp.toml` (the drawn core, kind analog: DRC, LVS and its delay row).
 
-Runs outside CI, each recorded in the design notes: `make branches` (supply charge of every amplifier device), `make contribution` (offset share of every device, `VIEW=--schematic` for the schematic), `make fit` (300 samples and the linear fit of the combined trips), `make prior-one` (trips after a real read of a 1 and of a 0), `make crossings` (the crossings of supply, temperature and process beyond the five corners), `make switch-sweep` and `make crossing`.
+Runs outside CI, each recorded in the design notes: `make branches` (supply charge of every amplifier device), `make contribution` (offset share of every device, `VIEW=--schematic` for the schematic), `make fit` (300 samples and the linear fit of the combined trips), `make prior-one` (trips after a real read of a 1 and of a 0), `make crossings` (the crossings of supply, temperature and process beyond the five corners), `make switch-sweep` and `make crossing`. `make flow`, `make sequencer-bench` and `make sequencer-reset-bench` run the sequencer's flow and benches alone, `make sequencer-cases` writes the bench's cases from the model, and `make plots` draws the datasheet's plots from the last sign-off run.
 
 The test case that checked that the offset bench fails without a seed is kept as an expected failure, because the bench must now run without one to give the systematic offset.
 
@@ -83,8 +85,11 @@ The test case that checked that the offset bench fails without a seed is kept as
 |---|---|
 | xschem/ | leaf cells |
 | spice/ | column, sense_amp and readpath levels |
+| rtl/ | the test-mode sequencer |
+| model/ | the model of the configurations, the sequencer's rule and the noise estimate |
+| flow/ | the stock OpenROAD flow script for the sequencer, its settings and constraints |
 | layout/ | Magic script of the drawn core and its picture script |
-| bench/ | sense and column decks, the offset bench and its fixtures, the column plan and read check, the contribution, branch, fit, crossings and shift-table scripts |
+| bench/ | sense and column decks, the offset bench and its fixtures, the sequencer's testbenches, the column plan and read check, the contribution, branch, fit, crossings and shift-table scripts |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | unit tests, cases and planted faults |
-| doc/ | design review, design notes and the drawn core's picture |
+| doc/ | datasheet and its plots, design review and design notes |
