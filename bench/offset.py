@@ -297,24 +297,22 @@ class Ngspice:
         self.log.write(f"> load {deck}\n")
         self._check(f"load {deck}", self.library.ngSpice_Circ((ctypes.c_char_p * len(lines))(*lines)))
 
-    def vector(self, name):
+    def _vector_info(self, name, kind):
         pointer = self.library.ngGet_Vec_Info(name.encode())
         self.messages = []
         if not pointer:
             raise NgspiceError(f"vector {name} missing")
         info = pointer.contents
-        if not info.real or info.length < 1:
-            raise NgspiceError(f"vector {name} is empty or not real")
+        if not getattr(info, kind) or info.length < 1:
+            raise NgspiceError(f"vector {name} is empty or not {kind}")
+        return info
+
+    def vector(self, name):
+        info = self._vector_info(name, "real")
         return info.real[: info.length]
 
     def complex_vector(self, name):
-        pointer = self.library.ngGet_Vec_Info(name.encode())
-        self.messages = []
-        if not pointer:
-            raise NgspiceError(f"vector {name} missing")
-        info = pointer.contents
-        if not info.complex or info.length < 1:
-            raise NgspiceError(f"vector {name} is empty or not complex")
+        info = self._vector_info(name, "complex")
         return [complex(value.real, value.imag) for value in info.complex[: info.length]]
 
     def plot(self):
