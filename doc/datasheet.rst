@@ -135,12 +135,82 @@ sequencer``, RTL simulation in Icarus).
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from one run of ``.ci/run`` on a clean clone, which runs
+``signoff run signoff/readpath.toml`` (SIGNOFF OPEN) and ``signoff run
+signoff/sense_amp.toml`` (SIGNOFF PASS). Extracted means the drawn amplifier
+core's extraction (capacitance only) inside schematics of the column, muxes,
+precharge, test gate, latch and driver. Offsets are over the same 30 seeds at
+every corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ff_hot (1.98 V, 105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 105 C).
+
+==========================================  ==========  =================  ========  ==========
+Figure                                      Limit       Worst              Where     Source
+==========================================  ==========  =================  ========  ==========
+Checkerboard read, every configuration      0 errors    0                  all       extracted
+Wordline rise to data out                   2.5 ns      1.62 ns            ss_cold   extracted
+Read path power at 250 MHz                  0.2 mW      0.127 mW           tt        extracted
+se to data out, 50 mV, every configuration  1.2 ns      1.193 ns           ss_cold   extracted
+Same, the drawn core's own configuration    1.2 ns      1.195 ns           ss_cold   extracted
+Same at ss, 1.62 V, 105 C                   1.2 ns      1.265 ns (missed)  SA2       extracted
+Energy per decision, SA1+SA2                200 fJ      343.9 fJ (missed)  tt        extracted
+Offset sigma SA1+SA2, before the search     15 mV       12.8 mV            ff_hot    extracted
+Offset sigma after the search, held pick    7 mV        5.12 mV            fs_hot    extracted
+Model error, SA1+SA2 and SA1-SA2            2 mV        8.12 mV (missed)   ff_hot    model
+Differential for 1e-9 failures (dv_fail)                35.5 mV            fs_hot    model
+Systematic offset, SA1-SA2                  1 mV        0.375 mV           all       extracted
+Systematic offset, SA1, SA2, SA1+SA2        1 mV        3.9 mV (missed)    ff_hot    extracted
+Correct reads at 1.4 V (stretch)            0 errors    0                  tt        extracted
+Pre to post sigma ratio (stretch)           2.5         2.50                         extracted
+Sequencer bench failures                    0           0                            RTL
+Sequencer unknown outputs after reset       0           0                            RTL
+Sequencer clock period                      4.0 ns      4.0 ns                       flow
+Worst setup slack, 5% derate                0 ns        0.150 ns           slow      flow
+Worst hold slack, 5% derate                 0 ns        0.043 ns                     flow
+Router violations                           0           0                            flow
+==========================================  ==========  =================  ========  ==========
+
+The systematic offset rows and the row at ss, 1.62 V, 105 C are our own
+design targets beside the specification's rows. Rising and falling data out
+are within 0.03 ns of each other in every configuration. The least
+sense-line differential at se is 595 mV (ss_cold), against 150 mV planned.
+One sub-unit alone has an offset sigma of 14.6 to 23.2 mV over the corners.
+
+================================  ===========================================
+Area                              Figure
+================================  ===========================================
+Drawn amplifier core              588.8 um2 (``sense_amp.area_um2``)
+Sequencer, routed on sky130hd     5,732 um2 of cells (631 cells, 97
+                                  flip-flops) in a 12,915 um2 die
+================================  ===========================================
+
+dv_fail_mv is an estimate: the held configuration's residual offset plus six
+sigmas of input noise from ``.noise`` at the amplifier's bias point. The
+noise sigma is 1.0 to 4.1 mV over the corners.
 
 Plots
 -----
 
-PLOTS
+The plots are made by ``make plots`` (``doc/plots.py``) from the same run.
+
+.. image:: offset_search.png
+
+Offset of SA1+SA2 and of the held pick at ff_hot, the corner with the widest
+spread before the search, on the extracted core.
+
+.. image:: sense_delay.png
+
+The slower edge of data out for each configuration and corner, on the
+extracted core. SA2 alone is the slowest, because it reaches the shared nodes
+through the output switch.
+
+.. image:: dv_fail.png
+
+dv_fail_mv of every seed at every corner (model, noise estimate), with the
+largest marked.
+
+.. image:: sense_amp_layout.png
+
+The drawn amplifier core (``make picture``).
 
 Not verified
 ------------

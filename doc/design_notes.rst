@@ -245,10 +245,19 @@ quiet parts of the cycle cost half the points. On three seeds at ss_cold the
 the trips without mismatch were equal. Over 30 samples at ss_cold
 (``signoff sim signoff/readpath.toml offset --corner ss_cold --samples 30
 -j 4``, extracted core) one sample now takes 18.0 s on average and 24.2 s at
-most.
+most, and in the full run on a clean clone 17.3 s on average and 22.8 s at
+most (26.1 s at most over all corners).
+
+The larger step has a cost we keep an eye on. Decisions within a step of the
+trip now linger between the rails at the sample time more often: over the
+full run 37 decisions at ss_cold and 13 at sf_cold were unsettled, at most 3
+in one sample, against none with 10 ps. The bench fails a sample beyond 4.
+Seed 9 at ss_cold, rerun both ways, had its three unsettled decisions within
+0.25 mV of their trips, and its trips moved by one step in SA1 and SA2 alone
+only.
 
 The pick a part keeps
---------------------
+---------------------
 
 A part is searched once at the test condition and keeps its pick, so the
 offset bench now searches each sample twice in one ngspice instance: at the
@@ -303,8 +312,8 @@ Each inner node (fF)                4.1 - 4.5   1.8 - 1.9   2.9
 rst, en (fF)                        7.9, 4.6    5.6, 4.0    9.1, 4.4
 Energy, SA1+SA2, tt (fJ)            407         306 - 312   343 - 344
 Worst se to data out, ss_cold (ns)  no read     1.14        1.19
-SA1 alone without mismatch, tt (mV) not run     21.9        -2.9
-SA1+SA2 without mismatch, tt (mV)   not run     13.4        -2.4
+SA1 alone, no mismatch, tt (mV)     not run     21.9        -2.9
+SA1+SA2, no mismatch, tt (mV)       not run     13.4        -2.4
 ==================================  ==========  ==========  ==========
 
 - First cut: the enable and reset gates sat 20 um from the tails. rst fell
@@ -391,7 +400,7 @@ Runs outside CI
 - Swap switch on-conductance (``make switch-sweep``, which runs
   ``bench/switch.sp`` through ``signoff sim``): one straight pair of the
   first-cut swap_switch, with 10 mV across it, swept from 0 V to VDD. The
-  conductance collapses near mid-rail where Vtn + |Vtp| nears VDD.
+  conductance collapses near mid-rail where Vtn + \|Vtp\| nears VDD.
 
   ========================  ==========  ==========  =====================
   Corner                    Least (uS)  Most (uS)   Below 20 uS
@@ -539,7 +548,7 @@ offset counts by its share of the input transconductance,
 w_k = Gm_k / (Gm1 + Gm2), and w1 + w2 = 1. Crossing SA2's inputs and outputs
 together leaves its signal adding and changes the sign of its offset, so the
 same weights serve SA1-SA2. The offset bench prints model_error_mv, the larger
-of |o+ - plus_mv| and |o- - minus_mv|, for every sample.
+of \|o+ - plus_mv\| and \|o- - minus_mv\|, for every sample.
 
 Weights
 ~~~~~~~
@@ -581,9 +590,9 @@ bandwidth of the decision's integration:
   (SA1's, SA2's, their sum or their difference), and the spectrum is
   referred to the input source, in V/sqrt(Hz).
 - The outputs integrate until their common mode has fallen by a PMOS
-  threshold, T = C |Vtp| / I, after which the latch takes over. C is the
+  threshold, T = C \|Vtp\| / I, after which the latch takes over. C is the
   held outputs' capacitance from a 100 MHz run, I the current into them, and
-  |Vtp| the constant-current threshold (100 nA times W/L) of a latch-size PMOS
+  \|Vtp\| the constant-current threshold (100 nA times W/L) of a latch-size PMOS
   probe in the same deck. An integration over T passes noise up to 1/(2T).
 - The input-referred sigma is the square root of the density squared,
   integrated from 1 kHz to 1/(2T). Flicker noise below 1 kHz is left out.
@@ -591,7 +600,7 @@ bandwidth of the decision's integration:
   results, and the log shows "Using SPARSE 1.3".
 
 dv_fail_mv, the bitline differential for a 1e-9 read failure rate, is the held
-configuration's residual offset plus 6.0 noise sigmas: |best_mv| + 6.0 sigma.
+configuration's residual offset plus 6.0 noise sigmas: \|best_mv\| + 6.0 sigma.
 
 Measured figures
 ~~~~~~~~~~~~~~~~
@@ -614,6 +623,18 @@ Noise sigma, estimate (mV)         1.48 - 2.03  1.02 - 1.38
 dv_fail_mv                         9.3 - 20.8   7.0 - 19.3
 cpu_s, mean and largest, 10 ps     21.0, 23.0   24.9, 31.4
 =================================  ===========  ===========
+
+The full run on a clean clone (``.ci/run``, 20 ps transient step, 30 seeds,
+extracted core) gives the model_agreement row at every corner:
+
+=================================  ========  ========  ========  ========  ========
+Figure                             tt        ss_cold   ff_hot    sf_cold   fs_hot
+=================================  ========  ========  ========  ========  ========
+model_error_mv, largest            6.88      7.50      8.12      5.00      7.74
+Samples over 2 mV                  16        15        24        10        22
+Noise sigma, estimate (mV)         1.5-2.0   1.0-1.4   2.6-4.1   1.0-1.3   2.8-4.1
+dv_fail_mv, largest                20.8      19.2      34.4      16.3      35.5
+=================================  ========  ========  ========  ========  ========
 
 Without mismatch (``--samples 0`` at tt, extracted) the model is within
 0.625 mV, with 1.49 mV of noise and a dv_fail_mv of 9.3 mV in SA1-SA2.

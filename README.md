@@ -44,25 +44,34 @@ SA1 and SA2 are mirror images. Each input pair is a common-centroid row (two fin
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/readpath.toml` (SIGNOFF OPEN) and `signoff run signoff/sense_amp.toml` (SIGNOFF PASS) on these sources. The amplifier core is the extraction of the drawn core (capacitance only). The column, muxes, precharge, test gate, output latch and driver stay schematics with the kit's junction areas and estimated wire loads, which signoff reports as "met on the schematic" because not every cell is drawn.
+Every figure below is from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/readpath.toml` (SIGNOFF OPEN) and `signoff run signoff/sense_amp.toml` (SIGNOFF PASS). The amplifier core is the extraction of the drawn core (capacitance only). The column, muxes, precharge, test gate, output latch and driver stay schematics with the kit's junction areas and estimated wire loads, which signoff reports as "met on the schematic" because not every cell is drawn. The datasheet (`doc/datasheet.rst`) holds the same table with its plots.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Checkerboard read back, every configuration | 0 errors | 0 | all five corners |
-| Wordline rise to data out | 2.5 ns | 1.62 ns | ss_cold |
-| Read path power at 250 MHz | 0.2 mW | 0.127 mW | tt |
-| Sense enable to data out, 50 mV, every configuration | 1.2 ns | 1.193 ns | ss_cold |
-| Same, drawn core's own configuration | 1.2 ns | 1.195 ns | ss_cold |
-| Amplifier energy per decision, SA1+SA2 | 200 fJ | 343.9 fJ (missed) | tt |
-| Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 12.7 mV | ff_hot |
-| Offset sigma after the search, held pick, 30 seeds | 7 mV | 5.08 mV | fs_hot |
-| Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt |
-| Pre to post sigma ratio (stretch, 2.5) | | 2.51 | worst of each row |
-| Drawn core area (`sense_amp.area_um2`) | | 588.8 um² | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Checkerboard read back, every configuration | 0 errors | 0 | all five corners | extracted |
+| Wordline rise to data out | 2.5 ns | 1.62 ns | ss_cold | extracted |
+| Read path power at 250 MHz | 0.2 mW | 0.127 mW | tt | extracted |
+| Sense enable to data out, 50 mV, every configuration | 1.2 ns | 1.193 ns | ss_cold | extracted |
+| Same, drawn core's own configuration | 1.2 ns | 1.195 ns | ss_cold | extracted |
+| Same at ss, 1.62 V, 105 C (own row) | 1.2 ns | 1.265 ns (missed) | SA2 alone | extracted |
+| Amplifier energy per decision, SA1+SA2 | 200 fJ | 343.9 fJ (missed) | tt | extracted |
+| Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 12.8 mV | ff_hot | extracted |
+| Offset sigma after the search, held pick, 30 seeds | 7 mV | 5.12 mV | fs_hot | extracted |
+| Model against transistors, each seed | 2 mV | 8.12 mV (missed) | ff_hot | model |
+| Differential for a 1e-9 read failure rate (estimate) | | 35.5 mV | fs_hot | model |
+| Systematic offset, SA1-SA2 (own row) | 1 mV | 0.375 mV | all five corners | extracted |
+| Systematic offset, SA1, SA2 and SA1+SA2 (own rows) | 1 mV | 3.9 mV (missed) | ff_hot | extracted |
+| Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt | extracted |
+| Pre to post sigma ratio (stretch, 2.5) | | 2.50 | worst of each row | extracted |
+| Sequencer bench failures, reset bench unknown outputs | 0 | 0, 0 | | RTL in Icarus |
+| Sequencer period, setup and hold slack (5% derate) | 4.0 ns, 0 ns, 0 ns | 4.0, 0.150, 0.043 ns | slow, fast | routed flow |
+| Sequencer router violations | 0 | 0 | | routed flow |
+| Drawn core area (`sense_amp.area_um2`) | | 588.8 um² | | layout |
+| Sequencer area on sky130hd | | 5,732 um² of cells, 12,915 um² die | | routed flow |
 
-Rising and falling data out are within 0.02 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 19.3 mV (SA1) and 19.1 mV (SA2) at tt on the extracted core, against 15.1 and 16.5 mV over 300 samples at ff_hot on the schematic. One offset sample takes 25.2 s of CPU on average and 28.6 s at most at ss_cold. The drawn core is DRC clean and matches its schematic, and the three planted faults (SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both found by LVS, and data out wired from q, found by the typical read-back row) are caught.
+Rising and falling data out are within 0.03 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 14.6 to 23.2 mV over the corners on the extracted core. One offset sample takes 17.3 s of CPU on average and 22.8 s at most at ss_cold. The drawn core is DRC clean and matches its schematic. The four planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, and ties given to the later configuration in the sequencer, by its bench.
 
-Measured outside CI and kept in the design notes: without mismatch the drawn core trips at -2.4 mV in SA1+SA2, 0.4 mV in SA1-SA2, -2.9 mV in SA1 and -2.4 mV in SA2 at tt (3.9 mV at most over the corners, against a 1 mV target), the schematic within 0.1 mV; after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner; the energy on the schematic is 215.6 fJ; and the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms. At the crossings beyond the five corners (`make crossings`, drawn core) every read is correct, but se to data out in SA2 alone reaches 1.265 ns at ss, 1.62 V, 105 C, against 0.894 ns on the schematic. The energy row, these misses and the parts still to build are listed in `signoff/pending`, which CI prints.
+Measured outside CI and kept in the design notes: after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner (schematic); the energy on the schematic is 215.6 fJ; the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms (300 samples at ff_hot, schematic); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct. The missed rows and the one part not built, a planted fault for the model's row, are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
