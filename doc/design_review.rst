@@ -304,7 +304,7 @@ what was built for each and what covers it now.
        NMOS weigh about 0.40 to 0.45 in SA1+SA2 against 0.50 for the input
        pairs, and a latch large enough to bring the fit to 0.5 mV costs
        40 fJ. The model is built with weights from the bias point (0.5 and
-       0.5 at tt and ss_cold), and on the drawn core its largest error over
-       30 seeds is 6.75 mV at tt and 7.625 mV at ss_cold (``signoff sim
-       signoff/readpath.toml offset --samples 30``), where no pair of weights
-       gets below 5.6 mV. Open, listed in signoff/pending.
+       0.5 at every corner), and on the drawn core its largest error over
+       30 seeds is 5.0 to 8.12 mV over the five corners (model_agreement in
+       the full run), where no pair of weights gets below 5.6 mV at tt. Open,
+       listed in signoff/pending.
