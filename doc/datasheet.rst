@@ -156,6 +156,7 @@ Energy per decision, SA1+SA2                200 fJ      343.9 fJ (missed)  tt   
 Offset sigma SA1+SA2, before the search     15 mV       12.8 mV            ff_hot    extracted
 Offset sigma after the search, held pick    7 mV        5.12 mV            fs_hot    extracted
 Model error, SA1+SA2 and SA1-SA2            2 mV        8.12 mV (missed)   ff_hot    model
+Same without mismatch                       2 mV        0.625 mV           ff_hot    model
 Differential for 1e-9 failures (dv_fail)                35.5 mV            fs_hot    model
 Systematic offset, SA1-SA2                  1 mV        0.375 mV           all       extracted
 Systematic offset, SA1, SA2, SA1+SA2        1 mV        3.9 mV (missed)    ff_hot    extracted
@@ -169,7 +170,7 @@ Worst hold slack, 5% derate                 0 ns        0.043 ns                
 Router violations                           0           0                            flow
 ==========================================  ==========  =================  ========  ==========
 
-The systematic offset rows and the row at ss, 1.62 V, 105 C are our own
+The rows without mismatch and the row at ss, 1.62 V, 105 C are our own
 design targets beside the specification's rows. Rising and falling data out
 are within 0.03 ns of each other in every configuration. The least
 sense-line differential at se is 595 mV (ss_cold), against 150 mV planned.

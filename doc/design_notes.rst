@@ -672,6 +672,22 @@ the model only sees each sub-unit's whole trip, and splitting it into an
 input-pair part and a latch part needs the per-device shares of a
 contribution run.
 
+Planted fault
+~~~~~~~~~~~~~
+
+model_agreement misses at every corner, so no fault can turn one of its items
+from passing to failing. The row ``model_agreement_nominal`` of
+``signoff/readpath.toml`` judges the same figure without mismatch, where the
+model is within 0.375 to 0.625 mV at the five corners (full run, extracted
+core), and it carries the planted fault ``latch_input_pmos_wide``: the PMOS
+of the output latch's input inverter on outp drawn at the keeper's 1.68 um in
+place of 0.84 um. On a patched copy (``signoff sim signoff/readpath.toml
+offset --samples 0``, extracted core) every trip moves, SA1 alone by 11 mV at
+tt and 21 mV at ff_hot, SA2 alone behind its switches by about half as much,
+and the model error rises to 1.375 mV at tt and 3.876 mV at ff_hot. A load
+that every configuration sees still breaks the model, because it enters
+SA1-SA2 with the sign of SA1's share while the model subtracts SA2's.
+
 Failures met
 ~~~~~~~~~~~~
 

@@ -58,6 +58,7 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 | Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 12.8 mV | ff_hot | extracted |
 | Offset sigma after the search, held pick, 30 seeds | 7 mV | 5.12 mV | fs_hot | extracted |
 | Model against transistors, each seed | 2 mV | 8.12 mV (missed) | ff_hot | model |
+| Same without mismatch (own row) | 2 mV | 0.625 mV | ss_cold, ff_hot | model |
 | Differential for a 1e-9 read failure rate (estimate) | | 35.5 mV | fs_hot | model |
 | Systematic offset, SA1-SA2 (own row) | 1 mV | 0.375 mV | all five corners | extracted |
 | Systematic offset, SA1, SA2 and SA1+SA2 (own rows) | 1 mV | 3.9 mV (missed) | ff_hot | extracted |
@@ -69,9 +70,9 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 | Drawn core area (`sense_amp.area_um2`) | | 588.8 um² | | layout |
 | Sequencer area on sky130hd | | 5,732 um² of cells, 12,915 um² die | | routed flow |
 
-Rising and falling data out are within 0.03 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 14.6 to 23.2 mV over the corners on the extracted core. One offset sample takes 17.3 s of CPU on average and 22.8 s at most at ss_cold. The drawn core is DRC clean and matches its schematic. The four planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, and ties given to the later configuration in the sequencer, by its bench.
+Rising and falling data out are within 0.03 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 14.6 to 23.2 mV over the corners on the extracted core. One offset sample takes 17.3 s of CPU on average and 22.8 s at most at ss_cold. The drawn core is DRC clean and matches its schematic. The five planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, the output latch's input PMOS on outp drawn twice as wide, by the model's row without mismatch, and ties given to the later configuration in the sequencer, by its bench.
 
-Measured outside CI and kept in the design notes: after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner (schematic); the energy on the schematic is 215.6 fJ; the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms (300 samples at ff_hot, schematic); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct. The missed rows and the one part not built, a planted fault for the model's row, are listed in `signoff/pending`, which CI prints.
+Measured outside CI and kept in the design notes: after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner (schematic); the energy on the schematic is 215.6 fJ; the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms (300 samples at ff_hot, schematic); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct. The missed rows are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
