@@ -230,6 +230,6 @@ Not verified
   gate-level netlist from the flow was not simulated, and no tester was
   connected to the transistor-level read path through it.
 - The energy per decision, the systematic offset of the drawn core and se to
-  data out at ss, 1.62 V and 105 C miss their limits or targets (below).
+  data out at ss, 1.62 V and 105 C miss their limits or targets (Results).
 - Mismatch is judged on 30 seeds at each corner. Sigmas from 30 samples lie
   up to about 25% above the true value at their 95th percentile.
