@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists layout picture plots sim switch-sweep crossing crossings prior-one contribution branches fit test clean \
-	sequencer-bench sequencer-reset-bench sequencer-cases
+	sequencer-bench sequencer-reset-bench sequencer-cases flow
 
 all: netlists layout bench/column.sp build/bench/fixtures.spice
 
@@ -100,7 +100,6 @@ branches: all
 	signoff sim signoff/readpath.toml branches --schematic --corner tt --out build/signoff/branches
 
 # sequencer through the stock flow on sky130hd
-.PHONY: flow
 flow:
 	flow/run.sh
 

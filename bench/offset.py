@@ -432,50 +432,38 @@ def read_environment(fixture=FIXTURE):
     return settings
 
 
+def write_lines(deck, title, lines):
+    text = [title, *lines, "", ".control", "set num_threads=1", ".endc", ".end"]
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
 def write_deck(settings):
-    deck = Path(settings["SIGNOFF_DIR"]).resolve() / "offset.sp"
     includes = (
         Path(settings["SIGNOFF_HEADER"]).resolve(),
         Path(settings["SIGNOFF_NETLIST"]).resolve(),
         *settings["fixture"],
     )
-    lines = [
-        "offset bench corner {} vdd {} temp {} seed {}".format(
-            settings["SIGNOFF_CORNER"],
-            settings["SIGNOFF_VDD"],
-            settings["SIGNOFF_TEMP"],
-            settings["seed"] or "none",
-        ),
-        *(f'.include "{path}"' for path in includes),
-        "",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-    ]
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    title = "offset bench corner {} vdd {} temp {} seed {}".format(
+        settings["SIGNOFF_CORNER"], settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"], settings["seed"] or "none"
+    )
+    return write_lines(
+        Path(settings["SIGNOFF_DIR"]).resolve() / "offset.sp", title, [f'.include "{path}"' for path in includes]
+    )
 
 
 def write_bias_deck(settings):
     # The bias point is the corner's own, so mismatch is switched off after the header.
-    deck = Path(settings["SIGNOFF_DIR"]).resolve() / "model_bias.sp"
+    title = "model bias point corner {} vdd {} temp {}".format(
+        settings["SIGNOFF_CORNER"], settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"]
+    )
     lines = [
-        "model bias point corner {} vdd {} temp {}".format(
-            settings["SIGNOFF_CORNER"], settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"]
-        ),
         f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
         ".param MC_MM_SWITCH=0",
         f'.include "{Path(settings["SIGNOFF_NETLIST"]).resolve()}"',
         f'.include "{settings["model_fixture"]}"',
-        "",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
     ]
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    return write_lines(Path(settings["SIGNOFF_DIR"]).resolve() / "model_bias.sp", title, lines)
 
 
 # CONDITIONS
