@@ -51,8 +51,9 @@ which are tracked with their status in the second table.
      - The PMOS pair of each sub-unit sits behind a header, which a static
        decode level (``hdr_b``) turns off when that sub-unit is not selected.
      - model_agreement (model_error_mv at tt on 30 seeds) and a model unit test
-       with a latch term. The model is not built yet. Open, listed in
-       signoff/pending.
+       with a latch term. Built: every single configuration holds one
+       sub-unit, but model_agreement still misses, 5.0 to 8.12 mV over the
+       corners in the full run (``.ci/run`` on a clean clone) (T6). Listed in signoff/pending.
    * - R3
      - The sense lines had no precharge of their own, and the column select
        rises after the bitline precharge ends. A sense line left at 0 V by the
@@ -85,9 +86,9 @@ which are tracked with their status in the second table.
      - tg is a clock of the timing generator, like pre_b and se. The sequencer
        only raises test_mode.
      - ``bench/offset.py`` drives tg as a clock with the timing of the column
-       bench (offset_sigma_pre, offset_sigma_post). The sequencer bench check
-       that test_mode changes only between sweeps is not built yet. Open,
-       listed in signoff/pending.
+       bench (offset_sigma_pre, offset_sigma_post). The sequencer bench
+       checks that test_mode changes only between sweeps, with no failure in
+       the full run.
    * - R6
      - With rst_n asserted during the SA1 sweep the cells keep 10 while
        ``best`` resets to 00. Asserted while cfg_wl is high, it can half-write
@@ -98,8 +99,8 @@ which are tracked with their status in the second table.
        after reset writes 00 (SA1+SA2). cfg_wl falls one cycle before the write
        data changes.
      - sequencer_reset in Icarus, with rst_n asserted in every sweep and
-       during a write, checking the 00 write that follows. The sequencer and
-       its reset bench are not built yet. Open, listed in signoff/pending.
+       during a write, checking the 00 write that follows. Built, with no
+       unknown output and no failed check in the full run (T4).
    * - R7
      - The output swap switch carries the shared nodes through mid-rail during
        regeneration. Vtn + \|Vtp\| is about 1.5 V at 1.4 V typical and an
@@ -112,8 +113,9 @@ which are tracked with their status in the second table.
      - ``make switch-sweep`` (recorded in the design notes): the least
        conductance is 0.64 uS at ss_cold and 3.1 uS at 1.4 V, so the case
        holds. read_low_supply and sense_delay at ss_cold pass.
-       model_agreement at ss_cold and sf_cold waits for the model. Open,
-       listed in signoff/pending.
+       model_agreement misses at every corner, 7.50 mV at ss_cold and
+       5.00 mV at sf_cold in the full run, so the switch's share cannot be
+       told apart there. Listed in signoff/pending.
    * - R8
      - The trip of the sequencer (-64 plus the count of zeros) was a ceiling,
        while the offset bench rounded. Trips of +2.6 and -2.6 mV give a tie in
@@ -124,8 +126,8 @@ which are tracked with their status in the second table.
      - Both use one rule. The trip in half millivolts is 2z - 129, in range
        for z from 1 to 128, and the offset bench emulates the sweep.
      - ``tests/test_offset.py`` checks the rule at ±0.3, ±2.6 and ±64.3 mV.
-       The same cases in the sequencer bench, checked against the model, are
-       not built yet. Open, listed in signoff/pending.
+       The same cases run in the sequencer bench against the model's pick,
+       with no failure in the full run.
    * - R9
      - t_ws was to be set at the slowest locked corner. Read current is 21%
        lower at ss hot than at ss cold (slopes of the PDK's Liberty data), so
@@ -174,9 +176,9 @@ which are tracked with their status in the second table.
      - After every code or configuration change the sequencer waits for a
        tester-ready input or a programmable settling count before it samples
        dout.
-     - sequencer_bench run with a slow tester (planned).
-     - Not built yet. The settling rule is part of the sequencer's
-       description. Open, listed in signoff/pending.
+     - sequencer_bench with a tester that lags by 25 cycles.
+     - Built as the toggle handshake of T2 followed by the settling count.
+       No failure in the full run.
    * - S2
      - The offset bench left out the set-reset latch, whose input load depends
        on the previous bit, because the channel of a NAND input NMOS is either
