@@ -53,7 +53,8 @@ which are tracked with their status in the second table.
      - model_agreement (model_error_mv at tt on 30 seeds) and a model unit test
        with a latch term. Built: every single configuration holds one
        sub-unit, but model_agreement still misses, 5.0 to 8.12 mV over the
-       corners in the full run (``.ci/run`` on a clean clone) (T6). Listed in signoff/pending.
+       corners in the full run, ``.ci/run`` on a clean clone (T6). Listed in
+       signoff/pending.
    * - R3
      - The sense lines had no precharge of their own, and the column select
        rises after the bitline precharge ends. A sense line left at 0 V by the
