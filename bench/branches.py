@@ -69,7 +69,13 @@ def sense_body():
     start = text.find("\n.control")
     if start < 0:
         raise BenchError(f"{SENSE_DECK} has no control block")
-    return text[:start] + "\n"
+
+    # The fixtures' include is relative to the bench folder. The listed cells already hold them.
+    lines = text[:start].splitlines()
+    kept = [line for line in lines if not re.match(r"\s*\.include\s+\S*fixtures\.spice", line, re.IGNORECASE)]
+    if len(kept) != len(lines) - 1:
+        raise BenchError(f"{SENSE_DECK} should include its fixtures once")
+    return "\n".join(kept) + "\n"
 
 
 def write_deck(directory, header, netlist, branches):
