@@ -51,18 +51,18 @@ def test_group_summary_on_known_numbers():
     devices = [
         device("input_pair", "xm2", 2.0, {"plus": 1.5, "sa1": 0.0}),
         device("input_pair", "xm3", 2.0, {"plus": -2.0, "sa1": 0.0}),
-        device("reset", "xm9", 10.0, {"plus": 0.0, "sa1": 0.5}),
+        device("output_reset", "xm9", 10.0, {"plus": 0.0, "sa1": 0.5}),
         device("latch_nmos", "xm4", 1.0, {"plus": 0.0, "sa1": 0.0}),
     ]
     totals, summary = contribution.group_summary(devices, ["plus", "sa1"])
 
     assert totals["plus"] == pytest.approx(5.0)
     assert totals["sa1"] == pytest.approx(5.0)
-    assert list(summary) == ["input_pair", "latch_nmos", "reset"]
+    assert list(summary) == ["input_pair", "latch_nmos", "output_reset"]
     sigma, share = summary["input_pair"]
     assert sigma == pytest.approx({"plus": 5.0, "sa1": 0.0})
     assert share == pytest.approx({"plus": 100.0, "sa1": 0.0})
-    assert summary["reset"][1]["sa1"] == pytest.approx(100.0)
+    assert summary["output_reset"][1]["sa1"] == pytest.approx(100.0)
     assert summary["latch_nmos"][1] == {"plus": 0.0, "sa1": 0.0}
 
 
@@ -137,7 +137,7 @@ NETLIST = """\
 .subckt sa_half en inp inn outp vdd vss
 XM2 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
 + mult=1 m=1
-XM9 outp rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
+XM9 outp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
 .ends
 .subckt sr_latch s_b r_b q qb vdd vss
 XM1 q s_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 mult=1 m=1
@@ -158,7 +158,7 @@ def test_devices_from_netlist():
     found = [(item.path, item.group, item.kind, item.w, item.l) for item in devices]
     assert found == [
         ("xsa.xsa1.xm2", "input_pair", "nfet", 2.4, 0.3),
-        ("xsa.xsa1.xm9", "reset", "pfet", 0.42, 0.15),
+        ("xsa.xsa1.xm9", "output_reset", "pfet", 0.42, 0.15),
         ("xlatch.xm1", "latch_input", "pfet", 0.84, 0.15),
     ]
     assert devices[0].parameter == "@m.xsa.xsa1.xm2.msky130_fd_pr__nfet_01v8[delvto]"
@@ -166,7 +166,7 @@ def test_devices_from_netlist():
 
 @pytest.mark.parametrize("old, new, message", [
     ("W=2.4", "W=2u4", "not a plain number"),
-    ("XM9 outp rst", "XM9 outp hold", "fits no group"),
+    ("XM9 outp en", "XM9 outp hold", "fits no group"),
     ("sky130_fd_pr__pfet_01v8 L=0.15 W=0.42", "sky130_fd_pr__pfet_01v8_lvt L=0.15 W=0.42", "no mismatch coefficient"),
     ("xlatch s_b", "xlatch2 s_b", "xlatch of xlatch not found"),
     ("xsa1 en inp inn outp vdd vss sa_half", "xsa1 en inp inn outp vdd vss sr_latch", "expected sa_half"),

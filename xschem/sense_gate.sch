@@ -12,7 +12,7 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=q1b}
 C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=en}
 C {devices/opin.sym} -400 -190 0 0 {name=p7 lab=sel1}
 C {devices/opin.sym} -400 -185 0 0 {name=p17 lab=sel2}
-C {devices/opin.sym} -300 -180 0 0 {name=p16 lab=rst}
+C {devices/opin.sym} -300 -180 0 0 {name=p16 lab=rst_b}
 C {devices/opin.sym} -400 -160 0 0 {name=p8 lab=hdr1_b}
 C {devices/opin.sym} -400 -140 0 0 {name=p9 lab=hdr2_b}
 C {devices/opin.sym} -400 -120 0 0 {name=p10 lab=straight}
@@ -146,57 +146,24 @@ C {devices/lab_pin.sym} 1180 1000 0 0 {name=l94 lab=straight}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l95 lab=straight_b}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=se_b}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=rst_b}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=se}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=vss}
-T {one enable for both tails, each tail's static select picks the sub-units} 60 1235 0 0 0.2 0.2 {}
+T {rst_b resets the inner nodes, and falls one gate ahead of the enable} 60 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=se}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=se_b}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=rst_b}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=en}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=se_b}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=rst_b}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vss}
-T {drives both tail gates} 860 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {en drives both tails and the output resets, so the resets release as the tails turn on} 860 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=se_b}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=rst_b}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=en}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l113 lab=rst_b}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l114 lab=se}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l116 lab=vss}
-T {rst = se or en: released straight from se, taken back after the tails are off} 60 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l117 lab=rst_b}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l118 lab=en}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1370 0 0 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l122 lab=en}
-C {devices/lab_pin.sym} 820 1430 0 0 {name=l123 lab=r1}
-C {devices/lab_pin.sym} 820 1400 0 0 {name=l124 lab=vdd}
-T {series pull-up, only the late fall of rst} 860 1435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l125 lab=r1}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 lab=se}
-C {devices/lab_pin.sym} 1220 1430 0 0 {name=l127 lab=rst_b}
-C {devices/lab_pin.sym} 1220 1400 0 0 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l129 lab=rst}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l130 lab=rst_b}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l132 lab=vss}
-T {drives the eight reset gates, wide for an early rise} 60 1635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M34 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=rst_b}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=rst}
-C {devices/lab_pin.sym} 420 1600 0 0 {name=l136 lab=vdd}
