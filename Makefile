@@ -89,15 +89,19 @@ prior-one: netlists
 	  --corners $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) || exit 1; exit $$status
 
 # offset share of every amplifier device with mismatch off, outside CI, one folder per corner
-# VIEW=--schematic runs these on the schematic in place of the drawn core
+# VIEW=--schematic runs these on the schematic in place of the drawn core, and WIRES=FILE
+# puts that file's estimated wire loads on the schematic (bench/wire_loads.txt holds the first
+# drawn core's).
 VIEW ?=
+WIRES ?=
+WIRED = $(if $(WIRES),WIRE_LOADS=$(abspath $(WIRES)))
 contribution: all
-	signoff sim signoff/readpath.toml contribution $(VIEW) --corner tt --samples 0 --out build/signoff/contribution.tt
-	signoff sim signoff/readpath.toml contribution $(VIEW) --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
+	$(WIRED) signoff sim signoff/readpath.toml contribution $(VIEW) --corner tt --samples 0 --out build/signoff/contribution.tt
+	$(WIRED) signoff sim signoff/readpath.toml contribution $(VIEW) --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
 
 # supply charge of every amplifier device over one SA1+SA2 decision, outside CI
 branches: all
-	signoff sim signoff/readpath.toml branches --schematic --corner tt --out build/signoff/branches
+	$(WIRED) signoff sim signoff/readpath.toml branches $(VIEW) --corner tt --out build/signoff/branches
 
 # sequencer through the stock flow on sky130hd
 flow:

@@ -12,11 +12,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from offset import Ngspice, NgspiceError, decision, find_trip
+from wire_loads import WireLoadError, add_loads, read_loads
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench" / "offset_fixture.sp"
 FIXTURE_OVERRIDE = "CONTRIBUTION_FIXTURE"  # a deck that replaces it, such as the stand-in in tests
 WORKERS_VARIABLE = "CONTRIBUTION_WORKERS"
+WIRE_LOADS = "WIRE_LOADS"  # a file of estimated wire loads put on the schematic
 DEFAULT_WORKERS = 3
 
 # THRESHOLD STEP
@@ -489,6 +491,41 @@ def group_summary(devices, configurations):
     return totals, summary
 
 
+# WEIGHTS
+# A group's weight in a combined configuration against its weight alone is the
+# variance-weighted projection of its trip shifts there on its shifts in the
+# sub-unit alone: o = weight * alone + residual. A model that gives every group of a
+# sub-unit the input pair's weight misses by the difference.
+
+ALONE = {"xsa1": "sa1", "xsa2": "sa2", "xswin": "sa2", "xswout": "sa2", "xlatch": "sa1"}
+COMBINED = ("plus", "minus")
+
+
+def weight(devices, configuration, alone):
+    """Weight and residual sigma (mV) of devices in configuration against alone, or None for no weight."""
+    sensitivities = [(device.sensitivity[configuration], device.sensitivity[alone], device.sigma_mv) for device in devices]
+    base = sum((shift_alone * sigma) ** 2 for _, shift_alone, sigma in sensitivities)
+    if base <= 0:
+        return None, rss(shift * sigma for shift, _, sigma in sensitivities)
+    value = sum(shift * shift_alone * sigma * sigma for shift, shift_alone, sigma in sensitivities) / base
+    residual = rss((shift - value * shift_alone) * sigma for shift, shift_alone, sigma in sensitivities)
+    return value, residual
+
+
+def group_weights(devices):
+    """Per sub-unit and group: {configuration: (weight, residual)} against the configuration alone."""
+    table = {}
+    for device in devices:
+        instance = device.block.split(".")[-1]
+        if instance not in ALONE:
+            raise ContributionError(f"{device.path} belongs to no sub-unit")
+        table.setdefault((ALONE[instance], device.group), []).append(device)
+    result = {}
+    for (unit, group), members in table.items():
+        result[(unit, group)] = {name: weight(members, name, unit) for name in COMBINED}
+    return result
+
+
 def largest(devices, configurations, count):
     """The largest single contributions over every configuration, largest first."""
     entries = [(device, name) for device in devices for name in configurations]
@@ -558,6 +595,16 @@ def write_table(path, devices, configurations, settings, nominal):
     lines.append("Largest single contributions (mV)")
     for device, name in largest(devices, configurations, 10):
         lines.append(f"  {device.path:<20}{name:<7}{device.contribution(name):>8.3f}")
+    if all(name in configurations for name in (*ALONE.values(), *COMBINED)):
+        lines.append("")
+        lines.append("Weight against the sub-unit alone, and what that weight leaves (mV)")
+        lines.append(f"  {'sub-unit':<10}{'group':<18}{'w plus':>9}{'left':>8}{'w minus':>9}{'left':>8}")
+        for (unit, group), values in group_weights(devices).items():
+            cells = ""
+            for name in COMBINED:
+                value, residual = values[name]
+                cells += (f"{value:>9.3f}" if value is not None else f"{'-':>9}") + f"{residual:>8.3f}"
+            lines.append(f"  {unit:<10}{group:<18}{cells}")
     Path(path).write_text("\n".join(lines) + "\n")
     return totals, summary
 
@@ -598,7 +645,7 @@ def write_deck(settings):
     deck = Path(settings["SIGNOFF_DIR"]).resolve() / "contribution.sp"
     includes = (
         Path(settings["SIGNOFF_HEADER"]).resolve(),
-        Path(settings["SIGNOFF_NETLIST"]).resolve(),
+        settings["netlist"],
         settings["fixture"],
     )
     lines = [
@@ -619,7 +666,13 @@ def write_deck(settings):
 def run(settings):
     start = time.monotonic()
     coefficients = read_kit(settings["SIGNOFF_HEADER"])
-    devices = find_devices([Path(settings["SIGNOFF_NETLIST"]).read_text(), settings["fixture"].read_text()])
+    netlist = Path(settings["SIGNOFF_NETLIST"]).resolve()
+    settings["netlist"] = netlist
+    if os.environ.get(WIRE_LOADS):
+        loaded = add_loads(netlist.read_text(), read_loads(Path(os.environ[WIRE_LOADS]).read_text()))
+        settings["netlist"] = Path(settings["SIGNOFF_DIR"]).resolve() / "cells_wired.spice"
+        settings["netlist"].write_text(loaded)
+    devices = find_devices([settings["netlist"].read_text(), settings["fixture"].read_text()])
     for device in devices:
         device.sigma_mv = pelgrom_sigma_mv(device.kind, device.w, device.l, device.mult, coefficients[device.kind])
 
@@ -642,6 +695,11 @@ def run(settings):
             print(f"{group}_{name}_mv = {sigma[name]:.4f}")
     for device, name in largest(devices, configurations, 10):
         print(f"{figure_name(device, name)} = {device.contribution(name):.4f}")
+    for (unit, group), values in group_weights(devices).items():
+        for name, (value, residual) in values.items():
+            if value is not None:
+                print(f"weight_{unit}_{group}_{name} = {value:.4f}")
+            print(f"left_{unit}_{group}_{name}_mv = {residual:.4f}")
     print(f"devices = {len(devices)}")
     print(f"decisions = {decisions}")
     print(f"unsettled_decisions = {unsettled}")
@@ -651,7 +709,7 @@ def run(settings):
 def main():
     try:
         run(read_environment())
-    except (ContributionError, NgspiceError, OSError) as error:
+    except (ContributionError, NgspiceError, WireLoadError, OSError) as error:
         print(f"contribution: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -325,3 +325,54 @@ def test_bench_fails_on_simulation_error(tmp_path):
     result = run_bench(environment(tmp_path, CONTRIBUTION_FIXTURE=str(fixture)))
     assert result.returncode != 0
     assert "nosuch" in result.stderr.lower()
+
+
+# WEIGHTS AGAINST THE SUB-UNIT ALONE
+
+def unit_device(block, group, name, sigma, sensitivity):
+    return Device(block, name, "sky130_fd_pr__nfet_01v8", "nfet", group, 1.0, 0.15, 1.0,
+                  sigma_mv=sigma, sensitivity=sensitivity)
+
+
+def test_weight_known_answer():
+    devices = [
+        unit_device("xsa.xsa1", "latch_nmos", "xm4", 2.0, {"plus": 0.4, "minus": 0.4, "sa1": 0.8, "sa2": 0.0}),
+        unit_device("xsa.xsa1", "latch_nmos", "xm5", 2.0, {"plus": -0.4, "minus": -0.4, "sa1": -0.8, "sa2": 0.0}),
+    ]
+    value, residual = contribution.weight(devices, "plus", "sa1")
+    assert value == pytest.approx(0.5)
+    assert residual == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.3), (0.3, 0.9)])
+def test_weight_unequal_devices_in_both_orders(first, second):
+    # shifts alone 1.0 each, so the weight is the mean and what is left is the spread
+    devices = [
+        unit_device("xsa.xsa2", "input_pair", "xm2", 1.0, {"plus": first, "minus": -first, "sa1": 0.0, "sa2": 1.0}),
+        unit_device("xsa.xsa2", "input_pair", "xm3", 1.0, {"plus": second, "minus": -second, "sa1": 0.0, "sa2": 1.0}),
+    ]
+    table = contribution.group_weights(devices)
+    plus, left = table[("sa2", "input_pair")]["plus"]
+    minus, _ = table[("sa2", "input_pair")]["minus"]
+    assert plus == pytest.approx(0.6)
+    assert minus == pytest.approx(-0.6)
+    assert left == pytest.approx(math.sqrt(2) * 0.3)
+
+
+def test_weight_of_opposite_sign():
+    devices = [unit_device("xsa.xswout", "switch_crossed", "xm5", 1.0, {"plus": 0.1, "minus": -0.3, "sa1": 0.0, "sa2": 0.6})]
+    value, _ = contribution.weight(devices, "minus", "sa2")
+    assert value == pytest.approx(-0.5)
+
+
+def test_no_weight_where_the_group_does_not_act_alone():
+    devices = [unit_device("xsa.xswout", "switch_crossed", "xm5", 2.0, {"plus": 0.0, "minus": 0.25, "sa1": 0.0, "sa2": 0.0})]
+    value, residual = contribution.weight(devices, "minus", "sa2")
+    assert value is None
+    assert residual == pytest.approx(0.5)
+
+
+def test_weight_fails_for_a_device_of_no_sub_unit():
+    devices = [unit_device("xsa.xgate", "reset", "xm1", 1.0, {"plus": 0.1, "minus": 0.1, "sa1": 0.1, "sa2": 0.1})]
+    with pytest.raises(contribution.ContributionError, match="no sub-unit"):
+        contribution.group_weights(devices)
