@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bitcell precharge column_mux test_gate sa_half swap_switch sense_gate cfg_cell sr_latch out_driver
+CELLS := bitcell precharge column_mux test_gate sa_half input_switch swap_switch sense_gate cfg_cell sr_latch out_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -14,7 +14,7 @@ SENSE_DECK = ROOT / "bench" / "sense.sp"
 # The first SA1+SA2 decision of the sense bench, from se rising to the end of the reset.
 WINDOW_NS = (5.9, 9.8)
 WIRE_LOADS = "WIRE_LOADS"  # a file of estimated wire loads put on the schematic, for the charge budget
-SPLIT_CELLS = ("sa_half", "swap_switch", "sense_gate", "cfg_cell")
+SPLIT_CELLS = ("sa_half", "input_switch", "swap_switch", "sense_gate", "cfg_cell")
 AMPLIFIER = "xsa"
 TOP = "sense_amp"
 SUPPLY = "vdd"

@@ -49,7 +49,7 @@ CONFIGURATIONS = (
 BLOCKS = (
     ("xsa.xsa1", "sa_half", True),
     ("xsa.xsa2", "sa_half", True),
-    ("xsa.xswin", "swap_switch", True),
+    ("xsa.xswin", "input_switch", True),
     ("xsa.xswout", "swap_switch", True),
     ("xlatch", "sr_latch", False),
 )
@@ -64,6 +64,8 @@ GROUPS = (
     ("tail_header", "sa_half", ("en", "sel", "hdr_b"), None),
     ("switch_straight", "swap_switch", ("straight", "straight_b"), None),
     ("switch_crossed", "swap_switch", ("cross", "cross_b"), None),
+    ("switch_straight", "input_switch", ("straight", "straight_b"), None),
+    ("switch_crossed", "input_switch", ("cross", "cross_b"), None),
     ("latch_input", "sr_latch", ("s_b", "r_b"), None),
 )
 

@@ -10,7 +10,7 @@ INSTANCES = {
     "xsa1": "sa_half",
     "xsa2": "sa_half",
     "xgate": "sense_gate",
-    "xswin": "swap_switch",
+    "xswin": "input_switch",
     "xswout": "swap_switch",
 }
 TOP = "sense_amp"

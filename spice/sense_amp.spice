@@ -8,7 +8,7 @@ xsa2 en sel2 rst_b hdr2_b inp2 inn2 outp2 outn2 vdd vss sa_half
 
 * SA2 INPUT AND OUTPUT SWITCHES
 * Crossed, both switches swap together, so SA2's offset changes sign and its signal still adds.
-xswin straight straight_b cross cross_b sbl sblb inp2 inn2 vdd vss swap_switch
+xswin straight straight_b cross cross_b sbl sblb inp2 inn2 vdd vss input_switch
 xswout straight straight_b cross cross_b outp2 outn2 outp outn vdd vss swap_switch
 
 * CONFIGURATION

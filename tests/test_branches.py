@@ -14,6 +14,9 @@ XM2 xp inp tail vss sky130_fd_pr__nfet_01v8 l=0.3 w=2
 .subckt swap_switch a ya vdd vss
 XM2 ya sb a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42
 .ends
+.subckt input_switch a ya vdd vss
+XM2 ya sb a vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+.ends
 .subckt sense_gate se en vdd vss
 XM28 en se vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.64
 .ends
@@ -23,6 +26,7 @@ XM3 q qb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42
 .subckt sense_amp se outp vdd vss
 xsa1 en rst_b outp vdd vss sa_half
 xsa2 en rst_b outp2 vdd vss sa_half
+xswin sbl inp2 vdd vss input_switch
 xswout outp2 outp vdd vss swap_switch
 xgate se en vdd vss sense_gate
 xcfg0 q0 vdd vss cfg_cell

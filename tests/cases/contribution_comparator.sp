@@ -26,10 +26,17 @@ XM1 ds straight vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 nf=1 mult=1 m=1
 XM5 dc cross vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 nf=1 mult=1 m=1
 .ends
 
+.subckt input_switch straight cross vdd vss
+rs vdd ds 20k
+rc vdd dc 20k
+XM1 ds straight vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 nf=1 mult=1 m=1
+XM5 dc cross vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 nf=1 mult=1 m=1
+.ends
+
 .subckt sense_amp bias vdd vss
 xsa1 bias bias vdd vss sa_half
 xsa2 bias bias vdd vss sa_half
-xswin bias bias vdd vss swap_switch
+xswin bias bias vdd vss input_switch
 xswout bias bias vdd vss swap_switch
 .ends
 
