@@ -178,6 +178,185 @@ SA2 now matches SA1 within 10%, but the fit residual misses the 0.7 mV target
 and the weights still add to 0.86, not 1. Both come from the latch NMOS share,
 which the parallel sub-units weigh differently from the input pairs.
 
+Second core
+-----------
+
+The first drawn core spent 343.9 fJ a decision against the 200 fJ limit. The
+second core cuts the charge on the schematic first and then draws a compact
+core. Budget: 180 fJ extracted (100 fC), with at most 15 fF of wiring on the
+nets that switch every decision, so 73 fC of device charge on the schematic
+(84 fC at the limit).
+
+Charge budget
+~~~~~~~~~~~~~
+
+``make branches`` gives every amplifier device on the supply its own zero-volt
+branch and names it by the net it feeds (``node_outn_fc``, ``node_xsa1_xp_fc``),
+on the schematic (``VIEW=--schematic``) or on the flat extraction of the drawn
+core. ``WIRES=bench/wire_loads.txt`` puts estimated wire loads on the
+schematic. That file holds the wiring of each switching net of the first drawn
+core (third cut), summed over every capacitor of the net in its extraction and
+averaged over the two sub-units. It is written by ``bench/wire_loads.py``.
+
+Charge per node and decision, SA1+SA2 at tt (branch runs). The first core's
+columns were run on its own schematic, in a checkout of the circuit as it
+landed, with the branch bench of this cut. The decision reads a 1, so outn and
+outn2 are the losing side.
+
+===============================  ===========  ===========  ===========
+Node, fC a decision (tt)         First core   First core   Second core
+                                 schematic    + wiring     schematic
+===============================  ===========  ===========  ===========
+outn, outn2 (losing side)        15.3, 14.9   25.1, 24.7   15.3, 14.7
+outp, outp2 (winning side)       -3.9, -3.9   -4.0, -4.0   -1.7, -1.7
+Inner nodes, SA1 (xp, xn)        14.2, 13.6   21.1, 20.4   8.5, 8.4
+Inner nodes, SA2 (xp, xn)        14.4, 13.8   21.2, 20.6   8.2, 8.2
+Headers, SA1 and SA2             5.1, 5.2     6.3, 6.3     4.2, 4.2
+se_b                             4.9          7.3          (none)
+rst_b                            7.8          10.7         5.9
+rst                              9.7          26.2         (rst is en)
+en                               8.5          16.7         7.8
+Switches and configuration       0.0          0.0          0.0
+Total (fC)                       119.8        198.7        82.0
+Energy at 1.8 V (fJ)             215.6        357.6        147.6
+===============================  ===========  ===========  ===========
+
+The first core's schematic with its own wiring gives 357.6 fJ, against 343.9 fJ
+extracted (the coupling capacitors count to ground here), so the estimate
+holds. Its wiring adds 79 fC, of which rst takes 16.5 fC and en 8.2 fC.
+
+Each mismatch group enters a combined configuration with its own weight. The
+contribution bench now prints, for each group of a sub-unit, its weight in
+SA1+SA2 and SA1-SA2 against the sub-unit alone, as the variance-weighted
+projection of its trip shifts, and what that one weight leaves (``make
+contribution``, same schematics; the switch groups are held against SA2 alone).
+
+======================  ===============  ===============  ===============
+Group, weight (left,    First core       First core       Second core
+mV) in SA1+SA2          + wiring, tt     + wiring, ss     tt
+======================  ===============  ===============  ===============
+SA1 input pair          0.500 (0.011)    0.508 (0.040)    0.470 (0.001)
+SA1 latch NMOS          0.427 (0.008)    0.448 (0.066)    0.363 (0.001)
+SA1 resets              0.446 (0.004)    0.454 (0.005)    0.40, 0.47
+SA2 input pair          0.497 (0.009)    0.500 (0.039)    0.527 (0.000)
+SA2 latch NMOS          0.352 (0.011)    0.365 (0.060)    0.400 (0.000)
+SA2 resets              0.628 (0.017)    0.675 (0.014)    0.69, 0.60
+SA2 straight switches   0.094 (0.109)    0.130 (0.135)    0.086 (0.188)
+Output latch inputs     0.460 (0.010)    0.541 (0.016)    0.416 (0.007)
+======================  ===============  ===============  ===============
+
+In SA1-SA2 the weights are the same with SA2's sign changed, within 0.02 for
+every group above 0.1 mV. The
+crossed switch devices act in SA1-SA2 alone, where they leave 0.108 mV (first
+core, tt), 0.214 mV (first core, ss_cold) and 0.218 mV (second core, tt). The
+latch PMOS and the tail and header devices give less than 0.1 mV in every
+configuration. The second core's resets are two groups, the output resets on
+en and the NMOS inner resets on rst_b, given in that order.
+
+So the input pairs average (0.47 to 0.53) and the latch NMOS do not (0.35 to
+0.45). The straight switches give SA2 alone 1.1 to 2.0 mV and count about 0.1
+in SA1+SA2. These are the parts the model carries (see Model).
+
+Energy attempts
+~~~~~~~~~~~~~~~
+
+Each attempt was a variant of the cell netlists, simulated with the sense deck
+(energy at tt, se to data out at ss_cold and at ss, 1.62 V, 105 C), the branch
+bench's deck, and the offset bench on seeds 1 to 30 at ff_hot, all on the
+schematic. The variants were edited copies outside the project; only the last
+was committed. The sigmas are sample sigmas over the 30 seeds, as signoff
+takes them.
+
+=============================  ======  ======  ======  ======  ======  ======
+Figure (schematic)             First   1       2       3       4       Kept
+                               core
+=============================  ======  ======  ======  ======  ======  ======
+Charge, all nodes (fC)         119.8   107.6   96.0    91.4    81.9    82.0
+Energy at tt (fJ)              215.6   193.7   172.7   164.5   147.4   147.6
+Losing outputs (fC)            30.2    29.1    35.0    34.4    30.0    30.0
+Inner nodes, four (fC)         56.0    57.5    40.0    37.4    33.2    33.4
+Headers, two (fC)              10.3    10.3    9.4     8.8     8.4     8.3
+Sense gate (fC)                31.0    18.5    15.3    14.2    13.7    13.7
+Winning outputs (fC)           -7.8    -7.8    -3.8    -3.5    -3.3    -3.4
+SA1+SA2 sigma, ff_hot (mV)     10.30   10.41   8.19    7.71    9.05    9.61
+After the search (mV)          4.27    4.28    4.19    3.88    4.59    4.81
+se to data out, ss_cold (ns)   0.880   0.928   0.909   0.935   0.953   0.952
+Same at 105 C (ns)             0.894   0.933   0.894   0.922   0.947   0.943
+=============================  ======  ======  ======  ======  ======  ======
+
+1. The sense gate's NOR and its rst driver are removed, and the enable drives
+   the resets directly (rst is en). The gate falls from 31.0 to 18.5 fC and
+   no crowbar appears in the sub-units (44.3 and 44.5 fC before, 44.6 and
+   44.4 fC after), but the enable net is slower by 0.05 ns.
+2. The inner nodes are reset by NMOS from VDD, on rst_b (the gate's first
+   inverter), to VDD - Vt in place of VDD. Their charge falls from 14 to 10 fC
+   each, and the pre-search sigma improves by 2.2 mV. The swap switches go
+   to minimum NMOS and 0.64 um PMOS, and the enable inverter to 0.42/0.64 um.
+3. Tail at 0.64 um and switch PMOS at minimum. A narrower tail raises the tail
+   node during integration, so the input pair runs at a lower overdrive, and
+   the latch NMOS count less (0.77 against 0.68 mV of trip per mV of threshold
+   in SA1 alone at tt, first core against this attempt).
+4. Tail at 0.54 um, input pair 2.0/0.3 um and latch NMOS 1.8/0.15 um, which
+   spends the sigma margin of attempt 3 on charge.
+
+The kept circuit is attempt 4 with an input switch of its own (1.0 um PMOS):
+with a minimum PMOS each of the input switch's straight PMOS moved SA2 alone
+by 1.5 to 2.0 mV (contribution runs at tt and ss_cold), through the input
+pair's kickback, which only that PMOS returns near VDD. It costs no amplifier charge, and the sigma rises by 0.6 mV.
+
+Tried and not kept, each on the schematic at tt unless given:
+
+- Inner-node resets removed (attempt 1's gate): 94.4 fC, but the trip after a
+  read of a 1 and of a 0 differ by 0.5 to 1.0 mV at ss_cold (previous-read
+  runs, seeds 1 to 4), against 0.25 mV at most with PMOS resets.
+- A PMOS equaliser between xp and xn on rst beside the NMOS resets: 98.9 fC
+  against 96.0, the same memory (0.25 to 0.5 mV), and about 2 mV more in the
+  sensitivity estimate at ff_hot.
+- Output resets on the shared nodes only, so that SA2's outputs reset through
+  the output switch: 2.5 fC less, but SA2's trips after a 1 and after a 0
+  differ by up to 3 mV at tt (3 seeds).
+- A capacitive tail, an ideal 20 to 80 fF from the select device's source to
+  ground, cleared by rst_b: 54.5 to 79.2 fC, but 1.42 to 1.44 ns at ss_cold
+  with 40 and 80 fF, the low output left at 0.6 to 0.8 V, and no valid data
+  out at ss_cold with 20 fF. An experiment only, with no kit capacitor.
+- The output latch's input PMOS at 0.42 um: 1.1 fC less on the outputs and
+  1.18 ns at ss_cold.
+- A wider enable inverter (0.64/1.26 um): 0.06 ns faster for 4.0 fC more.
+- Latch NMOS at 1.6 um beside the 0.64 um tail: 4.1 fC less for 1.3 mV more
+  in the sensitivity estimate at ff_hot (see below).
+
+Sizes between the attempts were chosen with a sensitivity estimate: the trip
+shift of SA1 alone and SA1+SA2 per mV of delvto on SA1's input device and
+latch NMOS at tt, ss_cold and ff_hot (the contribution bench's search, on
+those two devices only), scaled by the PDK's Pelgrom sigma.
+
+Energy floor
+~~~~~~~~~~~~
+
+With every junction area of the amplifier cells set to zero, on an edited copy
+of the kept schematic, the decision takes 67.9 fC (122.2 fJ). That is the gate
+and channel charge: the input pairs' channels, inverted at the end of every
+decision with their gates at VDD and their sources at ground, the latch and
+output-latch gates, and the enable and reset gates. It is set by the offset
+rows: the input pair and latch NMOS areas hold the sigma. Halving the input
+pair (2.4 to 1.2 um, on attempt 1's gate without inner resets) saved 16.9 fC
+and raised the SA1+SA2 sigma estimate at tt from 8.6 to 13.6 mV. The 73 fC budget would leave 5 fC for every junction,
+where the schematic's junction expressions give 14 fC, so it is out of reach
+for this circuit on the schematic. The limit (111 fC) leaves 29 fC over the
+kept schematic, about 16 fF, for the drawn core's wiring and any difference
+in its junctions.
+
+Reset memory
+~~~~~~~~~~~~
+
+The NMOS inner resets leave the inner nodes at VDD - Vt, approached in weak
+inversion, so their level at se depends a little on how the previous decision
+ended. Previous-read runs (``bench/offset.py --previous-read`` on the attempt
+netlists, seeds 1 to 3 or 4) gave trips after a 1 and after a 0 within 0.25 to
+0.5 mV at ss_cold, tt and ff_hot, one or two bisection steps, against none to
+one step with PMOS inner resets. The kept core's figures at every corner are
+under Runs outside CI.
+
 First cut: amplifier offset
 ---------------------------
 
