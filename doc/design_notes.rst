@@ -354,8 +354,24 @@ inversion, so their level at se depends a little on how the previous decision
 ended. Previous-read runs (``bench/offset.py --previous-read`` on the attempt
 netlists, seeds 1 to 3 or 4) gave trips after a 1 and after a 0 within 0.25 to
 0.5 mV at ss_cold, tt and ff_hot, one or two bisection steps, against none to
-one step with PMOS inner resets. The kept core's figures at every corner are
-under Runs outside CI.
+one step with PMOS inner resets. On the kept core (``make prior-one``, seeds 1
+to 8 at every corner, schematic) the largest difference is:
+
+=========  =====  =====  =====  =====  =======
+Corner     plus   minus  SA1    SA2    Largest
+=========  =====  =====  =====  =====  =======
+tt         0.25   0.25   0.25   0.25   0.25
+ss_cold    0.50   0.50   0.50   0.50   0.50
+ff_hot     0.25   0.50   0.25   0.25   0.50
+sf_cold    0.75   0.75   0.50   1.00   1.00
+fs_hot     0.00   0.25   0.25   0.25   0.25
+=========  =====  =====  =====  =====  =======
+
+So the trip keeps up to 1 mV of the previous read at sf_cold, where the NMOS
+are slow and cold and the weak-inversion tail is longest. We keep the NMOS
+resets: PMOS inner resets on the same circuit cost 6 fC (11 fJ) and about
+1 mV of pre-search sigma (attempts 1 and 2), and 1 mV is within one step of
+the sequencer's 1 mV sweep.
 
 First cut: amplifier offset
 ---------------------------
