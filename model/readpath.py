@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 # SEQUENCER SWEEP
 CODES = range(-64, 65)  # tester differential, mV
@@ -23,24 +24,100 @@ def offset_value(name, value):
     return number
 
 
+# CARRIED PARTS
+# A part of one sub-unit's trip that the shared nodes do not weigh by the
+# transconductance shares, such as the sub-unit's latch NMOS. mv is the sub-unit's
+# trip less its trip with the part's mismatch removed, and plus and minus are the
+# shifts of SA1+SA2 and SA1-SA2 per mV of shift in the sub-unit alone.
+
+SUB_UNITS = ("sa1", "sa2")
+LEAST_STEP_SHIFT_MV = 1.0  # a smaller shift of the sub-unit alone gives no usable weight
+
+
+@dataclass(frozen=True)
+class Part:
+    sub_unit: str
+    mv: float
+    plus: float
+    minus: float
+
+
+def part_weights(alone_mv, plus_mv, minus_mv):
+    """Weights of a part in SA1+SA2 and SA1-SA2 from the trip shifts of one step on its devices."""
+    alone = offset_value("step shift of the sub-unit alone", alone_mv)
+    plus = offset_value("step shift of plus", plus_mv)
+    minus = offset_value("step shift of minus", minus_mv)
+    if abs(alone) < LEAST_STEP_SHIFT_MV:
+        raise ModelError(f"the step moved the sub-unit alone by {alone:.3f} mV, less than {LEAST_STEP_SHIFT_MV:g} mV")
+    return plus / alone, minus / alone
+
+
+def checked_part(part):
+    if part is None:
+        raise ModelError("a carried part is missing")
+    if part.sub_unit not in SUB_UNITS:
+        raise ModelError(f"a carried part belongs to {part.sub_unit!r}, not to a sub-unit")
+    return (
+        part.sub_unit,
+        offset_value(f"{part.sub_unit} part", part.mv),
+        offset_value(f"{part.sub_unit} part's plus weight", part.plus),
+        offset_value(f"{part.sub_unit} part's minus weight", part.minus),
+    )
+
+
+# SHARE SHIFT
+# The sub-units' tails set how strongly each one drives the shared nodes, so their
+# mismatch moves the shares without moving either sub-unit's own trip. It shows only
+# where the sub-units' offsets differ, and a carried part follows its sub-unit's share.
+
+LEAST_IMBALANCE_MV = 5.0  # a smaller imposed imbalance gives no usable share slope
+
+
+def share_slope(plus_shift_mv, imbalance_mv, difference_mv):
+    """SA1's share shift per mV of tail difference, from one step on the tails at an imposed imbalance."""
+    plus_shift = offset_value("plus shift over the tail step", plus_shift_mv)
+    imbalance = offset_value("imposed imbalance", imbalance_mv)
+    difference = offset_value("tail step", difference_mv)
+    if abs(imbalance) < LEAST_IMBALANCE_MV:
+        raise ModelError(f"the imposed imbalance of {imbalance:.3f} mV is less than {LEAST_IMBALANCE_MV:g} mV")
+    if difference == 0:
+        raise ModelError("the tail step is zero")
+    return plus_shift / (imbalance * difference)
+
+
 # CONFIGURATIONS
 
-def configurations(sa1_mv, sa2_mv, w1, w2):
+def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0):
     """Offsets of the four configurations from the sub-units' own trips.
 
     In SA1+SA2 both sub-units integrate the same input onto the shared nodes, so each
     sub-unit's offset counts by its share of the combined transconductance. SA1-SA2
     crosses SA2's inputs and outputs together, so the signal still adds and SA2's
-    offset changes sign."""
+    offset changes sign. A carried part leaves its sub-unit's trip and enters with its
+    own weights, and share_shift moves share from SA2 to SA1."""
     sa1 = offset_value("sa1", sa1_mv)
     sa2 = offset_value("sa2", sa2_mv)
     w1 = offset_value("w1", w1)
     w2 = offset_value("w2", w2)
+    shift = offset_value("share shift", share_shift)
     if w1 <= 0 or w2 <= 0:
         raise ModelError(f"weights must be positive: {w1}, {w2}")
+    if not -w1 < shift < w2:
+        raise ModelError(f"a share shift of {shift} leaves a weight at or below zero")
+    shares = {"sa1": w1 + shift, "sa2": w2 - shift}
+    scale = {"sa1": shares["sa1"] / w1, "sa2": shares["sa2"] / w2}
+
+    rest = {"sa1": sa1, "sa2": sa2}
+    carried_plus = carried_minus = 0.0
+    for part in parts:
+        sub_unit, mv, plus, minus = checked_part(part)
+        rest[sub_unit] -= mv
+        carried_plus += plus * scale[sub_unit] * mv
+        carried_minus += minus * scale[sub_unit] * mv
+
     return {
-        "plus": w1 * sa1 + w2 * sa2,
-        "minus": w1 * sa1 - w2 * sa2,
+        "plus": shares["sa1"] * rest["sa1"] + shares["sa2"] * rest["sa2"] + carried_plus,
+        "minus": shares["sa1"] * rest["sa1"] - shares["sa2"] * rest["sa2"] + carried_minus,
         "sa1": sa1,
         "sa2": sa2,
     }
@@ -98,9 +175,9 @@ def weights(gm1, gm2):
     return gm1 / (gm1 + gm2), gm2 / (gm1 + gm2)
 
 
-def model_error_mv(trips_mv, w1, w2):
+def model_error_mv(trips_mv, w1, w2, parts=(), share_shift=0.0):
     """Larger miss of the model's SA1+SA2 and SA1-SA2 against their own trips."""
-    model = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2)
+    model = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2, parts, share_shift)
     plus = offset_value("plus", trips_mv.get("plus"))
     minus = offset_value("minus", trips_mv.get("minus"))
     return max(abs(model["plus"] - plus), abs(model["minus"] - minus))

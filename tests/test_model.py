@@ -4,15 +4,20 @@ import pytest
 
 from model.readpath import (
     FAIL_SIGMAS,
+    LEAST_IMBALANCE_MV,
+    LEAST_STEP_SHIFT_MV,
     NAMES,
     ModelError,
+    Part,
     configurations,
     dv_fail_mv,
     input_noise_mv,
     integration_time,
     model_error_mv,
     noise_bandwidth,
+    part_weights,
     pick,
+    share_slope,
     sweep_in_range,
     sweep_zeros,
     weights,
@@ -121,6 +126,144 @@ def test_configurations_with_unequal_weights():
 def test_model_error_is_the_larger_miss():
     trips = {"plus": 5.5, "minus": 6.2, "sa1": 8.0, "sa2": -4.0}
     assert model_error_mv(trips, 0.75, 0.25) == pytest.approx(0.8)
+
+
+# CARRIED PARTS
+
+LATCH1 = Part("sa1", 8.0, 0.4, 0.42)
+LATCH2 = Part("sa2", -4.0, 0.38, -0.36)
+SWITCH2 = Part("sa2", 2.0, 0.05, 0.0)
+
+
+def test_carried_parts_by_hand():
+    # Rests of 2 and -2. Parts left in their rests give 3.68 and 12.8, carried terms
+    # counted twice 3.36 and 11.6, and SA2's rest added in SA1-SA2 a minus of 4.8.
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, LATCH2])
+    assert trips["plus"] == pytest.approx(1.68)
+    assert trips["minus"] == pytest.approx(6.8)
+    assert trips["sa1"] == 10.0
+    assert trips["sa2"] == -6.0
+
+
+def test_carried_parts_with_unequal_shares():
+    # rest 2 and -2 at 0.75 and 0.25
+    trips = configurations(10.0, -6.0, 0.75, 0.25, [LATCH1, LATCH2])
+    assert trips["plus"] == pytest.approx(1.5 - 0.5 + 3.2 - 1.52)
+    assert trips["minus"] == pytest.approx(1.5 + 0.5 + 3.36 + 1.44)
+
+
+@pytest.mark.parametrize("parts", [[LATCH1, LATCH2, SWITCH2], [SWITCH2, LATCH2, LATCH1], [LATCH2, SWITCH2, LATCH1]])
+def test_unequal_parts_in_any_order(parts):
+    # SA2's rest is -6 + 4 - 2 = -4
+    trips = configurations(10.0, -6.0, 0.5, 0.5, parts)
+    assert trips["plus"] == pytest.approx(1.0 - 2.0 + 3.2 - 1.52 + 0.1)
+    assert trips["minus"] == pytest.approx(1.0 + 2.0 + 3.36 + 1.44)
+
+
+def test_part_of_opposite_sign_to_its_sub_unit():
+    # a latch part of -5 mV in a 3 mV trip leaves a rest of 8
+    trips = configurations(3.0, 1.0, 0.5, 0.5, [Part("sa1", -5.0, 0.44, 0.44)])
+    assert trips["plus"] == pytest.approx(4.0 + 0.5 - 2.2)
+    assert trips["minus"] == pytest.approx(4.0 - 0.5 - 2.2)
+
+
+def test_parts_at_the_shares_change_nothing():
+    plain = configurations(7.0, -3.0, 0.6, 0.4)
+    carried = configurations(7.0, -3.0, 0.6, 0.4, [Part("sa1", 5.0, 0.6, 0.6), Part("sa2", -2.0, 0.4, -0.4)])
+    assert carried == pytest.approx(plain)
+
+
+@pytest.mark.parametrize("parts", [
+    [None],
+    [LATCH1, None],
+    [Part("sa1", None, 0.4, 0.4)],
+    [Part("sa2", 1.0, "x", 0.4)],
+    [Part("sa2", 1.0, 0.4, math.nan)],
+    [Part("sa3", 1.0, 0.4, 0.4)],
+])
+def test_missing_or_garbled_part_raises(parts):
+    with pytest.raises(ModelError):
+        configurations(10.0, -6.0, 0.5, 0.5, parts)
+
+
+def test_model_error_with_parts():
+    trips = {"plus": 1.98, "minus": 6.4, "sa1": 10.0, "sa2": -6.0}
+    assert model_error_mv(trips, 0.5, 0.5, [LATCH1, LATCH2]) == pytest.approx(0.4)
+    with pytest.raises(ModelError):
+        model_error_mv(trips, 0.5, 0.5, [LATCH1, None])
+
+
+def test_part_weights_by_hand():
+    assert part_weights(12.0, 5.28, 5.34) == pytest.approx((0.44, 0.445))
+    assert part_weights(-12.0, -5.28, -5.34) == pytest.approx((0.44, 0.445))
+    assert part_weights(14.0, 5.32, -5.46) == pytest.approx((0.38, -0.39))
+
+
+@pytest.mark.parametrize("alone, plus, minus", [
+    (LEAST_STEP_SHIFT_MV / 2, 0.2, 0.2),
+    (0.0, 0.0, 0.0),
+    (None, 5.0, 5.0),
+    (12.0, None, 5.0),
+    (12.0, 5.0, "nan"),
+])
+def test_bad_step_shifts_raise(alone, plus, minus):
+    with pytest.raises(ModelError):
+        part_weights(alone, plus, minus)
+
+
+# SHARE SHIFT
+
+@pytest.mark.parametrize("shift, plus, minus", [
+    # shares 0.6 and 0.4, parts scaled by 1.2 and 0.8
+    (0.1, 1.2 - 0.8 + 0.4 * 1.2 * 8.0 - 0.38 * 0.8 * 4.0, 1.2 + 0.8 + 0.42 * 1.2 * 8.0 + 0.36 * 0.8 * 4.0),
+    # the opposite shift, shares 0.4 and 0.6
+    (-0.1, 0.8 - 1.2 + 0.4 * 0.8 * 8.0 - 0.38 * 1.2 * 4.0, 0.8 + 1.2 + 0.42 * 0.8 * 8.0 + 0.36 * 1.2 * 4.0),
+])
+def test_share_shift_by_hand(shift, plus, minus):
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, LATCH2], shift)
+    assert trips["plus"] == pytest.approx(plus)
+    assert trips["minus"] == pytest.approx(minus)
+    assert trips["plus"] == pytest.approx(3.024 if shift > 0 else 0.336)
+
+
+def test_share_shift_without_parts_moves_the_shares():
+    trips = configurations(8.0, -4.0, 0.5, 0.5, share_shift=0.25)
+    assert trips["plus"] == pytest.approx(0.75 * 8.0 - 0.25 * 4.0)
+    assert trips["minus"] == pytest.approx(0.75 * 8.0 + 0.25 * 4.0)
+
+
+def test_zero_share_shift_changes_nothing():
+    parts = [LATCH1, LATCH2, SWITCH2]
+    assert configurations(10.0, -6.0, 0.6, 0.4, parts, 0.0) == configurations(10.0, -6.0, 0.6, 0.4, parts)
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5, 0.7, None, "x", math.inf])
+def test_bad_share_shift_raises(shift):
+    with pytest.raises(ModelError):
+        configurations(10.0, -6.0, 0.5, 0.5, [LATCH1], shift)
+
+
+def test_model_error_with_a_share_shift():
+    trips = {"plus": 3.0, "minus": 7.5, "sa1": 10.0, "sa2": -6.0}
+    assert model_error_mv(trips, 0.5, 0.5, [LATCH1, LATCH2], 0.1) == pytest.approx(abs(7.184 - 7.5))
+
+
+def test_share_slope_by_hand():
+    # 1.9 mV lower in SA1+SA2 at 40 mV of imbalance over a 50 mV tail step
+    assert share_slope(-1.9, 40.0, 50.0) == pytest.approx(-0.00095)
+    assert share_slope(1.9, -40.0, 50.0) == pytest.approx(-0.00095)
+    assert share_slope(-1.9, 40.0, -50.0) == pytest.approx(0.00095)
+
+
+@pytest.mark.parametrize("plus, imbalance, difference", [
+    (-1.9, LEAST_IMBALANCE_MV / 2, 50.0),
+    (-1.9, 40.0, 0.0),
+    (None, 40.0, 50.0),
+    (-1.9, "40 mV", 50.0),
+])
+def test_bad_share_step_raises(plus, imbalance, difference):
+    with pytest.raises(ModelError):
+        share_slope(plus, imbalance, difference)
 
 
 # NOISE AND FAILURE DIFFERENTIAL
