@@ -7,6 +7,7 @@ import os
 import re
 import sys
 from bisect import bisect_left
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,13 +17,17 @@ from model.readpath import (  # noqa: E402
     CODES,
     NOISE_FLOOR_HZ,
     ModelError,
+    Part,
+    configurations,
     dv_fail_mv,
     input_noise_mv,
     integration_time,
     model_error_mv,
     noise_bandwidth,
+    part_weights,
     pick,
     pick_zeros,
+    share_slope,
     sweep_in_range,
     sweep_trip,
     sweep_zeros,
@@ -57,6 +62,56 @@ STEPS = 10  # 256 mV down to 0.25 mV
 # The pick is made once at test, at the part's own process, and kept over supply and temperature.
 TEST_VDD = 1.8
 TEST_TEMP = 27
+
+# SEARCH GUESSES
+# A search from a guess starts widening its bracket at a spread about as large as
+# the guess's error. Only the number of decisions depends on these, never the trip.
+SUB_UNIT_SPREAD_MV = 2.0  # a sub-unit about its predicted trip
+NOMINAL_SPREAD_MV = 1.0  # a trip without mismatch about zero
+GUIDED_SPREAD_MV = 0.5  # a stepped trip guided by an earlier step
+PREDICTED_SPREAD_MV = 0.25  # a trip about the model's prediction
+
+# CARRIED PARTS
+# The latch NMOS of each sub-unit and SA2's straight switches do not enter SA1+SA2
+# and SA1-SA2 by the transconductance shares, so each is carried as a part of its
+# sub-unit's trip with weights of its own. Devices are found by their nets in the
+# amplifier, which serves the schematic's hierarchy and the flat extraction alike.
+AMPLIFIER = "xsa"  # the fixtures' instance of sense_amp
+AMPLIFIER_CELL = "sense_amp"
+KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+OUTPUTS = {"sa1": ("outp", "outn"), "sa2": ("outp2", "outn2")}  # a device gated by the first steps up
+INPUTS = {"sa1": ("sbl", "sblb"), "sa2": ("inp2", "inn2")}
+STRAIGHT_PATHS = (("sbl", "inp2", 1), ("outp", "outp2", 1), ("sblb", "inn2", -1), ("outn", "outn2", -1))
+MINUS_SIGN = {"sa1": 1, "sa2": -1}  # each sub-unit's sign in SA1-SA2
+DELVTO_TOLERANCE = 1e-15  # V
+
+# The trips without mismatch, the latch steps and the share step are found on a
+# grid of 1/8 mV, which holds the bisection's grid. Those searches end where the
+# latch is still metastable at the sample time, so their unsettled decisions are
+# accepted within a band about the trip found.
+FINE_STEPS = 11
+SETTLE_BAND = 0.25e-3  # V
+
+# Guesses for the first part of each kind: the shift of its sub-unit alone per mV
+# of step, and the weights of that shift in SA1+SA2 and SA1-SA2 (SA2's minus weight
+# turns sign). The straight switches are open in SA1-SA2.
+FIRST_GUESS = {"latch": (1.5, 0.5, 0.5), "switch": (-0.17, 0.0, 0.0)}
+SHARE_SLOPE_GUESS = -1e-3  # per mV of tail difference
+
+# name, kind, sub-unit, delvto step on each device (V, its sign set by the device's side), grid
+PARTS = (
+    ("sa1_latch", "latch", "sa1", 12e-3, FINE_STEPS),
+    ("sa2_latch", "latch", "sa2", 12e-3, FINE_STEPS),
+    ("sa2_switch", "switch", "sa2", 60e-3, STEPS),
+)
+
+# SHARE SHIFT
+# The tails' mismatch moves the sub-units' shares and leaves their own trips alone,
+# so it shows only where their offsets differ. SA1's input pair is stepped to
+# impose an imbalance, and the tails are then stepped oppositely. The step in
+# SA1-SA2 was within 5% of that in SA1+SA2 at tt, so SA1+SA2 alone is searched.
+IMBALANCE_STEP = 20e-3  # V on each input device, about 40 mV of trip
+TAIL_STEP = 25e-3  # V, up on SA1's tail devices and down on SA2's
 
 # configuration name, q1, q0 (code = 2*q1 + q0)
 CONFIGURATIONS = (
@@ -97,7 +152,58 @@ class NgspiceError(BenchError):
 
 # TRIP SEARCH
 
-def find_trip(decide, window=WINDOW, steps=STEPS):
+def find_trip(decide, window=WINDOW, steps=STEPS, guess=None, spread=None):
+    """Trip on the bisection's grid, 2*window / 2**steps wide, or the window's edge.
+
+    With a guess the search decides there first and widens a bracket from it by
+    doubling, starting at spread, before it bisects. For a monotonic decision that
+    gives the bisection's own trip, and a good guess costs a few decisions."""
+    if guess is None:
+        return bisect_trip(decide, window, steps)
+
+    cells = 2**steps
+    width = 2 * window / cells
+
+    def edge(index):
+        return -window + index * width
+
+    below, above = 0, cells  # last index known to read 0, first known to read 1; the window's edges are never decided here
+    index = min(max(round((guess + window) / width), 1), cells - 1)
+    step = max(1, round((spread or width) / width))
+    if decide(edge(index)):
+        above = index
+        while above - step > below:
+            index = above - step
+            if not decide(edge(index)):
+                below = index
+                break
+            above = index
+            step *= 2
+    else:
+        below = index
+        while below + step < above:
+            index = below + step
+            if decide(edge(index)):
+                above = index
+                break
+            below = index
+            step *= 2
+
+    while above - below > 1:
+        middle = (below + above) // 2
+        if decide(edge(middle)):
+            above = middle
+        else:
+            below = middle
+
+    if below == 0 and decide(-window):
+        return -window
+    if above == cells and not decide(window):
+        return window
+    return (edge(below) + edge(above)) / 2
+
+
+def bisect_trip(decide, window, steps):
     low, high = -window, window
     seen_one = seen_zero = False
     for _ in range(steps):
@@ -205,13 +311,14 @@ class Unsettled:
 
     LIMIT = 4
 
-    def __init__(self):
+    def __init__(self, limit=LIMIT):
+        self.limit = limit
         self.count = 0
 
     def add(self, voltage, vdd, where):
         self.count += 1
         print(f"offset: dout unsettled at {voltage:.4g} V (vdd {vdd:g} V), {where}", file=sys.stderr)
-        if self.count > self.LIMIT:
+        if self.count > self.limit:
             raise NgspiceError(f"dout unsettled in {self.count} decisions")
 
 
@@ -466,14 +573,241 @@ def write_bias_deck(settings):
     return write_lines(Path(settings["SIGNOFF_DIR"]).resolve() / "model_bias.sp", title, lines)
 
 
+def write_nominal_deck(settings):
+    # The sensitivity run is the corner's own, so mismatch is switched off after the header.
+    title = "offset bench without mismatch corner {} vdd {} temp {}".format(
+        settings["SIGNOFF_CORNER"], settings["SIGNOFF_VDD"], settings["SIGNOFF_TEMP"]
+    )
+    lines = [
+        f'.include "{Path(settings["SIGNOFF_HEADER"]).resolve()}"',
+        ".param MC_MM_SWITCH=0",
+        f'.include "{Path(settings["SIGNOFF_NETLIST"]).resolve()}"',
+        *(f'.include "{path}"' for path in settings["fixture"]),
+    ]
+    return write_lines(Path(settings["SIGNOFF_DIR"]).resolve() / "offset_nominal.sp", title, lines)
+
+
+# CARRIED DEVICES
+
+TOKEN = re.compile(r"""[^\s=]+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)|\S+""")
+INCLUDE = re.compile(r"""^\s*\.include\s+["']?([^"'\s]+)""", re.IGNORECASE)
+
+
+@dataclass
+class Device:
+    path: str  # ngspice's instance path, such as xsa.xsa1.xm4 or xsa.x44
+    model: str
+    drain: str
+    gate: str
+    source: str
+
+    @property
+    def parameter(self):
+        return f"@m.{self.path}.m{self.model}[delvto]"
+
+
+def deck_text(path, depth=0):
+    """A deck with its includes read in, which the tests' fixtures use."""
+    if depth > 4:
+        raise BenchError(f"includes nest too deep at {path}")
+    lines = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            included = Path(match.group(1))
+            if not included.is_absolute():
+                included = Path(path).parent / included
+            if not included.is_file():
+                raise BenchError(f"{path} includes {included}, which is missing")
+            lines.append(deck_text(included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def cards(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BenchError(f"netlist continuation with nothing before it: {raw!r}")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def positional(card):
+    words = []
+    for token in TOKEN.findall(card):
+        if "=" in token:
+            break
+        words.append(token)
+    return words
+
+
+def read_subcircuits(texts):
+    top, subcircuits, current = [], {}, None
+    for card in cards("\n".join(texts)):
+        words = positional(card)
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1]
+            subcircuits[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            current = None
+        elif words[0].startswith("x"):
+            if len(words) < 3:
+                raise BenchError(f"cannot read instance: {card!r}")
+            (subcircuits[current][1] if current else top).append(words)
+    if current is not None:
+        raise BenchError(f"subcircuit {current} is not closed")
+    return top, subcircuits
+
+
+def flatten(subcircuits, cell, nets, prefix, path):
+    ports, instances = subcircuits[cell]
+    if len(nets) != len(ports):
+        raise BenchError(f"{path} has {len(nets)} connections, but {cell} has {len(ports)} ports")
+    mapping = dict(zip(ports, nets))
+    devices = []
+    for name, *nodes, child in instances:
+        local = [mapping.get(node, node if node == "0" else prefix + node) for node in nodes]
+        if child in KIT_DEVICES:
+            if len(local) != 4:
+                raise BenchError(f"{path}.{name} has {len(local)} terminals, expected 4")
+            devices.append(Device(f"{path}.{name}", child, *local[:3]))
+        elif child in subcircuits:
+            devices += flatten(subcircuits, child, local, f"{prefix}{name}.", f"{path}.{name}")
+        else:
+            raise BenchError(f"{path}.{name} is a {child}, which is neither a kit device nor a listed cell")
+    return devices
+
+
+def amplifier_devices(texts):
+    """Every kit device in the amplifier, with its nets named as in sense_amp."""
+    top, subcircuits = read_subcircuits(texts)
+    found = [words for words in top if words[0] == AMPLIFIER]
+    if len(found) != 1:
+        raise BenchError(f"the fixture has {len(found)} instances named {AMPLIFIER}, expected one")
+    if found[0][-1] != AMPLIFIER_CELL or AMPLIFIER_CELL not in subcircuits:
+        raise BenchError(f"{AMPLIFIER} is a {found[0][-1]}, and no netlist defines {AMPLIFIER_CELL}")
+    ports = subcircuits[AMPLIFIER_CELL][0]
+    if len(found[0]) - 2 != len(ports):
+        raise BenchError(f"{AMPLIFIER} has {len(found[0]) - 2} connections, but {AMPLIFIER_CELL} has {len(ports)} ports")
+    return flatten(subcircuits, AMPLIFIER_CELL, ports, "", AMPLIFIER), set(ports)
+
+
+def latch_side(device, outputs, ports):
+    """+1 or -1 for a latch NMOS of the sub-unit with these outputs, else 0.
+
+    Its gate is one output, one end of its channel the other output and the other
+    end an inner node of the sub-unit. Drain and source may be either way round."""
+    if device.model != KIT_DEVICES[0] or device.gate not in outputs:
+        return 0
+    other = outputs[1 - outputs.index(device.gate)]
+    ends = {device.drain, device.source}
+    if other not in ends or len(ends) != 2:
+        return 0
+    (inner,) = ends - {other}
+    every_output = {net for pair in OUTPUTS.values() for net in pair}
+    if inner in ports or inner in every_output:
+        return 0
+    return 1 if device.gate == outputs[0] else -1
+
+
+def switch_side(device):
+    for shared, own, sign in STRAIGHT_PATHS:
+        if {device.drain, device.source} == {shared, own}:
+            return sign
+    return 0
+
+
+def input_side(device, inputs, ports):
+    """+1 or -1 for an input device of the sub-unit with these inputs, else 0."""
+    if device.model != KIT_DEVICES[0] or device.gate not in inputs:
+        return 0
+    every_output = {net for pair in OUTPUTS.values() for net in pair}
+    if {device.drain, device.source} & (ports | every_output) or device.drain == device.source:
+        return 0
+    return 1 if device.gate == inputs[0] else -1
+
+
+def tail_devices(devices, inputs, ports):
+    """The devices on the common node of a sub-unit's input pair, other than the pair."""
+    pair = [(device, input_side(device, inputs, ports)) for device in devices]
+    pair = [(device, side) for device, side in pair if side]
+    ends = [{device.drain, device.source} for device, _ in pair]
+    common = set.intersection(*ends) if ends else set()
+    if len(common) != 1:
+        raise BenchError(f"the input pair on {inputs[0]} and {inputs[1]} has {len(pair)} devices and no single common node")
+    members = [device for device in devices if common & {device.drain, device.source} and device not in [d for d, _ in pair]]
+    if not members:
+        raise BenchError(f"no tail device on {common.pop()}")
+    return pair, [(device, 1) for device in members]
+
+
+def carried_devices(texts):
+    """Each group's devices and the sign of each device's step: the parts, SA1's input pair and the tails."""
+    devices, ports = amplifier_devices(texts)
+    groups = {}
+    for name, kind, sub_unit, *_ in PARTS:
+        if kind == "latch":
+            members = [(device, latch_side(device, OUTPUTS[sub_unit], ports)) for device in devices]
+        else:
+            members = [(device, switch_side(device)) for device in devices]
+        members = [(device, sign) for device, sign in members if sign]
+        if not any(sign > 0 for _, sign in members) or not any(sign < 0 for _, sign in members):
+            raise BenchError(f"{name}: found {len(members)} devices, and not on both sides of the sub-unit")
+        groups[name] = members
+    for sub_unit, inputs in INPUTS.items():
+        pair, tails = tail_devices(devices, inputs, ports)
+        groups[f"{sub_unit}_input"] = pair
+        groups[f"{sub_unit}_tail"] = tails
+    return groups
+
+
+def read_delvto(spice, device):
+    spice.command(f"let delvto_now = {device.parameter}")
+    values = spice.vector("delvto_now")
+    spice.command("unlet delvto_now")
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise NgspiceError(f"{device.parameter} reads {values}")
+    return values[0]
+
+
+def set_delvto(spice, device, value):
+    # ngspice reads a number back up to one unit in the last place off.
+    spice.command(f"alter {device.parameter} = {value!r}")
+    if abs(read_delvto(spice, device) - value) > DELVTO_TOLERANCE:
+        raise NgspiceError(f"{device.parameter} did not take {value!r}")
+
+
 # CONDITIONS
 
-def start(settings, log):
+def open_ngspice(log):
     spice = Ngspice(log)
     for command in SETUP_COMMANDS:
         spice.command(command)
-    spice.load(write_deck(settings))
-    set_temperature(spice, settings["temp"])
+    return spice
+
+
+def load(spice, deck, temp):
+    spice.load(deck)
+    set_temperature(spice, temp)
+
+
+def start(settings, log):
+    spice = open_ngspice(log)
+    load(spice, write_deck(settings), settings["temp"])
     return spice
 
 
@@ -505,14 +839,179 @@ def search_trips(spice, vdd, unsettled, previous_dv=None):
     return trips_mv
 
 
-def search_zeros(spice, vdd, guesses_mv, unsettled):
-    counts = {}
-    for name, q1, q0 in CONFIGURATIONS:
-        counts[name] = count_zeros(
-            lambda code: decision(spice, code * 1e-3, q1, q0, vdd, unsettled),
-            guess=sweep_zeros(guesses_mv[name]),
-        )
-    return counts
+class Searcher:
+    """Trip searches in mV on the loaded deck at one supply, with a count of their decisions.
+
+    With a band, every unsettled decision of a search must lie that close to the trip
+    it finds, and their number is not limited."""
+
+    def __init__(self, spice, vdd, unsettled, band=None):
+        self.spice = spice
+        self.vdd = vdd
+        self.unsettled = unsettled
+        self.band = band
+        self.decisions = 0
+        self.pending = []
+
+    def decider(self, name, scale):
+        _, q1, q0 = next(configuration for configuration in CONFIGURATIONS if configuration[0] == name)
+
+        def decide(value):
+            self.decisions += 1
+            count = self.unsettled.count
+            bit = decision(self.spice, value * scale, q1, q0, self.vdd, self.unsettled)
+            if self.unsettled.count > count:
+                self.pending.append(value * scale)
+            return bit
+        return decide
+
+    def trip_mv(self, name, guess_mv, spread_mv, steps=STEPS):
+        self.pending = []
+        trip = find_trip(self.decider(name, 1), steps=steps, guess=guess_mv * 1e-3, spread=spread_mv * 1e-3)
+        if self.band is not None:
+            for dv in self.pending:
+                if abs(dv - trip) > self.band:
+                    raise NgspiceError(f"{name}: dout unsettled at {dv * 1e3:.3f} mV, {abs(dv - trip) * 1e3:.3f} mV from the trip")
+        if abs(trip) >= WINDOW:
+            print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
+        return trip * 1e3
+
+    def zeros(self, name, guess_mv):
+        return count_zeros(self.decider(name, 1e-3), guess=sweep_zeros(guess_mv))
+
+
+def at_edge(trip_mv):
+    return abs(trip_mv) >= WINDOW * 1e3
+
+
+# SENSITIVITY RUN
+# In the deck without mismatch each part's devices are stepped together, and the
+# shifts of its sub-unit alone, of SA1+SA2 and of SA1-SA2 give the part's weights.
+
+@dataclass
+class Sensitivity:
+    trips_mv: dict  # configuration name, trip without mismatch
+    delvto: dict  # device path, its delvto without mismatch
+    shifts_mv: dict  # part name, shift of its sub-unit alone over the step
+    weights: dict  # part name, (plus, minus)
+    share_slope: float  # SA1's share shift per mV of tail difference
+    input_per_mv: float  # shift of SA1 alone per mV of step on its input pair, for guesses
+
+
+def set_step(spice, members, delvto, step):
+    for device, side in members:
+        set_delvto(spice, device, delvto[device.path] + side * step)
+
+
+def sensitivity_run(searcher, spice, texts):
+    # The sub-units' trips and the stepped trips of a sub-unit alone count only by a
+    # weight of about a half in the parts' weights, so they take the bisection's grid.
+    trips_mv = {}
+    for name in ("sa1", "sa2"):
+        trips_mv[name] = searcher.trip_mv(name, 0.0, NOMINAL_SPREAD_MV)
+    shares = configurations(trips_mv["sa1"], trips_mv["sa2"], 0.5, 0.5)
+    for name in ("plus", "minus"):
+        trips_mv[name] = searcher.trip_mv(name, shares[name], GUIDED_SPREAD_MV, FINE_STEPS)
+    if any(at_edge(trip) for trip in trips_mv.values()):
+        raise BenchError(f"a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
+
+    groups = carried_devices(texts)
+    delvto = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
+
+    # CARRIED PARTS
+    shifts_mv, weights = {}, {}
+    for name, kind, sub_unit, step, grid in PARTS:
+        # A part of a kind already stepped guides the guesses.
+        guide = next((other for other, other_kind, *_ in PARTS if other in weights and other_kind == kind), None)
+        if guide is None:
+            per_mv, plus_weight, minus_weight = FIRST_GUESS[kind]
+            alone_mv, alone_spread_mv = trips_mv[sub_unit] + per_mv * step * 1e3, SUB_UNIT_SPREAD_MV
+            minus_weight *= MINUS_SIGN[sub_unit]
+        else:
+            guide_unit = next(part[2] for part in PARTS if part[0] == guide)
+            alone_mv, alone_spread_mv = trips_mv[sub_unit] + shifts_mv[guide], SUB_UNIT_SPREAD_MV
+            plus_weight = weights[guide][0]
+            minus_weight = weights[guide][1] * MINUS_SIGN[sub_unit] * MINUS_SIGN[guide_unit]
+
+        set_step(spice, groups[name], delvto, step)
+        alone = searcher.trip_mv(sub_unit, alone_mv, alone_spread_mv)
+        shift = alone - trips_mv[sub_unit]
+        plus = searcher.trip_mv("plus", trips_mv["plus"] + plus_weight * shift, GUIDED_SPREAD_MV, grid)
+        minus = searcher.trip_mv("minus", trips_mv["minus"] + minus_weight * shift, GUIDED_SPREAD_MV, grid)
+        set_step(spice, groups[name], delvto, 0.0)
+
+        if any(at_edge(trip) for trip in (alone, plus, minus)):
+            raise BenchError(f"{name}: a stepped trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
+        shifts_mv[name] = shift
+        try:
+            weights[name] = part_weights(shift, plus - trips_mv["plus"], minus - trips_mv["minus"])
+        except ModelError as error:
+            raise BenchError(f"{name}: {error}") from None
+
+    # SHARE SHIFT
+    # An input step is close to an offset of twice its size, which places the guess.
+    set_step(spice, groups["sa1_input"], delvto, IMBALANCE_STEP)
+    imposed = searcher.trip_mv("sa1", trips_mv["sa1"] + 2e3 * IMBALANCE_STEP, SUB_UNIT_SPREAD_MV)
+    imbalance = imposed - trips_mv["sa2"]
+    reference = searcher.trip_mv("plus", trips_mv["plus"] + (imposed - trips_mv["sa1"]) / 2, GUIDED_SPREAD_MV, FINE_STEPS)
+    set_step(spice, groups["sa1_tail"], delvto, TAIL_STEP)
+    set_step(spice, groups["sa2_tail"], delvto, -TAIL_STEP)
+    moved_guess = reference + SHARE_SLOPE_GUESS * imbalance * 2e3 * TAIL_STEP
+    moved = searcher.trip_mv("plus", moved_guess, GUIDED_SPREAD_MV, FINE_STEPS)
+    for group in ("sa1_input", "sa1_tail", "sa2_tail"):
+        set_step(spice, groups[group], delvto, 0.0)
+
+    if any(at_edge(trip) for trip in (imposed, reference, moved)):
+        raise BenchError(f"share step: a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
+    try:
+        slope = share_slope(moved - reference, imbalance, 2e3 * TAIL_STEP)
+    except ModelError as error:
+        raise BenchError(f"share step: {error}") from None
+    input_per_mv = (imposed - trips_mv["sa1"]) / (IMBALANCE_STEP * 1e3)
+    return groups, Sensitivity(trips_mv, delvto, shifts_mv, weights, slope, input_per_mv)
+
+
+# PARTS OF THE SAMPLE
+# Each part is its sub-unit's trip less the trip with the part's devices set back to
+# their delvto without mismatch. The search starts from the trip that the step's
+# shift predicts for the sample's own deviation.
+
+def deviation(members, drawn, nominal):
+    """The sample's deviation of a group's devices along its step's pattern, in V."""
+    return sum(side * (drawn[device.path] - nominal[device.path]) for device, side in members) / len(members)
+
+
+def sample_parts(searcher, spice, groups, drawn, sensitivity, trips_mv):
+    parts = {}
+    for name, _, sub_unit, step, _ in PARTS:
+        members = groups[name]
+        predicted_mv = sensitivity.shifts_mv[name] * deviation(members, drawn, sensitivity.delvto) / step
+
+        for device, _ in members:
+            set_delvto(spice, device, sensitivity.delvto[device.path])
+        removed = searcher.trip_mv(sub_unit, trips_mv[sub_unit] - predicted_mv, GUIDED_SPREAD_MV)
+        for device, _ in members:
+            set_delvto(spice, device, drawn[device.path])
+
+        plus_weight, minus_weight = sensitivity.weights[name]
+        parts[name] = Part(sub_unit, trips_mv[sub_unit] - removed, plus_weight, minus_weight)
+    return parts
+
+
+def predicted_sub_units(groups, drawn, sensitivity):
+    """The sub-units' trips that the steps predict from the sample's deviations, as guesses.
+    SA2's input pair is taken to move its trip as SA1's does."""
+    predicted = {sub_unit: sensitivity.trips_mv[sub_unit] for sub_unit in OUTPUTS}
+    for name, _, sub_unit, step, _ in PARTS:
+        predicted[sub_unit] += sensitivity.shifts_mv[name] * deviation(groups[name], drawn, sensitivity.delvto) / step
+    for sub_unit in OUTPUTS:
+        predicted[sub_unit] += sensitivity.input_per_mv * 1e3 * deviation(groups[f"{sub_unit}_input"], drawn, sensitivity.delvto)
+    return predicted
+
+
+def tail_difference_mv(groups, drawn, sensitivity):
+    """SA1's tail deviation less SA2's, the mean over each tail's devices."""
+    return 1e3 * (deviation(groups["sa1_tail"], drawn, sensitivity.delvto) - deviation(groups["sa2_tail"], drawn, sensitivity.delvto))
 
 
 # MODEL BIAS POINT
@@ -606,7 +1105,7 @@ def bias_point(spice, settings, held):
     }
 
 
-def model_figures(trips_mv, held, bias):
+def model_figures(trips_mv, held, bias, parts, share_shift):
     w1, w2 = weights(bias["gm1"], bias["gm2"])
     time = integration_time(bias["capacitance"], bias["threshold"], bias["current"])
     noise_mv = input_noise_mv(bias["frequencies"], bias["spectrum"], noise_bandwidth(time))
@@ -615,7 +1114,7 @@ def model_figures(trips_mv, held, bias):
         "w2": w2,
         "integration_ps": time * 1e12,
         "noise_mv": noise_mv,
-        "model_error_mv": model_error_mv(trips_mv, w1, w2),
+        "model_error_mv": model_error_mv(trips_mv, w1, w2, parts.values(), share_shift),
         "dv_fail_mv": dv_fail_mv(trips_mv[held], noise_mv),
     }
 
@@ -624,23 +1123,43 @@ def model_figures(trips_mv, held, bias):
 
 def run(settings):
     unsettled = Unsettled()
+    model_unsettled = Unsettled(limit=math.inf)
 
     with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
-        spice = start(settings, log)
+        spice = open_ngspice(log)
+
+        # The deck without mismatch is loaded first and left once its sensitivity run
+        # is done, so that no circuit is selected twice. The mismatch draw of a deck
+        # does not depend on what was loaded before it.
+        load(spice, write_nominal_deck(settings), settings["temp"])
+        model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
+        texts = [deck_text(settings["SIGNOFF_NETLIST"]), *(deck_text(path) for path in settings["fixture"])]
+        groups, sensitivity = sensitivity_run(model_searcher, spice, texts)
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
-        trips_mv = search_trips(spice, settings["vdd"], unsettled)
+        load(spice, write_deck(settings), settings["temp"])
+        searcher = Searcher(spice, settings["vdd"], unsettled)
+        drawn = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
+        guesses = predicted_sub_units(groups, drawn, sensitivity)
+        trips_mv = {name: searcher.trip_mv(name, guesses[name], SUB_UNIT_SPREAD_MV) for name in ("sa1", "sa2")}
+        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, trips_mv)
+        tails_mv = tail_difference_mv(groups, drawn, sensitivity)
+        share_shift = sensitivity.share_slope * tails_mv
+        predicted = configurations(trips_mv["sa1"], trips_mv["sa2"], 0.5, 0.5, parts.values(), share_shift)
+        for name in ("plus", "minus"):
+            trips_mv[name] = searcher.trip_mv(name, predicted[name], PREDICTED_SPREAD_MV)
 
         reload(spice, TEST_TEMP, vdd=TEST_VDD)
-        counts = search_zeros(spice, TEST_VDD, trips_mv, unsettled)
+        test_searcher = Searcher(spice, TEST_VDD, unsettled)
+        counts = {name: test_searcher.zeros(name, trips_mv[name]) for name, _, _ in CONFIGURATIONS}
 
         names = [name for name, _, _ in CONFIGURATIONS]
         code, failed = pick_zeros([counts[name] for name in names])
         bias = bias_point(spice, settings, names[code])
 
     try:
-        figures = model_figures(trips_mv, names[code], bias)
+        figures = model_figures(trips_mv, names[code], bias, parts, share_shift)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     search_code, search_failed = pick([trips_mv[name] for name in names])
@@ -661,6 +1180,16 @@ def run(settings):
     print(f"unsettled_decisions = {unsettled.count}")
     for name in ("w1", "w2", "integration_ps", "noise_mv", "model_error_mv", "dv_fail_mv"):
         print(f"{name} = {figures[name]:.4g}")
+    for name, part in parts.items():
+        print(f"{name}_mv = {part.mv:.3f}")
+        print(f"{name}_plus = {part.plus:.4f}")
+        print(f"{name}_minus = {part.minus:.4f}")
+    print(f"share_slope = {sensitivity.share_slope:.5g}")
+    print(f"tail_difference_mv = {tails_mv:.3f}")
+    print(f"share_shift = {share_shift:.4f}")
+    print(f"model_unsettled_decisions = {model_unsettled.count}")
+    print(f"model_decisions = {model_searcher.decisions}")
+    print(f"decisions = {searcher.decisions + model_searcher.decisions + test_searcher.decisions}")
 
 
 def trip_shifts(after_zero, after_one):
@@ -724,7 +1253,7 @@ def main(arguments=None):
             run_prior_one(read_environment())
         else:
             run(read_environment())
-    except (BenchError, OSError) as error:
+    except (BenchError, ModelError, OSError) as error:
         print(f"offset: error: {error}", file=sys.stderr)
         return 1
 

@@ -14,6 +14,9 @@ STAND_IN = ROOT / "tests" / "cases" / "offset_comparator.sp"
 HELD_PICK = ROOT / "tests" / "cases" / "offset_held_pick.sp"
 PRIOR = ROOT / "tests" / "cases" / "offset_prior.sp"
 MODEL_STAND_IN = ROOT / "tests" / "cases" / "model_bias.sp"
+STAND_IN_KIT = ROOT / "tests" / "cases" / "contribution_kit.spice"
+STAND_IN_AMPLIFIER = ROOT / "tests" / "cases" / "offset_amplifier.spice"
+PARTS = ROOT / "tests" / "cases" / "offset_parts.sp"
 NAMES = [name for name, _, _ in offset.CONFIGURATIONS]
 
 # sa2 trips at +150 mV in the stand-in, so the bench reports the window edge
@@ -44,6 +47,32 @@ def test_bisection_takes_ten_decisions():
 @pytest.mark.parametrize("trip_mv, edge_mv", [(-200.0, -128.0), (150.0, 128.0)])
 def test_trip_outside_window_is_edge(trip_mv, edge_mv):
     assert offset.find_trip(comparator(trip_mv)) * 1e3 == edge_mv
+
+
+# SEARCH FROM A GUESS
+
+@pytest.mark.parametrize("trip_mv", [12.3, -37.1, 0.1, -0.125, 127.9, -200.0, 150.0])
+@pytest.mark.parametrize("guess_mv, spread_mv", [(0.0, None), (12.0, 0.25), (-40.0, 4.0), (127.0, 1.0), (-300.0, 2.0)])
+def test_search_from_a_guess_is_the_bisection(trip_mv, guess_mv, spread_mv):
+    spread = None if spread_mv is None else spread_mv * 1e-3
+    bisection = offset.find_trip(comparator(trip_mv))
+    assert offset.find_trip(comparator(trip_mv), guess=guess_mv * 1e-3, spread=spread) == pytest.approx(bisection, abs=1e-12)
+
+
+# the bisection takes 10, and a guess 63 mV off takes more
+@pytest.mark.parametrize("guess_mv, most", [(3.4, 2), (3.0, 4), (2.0, 6), (-60.0, 16)])
+def test_search_from_a_close_guess_takes_few_decisions(guess_mv, most):
+    calls = []
+    trip = offset.find_trip(lambda dv: calls.append(dv) or int(dv > 3.4e-3), guess=guess_mv * 1e-3, spread=0.25e-3)
+    assert trip * 1e3 == pytest.approx(3.375)
+    assert len(calls) <= most
+
+
+def test_finer_grid_holds_the_bisection_grid():
+    coarse = offset.find_trip(comparator(3.4))
+    fine = offset.find_trip(comparator(3.4), steps=offset.FINE_STEPS, guess=0.0, spread=1e-3)
+    assert fine * 1e3 == pytest.approx(3.4375)
+    assert abs(fine - coarse) < 0.125e-3
 
 
 # SEQUENCER EMULATION
@@ -172,11 +201,19 @@ def test_a_few_unsettled_decisions_pass_and_more_fail():
 
 # WHOLE BENCH
 
+def header_text(vdd, temp, seed=None):
+    """The stand-in kit, with mismatch switched on but drawn only with a seed."""
+    lines = [f'.include "{STAND_IN_KIT}"', f".param vdd={vdd} MC_MM_SWITCH=1 mismatch_factor={int(seed is not None)}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join([*lines, f".temp {temp}", ""])
+
+
 def signoff_environment(folder, fixture):
     header = folder / "header.sp"
-    header.write_text(".param vdd=1.8\n.temp 27\n")
+    header.write_text(header_text(1.8, 27))
     netlist = folder / "netlist.sp"
-    netlist.write_text("")
+    netlist.write_text(f'.include "{STAND_IN_AMPLIFIER}"\n')
     return dict(
         os.environ,
         SIGNOFF_DIR=str(folder),
@@ -193,7 +230,7 @@ def signoff_environment(folder, fixture):
 
 def corner_environment(folder, fixture):
     environment = signoff_environment(folder, fixture)
-    (folder / "header.sp").write_text(".param vdd=1.62\n.temp -40\n")
+    (folder / "header.sp").write_text(header_text(1.62, -40))
     environment.update(SIGNOFF_CORNER="ss_cold", SIGNOFF_VDD="1.62", SIGNOFF_TEMP="-40")
     return environment
 
@@ -340,6 +377,268 @@ def test_bench_fails_on_unknown_option(tmp_path):
     result = run_bench(signoff_environment(tmp_path, STAND_IN), "--prior")
     assert result.returncode != 0
     assert "--prior" in result.stderr
+
+
+# CARRIED DEVICES
+
+FLAT = """
+.subckt sense_amp sbl sblb outp outn vdd vss
+X1 outn outp xsa1_xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 xsa1_xn outn outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 xsa2_xp outp2 outn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 outp2 outn2 xsa2_xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X5 outn outp xsa1_hdr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X6 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X7 sbl straight inp2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+X8 inn2 straight_b sblb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X9 outp2 straight outp vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+X10 outn cross outp2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+X11 straight_b straight vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X12 xsa1_xp sbl xsa1_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
+X13 xsa1_tail sblb xsa1_xn vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
+X14 xsa1_tail en xsa1_tail_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X15 xsa2_xp inp2 xsa2_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
+X16 xsa2_xn inn2 xsa2_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
+X17 xsa2_tail_s en xsa2_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C1 outp vss 1f
+.ends
+"""
+
+HIERARCHY = """
+.subckt half en inp inn outp outn vdd vss
+XM1 tail en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
+XM2 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2
+XM3 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2
+XM4 outn outp xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0
++ nf=2
+XM5 outp outn xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=2
+XM6 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+.ends
+.subckt swap straight straight_b cross a b ya yb vdd vss
+XM1 a straight ya vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
+XM2 a straight_b ya vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
+XM3 b straight yb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
+XM5 a cross yb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
+.ends
+.subckt sense_amp sbl sblb outp outn vdd vss
+xsa1 en sbl sblb outp outn vdd vss half
+xsa2 en inp2 inn2 outp2 outn2 vdd vss half
+xswin straight straight_b cross sbl sblb inp2 inn2 vdd vss swap
+xswout straight straight_b cross outp2 outn2 outp outn vdd vss swap
+.ends
+"""
+
+AMPLIFIER_LINE = "xsa sbl sblb outp outn vdd 0 sense_amp\n"
+
+
+def found(groups):
+    return {name: sorted((device.path, side) for device, side in members) for name, members in groups.items()}
+
+
+def test_carried_devices_of_a_flat_extraction():
+    groups = found(offset.carried_devices([FLAT, AMPLIFIER_LINE]))
+    assert groups["sa1_latch"] == [("xsa.x1", 1), ("xsa.x2", -1)]
+    assert groups["sa2_latch"] == [("xsa.x3", 1), ("xsa.x4", -1)]
+    assert groups["sa2_switch"] == [("xsa.x7", 1), ("xsa.x8", -1), ("xsa.x9", 1)]
+    assert groups["sa1_input"] == [("xsa.x12", 1), ("xsa.x13", -1)]
+    assert groups["sa1_tail"] == [("xsa.x14", 1)]
+    assert groups["sa2_input"] == [("xsa.x15", 1), ("xsa.x16", -1)]
+    assert groups["sa2_tail"] == [("xsa.x17", 1)]
+
+
+def test_carried_devices_of_a_hierarchy():
+    groups = found(offset.carried_devices([HIERARCHY, AMPLIFIER_LINE]))
+    assert groups["sa1_latch"] == [("xsa.xsa1.xm4", 1), ("xsa.xsa1.xm5", -1)]
+    assert groups["sa2_latch"] == [("xsa.xsa2.xm4", 1), ("xsa.xsa2.xm5", -1)]
+    assert groups["sa2_switch"] == [("xsa.xswin.xm1", 1), ("xsa.xswin.xm2", 1), ("xsa.xswin.xm3", -1),
+                                    ("xsa.xswout.xm1", 1), ("xsa.xswout.xm2", 1), ("xsa.xswout.xm3", -1)]
+    assert groups["sa2_tail"] == [("xsa.xsa2.xm1", 1)]
+
+
+def test_delvto_parameter_path():
+    device = offset.Device("xsa.xsa1.xm4", "sky130_fd_pr__nfet_01v8", "outn", "outp", "xsa1.xp")
+    assert device.parameter == "@m.xsa.xsa1.xm4.msky130_fd_pr__nfet_01v8[delvto]"
+
+
+@pytest.mark.parametrize("text, message", [
+    (FLAT.replace("X4 outp2 outn2", "X4 outp2 outp2"), "sa2_latch"),
+    (FLAT.replace("X2 xsa1_xn outn outp", "X2 xsa1_xn outn vss"), "sa1_latch"),
+    (FLAT.replace("X7 sbl straight inp2", "X7 sbl straight inn2").replace("X9 outp2", "X9 outn2"), "sa2_switch"),
+    (FLAT.replace("X17 xsa2_tail_s en xsa2_tail", "X17 xsa2_tail_s en vss"), "tail"),
+    (FLAT.replace("X13 xsa1_tail sblb xsa1_xn", "X13 xsa1_tail2 sblb xsa1_xn"), "input pair"),
+    (FLAT.replace("sky130_fd_pr__nfet_01v8 w=0.64", "sky130_fd_pr__nfet_01v8_lvt w=0.64"), "neither"),
+    (FLAT.replace(".ends", ""), "not closed"),
+])
+def test_missing_carried_device_raises(text, message):
+    with pytest.raises(offset.BenchError, match=message):
+        offset.carried_devices([text, AMPLIFIER_LINE])
+
+
+def test_amplifier_instance_must_be_there():
+    with pytest.raises(offset.BenchError, match="xsa"):
+        offset.carried_devices([FLAT, "xamp sbl sblb outp outn vdd 0 sense_amp\n"])
+    with pytest.raises(offset.BenchError, match="connections"):
+        offset.carried_devices([FLAT, "xsa sbl sblb outp outn 0 sense_amp\n"])
+
+
+def test_deck_text_reads_includes(tmp_path):
+    (tmp_path / "inner.sp").write_text(AMPLIFIER_LINE)
+    (tmp_path / "outer.sp").write_text('* outer\n.include "inner.sp"\n')
+    assert "sense_amp" in offset.deck_text(tmp_path / "outer.sp")
+    (tmp_path / "broken.sp").write_text('.include "absent.sp"\n')
+    with pytest.raises(offset.BenchError, match="absent"):
+        offset.deck_text(tmp_path / "broken.sp")
+
+
+class FakeSpice:
+    """Answers let and alter of one delvto, and nothing else."""
+
+    def __init__(self, value, takes=True):
+        self.value = value
+        self.takes = takes
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        match = re.fullmatch(r"alter \S+ = (\S+)", text)
+        if match and self.takes:
+            self.value = float(match.group(1))
+
+    def vector(self, name):
+        return [] if self.value is None else [self.value]
+
+
+DEVICE = offset.Device("xsa.x1", "sky130_fd_pr__nfet_01v8", "outn", "outp", "xsa1_xp")
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_unreadable_delvto_raises(value):
+    with pytest.raises(offset.NgspiceError, match="delvto"):
+        offset.read_delvto(FakeSpice(value), DEVICE)
+
+
+def test_delvto_that_is_not_taken_raises():
+    spice = FakeSpice(0.035)
+    offset.set_delvto(spice, DEVICE, 0.047)
+    assert spice.value == 0.047
+    with pytest.raises(offset.NgspiceError, match="did not take"):
+        offset.set_delvto(FakeSpice(0.035, takes=False), DEVICE, 0.047)
+
+
+def test_unsettled_decision_far_from_the_trip_fails(monkeypatch):
+    def decide(spice, dv, q1, q0, vdd, unsettled):
+        if abs(dv - 2e-3) < 1e-9:
+            unsettled.add(0.9, vdd, "far")
+        return int(dv > 5.1e-3)
+    monkeypatch.setattr(offset, "decision", decide)
+    unsettled = offset.Unsettled(limit=math.inf)
+    searcher = offset.Searcher(None, 1.8, unsettled, offset.SETTLE_BAND)
+    with pytest.raises(offset.NgspiceError, match="from the trip"):
+        searcher.trip_mv("sa1", 2.0, 1.0)
+    assert searcher.trip_mv("sa1", 5.0, 1.0) == pytest.approx(5.125)
+    assert searcher.decisions > 0
+
+
+# CARRIED PARTS ON THE STAND-IN
+# The stand-in's trips follow the model with part weights 0.44 and 0.45 for SA1's latch,
+# 0.38 and -0.39 for SA2's, 0.05 and 0 for the switches, at shares of 0.75 and 0.25 that
+# move by the tails' difference: 1 per V of follower voltage, so about -0.001 per mV.
+
+def parts_environment(folder, seed, fixture=PARTS):
+    environment = signoff_environment(folder, fixture)
+    (folder / "header.sp").write_text(header_text(1.8, 27, seed))
+    return environment
+
+
+def test_carried_parts_on_stand_in(tmp_path):
+    result = run_bench(parts_environment(tmp_path, 3))
+    assert result.returncode == 0, result.stderr
+    values = results(result.stdout)
+
+    for name, expected in (("sa1_latch_plus", 0.44), ("sa1_latch_minus", 0.45),
+                           ("sa2_latch_plus", 0.38), ("sa2_latch_minus", -0.39)):
+        assert values[name] == pytest.approx(expected, abs=0.02), name
+    assert values["sa2_switch_plus"] == pytest.approx(0.05, abs=0.04)
+    assert values["sa2_switch_minus"] == pytest.approx(0.0, abs=0.04)
+    assert values["share_slope"] == pytest.approx(-0.001, rel=0.05)
+
+    # the parts are large and the shares moved, which the shares alone would miss
+    assert min(abs(values[f"{name}_mv"]) for name in ("sa1_latch", "sa2_latch")) > 2.0
+    assert abs(values["share_shift"]) > 0.005
+    assert values["model_error_mv"] < 0.3
+    plain = max(abs(0.75 * values["sa1_mv"] + 0.25 * values["sa2_mv"] - values["plus_mv"]),
+                abs(0.75 * values["sa1_mv"] - 0.25 * values["sa2_mv"] - values["minus_mv"]))
+    assert plain > 1.0
+
+    deck = (tmp_path / "offset_nominal.sp").read_text()
+    assert deck.index("header.sp") < deck.index("MC_MM_SWITCH=0") < deck.index("netlist.sp")
+
+
+def test_parts_are_zero_without_mismatch(tmp_path):
+    result = run_bench(parts_environment(tmp_path, None))
+    assert result.returncode == 0, result.stderr
+    values = results(result.stdout)
+    for name in ("sa1_latch_mv", "sa2_latch_mv", "sa2_switch_mv", "tail_difference_mv", "share_shift"):
+        assert values[name] == 0.0
+
+
+def test_removed_parts_are_put_back(tmp_path):
+    result = run_bench(parts_environment(tmp_path, 3))
+    assert result.returncode == 0, result.stderr
+    log = (tmp_path / "offset.log").read_text()
+    alters = re.findall(r"^> alter (@m\S+) = (\S+)$", log.split("> load")[2], re.MULTILINE)
+    first, last = {}, {}
+    for parameter, value in alters:
+        first.setdefault(parameter, value)
+        last[parameter] = value
+    assert first and all(last[parameter] != first[parameter] for parameter in first)
+    reads = re.findall(r"^> let delvto_now = (@m\S+)$", log.split("> load")[2], re.MULTILINE)
+    assert set(first) <= set(reads)
+
+
+def amplifier_without(folder, old, new):
+    text = STAND_IN_AMPLIFIER.read_text()
+    assert old in text
+    path = folder / "amplifier.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XM4 xsa2_xn outn2 outp2", "XM4 xsa2_xn outp2 outn2", "sa2_latch"),
+    ("XM12 xsa2_feed en xsa2_t", "XM12 vdd en xsa2_t", "tail"),
+])
+def test_bench_fails_without_a_carried_device(tmp_path, old, new, message):
+    environment = parts_environment(tmp_path, 3)
+    (tmp_path / "netlist.sp").write_text(f'.include "{amplifier_without(tmp_path, old, new)}"\n')
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # SA1's latch no longer moves SA1 alone
+    ("bsa1 sa1 0 v = c1 + v(i1) + v(l1)", "bsa1 sa1 0 v = c1 + v(i1)", "moved the sub-unit alone"),
+    # SA2 without mismatch sits beyond the window
+    (".param c1=5.2m c2=20m", ".param c1=5.2m c2=140m", "outside"),
+    # the tails move nothing
+    ("bd d 0 v = v(xsa.xsa1_t) - v(xsa.xsa2_t)", "bd d 0 v = 0", None),
+])
+def test_bench_fails_when_a_step_cannot_be_read(tmp_path, old, new, message):
+    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
+    parts = PARTS.read_text()
+    assert old in signals + parts
+    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, new))
+    fixture = tmp_path / "parts.sp"
+    fixture.write_text(parts.replace(old, new))
+    result = run_bench(parts_environment(tmp_path, 3, fixture))
+    if message is None:
+        # a share slope of zero is a reading, and the model then misses by the shares' move
+        assert result.returncode == 0, result.stderr
+        assert results(result.stdout)["share_slope"] == 0.0
+        return
+    assert result.returncode != 0
+    assert message in result.stderr
 
 
 # RUN WITHOUT MISMATCH
