@@ -95,7 +95,7 @@ SETTLE_BAND = 0.25e-3  # V
 # Guesses for the first part of each kind: the shift of its sub-unit alone per mV
 # of step, and the weights of that shift in SA1+SA2 and SA1-SA2 (SA2's minus weight
 # turns sign). The straight switches are open in SA1-SA2.
-FIRST_GUESS = {"latch": (1.5, 0.5, 0.5), "switch": (-0.17, 0.0, 0.0)}
+FIRST_GUESS = {"latch": (1.5, 0.5, 0.5), "switch": (-0.17, 0.06, 0.0)}
 SHARE_SLOPE_GUESS = -1e-3  # per mV of tail difference
 
 # name, kind, sub-unit, delvto step on each device (V, its sign set by the device's side), grid
@@ -802,7 +802,7 @@ def open_ngspice(log):
 
 def load(spice, deck, temp):
     spice.load(deck)
-    set_temperature(spice, temp)
+    set_conditions(spice, temp)
 
 
 def start(settings, log):
@@ -815,13 +815,20 @@ def set_temperature(spice, temp):
     spice.command(f"option temp={temp:.9g}")
 
 
+def set_conditions(spice, temp):
+    # KLU takes a quarter less CPU than Sparse on these transients and gave the same
+    # dout. The bias point sets Sparse again for its .noise.
+    spice.command("option klu")
+    set_temperature(spice, temp)
+
+
 def reload(spice, temp, **parameters):
     # A reset keeps every device's mismatch draw but goes back to the deck's own
-    # temperature, so the temperature is set again after it.
+    # temperature and options, so both are set again after it.
     for name, value in parameters.items():
         spice.command(f"alterparam {name}={value:.9g}")
     spice.command("reset")
-    set_temperature(spice, temp)
+    set_conditions(spice, temp)
 
 
 # SEARCHES
@@ -957,7 +964,7 @@ def sensitivity_run(searcher, spice, texts):
     set_step(spice, groups["sa1_tail"], delvto, TAIL_STEP)
     set_step(spice, groups["sa2_tail"], delvto, -TAIL_STEP)
     moved_guess = reference + SHARE_SLOPE_GUESS * imbalance * 2e3 * TAIL_STEP
-    moved = searcher.trip_mv("plus", moved_guess, GUIDED_SPREAD_MV, FINE_STEPS)
+    moved = searcher.trip_mv("plus", moved_guess, NOMINAL_SPREAD_MV, FINE_STEPS)
     for group in ("sa1_input", "sa1_tail", "sa2_tail"):
         set_step(spice, groups[group], delvto, 0.0)
 
