@@ -999,6 +999,8 @@ def sample_parts(searcher, spice, groups, drawn, sensitivity, trips_mv):
         removed = searcher.trip_mv(sub_unit, trips_mv[sub_unit] - predicted_mv, GUIDED_SPREAD_MV)
         for device, _ in members:
             set_delvto(spice, device, drawn[device.path])
+        if at_edge(removed) and not at_edge(trips_mv[sub_unit]):
+            raise BenchError(f"{name}: {sub_unit} with the part removed trips outside +-{WINDOW * 1e3:g} mV")
 
         plus_weight, minus_weight = sensitivity.weights[name]
         parts[name] = Part(sub_unit, trips_mv[sub_unit] - removed, plus_weight, minus_weight)

@@ -616,6 +616,18 @@ def test_bench_fails_without_a_carried_device(tmp_path, old, new, message):
     assert message in result.stderr
 
 
+def test_bench_fails_when_a_removed_part_leaves_the_window(tmp_path):
+    # With mismatch, SA1 alone leaves the window once its latch part is gone.
+    parts = PARTS.read_text().replace(".param c1=5.2m c2=20m", ".param c1=5.2m c2=20m far={0.2 * MC_MM_SWITCH}")
+    parts = parts.replace("bsa1 sa1 0 v = c1 + v(i1) + v(l1)", "bsa1 sa1 0 v = c1 + v(i1) + v(l1) + (abs(v(l1)) > 1m ? 0 : far)")
+    fixture = tmp_path / "parts.sp"
+    fixture.write_text(parts)
+    (tmp_path / "offset_signals.sp").write_text((ROOT / "tests" / "cases" / "offset_signals.sp").read_text())
+    result = run_bench(parts_environment(tmp_path, 3, fixture))
+    assert result.returncode != 0
+    assert "removed" in result.stderr
+
+
 @pytest.mark.parametrize("old, new, message", [
     # SA1's latch no longer moves SA1 alone
     ("bsa1 sa1 0 v = c1 + v(i1) + v(l1)", "bsa1 sa1 0 v = c1 + v(i1)", "moved the sub-unit alone"),
