@@ -6,6 +6,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# --schematic for the runs outside CI that can take the schematic in place of the drawn core
+VIEW ?=
+
 .PHONY: all deps netlists layout picture plots sim switch-sweep crossing crossings prior-one contribution branches fit test clean \
 	sequencer-bench sequencer-reset-bench sequencer-cases flow
 
@@ -89,17 +92,17 @@ prior-one: netlists
 	  --corners $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) || exit 1; exit $$status
 
 # offset share of every amplifier device with mismatch off, outside CI, one folder per corner
-# VIEW=--schematic runs these on the schematic in place of the drawn core, and WIRES=FILE
-# puts that file's estimated wire loads on the schematic (bench/wire_loads.txt holds the first
-# drawn core's).
-VIEW ?=
+# The bench finds its devices by the schematic's instance paths, so it always runs on the
+# schematic. WIRES=FILE puts that file's estimated wire loads on it (bench/wire_loads.txt
+# holds the first drawn core's).
 WIRES ?=
 WIRED = $(if $(WIRES),WIRE_LOADS=$(abspath $(WIRES)))
 contribution: all
-	$(WIRED) signoff sim signoff/readpath.toml contribution $(VIEW) --corner tt --samples 0 --out build/signoff/contribution.tt
-	$(WIRED) signoff sim signoff/readpath.toml contribution $(VIEW) --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
+	$(WIRED) signoff sim signoff/readpath.toml contribution --schematic --corner tt --samples 0 --out build/signoff/contribution.tt
+	$(WIRED) signoff sim signoff/readpath.toml contribution --schematic --corner ss_cold --samples 0 --out build/signoff/contribution.ss_cold
 
 # supply charge of every amplifier device over one SA1+SA2 decision, outside CI
+# VIEW=--schematic runs it on the schematic in place of the drawn core's extraction.
 branches: all
 	$(WIRED) signoff sim signoff/readpath.toml branches $(VIEW) --corner tt --out build/signoff/branches
 
