@@ -4,7 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = ("plus_mv", "minus_mv", "sa1_mv", "sa2_mv", "best_mv")
+FIGURES = ("plus_mv", "minus_mv", "sa1_mv", "sa2_mv", "best_mv", "model_error_mv")
+MODEL_LIMITS_MV = (1.2, 2.0)  # the plan's worst case and the specification's row
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -87,6 +88,12 @@ def report(samples):
         figures[f"{name}_fit_offset_mv"] = offset
         figures[f"{name}_fit_rms_mv"] = rms(residuals)
         figures[f"{name}_fit_max_mv"] = max(abs(value) for value in residuals)
+    # the model's own error, which no fit on these samples enters
+    errors = columns["model_error_mv"]
+    figures["model_error_max_mv"] = max(errors)
+    figures["model_error_rms_mv"] = rms(errors)
+    for limit in MODEL_LIMITS_MV:
+        figures[f"model_over_{limit:g}_mv".replace(".", "_")] = sum(1 for value in errors if value > limit)
     figures["samples"] = len(samples)
     return figures
 

@@ -16,6 +16,7 @@ def samples(plus_weights, minus_weights, noise=None):
             "sa1_mv": first,
             "sa2_mv": second,
             "best_mv": min(first, second, key=abs),
+            "model_error_mv": 0.25 * (index + 1),
         })
     return rows
 
@@ -48,7 +49,7 @@ def test_residual_of_a_known_error():
 
 @pytest.mark.parametrize("first, second, ratio", [([1.0, -1.0, 2.0], [2.0, -2.0, 4.0], 2.0), ([2.0, -2.0, 4.0], [1.0, -1.0, 2.0], 0.5)])
 def test_sigma_ratio_in_both_orders(first, second, ratio):
-    rows = [{"plus_mv": a, "minus_mv": b, "sa1_mv": a, "sa2_mv": b, "best_mv": a} for a, b in zip(first, second)]
+    rows = [{"plus_mv": a, "minus_mv": b, "sa1_mv": a, "sa2_mv": b, "best_mv": a, "model_error_mv": 0.5} for a, b in zip(first, second)]
     rows[2]["sa2_mv"] += 1e-3
     assert fit.report(rows)["sa2_over_sa1"] == pytest.approx(ratio, rel=1e-3)
 
@@ -81,4 +82,25 @@ def test_garbled_figure_fails(tmp_path):
 def test_too_few_samples_fail(tmp_path):
     write_run(tmp_path, samples((0.5, 0.5), (0.5, -0.5))[:2])
     with pytest.raises(fit.FitError, match="at least 3"):
+        fit.read_run(tmp_path, "tt")
+
+
+# THE MODEL'S OWN ERROR
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_error_is_summarised_in_either_order(tmp_path, order):
+    rows = samples((0.5, 0.5), (0.5, -0.5))[::order]
+    figures = fit.report(rows)
+    # 0.25 to 1.5 mV over six samples
+    assert figures["model_error_max_mv"] == pytest.approx(1.5)
+    assert figures["model_error_rms_mv"] == pytest.approx((sum((0.25 * k) ** 2 for k in range(1, 7)) / 6) ** 0.5)
+    assert figures["model_over_1_2_mv"] == 2
+    assert figures["model_over_2_mv"] == 0
+
+
+def test_missing_model_error_fails(tmp_path):
+    rows = samples((0.5, 0.5), (0.5, -0.5))
+    del rows[2]["model_error_mv"]
+    write_run(tmp_path, rows)
+    with pytest.raises(fit.FitError, match="missing model_error_mv"):
         fit.read_run(tmp_path, "tt")
