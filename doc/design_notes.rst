@@ -207,18 +207,18 @@ outn2 are the losing side.
 Node, fC a decision (tt)         First core   First core   Second core
                                  schematic    + wiring     schematic
 ===============================  ===========  ===========  ===========
-outn, outn2 (losing side)        15.3, 14.9   25.1, 24.7   15.3, 14.7
+outn, outn2 (losing side)        15.3, 14.9   25.1, 24.7   16.0, 15.5
 outp, outp2 (winning side)       -3.9, -3.9   -4.0, -4.0   -1.7, -1.7
-Inner nodes, SA1 (xp, xn)        14.2, 13.6   21.1, 20.4   8.5, 8.4
-Inner nodes, SA2 (xp, xn)        14.4, 13.8   21.2, 20.6   8.2, 8.2
-Headers, SA1 and SA2             5.1, 5.2     6.3, 6.3     4.2, 4.2
+Inner nodes, SA1 (xp, xn)        14.2, 13.6   21.1, 20.4   7.8, 7.8
+Inner nodes, SA2 (xp, xn)        14.4, 13.8   21.2, 20.6   7.5, 7.6
+Headers, SA1 and SA2             5.1, 5.2     6.3, 6.3     4.3, 4.3
 se_b                             4.9          7.3          (none)
-rst_b                            7.8          10.7         5.9
+rst_b                            7.8          10.7         9.6
 rst                              9.7          26.2         (rst is en)
-en                               8.5          16.7         7.8
+en                               8.5          16.7         9.2
 Switches and configuration       0.0          0.0          0.0
-Total (fC)                       119.8        198.7        82.0
-Energy at 1.8 V (fJ)             215.6        357.6        147.6
+Total (fC)                       119.8        198.7        86.3
+Energy at 1.8 V (fJ)             215.6        357.6        155.3
 ===============================  ===========  ===========  ===========
 
 The first core's schematic with its own wiring gives 357.6 fJ, against 343.9 fJ
@@ -271,17 +271,17 @@ takes them.
 Figure (schematic)             First   1       2       3       4       Kept
                                core
 =============================  ======  ======  ======  ======  ======  ======
-Charge, all nodes (fC)         119.8   107.6   96.0    91.4    81.9    82.0
-Energy at tt (fJ)              215.6   193.7   172.7   164.5   147.4   147.6
-Losing outputs (fC)            30.2    29.1    35.0    34.4    30.0    30.0
-Inner nodes, four (fC)         56.0    57.5    40.0    37.4    33.2    33.4
-Headers, two (fC)              10.3    10.3    9.4     8.8     8.4     8.3
-Sense gate (fC)                31.0    18.5    15.3    14.2    13.7    13.7
-Winning outputs (fC)           -7.8    -7.8    -3.8    -3.5    -3.3    -3.4
-SA1+SA2 sigma, ff_hot (mV)     10.30   10.41   8.19    7.71    9.05    9.61
-After the search (mV)          4.27    4.28    4.19    3.88    4.59    4.81
-se to data out, ss_cold (ns)   0.880   0.928   0.909   0.935   0.953   0.952
-Same at 105 C (ns)             0.894   0.933   0.894   0.922   0.947   0.943
+Charge, all nodes (fC)         119.8   107.6   96.0    91.4    81.9    86.3
+Energy at tt (fJ)              215.6   193.7   172.7   164.5   147.4   155.3
+Losing outputs (fC)            30.2    29.1    35.0    34.4    30.0    31.5
+Inner nodes, four (fC)         56.0    57.5    40.0    37.4    33.2    30.8
+Headers, two (fC)              10.3    10.3    9.4     8.8     8.4     8.6
+Sense gate (fC)                31.0    18.5    15.3    14.2    13.7    18.8
+Winning outputs (fC)           -7.8    -7.8    -3.8    -3.5    -3.3    -3.3
+SA1+SA2 sigma, ff_hot (mV)     10.30   10.41   8.19    7.71    9.05    9.89
+After the search (mV)          4.27    4.28    4.19    3.88    4.59    4.91
+se to data out, ss_cold (ns)   0.880   0.928   0.909   0.935   0.953   0.888
+Same at 105 C (ns)             0.894   0.933   0.894   0.922   0.947   0.891
 =============================  ======  ======  ======  ======  ======  ======
 
 1. The sense gate's NOR and its rst driver are removed, and the enable drives
@@ -302,7 +302,11 @@ Same at 105 C (ns)             0.894   0.933   0.894   0.922   0.947   0.943
 The kept circuit is attempt 4 with an input switch of its own (1.0 um PMOS):
 with a minimum PMOS each of the input switch's straight PMOS moved SA2 alone
 by 1.5 to 2.0 mV (contribution runs at tt and ss_cold), through the input
-pair's kickback, which only that PMOS returns near VDD. It costs no amplifier charge, and the sigma rises by 0.6 mV.
+pair's kickback, which only that PMOS returns near VDD. It costs no amplifier
+charge, and the sigma rises by 0.6 mV. Both sense-gate inverters were then
+doubled (0.84/0.84 and 0.84/1.28 um), because on the drawn core the enable and
+reset wiring set the slowest read. That costs 7.7 fJ on the schematic and
+nothing measurable on the extraction (see Drawn core, second core).
 
 Tried and not kept, each on the schematic at tt unless given:
 
@@ -342,8 +346,8 @@ rows: the input pair and latch NMOS areas hold the sigma. Halving the input
 pair (2.4 to 1.2 um, on attempt 1's gate without inner resets) saved 16.9 fC
 and raised the SA1+SA2 sigma estimate at tt from 8.6 to 13.6 mV. The 73 fC budget would leave 5 fC for every junction,
 where the schematic's junction expressions give 14 fC, so it is out of reach
-for this circuit on the schematic. The limit (111 fC) leaves 29 fC over the
-kept schematic, about 16 fF, for the drawn core's wiring and any difference
+for this circuit on the schematic. The limit (111 fC) leaves 25 fC over the
+kept schematic, about 14 fF, for the drawn core's wiring and any difference
 in its junctions.
 
 Reset memory
