@@ -338,14 +338,14 @@ Energy floor
 ~~~~~~~~~~~~
 
 With every junction area of the amplifier cells set to zero, on an edited copy
-of the kept schematic, the decision takes 67.9 fC (122.2 fJ). That is the gate
+of attempt 4, the decision takes 67.9 fC (122.2 fJ) against 81.9 fC. That is the gate
 and channel charge: the input pairs' channels, inverted at the end of every
 decision with their gates at VDD and their sources at ground, the latch and
 output-latch gates, and the enable and reset gates. It is set by the offset
 rows: the input pair and latch NMOS areas hold the sigma. Halving the input
 pair (2.4 to 1.2 um, on attempt 1's gate without inner resets) saved 16.9 fC
-and raised the SA1+SA2 sigma estimate at tt from 8.6 to 13.6 mV. The 73 fC budget would leave 5 fC for every junction,
-where the schematic's junction expressions give 14 fC, so it is out of reach
+and raised the SA1+SA2 sigma estimate at tt from 8.6 to 13.6 mV. The 73 fC
+budget would leave 5 fC for every junction, where the schematic's junction expressions give 14 fC, so it is out of reach
 for this circuit on the schematic. The limit (111 fC) leaves 25 fC over the
 kept schematic, about 14 fF, for the drawn core's wiring and any difference
 in its junctions.
