@@ -10,9 +10,13 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.load_layout(gds, True)
+index = view.load_layout(gds, True)
 if os.path.exists(layers):
     view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 640, 1000)
+
+# the image takes the cell's own proportions
+box = view.cellview(index).layout().top_cell().dbbox()
+width = 1000
+view.save_image(png, width, round(width * box.height() / box.width()))
