@@ -104,14 +104,19 @@ proc label_at {net layer x y} {
 }
 
 # TAPS
-# a rail: a row of tap contacts under a first-metal strip
-proc rail {kind x1 x2 y} {
+# a rail: a row of tap contacts under a first-metal strip; a gap leaves the li
+# open between its two x so that a li wire can pass under the strip
+proc rail {kind x1 x2 y {gap {}}} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
     rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $cont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    set pieces [list $x1 $x2]
+    if {$gap ne {}} { set pieces [list $x1 [lindex $gap 0] [lindex $gap 1] $x2] }
+    foreach {a b} $pieces {
+        rect $cont [expr {$a + 0.12}] [expr {$y - 0.085}] [expr {$b - 0.12}] [expr {$y + 0.085}]
+        rect li [expr {$a + 0.04}] [expr {$y - 0.085}] [expr {$b - 0.04}] [expr {$y + 0.085}]
+        rect mcon [expr {$a + 0.2}] [expr {$y - 0.085}] [expr {$b - 0.2}] [expr {$y + 0.085}]
+    }
     rect m1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
 }
 
@@ -176,6 +181,7 @@ proc dummy {name x y width length y_pad out} {
 # the latch NMOS are interdigitated A B A B. Every pair crosses the axis once,
 # one net bridging on third metal over the other's second-metal turn.
 proc sa_half {unit x0 sign} {
+    global y_en_tail y_rst
     frame $x0 $sign
     set edge 2.75
 
@@ -194,12 +200,11 @@ proc sa_half {unit x0 sign} {
     set y_ap [expr {$y_L - 0.725}]
     set y_br [expr {$y_L - 0.65}]
     set y_rb [expr {$y_L - 0.3}]
-    set y_r4 [expr {$y_x + 0.165}]
+    set y_r4 $y_rst
     set y_c [expr {$y_L + 0.725}]
     set y_3 [expr {$y_c + 0.45}]
     set y_vb [expr {$y_c + 0.05}]
     set y_P [expr {$y_L + 1.35}]
-    set y_en [expr {$y_P + 0.53}]
     set y_hb [expr {$y_P + 0.57}]
     set y_V [expr {$y_P + 1.05}]
 
@@ -207,7 +212,10 @@ proc sa_half {unit x0 sign} {
     rail p -$edge $edge 0
     rail n -$edge [expr {$edge - 0.18}] $y_V
     rect m1 [expr {$edge - 0.18}] [expr {$y_V - 0.17}] $edge [expr {$y_V + 0.17}]
-    rect nwell [expr {-$edge - 0.18}] [expr {$y_P - 0.43}] $edge [expr {$y_V + 0.4}]
+    # the well steps back from +x below the rail, to keep its spacing from the
+    # output switch's PMOS well
+    rect nwell [expr {-$edge - 0.18}] [expr {$y_P - 0.43}] 1.765 [expr {$y_V + 0.4}]
+    rect nwell 1.765 [expr {$y_V - 0.45}] $edge [expr {$y_V + 0.4}]
 
     # SELECT, two fingers on the tail_s strip, joined below
     chain $unit nfet 0.84 0.15 -0.44 $y_S {M13a M13b}
@@ -229,6 +237,15 @@ proc sa_half {unit x0 sign} {
     }
     hwire m1 $y_1 -0.55 0.55 0.23
     vwire li 0 [expr {$y_1 + 0.22}] $y_b 0.17
+
+    # en from the middle column on second metal, up to both tail contacts. The
+    # bar spans the whole sub-unit, so that it passes under as much of inp's
+    # row b device as of inn's; half a bar couples 0.04 fF more to one input.
+    foreach s {-1 1} {
+        via1 [expr {$s * 0.55}] $y_en_tail v
+        vwire m1 [expr {$s * 0.55}] $y_en_tail $y_1
+    }
+    hwire m2 $y_en_tail -$edge $edge
 
     # INPUT ROWS
     foreach {y row names y_pad y_dummy} [list $y_b b {Bb Ab} $y_pb [expr {$y_b - 0.775}] $y_a a {Aa Ba} $y_pa $y_pa] {
@@ -264,7 +281,8 @@ proc sa_half {unit x0 sign} {
     chain $unit nfet 0.9 0.15 2.0 $y_L M5b
 
     # rst_b on both reset gates, from a second-metal bar across the sub-unit
-    # above the inner-node twist, out on fourth metal
+    # above the inner-node twist. It comes in at one edge, and the bar has the
+    # same leg and stub at the other, so that xp and xn see the same wire.
     rect poly -0.295 [expr {$y_r - 0.165}] 0.295 [expr {$y_r + 0.165}]
     pcon 0 $y_r h
     mcon 0 $y_r h
@@ -272,12 +290,8 @@ proc sa_half {unit x0 sign} {
     via1 0 $y_rb h
     hwire m2 $y_rb -2.1 2.1
     foreach s {-1 1} {
-        stack [expr {$s * 2.1}] $y_rb m4
-        pad m3 [expr {$s * 2.1}] $y_rb 0.38 0.66
-    }
-    foreach s {-1 1} {
-        vwire m4 [expr {$s * 2.1}] $y_r4 $y_rb 0.38
-        hwire m4 $y_r4 [expr {$s * 2.1}] [expr {$s * $edge}] 0.38
+        vwire m2 [expr {$s * 2.1}] $y_r4 $y_rb
+        hwire m2 $y_r4 [expr {$s * 2.1}] [expr {$s * $edge}]
     }
 
     foreach s {-1 1} {
@@ -324,22 +338,19 @@ proc sa_half {unit x0 sign} {
     hwire m2 $y_x2 -0.58 0
 
     # OUTPUT PMOS AND HEADER
-    chain $unit pfet 0.42 0.15 -1.88 $y_P {M9 M7}
+    # The output resets sit in the output switch, next to the shared outputs.
+    chain $unit pfet 0.42 0.15 -1.44 $y_P M7
     chain $unit pfet 0.5 0.15 -0.44 $y_P {M8a M8b}
-    chain $unit pfet 0.42 0.15 1.0 $y_P {M6 M10}
+    chain $unit pfet 0.42 0.15 1.0 $y_P M6
 
     # hdr on first metal, vdd of the inner-node resets up to the header's vdd strips
     foreach x {-1.0 0 1.0} { mcon $x $y_P v }
     hwire m1 $y_P -1.0 1.0 0.23
     vwire li 0 $y_L $y_vb 0.17
     hwire li $y_vb -0.44 0.44 0.17
-    foreach s {-1 1} {
-        vwire li [expr {$s * 0.44}] $y_vb $y_V 0.17
-        mcon [expr {$s * 1.88}] $y_P v
-        vwire m1 [expr {$s * 1.88}] $y_P $y_V
-    }
+    foreach s {-1 1} { vwire li [expr {$s * 0.44}] $y_vb $y_V 0.17 }
 
-    # hdr_b above the header, up on third metal over the en bar
+    # hdr_b above the header, up on third metal
     foreach x {-0.22 0.22} { vwire poly $x [expr {$y_P + 0.25}] $y_hb 0.15 }
     rect poly -0.295 [expr {$y_hb - 0.165}] 0.295 [expr {$y_hb + 0.165}]
     pcon 0 $y_hb h
@@ -347,16 +358,6 @@ proc sa_half {unit x0 sign} {
     via2 0 $y_hb
     vwire m3 0 $y_hb 10.5 0.3
     via3 0 10.5
-
-    # en on both output resets from a fourth-metal bar across the sub-unit
-    foreach s {-1 1} {
-        gate_pad [expr {$s * 1.66}] 0.15 [expr {$y_P + 0.21}] [expr {$s * 1.7}] $y_en h
-        hwire li $y_en [expr {$s * 1.7}] [expr {$s * 1.45}] 0.17
-        mcon [expr {$s * 1.45}] $y_en h
-        stack [expr {$s * 1.45}] $y_en m4
-        pad m3 [expr {$s * 1.45}] $y_en 0.66 0.38
-    }
-    hwire m4 $y_en -$edge $edge 0.3
 
     # OUTPUTS
     # outp and outn cross the axis in a twist: outn bridges on third metal,
@@ -384,40 +385,49 @@ proc sa_half {unit x0 sign} {
 # a and b and ya and yb swapped, so the straight gates are outside and the
 # crossed gates inside. The a and b pair enters from -x on tracks t_ab, the
 # ya and yb pair from +x on tracks t_y; each pair swaps tracks at x = 0. The
-# NMOS gates are contacted below their row and the PMOS gates above theirs,
-# each pair of gates on one poly bar, and each bar reaches its control on
-# second metal at the x given in controls.
-proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls} {
+# gates are contacted on the far side of their row from the other row, each
+# pair of gates on one poly bar, and each bar reaches its control on second
+# metal at the x given in controls. The second-metal line runs as far the
+# other way, so that both strips of a pair see the same control wiring. The tracks run from x_in to x_out, given
+# in ends for the a and b pair and then for the ya and yb pair.
+#
+# With x_en set, the PMOS row also holds both sub-units' output resets, one
+# more island end each side: a R vdd R ya M2 a M6 yb, and its mirror. Their
+# gates share a poly bar on the near side of the row, contacted at x_en.
+proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends {x_en {}}} {
     frame $x0 $sign
     set strips {-1.325 -0.885 -0.445 0.445 0.885 1.325}
     set nets {ya a yb ya b yb}
-    foreach row [list $y_n $y_p] kind {nfet pfet} {
-        set names [expr {$kind eq "nfet" ? {M1 M5 M7 M3} : {M2 M6 M8 M4}}]
-        chain $unit $kind 0.42 0.15 -1.325 $row [lrange $names 0 1]
-        chain $unit $kind 0.42 0.15 0.445 $row [lrange $names 2 3]
+    chain $unit nfet 0.42 0.15 -1.325 $y_n {M1 M5}
+    chain $unit nfet 0.42 0.15 0.445 $y_n {M7 M3}
+    if {$x_en eq {}} {
+        chain $unit pfet $p_width 0.15 -1.325 $y_p {M2 M6}
+        chain $unit pfet $p_width 0.15 0.445 $y_p {M8 M4}
+    } else {
+        chain $unit pfet $p_width 0.15 -2.205 $y_p {Ra2 Ra1 M2 M6}
+        chain $unit pfet $p_width 0.15 0.445 $y_p {M8 M4 Rb1 Rb2}
     }
 
-    # strips up to the tracks; a net's track depends on its side of x = 0
+    # strips on li from row to row, up to their track in one place; a net's
+    # track depends on its side of x = 0. li keeps the neighbouring strips of
+    # opposite nets further apart than first metal would.
     lassign $t_ab ab_low ab_high
     lassign $t_y y_low y_high
-    set ys [list $y_n $y_p {*}$t_ab {*}$t_y]
-    set bottom [tcl::mathfunc::min {*}$ys]
-    set top [tcl::mathfunc::max {*}$ys]
     foreach x $strips net $nets {
-        foreach row [list $y_n $y_p] { mcon $x $row v }
-        vwire m1 $x $bottom $top 0.26
+        vwire li $x $y_n $y_p 0.17
         if {$net in {a b}} {
             set y $ab_low
         } else {
             set y [expr {($net eq "ya") == ($x < 0) ? $y_low : $y_high}]
         }
-        via1 $x $y v
+        up $x $y v
     }
 
     # TRACKS
     # a (low, -x) bridges to high on third metal, b turns on second metal;
     # ya (low, -x) likewise over yb
-    foreach {low high x_in x_out} [list $ab_low $ab_high -2.55 1.6 $y_low $y_high -1.6 2.0] {
+    lassign $ends ab_in ab_out y_in y_out
+    foreach {low high x_in x_out} [list $ab_low $ab_high $ab_in $ab_out $y_low $y_high $y_in $y_out] {
         hwire m2 $low $x_in -0.4
         via2 -0.4 $low
         hwire m3 $low -0.4 0 0.38
@@ -434,19 +444,41 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls} {
     lassign $controls x_cross x_straight x_cross_b x_straight_b
     set below [expr {$y_n < $y_p ? -1 : 1}]
     foreach row [list $y_n $y_p] side [list $below [expr {-$below}]] offset {0.485 0.6} \
-            xs [list [list $x_cross $x_straight] [list $x_cross_b $x_straight_b]] {
-        set edge [expr {$row + $side * 0.21}]
-        set inner [expr {$row + $side * $offset}]
+            width [list 0.42 $p_width] xs [list [list $x_cross $x_straight] [list $x_cross_b $x_straight_b]] {
+        set edge [expr {$row + $side * $width / 2}]
+        set inner [expr {$edge + $side * ($offset - 0.21)}]
         set outer [expr {$inner + $side * 0.54}]
         foreach x {0.665 1.105} y [list $inner $outer] x_to $xs {
             foreach s {-1 1} { vwire poly [expr {$s * $x}] $edge $y 0.15 }
             rect poly [expr {-$x - 0.075}] [expr {$y - 0.165}] [expr {$x + 0.075}] [expr {$y + 0.165}]
             pcon 0 $y h
             up 0 $y h
-            hwire m2 $y 0 $x_to
+            hwire m2 $y [expr {-abs($x_to)}] [expr {abs($x_to)}]
             via2 $x_to $y
         }
     }
+    if {$x_en eq {}} {
+        frame 0 1
+        return
+    }
+
+    # OUTPUT RESETS
+    # a and b strips up to the low track, vdd strips to the vdd trunks
+    foreach x {-2.205 2.205} {
+        vwire li $x $y_p $ab_low 0.17
+        up $x $ab_low v
+    }
+    foreach x {-1.765 1.765} { mcon $x $y_p v }
+
+    # en bar over the inner gates' ends, clear of the tracks' vias
+    set edge [expr {$y_p + $below * $p_width / 2}]
+    set y_bar [expr {$edge + $below * 0.415}]
+    foreach x {-1.985 -1.545 1.545 1.985} { vwire poly $x $edge $y_bar 0.15 }
+    hwire poly $y_bar -1.985 $x_en 0.15
+    rect poly [expr {$x_en - 0.165}] [expr {$y_bar - 0.165}] [expr {$x_en + 0.165}] [expr {$y_bar + 0.165}]
+    pcon $x_en $y_bar h
+    mcon $x_en $y_bar h
+    via1 $x_en $y_bar v
     frame 0 1
 }
 
@@ -455,6 +487,7 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls} {
 # are turned so that each gate runs across from its NMOS to its PMOS: the
 # NMOS pair on the axis, the rst_b PMOS to the left and the en PMOS to the right.
 proc enable_gates {} {
+    global y_en_tail
     frame 0 1
     set g1 0.88
     set g2 1.32
@@ -482,21 +515,18 @@ proc enable_gates {} {
     via2 0.36 0.66
     via3 0.36 0.66
     pad m3 0.36 0.66 0.38 0.66
-    hwire m4 0.66 0.36 2.35 0.3
+    hwire m4 0.66 0.36 2.56 0.3
 
-    # en across on first metal, out on fourth metal to the left
+    # en across on first metal, up to the tail bar
     foreach x {0 -1.4} { mcon $x 1.54 v }
     hwire m1 1.54 -1.4 0
+    via1 -0.4 1.54 h
     rect m1 -0.56 1.395 0.115 1.685
-    stack -0.4 1.54 m4
-    pad m3 -0.4 1.54 0.38 0.66
-    hwire m4 1.54 -0.4 -2.35 0.3
-    via3 -2.35 1.54
 
     # vss down, vdd out to the well ties
     mcon 0 1.1 v
     vwire m1 0 1.1 0
-    foreach x {1.3 -1.4} to {1.8 -1.8} {
+    foreach x {1.3 -1.4} to {1.765 -1.765} {
         mcon $x 1.1 h
         hwire m1 1.1 $x $to
     }
@@ -653,7 +683,11 @@ proc l_cfg {name c wl bl blb q qb} {
 }
 
 # FLOOR PLAN
-set x_half 5.3
+set x_half 5.6
+set x_edge [expr {$x_half - 2.75}]
+set y_en_tail 1.475
+set y_rst 6.705
+set x_en -2.56
 
 cellname rename (UNNAMED) sense_amp
 load sense_amp
@@ -664,39 +698,45 @@ sa_half sa1 [expr {-$x_half}] 1
 sa_half sa2 $x_half -1
 
 # SWAP SWITCHES
-# The input switch takes SA1's lines straight in and SA2's jogged down to its
-# lower tracks; the output switch takes SA2's lines straight in and SA1's
-# jogged down. Both PMOS rows share one well and the straight_b gate bar.
-swap_switch swin 0 1 3.02 4.56 {4.195 4.735} {3.51 2.97} {-1.05 1.05 -1.7 1.7}
-swap_switch swout 0 -1 8.78 6.84 {8.28 8.73} {7.51 7.06} {1.05 -1.05 1.7 -1.7}
+# Both switches take SA1's lines straight in and SA2's jogged down to their
+# lower tracks, so the left of the middle column is free for en. Both PMOS
+# rows share one well and the straight_b gate bar. The output switch's PMOS
+# row also holds the output resets of both sub-units.
+# Each pair runs about as far either side of its twist, where the other pair's
+# jogs leave room, so that its two lines see the same surroundings.
+swap_switch swin 0 1 3.02 4.38 {4.195 4.735} {3.51 2.97} {-1.25 1.25 -1.9 1.9} 1.0 \
+    [list -$x_edge 2.0 -$x_edge 2.0]
+swap_switch swout 0 -1 8.89 6.95 {7.08 7.53} {8.73 8.28} {1.25 -1.25 1.9 -1.9} 0.42 \
+    [list -2.0 2.205 -2.0 $x_edge] [expr {-$x_en}]
+foreach y_low {4.195 8.28} y_high {4.735 8.73} t_low {2.97 7.08} t_high {3.51 7.53} {
+    # lower line of a pair outside, upper inside, so the jogs do not cross
+    vwire m2 2.8 $t_low $y_low
+    hwire m2 $t_low 2.0 2.8
+    vwire m2 2.3 $t_high $y_high
+    hwire m2 $t_high 2.0 2.3
+    hwire m2 $y_high 2.3 2.8
+}
 foreach s {-1 1} {
     frame 0 $s
-    # lower line of a pair outside, upper inside, so the jogs do not cross
-    set y_low [expr {$s > 0 ? 4.195 : 8.28}]
-    set y_high [expr {$s > 0 ? 4.735 : 8.73}]
-    set t_low [expr {$s > 0 ? 2.97 : 7.06}]
-    set t_high [expr {$s > 0 ? 3.51 : 7.51}]
-    vwire m2 2.6 $t_low $y_low
-    hwire m2 $t_low 2.0 2.6
-    vwire m2 2.1 $t_high $y_high
-    hwire m2 $t_high 2.0 2.1
-    hwire m2 $y_high 2.1 2.6
 
-    # well tie of the shared PMOS well, and vdd down to the enable gates
-    pad nsd 1.8 5.7 0.41 0.41
-    pad nsc 1.8 5.7 0.17 0.17
-    pad li 1.8 5.7 0.17 0.33
-    mcon 1.8 5.7 v
-    vwire m1 1.8 1.1 10.25
-    rect nwell -2.2 5.2 2.2 6.2
+    # well tie of the shared PMOS well, and vdd down to the enable gates and
+    # up through the vdd strips of the output resets
+    pad nsd 1.765 5.81 0.41 0.41
+    pad nsc 1.765 5.81 0.17 0.17
+    pad li 1.765 5.81 0.17 0.33
+    mcon 1.765 5.81 v
+    vwire m1 1.765 1.1 10.36
+    rect nwell -2.2 5.31 2.2 6.31
 }
 frame 0 1
-rect nwell -1.65 3.99 1.65 7.36
+rect nwell -2.53 3.57 2.53 7.47
 enable_gates
 
 # RAILS
 # vdd over the middle column runs higher, clear of the output switch's gate contacts
-rect m1 -2.7 10.08 2.7 10.42
+set x_rail [expr {$x_edge + 0.15}]
+rect m1 -$x_rail 10.19 $x_rail 10.53
+foreach s {-1 1} { rect m1 [expr {$s * ($x_edge - 0.2)}] 9.785 [expr {$s * $x_rail}] 10.53 }
 foreach s {-1 1} {
     frame 0 $s
     rect m1 7.9 9.785 9.265 10.125
@@ -709,25 +749,27 @@ foreach s {-1 1} {
 frame 0 1
 
 # EN
-# on fourth metal along the vss rail to both tails, up the left of the middle
-# column on third metal, and over the output switch to the output resets
-hwire m4 0 [expr {-$x_half}] $x_half 0.3
-foreach s {-1 1} {
-    frame 0 $s
-    vwire m4 $x_half 0 2.285 0.3
-    stack $x_half 2.285 m4
-    pad m3 $x_half 2.285 0.66 0.38
+# on second metal under the tails, and up the left of the middle column on
+# fourth metal to the output resets' gate bar
+set y_en_bar 7.575
+hwire m2 $y_en_tail -$x_edge $x_edge
+vwire m4 $x_en $y_en_tail $y_en_bar 0.3
+foreach y [list $y_en_tail $y_en_bar] {
+    via2 $x_en $y v
+    via3 $x_en $y
+    pad m3 $x_en $y 0.38 0.66
 }
-frame 0 1
-hwire m4 9.435 [expr {2.75 - $x_half}] [expr {$x_half - 2.75}] 0.3
-vwire m3 -2.35 0 9.435 0.3
-via3 -2.35 0
-via3 -2.35 9.435
 
 # RST_B
-# up the right of the middle column to a fourth-metal bar between the sub-units
-vwire m4 2.35 0.66 6.45 0.3
-hwire m4 6.45 [expr {2.75 - $x_half}] [expr {$x_half - 2.75}] 0.38
+# up the right of the middle column on fourth metal, between SA2's input jogs,
+# and across on second metal to both sub-units
+set x_rst [expr {-$x_en}]
+vwire m4 $x_rst 0.66 6.55 0.3
+via2 $x_rst 6.55
+via3 $x_rst 6.55
+pad m3 $x_rst 6.55 0.38 0.66
+vwire m2 $x_rst 6.55 $y_rst
+hwire m2 $y_rst -$x_edge $x_edge
 
 # LOGIC
 set pins {}
@@ -780,13 +822,13 @@ dict for {net y} $tracks {
 
 # outputs up on third metal: selects to the tails' select contacts, switch
 # controls to their trunks, headers on fourth metal round the outside
-foreach {gate dx y x_to} [list gs1 0.66 -0.45 [expr {-$x_half - 0.7}] gs2 0.66 -0.45 [expr {$x_half + 0.7}] gx 0.22 -0.45 -1.05] {
+foreach {gate dx y x_to} [list gs1 0.66 -0.45 [expr {-$x_half - 0.7}] gs2 0.66 -0.45 [expr {$x_half + 0.7}] gx 0.22 -0.45 -1.25] {
     set x [expr {$lx($gate) + $dx}]
     vwire m1 $x $lg(y_mn) $y
     stack $x $y m3
     hwire m3 $y $x $x_to 0.38
 }
-foreach {gate dx x_to} {gc 0.22 -1.7 gst 0.2 1.05 gsb 0.22 1.7} {
+foreach {gate dx x_to} {gc 0.22 -1.9 gst 0.2 1.25 gsb 0.22 1.9} {
     set x [expr {$lx($gate) + $dx}]
     stack $x -1.1 m3
     rect m3 [expr {min($x, $x_to)}] -1.29 [expr {max($x, $x_to)}] -0.91
@@ -795,8 +837,10 @@ foreach {gate dx x_to} {gc 0.22 -1.7 gst 0.2 1.05 gsb 0.22 1.7} {
 set x [expr {$lx(gsb) + 0.22}]
 rect m1 [expr {$x - 0.16}] -1.23 [expr {$x + 0.16}] -0.555
 foreach s {-1 1} { vwire m3 [expr {$s * ($x_half + 0.7)}] -0.45 0.53 0.3 }
-foreach x {-1.05 1.05} y_from {-0.45 -1.1} y_top {9.265 9.805} { vwire m3 $x $y_from $y_top 0.3 }
-foreach x {-1.7 1.7} y_top {6.24 5.7} { vwire m3 $x -1.1 $y_top 0.3 }
+# The inner trunks keep 0.5 um from the switches' third-metal bridges, which
+# would otherwise load the bridging line of each pair more than its partner.
+foreach x {-1.25 1.25} y_from {-0.45 -1.1} y_top {9.375 9.915} { vwire m3 $x $y_from $y_top 0.3 }
+foreach x {-1.9 1.9} y_top {6.35 5.81} { vwire m3 $x -1.1 $y_top 0.3 }
 foreach gate {gh1 gh2} s {-1 1} {
     set x [expr {$lx($gate) + 0.22}]
     vwire m1 $x $lg(y_jn) -2.71
