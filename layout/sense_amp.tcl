@@ -391,10 +391,13 @@ proc sa_half {unit x0 sign} {
 # other way, so that both strips of a pair see the same control wiring. The tracks run from x_in to x_out, given
 # in ends for the a and b pair and then for the ya and yb pair.
 #
+# bridges names the line of each pair that crosses on third metal, a or b
+# and then ya or yb; that line picks up more of the wiring around the twist.
+#
 # With x_en set, the PMOS row also holds both sub-units' output resets, one
 # more island end each side: a R vdd R ya M2 a M6 yb, and its mirror. Their
 # gates share a poly bar on the near side of the row, contacted at x_en.
-proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends {x_en {}}} {
+proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x_en {}}} {
     frame $x0 $sign
     set strips {-1.325 -0.885 -0.445 0.445 0.885 1.325}
     set nets {ya a yb ya b yb}
@@ -413,19 +416,20 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends {x_en {}}}
     # opposite nets further apart than first metal would.
     lassign $t_ab ab_low ab_high
     lassign $t_y y_low y_high
+    lassign $bridges ab_bridge y_bridge
     foreach x $strips net $nets {
         vwire li $x $y_n $y_p 0.17
         if {$net in {a b}} {
-            set y $ab_low
+            set y [expr {($net eq $ab_bridge) == ($x < 0) ? $ab_low : $ab_high}]
         } else {
-            set y [expr {($net eq "ya") == ($x < 0) ? $y_low : $y_high}]
+            set y [expr {($net eq $y_bridge) == ($x < 0) ? $y_low : $y_high}]
         }
         up $x $y v
     }
 
     # TRACKS
-    # a (low, -x) bridges to high on third metal, b turns on second metal;
-    # ya (low, -x) likewise over yb
+    # the bridging line (low, -x) crosses to high on third metal, the other
+    # turns on second metal
     lassign $ends ab_in ab_out y_in y_out
     foreach {low high x_in x_out} [list $ab_low $ab_high $ab_in $ab_out $y_low $y_high $y_in $y_out] {
         hwire m2 $low $x_in -0.4
@@ -463,10 +467,11 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends {x_en {}}}
     }
 
     # OUTPUT RESETS
-    # a and b strips up to the low track, vdd strips to the vdd trunks
+    # a and b strips up to their track, vdd strips to the vdd trunks
+    set y [expr {$ab_bridge eq "a" ? $ab_low : $ab_high}]
     foreach x {-2.205 2.205} {
-        vwire li $x $y_p $ab_low 0.17
-        up $x $ab_low v
+        vwire li $x $y_p $y 0.17
+        up $x $y v
     }
     foreach x {-1.765 1.765} { mcon $x $y_p v }
 
@@ -485,7 +490,7 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends {x_en {}}}
 # ENABLE AND RESET
 # se -> rst_b -> en under the input switch, between the tails. The devices
 # are turned so that each gate runs across from its NMOS to its PMOS: the
-# NMOS pair on the axis, the rst_b PMOS to the left and the en PMOS to the right.
+# NMOS pair on the axis, the rst_b PMOS to the right and the en PMOS to the left.
 proc enable_gates {} {
     global y_en_tail
     frame 0 1
@@ -506,22 +511,20 @@ proc enable_gates {} {
     mcon 0.7 1.6 v
 
     # rst_b: NMOS strip on li into its own gate, joined to the PMOS strip on
-    # second metal and taken right on fourth metal
+    # second metal along the bottom, away from the en tail bar, and up to
+    # fourth metal under the trunk
     hwire li 0.66 -0.7 0 0.17
     vwire li -0.7 0.66 $g2 0.17
     up -0.7 0.66 h
     up 1.3 0.66 h
-    hwire m2 0.66 -0.7 1.3
-    via2 0.36 0.66
-    via3 0.36 0.66
-    pad m3 0.36 0.66 0.38 0.66
-    hwire m4 0.66 0.36 2.56 0.3
+    hwire m2 0.5 -0.7 2.56
+    via2 2.56 0.5
+    via3 2.56 0.5
+    pad m3 2.56 0.5 0.38 0.66
 
-    # en across on first metal, up to the tail bar
-    foreach x {0 -1.4} { mcon $x 1.54 v }
-    hwire m1 1.54 -1.4 0
-    via1 -0.4 1.54 h
-    rect m1 -0.56 1.395 0.115 1.685
+    # en from each drain straight up to the tail bar, clear of the rst_b gate
+    # contact below it
+    foreach x {0 -1.35} { up $x 1.54 h }
 
     # vss down, vdd out to the well ties
     mcon 0 1.1 v
@@ -685,9 +688,9 @@ proc l_cfg {name c wl bl blb q qb} {
 # FLOOR PLAN
 set x_half 5.6
 set x_edge [expr {$x_half - 2.75}]
-set y_en_tail 1.475
-set y_rst 6.705
-set x_en -2.56
+set y_en_tail 1.64
+set y_rst 6.45
+set x_en -2.65
 
 cellname rename (UNNAMED) sense_amp
 load sense_amp
@@ -701,13 +704,21 @@ sa_half sa2 $x_half -1
 # Both switches take SA1's lines straight in and SA2's jogged down to their
 # lower tracks, so the left of the middle column is free for en. Both PMOS
 # rows share one well and the straight_b gate bar. The output switch's PMOS
-# row also holds the output resets of both sub-units.
-# Each pair runs about as far either side of its twist, where the other pair's
-# jogs leave room, so that its two lines see the same surroundings.
-swap_switch swin 0 1 3.02 4.38 {4.195 4.735} {3.51 2.97} {-1.25 1.25 -1.9 1.9} 1.0 \
-    [list -$x_edge 2.0 -$x_edge 2.0]
-swap_switch swout 0 -1 8.89 6.95 {7.08 7.53} {8.73 8.28} {1.25 -1.25 1.9 -1.9} 0.42 \
-    [list -2.0 2.205 -2.0 $x_edge] [expr {-$x_en}]
+# row also holds the output resets of both sub-units. Each pair runs about as
+# far either side of its twist as the other pair's jogs leave room for.
+#
+# The bridging lines were chosen on the extracted trips without mismatch:
+# each choice moves one or two configurations by 1.5 to 9 mV at tt.
+set bridges_in {b ya}
+set bridges_out {a ya}
+set t_in [expr {[lindex $bridges_in 0] eq "a" ? {4.195 4.735} : {4.735 4.195}}]
+set t_in2 [expr {[lindex $bridges_in 1] eq "ya" ? {3.51 2.97} : {2.97 3.51}}]
+set t_out2 [expr {[lindex $bridges_out 0] eq "a" ? {7.08 7.53} : {7.53 7.08}}]
+set t_out [expr {[lindex $bridges_out 1] eq "ya" ? {8.73 8.28} : {8.28 8.73}}]
+swap_switch swin 0 1 3.02 4.38 $t_in $t_in2 {-1.25 1.25 -1.9 1.9} 1.0 \
+    [list -$x_edge 2.0 -$x_edge 2.0] $bridges_in
+swap_switch swout 0 -1 8.89 6.95 $t_out2 $t_out {1.25 -1.25 1.9 -1.9} 0.42 \
+    [list -2.0 2.205 -2.0 $x_edge] $bridges_out [expr {-$x_en}]
 foreach y_low {4.195 8.28} y_high {4.735 8.73} t_low {2.97 7.08} t_high {3.51 7.53} {
     # lower line of a pair outside, upper inside, so the jogs do not cross
     vwire m2 2.8 $t_low $y_low
@@ -762,14 +773,24 @@ foreach y [list $y_en_tail $y_en_bar] {
 
 # RST_B
 # up the right of the middle column on fourth metal, between SA2's input jogs,
-# and across on second metal to both sub-units
-set x_rst [expr {-$x_en}]
-vwire m4 $x_rst 0.66 6.55 0.3
-via2 $x_rst 6.55
-via3 $x_rst 6.55
-pad m3 $x_rst 6.55 0.38 0.66
-vwire m2 $x_rst 6.55 $y_rst
-hwire m2 $y_rst -$x_edge $x_edge
+# then out to the edge and down to second metal clear of outp2's reset strip
+set x_rst 2.56
+vwire m4 $x_rst 0.5 5.2 0.3
+hwire m4 5.2 $x_rst 2.7 0.3
+vwire m4 2.7 5.2 6.0 0.3
+via2 2.7 6.0
+via3 2.7 6.0
+pad m3 2.7 6.0 0.38 0.66
+vwire m2 2.7 6.0 $y_rst
+
+# across under the output switch's PMOS row, stepping down at both ends away
+# from SA2's output jog
+set y_rst_bar 6.705
+hwire m2 $y_rst_bar -2.3 2.3
+foreach s {-1 1} {
+    vwire m2 [expr {$s * 2.3}] $y_rst $y_rst_bar
+    hwire m2 $y_rst [expr {$s * 2.3}] [expr {$s * $x_edge}]
+}
 
 # LOGIC
 set pins {}
