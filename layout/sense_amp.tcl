@@ -104,19 +104,14 @@ proc label_at {net layer x y} {
 }
 
 # TAPS
-# a rail: a row of tap contacts under a first-metal strip; a gap leaves the li
-# open between its two x so that a li wire can pass under the strip
-proc rail {kind x1 x2 y {gap {}}} {
+# a rail: a row of tap contacts under a first-metal strip
+proc rail {kind x1 x2 y} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
     rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    set pieces [list $x1 $x2]
-    if {$gap ne {}} { set pieces [list $x1 [lindex $gap 0] [lindex $gap 1] $x2] }
-    foreach {a b} $pieces {
-        rect $cont [expr {$a + 0.12}] [expr {$y - 0.085}] [expr {$b - 0.12}] [expr {$y + 0.085}]
-        rect li [expr {$a + 0.04}] [expr {$y - 0.085}] [expr {$b - 0.04}] [expr {$y + 0.085}]
-        rect mcon [expr {$a + 0.2}] [expr {$y - 0.085}] [expr {$b - 0.2}] [expr {$y + 0.085}]
-    }
+    rect $cont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
     rect m1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
 }
 
@@ -388,8 +383,9 @@ proc sa_half {unit x0 sign} {
 # gates are contacted on the far side of their row from the other row, each
 # pair of gates on one poly bar, and each bar reaches its control on second
 # metal at the x given in controls. The second-metal line runs as far the
-# other way, so that both strips of a pair see the same control wiring. The tracks run from x_in to x_out, given
-# in ends for the a and b pair and then for the ya and yb pair.
+# other way, so that both strips of a pair see the same control wiring. The
+# tracks run from x_in to x_out, given in ends for the a and b pair and then
+# for the ya and yb pair.
 #
 # bridges names the line of each pair that crosses on third metal, a or b
 # and then ya or yb; that line picks up more of the wiring around the twist.
@@ -858,8 +854,6 @@ foreach {gate dx x_to} {gc 0.22 -1.9 gst 0.2 1.25 gsb 0.22 1.9} {
 set x [expr {$lx(gsb) + 0.22}]
 rect m1 [expr {$x - 0.16}] -1.23 [expr {$x + 0.16}] -0.555
 foreach s {-1 1} { vwire m3 [expr {$s * ($x_half + 0.7)}] -0.45 0.53 0.3 }
-# The inner trunks keep 0.5 um from the switches' third-metal bridges, which
-# would otherwise load the bridging line of each pair more than its partner.
 foreach x {-1.25 1.25} y_from {-0.45 -1.1} y_top {9.375 9.915} { vwire m3 $x $y_from $y_top 0.3 }
 foreach x {-1.9 1.9} y_top {6.35 5.81} { vwire m3 $x -1.1 $y_top 0.3 }
 foreach gate {gh1 gh2} s {-1 1} {
