@@ -485,60 +485,59 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x
 
 # ENABLE AND RESET
 # se -> rst_b -> en under the input switch, between the tails. The devices
-# are turned so that each gate runs across from its NMOS to its PMOS: the
-# NMOS pair on the axis, the rst_b PMOS to the right and the en PMOS to the left.
+# are turned so that their gates run across from NMOS to PMOS, and each is
+# folded about its output strip to halve the drain junction on en and rst_b:
+# en PMOS, en NMOS, rst_b NMOS and rst_b PMOS from left to right.
 proc enable_gates {} {
-    global y_en_tail
     frame 0 1
     set g1 0.88
     set g2 1.32
-    mos gate_M25 nfet 0.42 0.15 0 $g1 90
-    mos gate_M27 nfet 0.42 0.15 0 $g2 90
-    mos gate_M26 pfet 0.42 0.15 1.3 $g1 90
-    mos gate_M28 pfet 0.64 0.15 -1.4 $g2 90
-    hwire poly $g1 0.34 0.96 0.15
-    hwire poly $g2 -0.95 -0.34 0.15
-    gcon 0.7 $g1
-    gcon -0.7 $g2
-
-    # se in on first metal above the strips
-    vwire li 0.7 $g1 1.6 0.17
-    pad m1 0.7 1.6 0.29 0.29
-    mcon 0.7 1.6 v
-
-    # rst_b: NMOS strip on li into its own gate, joined to the PMOS strip on
-    # second metal along the bottom, away from the en tail bar, and up to
-    # fourth metal under the trunk
-    hwire li 0.66 -0.7 0 0.17
-    vwire li -0.7 0.66 $g2 0.17
-    up -0.7 0.66 h
-    up 1.3 0.66 h
-    hwire m2 0.5 -0.7 2.56
-    via2 2.56 0.5
-    via3 2.56 0.5
-    pad m3 2.56 0.5 0.38 0.66
-
-    # en from each drain straight up to the tail bar, clear of the rst_b gate
-    # contact below it
-    foreach x {0 -1.35} { up $x 1.54 h }
-
-    # vss down, vdd out to the well ties
-    mcon 0 1.1 v
-    vwire m1 0 1.1 0
-    foreach x {1.3 -1.4} to {1.765 -1.765} {
-        mcon $x 1.1 h
-        hwire m1 1.1 $x $to
+    foreach name {M28 M27 M25 M26} kind {pfet nfet nfet pfet} width {0.64 0.42 0.42 0.42} x {-1.67 -0.485 0.715 1.79} {
+        mos gate_${name}a $kind $width 0.15 $x $g1 90
+        mos gate_${name}b $kind $width 0.15 $x $g2 90
     }
-    foreach x {2.0 -2.25} y {1.1 1.3} {
-        pad nsd $x $y 0.41 0.41
-        pad nsc $x $y 0.17 0.17
-        pad li $x $y 0.17 0.33
-        mcon $x $y v
+
+    # rst_b gates from the en PMOS to a contact between the NMOS pairs, se
+    # gates to a contact below the rows
+    foreach g [list $g1 $g2] {
+        hwire poly $g -1.67 0 0.15
+        hwire poly $g 0.715 1.79 0.15
     }
-    rect m1 -2.365 1.155 -1.73 1.445
-    rect m1 1.73 0.955 2.115 1.245
-    rect nwell 0.78 0.335 2.385 1.5
-    rect nwell -2.635 0.775 -0.77 1.865
+    vwire poly 0 $g1 $g2 0.15
+    gcon 0 1.1
+    vwire poly 1.2 0.55 $g2 0.15
+    rect poly 1.035 0.385 1.365 $g1
+    pcon 1.2 0.55 v
+    mcon 1.2 0.55 v
+    pad m1 1.2 0.55 0.29 0.29
+
+    # outputs on li along the middle strips, en up to the tail bar and rst_b
+    # out to the fourth-metal trunk
+    hwire li 1.1 -1.67 -0.485 0.17
+    up -1.0 1.1 h
+    vwire m2 -1.0 1.1 1.64
+    hwire li 1.1 0 2.56 0.17
+    up 2.56 1.1 h
+    via2 2.56 1.1
+    via3 2.56 1.1
+    pad m3 2.56 1.1 0.38 0.66
+
+    # vss strips down to the rail, vdd strips to the trunks and well ties
+    foreach x {-0.485 0.715} {
+        vwire li $x 0 0.66 0.17
+        mcon $x 1.54 v
+        vwire m1 $x 0 1.54
+    }
+    foreach x {-1.765 1.765} tie {-2.465 2.475} y_tie {1.1 1.54} {
+        foreach y {0.66 1.54} { mcon $x $y v }
+        pad nsd $tie $y_tie 0.41 0.41
+        pad nsc $tie $y_tie 0.17 0.17
+        pad li $tie $y_tie 0.33 0.17
+        mcon $tie $y_tie h
+        hwire m1 $y_tie $tie $x 0.23
+    }
+    rect nwell -2.85 0.335 -1.04 1.865
+    rect nwell 1.27 0.335 2.86 1.925
 }
 
 # LOGIC ROW
@@ -732,7 +731,7 @@ foreach s {-1 1} {
     pad nsc 1.765 5.81 0.17 0.17
     pad li 1.765 5.81 0.17 0.33
     mcon 1.765 5.81 v
-    vwire m1 1.765 1.1 10.36
+    vwire m1 1.765 0.66 10.36
     rect nwell -2.2 5.31 2.2 6.31
 }
 frame 0 1
@@ -771,7 +770,7 @@ foreach y [list $y_en_tail $y_en_bar] {
 # up the right of the middle column on fourth metal, between SA2's input jogs,
 # then out to the edge and down to second metal clear of outp2's reset strip
 set x_rst 2.56
-vwire m4 $x_rst 0.5 5.2 0.3
+vwire m4 $x_rst 1.1 5.2 0.3
 hwire m4 5.2 $x_rst 2.7 0.3
 vwire m4 2.7 5.2 6.0 0.3
 via2 2.7 6.0
@@ -869,7 +868,7 @@ foreach gate {gh1 gh2} s {-1 1} {
 # PORTS
 label_at vss m1 -8.0 0
 label_at vdd m1 -8.0 9.955
-label_at se m1 0.7 1.6
+label_at se m1 1.2 0.55
 label_at sbl m2 -2.3 4.195
 label_at sblb m2 -2.3 4.735
 label_at outp m2 -2.9 8.28
