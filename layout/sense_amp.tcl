@@ -485,59 +485,68 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x
 
 # ENABLE AND RESET
 # se -> rst_b -> en under the input switch, between the tails. The devices
-# are turned so that their gates run across from NMOS to PMOS, and each is
-# folded about its output strip to halve the drain junction on en and rst_b:
-# en PMOS, en NMOS, rst_b NMOS and rst_b PMOS from left to right.
+# are turned so that their gates run across from NMOS to PMOS: en PMOS, en
+# NMOS, rst_b NMOS and rst_b PMOS from left to right. The en devices are
+# folded about their output strip to halve the drain junction on en. The
+# rst_b devices stay single fingers, because 0.42 um fingers are slower and
+# set the slowest read.
 proc enable_gates {} {
     frame 0 1
     set g1 0.88
     set g2 1.32
-    foreach name {M28 M27 M25 M26} kind {pfet nfet nfet pfet} width {0.64 0.42 0.42 0.42} x {-1.67 -0.485 0.715 1.79} {
+    foreach name {M28 M27} kind {pfet nfet} width {0.64 0.42} x {-2.18 -0.995} {
         mos gate_${name}a $kind $width 0.15 $x $g1 90
         mos gate_${name}b $kind $width 0.15 $x $g2 90
     }
+    mos gate_M25 nfet 0.84 0.15 0.42 $g1 90
+    mos gate_M26 pfet 0.84 0.15 1.915 $g1 90
 
-    # rst_b gates from the en PMOS to a contact between the NMOS pairs, se
-    # gates to a contact below the rows
-    foreach g [list $g1 $g2] {
-        hwire poly $g -1.67 0 0.15
-        hwire poly $g 0.715 1.79 0.15
-    }
-    vwire poly 0 $g1 $g2 0.15
-    gcon 0 1.1
-    vwire poly 1.2 0.55 $g2 0.15
-    rect poly 1.035 0.385 1.365 $g1
-    pcon 1.2 0.55 v
-    mcon 1.2 0.55 v
-    pad m1 1.2 0.55 0.29 0.29
+    # rst_b gates from the en PMOS to a contact between the NMOS, se gates
+    # to a contact below the row
+    foreach g [list $g1 $g2] { hwire poly $g -2.18 -0.51 0.15 }
+    vwire poly -0.51 $g1 $g2 0.15
+    gcon -0.51 1.1
+    hwire poly $g1 0.42 1.915 0.15
+    rect poly 0.98 0.385 1.31 $g1
+    pcon 1.145 0.55 v
+    mcon 1.145 0.55 v
+    pad m1 1.145 0.55 0.29 0.29
 
-    # outputs on li along the middle strips, en up to the tail bar and rst_b
+    # outputs on li along the strips at 1.1: en up to the tail bar, rst_b
     # out to the fourth-metal trunk
-    hwire li 1.1 -1.67 -0.485 0.17
-    up -1.0 1.1 h
-    vwire m2 -1.0 1.1 1.64
-    hwire li 1.1 0 2.56 0.17
+    hwire li 1.1 -2.18 -0.995 0.17
+    up -1.38 1.1 v
+    vwire m2 -1.38 1.1 1.64
+    hwire li 1.1 -0.51 2.56 0.17
     up 2.56 1.1 h
     via2 2.56 1.1
     via3 2.56 1.1
     pad m3 2.56 1.1 0.38 0.66
 
-    # vss strips down to the rail, vdd strips to the trunks and well ties
-    foreach x {-0.485 0.715} {
-        vwire li $x 0 0.66 0.17
-        mcon $x 1.54 v
-        vwire m1 $x 0 1.54
+    # vss strips down to the rail
+    vwire li -0.995 0 0.66 0.17
+    mcon -0.995 1.54 v
+    vwire m1 -0.995 0 1.54
+    vwire li 0.42 0 0.66 0.17
+
+    # vdd strips to the trunks. The wells reach up into the input switch's
+    # well, which they would otherwise come too close to, and are tied there too.
+    foreach y {0.66 1.54} {
+        mcon -2.0 $y h
+        hwire m1 $y -2.0 -1.765 0.23
     }
-    foreach x {-1.765 1.765} tie {-2.465 2.475} y_tie {1.1 1.54} {
-        foreach y {0.66 1.54} { mcon $x $y v }
-        pad nsd $tie $y_tie 0.41 0.41
-        pad nsc $tie $y_tie 0.17 0.17
-        pad li $tie $y_tie 0.33 0.17
-        mcon $tie $y_tie h
-        hwire m1 $y_tie $tie $x 0.23
+    mcon 1.765 0.66 v
+    foreach x {-2.35 2.35} to {-1.765 1.765} {
+        pad nsd $x 2.2 0.41 0.41
+        pad nsc $x 2.2 0.17 0.17
+        pad li $x 2.2 0.33 0.17
+        mcon $x 2.2 h
+        hwire m1 2.2 $x $to 0.23
     }
-    rect nwell -2.85 0.335 -1.04 1.865
-    rect nwell 1.27 0.335 2.86 1.925
+    rect nwell -2.81 0.335 -1.55 1.865
+    rect nwell -2.81 1.865 -1.86 4.2
+    rect nwell 1.185 0.335 2.85 1.5
+    rect nwell 1.9 1.5 2.85 4.2
 }
 
 # LOGIC ROW
@@ -868,7 +877,7 @@ foreach gate {gh1 gh2} s {-1 1} {
 # PORTS
 label_at vss m1 -8.0 0
 label_at vdd m1 -8.0 9.955
-label_at se m1 1.2 0.55
+label_at se m1 1.145 0.55
 label_at sbl m2 -2.3 4.195
 label_at sblb m2 -2.3 4.735
 label_at outp m2 -2.9 8.28
