@@ -175,7 +175,13 @@ proc dummy {name x y width length y_pad out} {
 # A is M2 or M4, B is M3 or M5. The input pair is a common-centroid quad, and
 # the latch NMOS are interdigitated A B A B. Every pair crosses the axis once,
 # one net bridging on third metal over the other's second-metal turn.
-proc sa_half {unit x0 sign} {
+#
+# out_bridge names the output that bridges (outp or outn), so that each line of
+# a shared output pair bridges once, here or in the output switch. xn_stub is
+# the length of a li stub on xn that matches the extra wiring of xp's bridge;
+# it differs between the sub-units because the middle column's wiring sits on
+# the +x side of each.
+proc sa_half {unit x0 sign out_bridge xn_stub} {
     global y_en_tail y_rst
     frame $x0 $sign
     set edge 2.75
@@ -276,18 +282,17 @@ proc sa_half {unit x0 sign} {
     chain $unit nfet 0.9 0.15 2.0 $y_L M5b
 
     # rst_b on both reset gates, from a second-metal bar across the sub-unit
-    # above the inner-node twist. It comes in at one edge, and the bar has the
-    # same leg and stub at the other, so that xp and xn see the same wire.
+    # above the inner-node twist, in at the +x edge. A matching leg at the -x
+    # edge cost 0.7 fJ a decision, and the xn stub below balances the pair
+    # without it.
     rect poly -0.295 [expr {$y_r - 0.165}] 0.295 [expr {$y_r + 0.165}]
     pcon 0 $y_r h
     mcon 0 $y_r h
     vwire m1 0 $y_r $y_rb
     via1 0 $y_rb h
     hwire m2 $y_rb -2.1 2.1
-    foreach s {-1 1} {
-        vwire m2 [expr {$s * 2.1}] $y_r4 $y_rb
-        hwire m2 $y_r4 [expr {$s * 2.1}] [expr {$s * $edge}]
-    }
+    vwire m2 2.1 $y_r4 $y_rb
+    hwire m2 $y_r4 2.1 $edge
 
     foreach s {-1 1} {
         # inner nodes: the row a drain and the outer latch finger on li,
@@ -314,6 +319,11 @@ proc sa_half {unit x0 sign} {
         hwire m1 $y_c [expr {$s * 0.95}] [expr {$s * 2.0}] 0.23
         vwire li [expr {$s * 1.44}] $y_L $y_P 0.17
     }
+
+    # xn's li reaches in over the inn gate and down from the outer finger, to
+    # carry as much wiring as xp with its bridge
+    hwire li $y_x 0.25 0.59 0.17
+    if {$xn_stub > 0} { vwire li 2.44 $y_x [expr {$y_x - $xn_stub}] 0.17 }
 
     # xp and xn cross the axis in a twist: xp bridges on third metal, xn
     # turns on second metal, each half on either track
@@ -355,12 +365,13 @@ proc sa_half {unit x0 sign} {
     via3 0 10.5
 
     # OUTPUTS
-    # outp and outn cross the axis in a twist: outn bridges on third metal,
-    # outp turns on second metal, and both leave toward +x
+    # outp and outn cross the axis in a twist: out_bridge bridges on third
+    # metal, the other turns on second metal, and both leave toward +x
     foreach s {-1 1} {
         up [expr {$s * 0.95}] $y_c h
         up [expr {$s * 1.44}] $y_3 h
     }
+    frame $x0 [expr {$out_bridge eq "outn" ? $sign : -$sign}]
     via2 -0.35 $y_c v
     hwire m3 $y_c -0.35 0 0.38
     vwire m3 0 $y_c $y_3 0.38
@@ -392,8 +403,8 @@ proc sa_half {unit x0 sign} {
 #
 # With x_en set, the PMOS row also holds both sub-units' output resets, one
 # more island end each side: a R vdd R ya M2 a M6 yb, and its mirror. Their
-# gates share a poly bar on the near side of the row, contacted at x_en.
-proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x_en {}}} {
+# gates share a poly bar on the near side of the row, contacted at x_en y_en.
+proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x_en {}} {y_en {}}} {
     frame $x0 $sign
     set strips {-1.325 -0.885 -0.445 0.445 0.885 1.325}
     set nets {ya a yb ya b yb}
@@ -476,10 +487,11 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x
     set y_bar [expr {$edge + $below * 0.415}]
     foreach x {-1.985 -1.545 1.545 1.985} { vwire poly $x $edge $y_bar 0.15 }
     hwire poly $y_bar -1.985 $x_en 0.15
-    rect poly [expr {$x_en - 0.165}] [expr {$y_bar - 0.165}] [expr {$x_en + 0.165}] [expr {$y_bar + 0.165}]
-    pcon $x_en $y_bar h
-    mcon $x_en $y_bar h
-    via1 $x_en $y_bar v
+    vwire poly $x_en $y_bar $y_en 0.15
+    rect poly [expr {$x_en - 0.165}] [expr {$y_en - 0.165}] [expr {$x_en + 0.165}] [expr {$y_en + 0.165}]
+    pcon $x_en $y_en h
+    mcon $x_en $y_en h
+    via1 $x_en $y_en v
     frame 0 1
 }
 
@@ -695,14 +707,15 @@ set x_edge [expr {$x_half - 2.75}]
 set y_en_tail 1.64
 set y_rst 6.45
 set x_en -2.65
+set y_en_reset 7.4
 
 cellname rename (UNNAMED) sense_amp
 load sense_amp
 drc off
 snap internal
 
-sa_half sa1 [expr {-$x_half}] 1
-sa_half sa2 $x_half -1
+sa_half sa1 [expr {-$x_half}] 1 outp 0.8
+sa_half sa2 $x_half -1 outn 0.2
 
 # SWAP SWITCHES
 # Both switches take SA1's lines straight in and SA2's jogged down to their
@@ -712,9 +725,11 @@ sa_half sa2 $x_half -1
 # far either side of its twist as the other pair's jogs leave room for.
 #
 # The bridging lines were chosen on the extracted trips without mismatch:
-# each choice moves one or two configurations by 1.5 to 9 mV at tt.
+# each choice moves one or two configurations by 1.5 to 10 mV at tt. In the
+# output switch outn bridges, and outp in SA1, so that each shared output
+# bridges once.
 set bridges_in {b ya}
-set bridges_out {a ya}
+set bridges_out {a yb}
 set t_in [expr {[lindex $bridges_in 0] eq "a" ? {4.195 4.735} : {4.735 4.195}}]
 set t_in2 [expr {[lindex $bridges_in 1] eq "ya" ? {3.51 2.97} : {2.97 3.51}}]
 set t_out2 [expr {[lindex $bridges_out 0] eq "a" ? {7.08 7.53} : {7.53 7.08}}]
@@ -722,7 +737,7 @@ set t_out [expr {[lindex $bridges_out 1] eq "ya" ? {8.73 8.28} : {8.28 8.73}}]
 swap_switch swin 0 1 3.02 4.38 $t_in $t_in2 {-1.25 1.25 -1.9 1.9} 1.0 \
     [list -$x_edge 2.0 -$x_edge 2.0] $bridges_in
 swap_switch swout 0 -1 8.89 6.95 $t_out2 $t_out {1.25 -1.25 1.9 -1.9} 0.42 \
-    [list -2.0 2.205 -2.0 $x_edge] $bridges_out [expr {-$x_en}]
+    [list -2.0 2.205 -2.0 $x_edge] $bridges_out [expr {-$x_en}] $y_en_reset
 foreach y_low {4.195 8.28} y_high {4.735 8.73} t_low {2.97 7.08} t_high {3.51 7.53} {
     # lower line of a pair outside, upper inside, so the jogs do not cross
     vwire m2 2.8 $t_low $y_low
@@ -764,16 +779,20 @@ foreach s {-1 1} {
 frame 0 1
 
 # EN
-# on second metal under the tails, and up the left of the middle column on
-# fourth metal to the output resets' gate bar
-set y_en_bar 7.575
+# on second metal under the tails, and up the left of the middle column to the
+# output resets' gate bar. The trunk steps down to third metal below the
+# output switch: fourth metal beside SA1's latch coupled 0.02 fF more to one
+# inner node than to the other.
+set y_en_m3 6.2
 hwire m2 $y_en_tail -$x_edge $x_edge
-vwire m4 $x_en $y_en_tail $y_en_bar 0.3
-foreach y [list $y_en_tail $y_en_bar] {
-    via2 $x_en $y v
-    via3 $x_en $y
-    pad m3 $x_en $y 0.38 0.66
-}
+vwire m4 $x_en $y_en_tail $y_en_m3 0.3
+via2 $x_en $y_en_tail v
+via3 $x_en $y_en_tail
+pad m3 $x_en $y_en_tail 0.38 0.66
+via3 $x_en $y_en_m3
+vwire m3 $x_en $y_en_m3 $y_en_reset 0.3
+via2 $x_en $y_en_reset v
+pad m3 $x_en $y_en_reset 0.38 0.66
 
 # RST_B
 # up the right of the middle column on fourth metal, between SA2's input jogs,
