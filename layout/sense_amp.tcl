@@ -541,8 +541,9 @@ proc enable_gates {} {
     vwire m1 -0.995 0 1.54
     vwire li 0.42 0 0.66 0.17
 
-    # vdd strips to the trunks. The wells reach up into the input switch's
-    # well, which they would otherwise come too close to, and are tied there too.
+    # vdd strips to the trunks, and well ties above the rows. Both wells reach
+    # up into the input switch's well, because apart they would be closer to it
+    # than the well spacing.
     foreach y {0.66 1.54} {
         mcon -2.0 $y h
         hwire m1 $y -2.0 -1.765 0.23
@@ -707,7 +708,7 @@ set x_edge [expr {$x_half - 2.75}]
 set y_en_tail 1.64
 set y_rst 6.45
 set x_en -2.65
-set y_en_reset 7.4
+set y_en_reset 7.4 ;# as far from the end of SA2's lower output track as from the upper
 
 cellname rename (UNNAMED) sense_amp
 load sense_amp
