@@ -31,13 +31,13 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=r_b}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=r}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=qb}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=s}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
 T {set: qb down, which drives data out high} 60 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l21 lab=q}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=r}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l23 lab=vss}
@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=q}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=qb}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=s}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=kb}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
 T {pull-up of qb, cut while set drives, wide for the falling data out} 460 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=kb}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=q}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l43 lab=qb}
