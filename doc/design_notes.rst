@@ -496,7 +496,7 @@ Benches
 Drawn core
 ----------
 
-``layout/sense_amp.tcl`` was drawn three times. Every cut passes DRC, LVS and
+``layout/sense_amp.tcl`` was drawn three times for the first core. Every cut passes DRC, LVS and
 its planted faults (``signoff run signoff/sense_amp.toml``). The figures are
 from sense and offset runs on the extracted core, and the wiring from
 ``signoff extract``.
@@ -538,6 +538,77 @@ SA1+SA2, no mismatch, tt (mV)       not run     13.4        -2.4
   ``systematic_sa1`` and ``systematic_sa2`` of ``signoff/readpath.toml`` run
   the offset bench without mismatch at every corner and hold each trip to
   1 mV, so the three misses stay in ``signoff/pending``.
+
+Drawn core, second core
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The second core was drawn three more times (fourth to sixth cut) in 276.17 um2,
+against 588.8 um2 for the third cut. SA1 and SA2 come from one procedure,
+mirrored about the cell's axis, and each sub-unit is also mirrored about its
+own axis with its p and n nets swapped. Each input pair is a 2 x 2
+common-centroid quad of 1.0/0.3 um fingers with a dummy at both ends of each
+row, and the latch NMOS are interdigitated. The swap switches sit in a middle
+column, the output switch beside SA2's outputs with the shortest tracks in
+the cell, and the output resets share its PMOS row. The two sense-gate
+inverters sit on the axis level with the tails, and the decode and both
+configuration cells form one row under the vss rail.
+
+==========================================  ===========  ===========  ===========
+Figure (extracted)                          Fourth cut   Fifth cut    Sixth cut
+==========================================  ===========  ===========  ===========
+Area (um2)                                  276          276          276
+Wiring, all nets (fF)                       96.0         92.8         93.2
+outp, outn (fF)                             5.5, 5.4     4.6, 4.5     4.5, 4.5
+outp2, outn2 (fF)                           4.7, 4.5     4.6, 4.6     4.6, 4.6
+rst_b, en (fF)                              6.3, 9.8     6.0, 5.7     5.4, 5.9
+Sense-gate inverters (n/p, um)              0.42/0.42,   0.42/0.42,   0.84/0.84,
+                                            0.42/0.64    0.42/0.64    0.84/1.28
+Energy, SA1+SA2, tt (fJ)                    266.5-267.0  237.1-237.5  236.5-237.4
+Worst se to data out, ss_cold (ns)          1.45         1.32         1.15
+Same at ss, 1.62 V, 105 C (ns)              1.45         1.36         1.21
+SA1 alone, no mismatch, five corners (mV)   3.4 to 4.6   -4.6 to -2.6 -0.1 to 0.9
+SA1-SA2, no mismatch, five corners (mV)     3.4 to 4.1   0.6 to 1.1   -0.6 to -0.4
+Model error, no mismatch (mV)               up to 2.6    1.8 to 3.3   0.5 to 0.75
+==========================================  ===========  ===========  ===========
+
+- With every wiring capacitor removed from the fifth cut's extraction the
+  energy is the schematic's (148.2 fJ), so the drawn junctions match the
+  schematic's and all the excess is wiring (sense runs at tt on edited copies
+  of the extraction). A femtofarad costs about 6 fJ on en, 4.5 fJ on rst_b,
+  3.9 fJ between the two output sides and 1.6 fJ on an inner node. en costs
+  about twice its own C V^2, because it couples to rst_b, which swings the
+  other way, and to the static switch controls.
+- Fourth cut: en ran on fourth metal round the sub-units to two bars over the
+  output resets (9.8 fF). Fifth cut: the output resets moved into the output
+  switch's PMOS row, so en ends at one bar in the middle column, and the switch
+  strips run on li (en 5.7 fF, 237 fJ). Cut into labelled pieces, en and rst_b
+  cost about 0.08 fF a micron plus their contacts, so a lower energy needs a
+  different floor plan, not better routing: en must reach both tails, 10 um
+  apart and 7 um below the resets, and rst_b all four inner resets, each
+  entering its sub-unit symmetrically.
+- The slowest read is SA2 alone in every cut, and it follows the same en and
+  rst_b wiring. Doubling both sense-gate inverters took the sixth cut to
+  1.153 ns at ss_cold and 1.21 ns at 105 C with the energy unchanged.
+- Without wiring the offset is 0 mV. The couplings of en and rst_b to a pair
+  move a trip by about 1 mV per 0.01 fF of difference, and Magic couples wiring
+  up to 8 um apart, so the middle column's one-sided wiring reaches both
+  sub-units. Which line of a pair bridges on third metal in a switch twist set
+  SA1 alone at -3.6 or +4.9 mV (all 16 choices were drawn, fifth cut). In the
+  sixth cut each line of each shared output pair bridges once, the en stack of
+  the output resets sits midway between SA2's output tracks, xn carries a li
+  stub against xp's bridge, and rst_b enters each sub-unit at one edge. Every
+  configuration is then within 0.9 mV at every corner. SA1-SA2 still sits
+  0.6 mV below (SA1 - SA2)/2, from rst_b's coupling to outp2 and outn2.
+- The planted layout fault (the crossed a-yb gate of the swap switch landing
+  on ya) is written for this script and fails LVS.
+
+The sixth cut left se to data out at 1.2095 ns at ss, 1.62 V and 105 C. The
+output latch and driver, which are not drawn, were then sized up: q pull-down
+0.84 to 1.26 um, qb pull-down 1.26 to 1.68 um, the qb pull-up pair 1.68 to
+2.2 um and the driver 1.4/1.8 to 2.0/2.6 um. The slowest read is then 1.122 ns
+at ss_cold and 1.186 ns at 105 C (sense runs, extracted core), with data out's
+edges within 0.025 ns of each other, and every systematic row is still met
+(largest 0.875 mV, offset run without mismatch at the five corners).
 
 Crossings
 ---------
