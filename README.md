@@ -21,24 +21,27 @@ The read path of a packet-buffer SRAM column in SKY130 (nfet_01v8 and pfet_01v8,
 | 10 | SA1 |
 | 11 | SA2 |
 
-The sense gate turns se into one enable for both tails (en), with a static select device under each tail, and into the common reset rst, which is released with se and taken back only after the tails are off.
+The sense gate turns se into rst_b, which resets the inner nodes through NMOS to VDD - Vt and falls one gate ahead of the enable, and into one enable en, which drives both tails and the output resets. A static select device under each tail and a header over each PMOS pair pick the sub-units.
 
 ## Drawn core
 
 `layout/sense_amp.tcl` draws the amplifier core, `sense_amp`, as one Magic cell from the kit's device generators, and `make layout` writes `build/layout/sense_amp.gds`. Its floor plan, from top to bottom:
 
 ```
- +------------------------------------------------------------+
- |  decode (q0 q1 -> sel, hdr_b, straight, cross)   cfg0 cfg1 |
- +------------------------------------------------------------+
- |  SA1 (mirror)  |  swap switches, in and out  |  SA2        |
- |  input row A B B A, latch row B A A B, PMOS and resets     |
- +------------------------------------------------------------+
- |  se_b  en  rst_b  rst, on the mirror axis                  |
- +------------------------------------------------------------+
+ +---------------------+--------------------------------+---------------------+
+ | SA1 (mirror)        | output switch, output resets   | SA2                 |
+ |  PMOS, header,      | SA2's outputs straight in      |  mirror of SA1      |
+ |  output twist       |                                |                     |
+ |  latch NMOS ABAB,   | input switch (1.0 um PMOS)     |                     |
+ |  inner resets       |                                |                     |
+ |  input quad ABBA    |                                |                     |
+ |  tail, select       | se -> rst_b -> en inverters    |                     |
+ +---------------------+--------------------------------+---------------------+
+ | cfg0 |  decode (q0 q1 -> sel, hdr_b, straight, cross)            | cfg1   |
+ +-----------------------------------------------------------------------------+
 ```
 
-SA1 and SA2 are mirror images. Each input pair is a common-centroid row (two fingers a device, dummies at both ends) and each latch NMOS pair is interdigitated the same way. The straight and crossed tracks of both swap switches are of equal length. `make picture` renders `doc/sense_amp_layout.png`.
+SA1 and SA2 are mirror images about the cell's axis, and each sub-unit is also mirrored about its own axis with its p and n nets swapped. Each input pair is a 2 x 2 common-centroid quad with dummies at both ends of each row, and each latch NMOS pair is interdigitated. The straight and crossed tracks of both switches are of equal length, and each line of each shared output pair bridges once. `make picture` renders `doc/sense_amp_layout.png`.
 
 ![drawn core](doc/sense_amp_layout.png)
 
