@@ -25,10 +25,10 @@ def offset_value(name, value):
 
 
 # CARRIED PARTS
-# A part of one sub-unit's trip that the shared nodes do not weigh by the
-# transconductance shares, such as the sub-unit's latch NMOS. mv is the sub-unit's
-# trip less its trip with the part's mismatch removed, and plus and minus are the
-# shifts of SA1+SA2 and SA1-SA2 per mV of shift in the sub-unit alone.
+# A part of one sub-unit's trip that the shared nodes do not weigh as the rest of
+# it, such as the sub-unit's latch NMOS. mv is the sub-unit's trip less its trip
+# with the part's mismatch removed, and plus and minus are the shifts of SA1+SA2
+# and SA1-SA2 per mV of shift in the sub-unit alone.
 
 SUB_UNITS = ("sa1", "sa2")
 LEAST_STEP_SHIFT_MV = 1.0  # a smaller shift of the sub-unit alone gives no usable weight
@@ -42,6 +42,18 @@ class Part:
     minus: float
 
 
+# A term is predicted from its devices' deviations and the shifts of one step on
+# them. mv is its part of the sub-unit's own trip, which is zero for devices that
+# act in a combined configuration only (the crossed switches), and plus_mv and
+# minus_mv are its shifts of SA1+SA2 and SA1-SA2.
+@dataclass(frozen=True)
+class Term:
+    sub_unit: str
+    mv: float
+    plus_mv: float
+    minus_mv: float
+
+
 def part_weights(alone_mv, plus_mv, minus_mv):
     """Weights of a part in SA1+SA2 and SA1-SA2 from the trip shifts of one step on its devices."""
     alone = offset_value("step shift of the sub-unit alone", alone_mv)
@@ -52,49 +64,104 @@ def part_weights(alone_mv, plus_mv, minus_mv):
     return plus / alone, minus / alone
 
 
+def step_term(sub_unit, shifts_mv, deviation_mv, step_mv):
+    """The term of a sample whose devices deviate by deviation_mv along a step of step_mv.
+
+    shifts_mv are the step's shifts of the sub-unit alone, SA1+SA2 and SA1-SA2."""
+    if shifts_mv is None or len(shifts_mv) != 3:
+        raise ModelError(f"{sub_unit} term needs three step shifts, got {shifts_mv!r}")
+    alone, plus, minus = (offset_value(f"{sub_unit} term's {name} shift", value)
+                          for name, value in zip(("alone", "plus", "minus"), shifts_mv))
+    deviation = offset_value(f"{sub_unit} term's deviation", deviation_mv)
+    step = offset_value(f"{sub_unit} term's step", step_mv)
+    if step == 0:
+        raise ModelError(f"{sub_unit} term's step is zero")
+    scale = deviation / step
+    return Term(sub_unit, alone * scale, plus * scale, minus * scale)
+
+
 def checked_part(part):
     if part is None:
         raise ModelError("a carried part is missing")
     if part.sub_unit not in SUB_UNITS:
         raise ModelError(f"a carried part belongs to {part.sub_unit!r}, not to a sub-unit")
+    mv = offset_value(f"{part.sub_unit} part", part.mv)
+    if isinstance(part, Term):
+        return (part.sub_unit, mv,
+                offset_value(f"{part.sub_unit} term's plus shift", part.plus_mv),
+                offset_value(f"{part.sub_unit} term's minus shift", part.minus_mv))
     return (
         part.sub_unit,
-        offset_value(f"{part.sub_unit} part", part.mv),
-        offset_value(f"{part.sub_unit} part's plus weight", part.plus),
-        offset_value(f"{part.sub_unit} part's minus weight", part.minus),
+        mv,
+        offset_value(f"{part.sub_unit} part's plus weight", part.plus) * mv,
+        offset_value(f"{part.sub_unit} part's minus weight", part.minus) * mv,
     )
 
 
 # SHARE SHIFT
-# The sub-units' tails set how strongly each one drives the shared nodes, so their
-# mismatch moves the shares without moving either sub-unit's own trip. It shows only
-# where the sub-units' offsets differ, and a carried part follows its sub-unit's share.
+# A sub-unit's tail and the common mode of its latch NMOS set how strongly it drives
+# the shared nodes, so their mismatch moves the shares without moving either
+# sub-unit's own trip. It shows only where the sub-units' offsets differ. The terms
+# follow the rests' share, and the parts follow shares of their own, which move
+# more steeply with the tails and bend with their difference.
 
 LEAST_IMBALANCE_MV = 5.0  # a smaller imposed imbalance gives no usable share slope
 
 
 def share_slope(plus_shift_mv, imbalance_mv, difference_mv):
-    """SA1's share shift per mV of tail difference, from one step on the tails at an imposed imbalance."""
-    plus_shift = offset_value("plus shift over the tail step", plus_shift_mv)
+    """SA1's share shift per mV of difference, from one step at an imposed imbalance."""
+    plus_shift = offset_value("plus shift over the step", plus_shift_mv)
     imbalance = offset_value("imposed imbalance", imbalance_mv)
-    difference = offset_value("tail step", difference_mv)
+    difference = offset_value("step difference", difference_mv)
     if abs(imbalance) < LEAST_IMBALANCE_MV:
         raise ModelError(f"the imposed imbalance of {imbalance:.3f} mV is less than {LEAST_IMBALANCE_MV:g} mV")
     if difference == 0:
-        raise ModelError("the tail step is zero")
+        raise ModelError("the step difference is zero")
     return plus_shift / (imbalance * difference)
+
+
+def part_share_curve(rise_mv, fall_mv, contribution_mv, share, difference_mv):
+    """Slope and curvature of a sub-unit's part share shift over a difference D.
+
+    rise_mv and fall_mv are the shifts of SA1+SA2 over steps of +D and -D, taken
+    where the sub-unit's part contributes contribution_mv to SA1+SA2, and share is
+    that sub-unit's own share."""
+    rise = offset_value("plus shift over the rising step", rise_mv)
+    fall = offset_value("plus shift over the falling step", fall_mv)
+    contribution = offset_value("part's contribution", contribution_mv)
+    share = offset_value("share", share)
+    difference = offset_value("step difference", difference_mv)
+    if abs(contribution) < LEAST_STEP_SHIFT_MV:
+        raise ModelError(f"the part contributes {contribution:.3f} mV, less than {LEAST_STEP_SHIFT_MV:g} mV")
+    if difference == 0:
+        raise ModelError("the step difference is zero")
+    scale = share / contribution
+    return scale * (rise - fall) / (2 * difference), scale * (rise + fall) / (2 * difference**2)
+
+
+def share_shift(slopes, differences_mv):
+    """The sample's share shift, each slope times the sample's own difference of the same name."""
+    if set(slopes) != set(differences_mv):
+        raise ModelError(f"share slopes {sorted(slopes)} and differences {sorted(differences_mv)} do not match")
+    return sum(offset_value(f"{name} share slope", slopes[name]) * offset_value(f"{name} difference", differences_mv[name])
+               for name in slopes)
 
 
 # CONFIGURATIONS
 
-def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0):
+def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0, minus_weights=None, part_shifts=None):
     """Offsets of the four configurations from the sub-units' own trips.
 
-    In SA1+SA2 both sub-units integrate the same input onto the shared nodes, so each
-    sub-unit's offset counts by its share of the combined transconductance. SA1-SA2
-    crosses SA2's inputs and outputs together, so the signal still adds and SA2's
-    offset changes sign. A carried part leaves its sub-unit's trip and enters with its
-    own weights, and share_shift moves share from SA2 to SA1."""
+    In SA1+SA2 both sub-units integrate the same input onto the shared nodes, so
+    what is left of each sub-unit's trip once its parts are taken out counts by its
+    share, w1 or w2. SA1-SA2 crosses SA2's inputs and outputs together, so the signal
+    still adds and SA2's offset changes sign, and minus_weights gives the two rests'
+    weights there when they are not (w1, -w2). Parts and terms leave their
+    sub-unit's rest and enter with their own weights or shifts.
+
+    share_shift moves share from SA2 to SA1, and every term follows it. The parts
+    follow part_shifts, SA1's and SA2's own share shifts, which are (share_shift,
+    -share_shift) when not given."""
     sa1 = offset_value("sa1", sa1_mv)
     sa2 = offset_value("sa2", sa2_mv)
     w1 = offset_value("w1", w1)
@@ -102,25 +169,41 @@ def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0):
     shift = offset_value("share shift", share_shift)
     if w1 <= 0 or w2 <= 0:
         raise ModelError(f"weights must be positive: {w1}, {w2}")
+    if minus_weights is None:
+        minus_weights = (w1, -w2)
+    if len(minus_weights) != 2:
+        raise ModelError(f"two minus weights expected, got {minus_weights!r}")
+    m1 = offset_value("minus weight of sa1", minus_weights[0])
+    m2 = offset_value("minus weight of sa2", minus_weights[1])
+    if m1 <= 0 or m2 >= 0:
+        raise ModelError(f"minus weights must be positive for sa1 and negative for sa2: {m1}, {m2}")
     if not -w1 < shift < w2:
         raise ModelError(f"a share shift of {shift} leaves a weight at or below zero")
-    shares = {"sa1": w1 + shift, "sa2": w2 - shift}
-    scale = {"sa1": shares["sa1"] / w1, "sa2": shares["sa2"] / w2}
+    scale = {"sa1": (w1 + shift) / w1, "sa2": (w2 - shift) / w2}
+    if part_shifts is None:
+        part_shifts = (shift, -shift)
+    if len(part_shifts) != 2:
+        raise ModelError(f"two part share shifts expected, got {part_shifts!r}")
+    part_scale = {}
+    for unit, own_share, value in zip(SUB_UNITS, (w1, w2), part_shifts):
+        part_shift = offset_value(f"{unit} part share shift", value)
+        if own_share + part_shift <= 0:
+            raise ModelError(f"a part share shift of {part_shift} leaves {unit}'s share at or below zero")
+        part_scale[unit] = (own_share + part_shift) / own_share
 
     rest = {"sa1": sa1, "sa2": sa2}
-    carried_plus = carried_minus = 0.0
+    carried = {"sa1": [0.0, 0.0], "sa2": [0.0, 0.0]}
     for part in parts:
         sub_unit, mv, plus, minus = checked_part(part)
+        factor = scale[sub_unit] if isinstance(part, Term) else part_scale[sub_unit]
         rest[sub_unit] -= mv
-        carried_plus += plus * scale[sub_unit] * mv
-        carried_minus += minus * scale[sub_unit] * mv
+        carried[sub_unit][0] += factor * plus
+        carried[sub_unit][1] += factor * minus
 
-    return {
-        "plus": shares["sa1"] * rest["sa1"] + shares["sa2"] * rest["sa2"] + carried_plus,
-        "minus": shares["sa1"] * rest["sa1"] - shares["sa2"] * rest["sa2"] + carried_minus,
-        "sa1": sa1,
-        "sa2": sa2,
-    }
+    own = {"sa1": (w1, m1), "sa2": (w2, m2)}
+    totals = [sum(scale[unit] * own[unit][index] * rest[unit] + carried[unit][index] for unit in SUB_UNITS)
+              for index in (0, 1)]
+    return {"plus": totals[0], "minus": totals[1], "sa1": sa1, "sa2": sa2}
 
 
 # SEQUENCER RULE
@@ -175,9 +258,9 @@ def weights(gm1, gm2):
     return gm1 / (gm1 + gm2), gm2 / (gm1 + gm2)
 
 
-def model_error_mv(trips_mv, w1, w2, parts=(), share_shift=0.0):
+def model_error_mv(trips_mv, w1, w2, parts=(), share_shift=0.0, minus_weights=None, part_shifts=None):
     """Larger miss of the model's SA1+SA2 and SA1-SA2 against their own trips."""
-    model = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2, parts, share_shift)
+    model = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2, parts, share_shift, minus_weights, part_shifts)
     plus = offset_value("plus", trips_mv.get("plus"))
     minus = offset_value("minus", trips_mv.get("minus"))
     return max(abs(model["plus"] - plus), abs(model["minus"] - minus))

@@ -9,15 +9,19 @@ from model.readpath import (
     NAMES,
     ModelError,
     Part,
+    Term,
     configurations,
     dv_fail_mv,
     input_noise_mv,
     integration_time,
     model_error_mv,
     noise_bandwidth,
+    part_share_curve,
     part_weights,
     pick,
+    share_shift,
     share_slope,
+    step_term,
     sweep_in_range,
     sweep_zeros,
     weights,
@@ -264,6 +268,153 @@ def test_share_slope_by_hand():
 def test_bad_share_step_raises(plus, imbalance, difference):
     with pytest.raises(ModelError):
         share_slope(plus, imbalance, difference)
+
+
+# TERMS
+
+TERM1 = Term("sa1", 2.0, 0.6, 0.7)
+TERM2 = Term("sa2", -1.0, -0.3, 0.4)
+
+
+def test_terms_by_hand():
+    # Rests of 8 and -5. Terms left in their rests give 2.3 and 9.1, terms dropped
+    # 1.5 and 6.5, and SA2's minus term with its sign turned 6.8.
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [TERM1, TERM2])
+    assert trips["plus"] == pytest.approx(1.8)
+    assert trips["minus"] == pytest.approx(7.6)
+
+
+@pytest.mark.parametrize("parts", [[TERM1, TERM2, LATCH1], [LATCH1, TERM2, TERM1]])
+def test_unequal_terms_and_parts_in_either_order(parts):
+    # rests 10 - 2 - 8 = 0 and -6 + 1 = -5
+    trips = configurations(10.0, -6.0, 0.5, 0.5, parts)
+    assert trips["plus"] == pytest.approx(0.6 + 3.2 - 2.5 - 0.3)
+    assert trips["minus"] == pytest.approx(0.7 + 3.36 + 2.5 + 0.4)
+
+
+def test_term_of_opposite_sign_to_its_sub_unit():
+    # a term of -5 mV in a 3 mV trip leaves a rest of 8
+    trips = configurations(3.0, 1.0, 0.5, 0.5, [Term("sa1", -5.0, -2.2, -2.4)])
+    assert trips["plus"] == pytest.approx(4.0 - 2.2 + 0.5)
+    assert trips["minus"] == pytest.approx(4.0 - 2.4 - 0.5)
+
+
+def test_term_in_a_combined_configuration_only():
+    plain = configurations(10.0, -6.0, 0.5, 0.5)
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [Term("sa2", 0.0, 0.0, 0.9)])
+    assert trips["plus"] == pytest.approx(plain["plus"])
+    assert trips["minus"] == pytest.approx(plain["minus"] + 0.9)
+
+
+@pytest.mark.parametrize("parts", [
+    [TERM1, None],
+    [Term("sa1", None, 0.6, 0.7)],
+    [Term("sa2", 1.0, "x", 0.4)],
+    [Term("sa2", 1.0, 0.4, math.inf)],
+    [Term("sa3", 1.0, 0.4, 0.4)],
+])
+def test_missing_or_garbled_term_raises(parts):
+    with pytest.raises(ModelError):
+        configurations(10.0, -6.0, 0.5, 0.5, parts)
+
+
+def test_step_term_by_hand():
+    # a quarter of the step, and the opposite deviation turns every sign
+    assert step_term("sa2", (-4.5, -1.06, 0.0), 15.0, 60.0) == Term("sa2", -1.125, -0.265, 0.0)
+    assert step_term("sa2", (-4.5, -1.06, 0.0), -15.0, 60.0) == Term("sa2", 1.125, 0.265, 0.0)
+    assert step_term("sa1", (-3.75, -2.8, -2.8), 30.0, 45.0) == Term("sa1", pytest.approx(-2.5), pytest.approx(-28 / 15), pytest.approx(-28 / 15))
+
+
+@pytest.mark.parametrize("shifts, deviation, step", [
+    ((-4.5, -1.06, 0.0), 15.0, 0.0),
+    ((-4.5, -1.06), 15.0, 60.0),
+    (None, 15.0, 60.0),
+    ((-4.5, None, 0.0), 15.0, 60.0),
+    ((-4.5, -1.06, 0.0), "nan", 60.0),
+])
+def test_bad_step_term_raises(shifts, deviation, step):
+    with pytest.raises(ModelError):
+        step_term("sa2", shifts, deviation, step)
+
+
+# REST WEIGHTS IN SA1-SA2
+
+def test_minus_weights_by_hand():
+    # the default weights (0.47, -0.53) give 5.88, and the two weights swapped 5.6
+    trips = configurations(8.0, -4.0, 0.47, 0.53, minus_weights=(0.5, -0.45))
+    assert trips["plus"] == pytest.approx(1.64)
+    assert trips["minus"] == pytest.approx(5.8)
+    assert configurations(8.0, -4.0, 0.47, 0.53)["minus"] == pytest.approx(5.88)
+
+
+@pytest.mark.parametrize("minus_weights", [(-0.45, 0.5), (0.5, 0.45), (0.5,), (0.5, None), ("x", -0.5)])
+def test_bad_minus_weights_raise(minus_weights):
+    with pytest.raises(ModelError):
+        configurations(8.0, -4.0, 0.47, 0.53, minus_weights=minus_weights)
+
+
+# PART SHARES
+
+def test_part_shifts_by_hand():
+    # parts scaled by 1.2 and 0.9, the rests by neither
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, LATCH2], part_shifts=(0.1, -0.05))
+    assert trips["plus"] == pytest.approx(1.0 + 1.2 * 3.2 - 1.0 - 0.9 * 1.52)
+    assert trips["minus"] == pytest.approx(1.0 + 1.2 * 3.36 + 1.0 + 0.9 * 1.44)
+
+
+def test_part_shifts_default_to_the_share_shift():
+    parts = [LATCH1, LATCH2]
+    assert configurations(10.0, -6.0, 0.5, 0.5, parts, 0.1) == configurations(10.0, -6.0, 0.5, 0.5, parts, 0.1, part_shifts=(0.1, -0.1))
+
+
+def test_terms_follow_the_share_shift():
+    # shares 0.6 and 0.4 for the rests and the term; the term at the part shift would give 3.36
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [TERM1], 0.1, part_shifts=(0.3, 0.0))
+    assert trips["plus"] == pytest.approx(3.12)
+    assert trips["minus"] == pytest.approx(8.04)
+
+
+@pytest.mark.parametrize("part_shifts", [(-0.5, 0.0), (0.0, -0.6), (0.1,), (0.1, None), ("x", 0.0)])
+def test_bad_part_shifts_raise(part_shifts):
+    with pytest.raises(ModelError):
+        configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, LATCH2], part_shifts=part_shifts)
+
+
+def test_part_share_curve_by_hand():
+    # a fall of 0.8 mV over +100 and a rise of 1.4 mV over -100, for a 5 mV part at a share of 0.5
+    assert part_share_curve(-0.8, 1.4, 5.0, 0.5, 100.0) == pytest.approx((-0.0011, 3e-6))
+    assert part_share_curve(1.4, -0.8, 5.0, 0.5, 100.0) == pytest.approx((0.0011, 3e-6))
+    assert part_share_curve(-0.8, 1.4, -5.0, 0.5, 100.0) == pytest.approx((0.0011, -3e-6))
+
+
+@pytest.mark.parametrize("rise, fall, contribution, difference", [
+    (-0.8, 1.4, LEAST_STEP_SHIFT_MV / 2, 100.0),
+    (-0.8, 1.4, 5.0, 0.0),
+    (None, 1.4, 5.0, 100.0),
+    (-0.8, "1.4 mV", 5.0, 100.0),
+])
+def test_bad_part_share_step_raises(rise, fall, contribution, difference):
+    with pytest.raises(ModelError):
+        part_share_curve(rise, fall, contribution, 0.5, difference)
+
+
+def test_share_shift_sums_its_groups():
+    slopes = {"tail": -8.65e-4, "latch_common": -9.2e-4}
+    assert share_shift(slopes, {"tail": 50.0, "latch_common": -10.0}) == pytest.approx(-0.04325 + 0.0092)
+    assert share_shift(slopes, {"latch_common": -10.0, "tail": 50.0}) == pytest.approx(-0.04325 + 0.0092)
+    assert share_shift(slopes, {"tail": -50.0, "latch_common": 10.0}) == pytest.approx(0.04325 - 0.0092)
+
+
+@pytest.mark.parametrize("differences", [{"tail": 50.0}, {"tail": 50.0, "latch_common": None}, {"tail": 50.0, "latch": 1.0}])
+def test_share_shift_needs_every_group(differences):
+    with pytest.raises(ModelError):
+        share_shift({"tail": -8.65e-4, "latch_common": -9.2e-4}, differences)
+
+
+def test_model_error_with_every_new_input():
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, TERM2], 0.05, (0.48, -0.52), (0.1, -0.05))
+    measured = {"plus": trips["plus"] + 0.3, "minus": trips["minus"] - 0.7, "sa1": 10.0, "sa2": -6.0}
+    assert model_error_mv(measured, 0.5, 0.5, [LATCH1, TERM2], 0.05, (0.48, -0.52), (0.1, -0.05)) == pytest.approx(0.7)
 
 
 # NOISE AND FAILURE DIFFERENTIAL
