@@ -18,20 +18,23 @@ from model.readpath import (  # noqa: E402
     NOISE_FLOOR_HZ,
     ModelError,
     Part,
+    Term,
     configurations,
     dv_fail_mv,
     input_noise_mv,
     integration_time,
     model_error_mv,
     noise_bandwidth,
+    part_share_curve,
     part_weights,
     pick,
     pick_zeros,
+    share_shift,
     share_slope,
+    step_term,
     sweep_in_range,
     sweep_trip,
     sweep_zeros,
-    weights,
 )
 
 FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)
@@ -44,6 +47,13 @@ MODEL_FIXTURE_OVERRIDE = "MODEL_FIXTURE"
 TRAN_STEP = 20e-12  # also the largest internal step; 10 ps gave trips within one bisection step for a third more CPU
 TRAN_STOP = 3.4e-9
 SAMPLE_TIME = 3.3e-9
+
+# The sensitivity run reads the sign of outp less outn at 2.0 ns in place of data
+# out at 3.3 ns, which takes a quarter less CPU a decision. It uses differences of
+# trips read alike, and the sign matched data out from 1.4 ns on at every corner for
+# inputs 1/64 mV either side of the trip.
+FAST_STOP = 2.0e-9
+FAST_SETTLED = 0.1  # share of vdd between the outputs
 
 # PREVIOUS READ
 # The history fixture runs one calibration step at +-50 mV before the searched
@@ -66,52 +76,121 @@ TEST_TEMP = 27
 # SEARCH GUESSES
 # A search from a guess starts widening its bracket at a spread about as large as
 # the guess's error. Only the number of decisions depends on these, never the trip.
-SUB_UNIT_SPREAD_MV = 2.0  # a sub-unit about its predicted trip
-NOMINAL_SPREAD_MV = 1.0  # a trip without mismatch about zero
+SUB_UNIT_SPREAD_MV = 1.0  # a sub-unit about its predicted trip
+NOMINAL_SPREAD_MV = 0.25  # a trip without mismatch about zero
 GUIDED_SPREAD_MV = 0.5  # a stepped trip guided by an earlier step
 PREDICTED_SPREAD_MV = 0.25  # a trip about the model's prediction
 
 # CARRIED PARTS
-# The latch NMOS of each sub-unit and SA2's straight switches do not enter SA1+SA2
-# and SA1-SA2 by the transconductance shares, so each is carried as a part of its
-# sub-unit's trip with weights of its own. Devices are found by their nets in the
-# amplifier, which serves the schematic's hierarchy and the flat extraction alike.
+# The latch NMOS of each sub-unit do not enter SA1+SA2 and SA1-SA2 as the rest of
+# their sub-unit's trip, so each is carried as a part of that trip with weights of
+# its own. Devices are found by their nets in the amplifier, which serves the
+# schematic's hierarchy and the flat extraction alike.
 AMPLIFIER = "xsa"  # the fixtures' instance of sense_amp
 AMPLIFIER_CELL = "sense_amp"
 KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 OUTPUTS = {"sa1": ("outp", "outn"), "sa2": ("outp2", "outn2")}  # a device gated by the first steps up
 INPUTS = {"sa1": ("sbl", "sblb"), "sa2": ("inp2", "inn2")}
+SUPPLY = "vdd"
 STRAIGHT_PATHS = (("sbl", "inp2", 1), ("outp", "outp2", 1), ("sblb", "inn2", -1), ("outn", "outn2", -1))
+CROSSED_PATHS = (("sbl", "inn2", 1), ("outp", "outn2", 1), ("sblb", "inp2", -1), ("outn", "outp2", -1))
+SENSE_LINES = ("sbl", "sblb")  # the fixture's nets
+TESTER_LINES = ("tbl", "tblb")
+RESET_PATHS = ((OUTPUTS["sa1"][0], SUPPLY, 1), (OUTPUTS["sa1"][1], SUPPLY, -1))  # on the shared outputs
+TESTER_PATHS = ((SENSE_LINES[0], TESTER_LINES[0], 1), (SENSE_LINES[1], TESTER_LINES[1], -1))
 MINUS_SIGN = {"sa1": 1, "sa2": -1}  # each sub-unit's sign in SA1-SA2
 DELVTO_TOLERANCE = 1e-15  # V
 
-# The trips without mismatch, the latch steps and the share step are found on a
-# grid of 1/8 mV, which holds the bisection's grid. Those searches end where the
-# latch is still metastable at the sample time, so their unsettled decisions are
-# accepted within a band about the trip found.
+# The trips without mismatch, the latch and input steps and the share steps are
+# found on a grid of 1/8 mV, which holds the bisection's grid. Those searches end
+# where the latch is still metastable at the sample time, so their unsettled
+# decisions are accepted within a band about the trip found.
 FINE_STEPS = 11
 SETTLE_BAND = 0.25e-3  # V
 
 # Guesses for the first part of each kind: the shift of its sub-unit alone per mV
 # of step, and the weights of that shift in SA1+SA2 and SA1-SA2 (SA2's minus weight
-# turns sign). The straight switches are open in SA1-SA2.
-FIRST_GUESS = {"latch": (1.5, 0.5, 0.5), "switch": (-0.17, 0.06, 0.0)}
-SHARE_SLOPE_GUESS = -1e-3  # per mV of tail difference
+# turns sign).
+FIRST_GUESS = {"latch": (1.3, 0.4, 0.4), "reset": (-0.03, 0.55, 0.55), "input": (0.97, 0.48, 0.48)}
+SHARE_SLOPE_GUESS = -1e-3  # per mV of difference
 
-# name, kind, sub-unit, delvto step on each device (V, its sign set by the device's side), grid
+# name, kind, sub-unit, delvto step on each device (V, its sign set by the device's side)
 PARTS = (
-    ("sa1_latch", "latch", "sa1", 12e-3, FINE_STEPS),
-    ("sa2_latch", "latch", "sa2", 12e-3, FINE_STEPS),
-    ("sa2_switch", "switch", "sa2", 60e-3, STEPS),
+    ("sa1_latch", "latch", "sa1", 12e-3),
+    ("sa2_latch", "latch", "sa2", 12e-3),
+    ("sa2_reset", "reset", "sa2", 120e-3),
 )
 
+# SA2's inner resets enter SA1+SA2 at 0.58 of their part alone against 0.53 for its
+# rest (tt), and their part grows faster than linearly (7.5 mV in one tt sample
+# where a linear step predicts 0.9 mV), so they are carried as a part too. It
+# follows the rest's share. SA1's inner resets enter at its rest's weight.
+SHARE_CURVE_KINDS = ("latch",)
+
+# RESET TIMING
+# The device that pulls the inner resets' gate down sets how long those resets
+# overlap the enable. Its mismatch shrinks a sub-unit's latch part alone (by 5 to 8%
+# at 100 mV either way, tt) and hardly moves SA1+SA2 or SA1-SA2, so the model takes
+# the sub-units' trips and parts with it at its delvto without mismatch.
+GROUND = "vss"
+
+# REST WEIGHTS
+# What is left of a sub-unit's trip once its parts are out is mostly its input
+# pair, which the shared nodes weigh by a share that the bias point does not give
+# (0.47 and 0.53 at tt against 0.5 and 0.5). Each pair is stepped, and its shifts
+# give the rest's weights in SA1+SA2 and SA1-SA2.
+INPUT_STEP = 20e-3  # V on each input device, about 40 mV of trip
+
 # SHARE SHIFT
-# The tails' mismatch moves the sub-units' shares and leaves their own trips alone,
-# so it shows only where their offsets differ. SA1's input pair is stepped to
-# impose an imbalance, and the tails are then stepped oppositely. The step in
-# SA1-SA2 was within 5% of that in SA1+SA2 at tt, so SA1+SA2 alone is searched.
-IMBALANCE_STEP = 20e-3  # V on each input device, about 40 mV of trip
-TAIL_STEP = 25e-3  # V, up on SA1's tail devices and down on SA2's
+# A sub-unit's tail and the common mode of its latch NMOS set how strongly it drives
+# the shared nodes, so their mismatch moves the shares and leaves the sub-units' own
+# trips alone. SA1's input step imposes an imbalance, and each group is then
+# stepped up on SA1 and down on SA2. SA1-SA2 moved within 5% of SA1+SA2, so SA1+SA2
+# alone is searched.
+# name, group of each sub-unit, delvto step (V)
+SHARE_STEPS = (
+    ("tail", "tail", 25e-3),
+    ("latch_common", "latch", 20e-3),
+)
+
+# A part's share follows the tails more steeply than the rest's and bends with
+# their difference (at tt, SA1's latch part gained 35% with SA1's tail 100 mV
+# stronger and lost 16% with it 100 mV weaker), so at each part's own step the
+# tails are stepped both ways.
+PART_TAIL_STEP = 50e-3  # V, up on one tail and down on the other
+
+# TERMS
+# Devices whose mismatch is small and close to linear are carried as terms: the
+# shifts of one step on them without mismatch, times the sample's own deviation
+# along that step. A switch step holds the straight and the crossed devices of one
+# type in one cell, because the straight ones act in SA2 alone and SA1+SA2 only and
+# the crossed ones in SA1-SA2 only. The switches' NMOS are left out. The input
+# switch's are off at the precharge level of the sense lines, and the output
+# switch's turn on only as the outputs fall, so their trip shifts are far from
+# linear, and a term of theirs made the tt samples worse.
+# group, sub-units whose own trips hold it, combined configurations it moves
+TERM_GROUPS = {
+    "tester_pfet": (("sa1", "sa2"), ("plus", "minus")),
+    "shared_reset": (("sa1", "sa2"), ("plus", "minus")),
+    "input_switch_pfet_straight": (("sa2",), ("plus",)),
+    "input_switch_pfet_crossed": ((), ("minus",)),
+    "output_switch_pfet_straight": (("sa2",), ("plus",)),
+}
+
+# The sense lines and the shared outputs are the same nodes in SA1+SA2 and SA1-SA2,
+# so a device on them moves both alike, and SA1-SA2 takes the shift of SA1+SA2.
+SAME_IN_BOTH = ("tester_pfet", "shared_reset")
+
+# name, groups stepped together, delvto step on each device (V), guessed shift per mV
+# of step of each configuration searched
+TERM_STEPS = (
+    ("tester_pfet", ("tester_pfet",), 45e-3, {"sa1": -0.083, "sa2": -0.067, "plus": -0.063}),
+    ("shared_reset", ("shared_reset",), 60e-3, {"sa1": -0.033, "sa2": -0.021, "plus": -0.014}),
+    ("input_switch_pfet", ("input_switch_pfet_straight", "input_switch_pfet_crossed"), 60e-3,
+     {"sa2": -0.075, "plus": -0.018, "minus": -0.018}),
+    ("output_switch_pfet", ("output_switch_pfet_straight",), 60e-3, {"sa2": -0.096, "plus": -0.001}),
+)
+TERM_SPREAD_MV = 0.5
 
 # configuration name, q1, q0 (code = 2*q1 + q0)
 CONFIGURATIONS = (
@@ -315,9 +394,9 @@ class Unsettled:
         self.limit = limit
         self.count = 0
 
-    def add(self, voltage, vdd, where):
+    def add(self, voltage, vdd, where, signal="dout"):
         self.count += 1
-        print(f"offset: dout unsettled at {voltage:.4g} V (vdd {vdd:g} V), {where}", file=sys.stderr)
+        print(f"offset: {signal} unsettled at {voltage:.4g} V (vdd {vdd:g} V), {where}", file=sys.stderr)
         if self.count > self.limit:
             raise NgspiceError(f"dout unsettled in {self.count} decisions")
 
@@ -467,6 +546,22 @@ def decision(spice, dv, q1, q0, vdd, unsettled):
         if not settled:
             unsettled.add(voltage, vdd, f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV")
         return bit
+    except NgspiceError as error:
+        raise NgspiceError(f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV: {error}") from None
+
+
+def fast_decision(spice, dv, q1, q0, vdd, unsettled):
+    try:
+        set_configuration(spice, q1, q0, vdd)
+        set_tester(spice, dv, vdd)
+        spice.command(f"tran {TRAN_STEP:g} {FAST_STOP:g}")
+        time = spice.vector("time")
+        end = min(FAST_STOP, time[-1])  # the last point may fall a rounding short of the stop
+        outp, outn = (sample(time, spice.vector(name), end, FAST_STOP) for name in ("outp", "outn"))
+        spice.command("destroy all")
+        if abs(outp - outn) < FAST_SETTLED * vdd:
+            unsettled.add(outp - outn, vdd, f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV", "outp less outn")
+        return int(outp > outn)
     except NgspiceError as error:
         raise NgspiceError(f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV: {error}") from None
 
@@ -724,9 +819,10 @@ def latch_side(device, outputs, ports):
     return 1 if device.gate == outputs[0] else -1
 
 
-def switch_side(device):
-    for shared, own, sign in STRAIGHT_PATHS:
-        if {device.drain, device.source} == {shared, own}:
+def path_side(device, paths):
+    """The sign of the path whose two nets the device's channel joins, else 0."""
+    for one, other, sign in paths:
+        if {device.drain, device.source} == {one, other}:
             return sign
     return 0
 
@@ -755,23 +851,104 @@ def tail_devices(devices, inputs, ports):
     return pair, [(device, 1) for device in members]
 
 
+def sense_line_devices(texts):
+    """Every kit device of the fixture outside the amplifier in an instance on the sense
+    lines, with the fixture's net names."""
+    top, subcircuits = read_subcircuits(texts)
+    devices = []
+    for name, *nets, cell in top:
+        if name == AMPLIFIER or not set(nets) & set(SENSE_LINES):
+            continue
+        if cell in KIT_DEVICES:
+            if len(nets) != 4:
+                raise BenchError(f"{name} has {len(nets)} terminals, expected 4")
+            devices.append(Device(name, cell, *nets[:3]))
+        elif cell in subcircuits:
+            devices += flatten(subcircuits, cell, nets, f"{name}.", name)
+    return devices
+
+
+def term_group(device):
+    """The term group of an amplifier device, or None."""
+    every_output = {net for pair in OUTPUTS.values() for net in pair}
+    kind = "pfet" if device.model == KIT_DEVICES[1] else "nfet"
+    for paths, mode in ((STRAIGHT_PATHS, "straight"), (CROSSED_PATHS, "crossed")):
+        if path_side(device, paths):
+            cell = "input" if {device.drain, device.source} & set(INPUTS["sa1"]) else "output"
+            return f"{cell}_switch_{kind}_{mode}"
+    if kind == "pfet" and device.gate not in every_output and path_side(device, RESET_PATHS):
+        return "shared_reset"
+    return None
+
+
+def term_side(device, group):
+    if group == "shared_reset":
+        return path_side(device, RESET_PATHS)
+    if group == "tester_pfet":
+        return path_side(device, TESTER_PATHS)
+    return path_side(device, CROSSED_PATHS if group.endswith("crossed") else STRAIGHT_PATHS)
+
+
+def inner_resets(devices, latch):
+    """The devices that join a sub-unit's inner nodes to the supply, each with the side of
+    the latch NMOS on its node."""
+    every_output = {net for pair in OUTPUTS.values() for net in pair}
+    inner = {}
+    for device, side in latch:
+        (node,) = {device.drain, device.source} - every_output
+        inner[node] = side
+    members = []
+    for device in devices:
+        ends = {device.drain, device.source}
+        if SUPPLY in ends and len(ends) == 2 and device.gate not in every_output:
+            (node,) = ends - {SUPPLY}
+            if node in inner:
+                members.append((device, inner[node]))
+    return members
+
+
+def reset_pulldown(devices, resets):
+    """The devices that pull the inner resets' common gate to ground."""
+    gates = {device.gate for device, _ in resets}
+    if len(gates) != 1:
+        raise BenchError(f"the inner resets have {len(gates)} gate nets, expected one")
+    (gate,) = gates
+    members = [(device, 1) for device in devices if {device.drain, device.source} == {gate, GROUND}]
+    if not members:
+        raise BenchError(f"no device pulls {gate} to {GROUND}")
+    return members
+
+
 def carried_devices(texts):
-    """Each group's devices and the sign of each device's step: the parts, SA1's input pair and the tails."""
+    """Each group's devices and the sign of each device's step: the parts, the input
+    pairs, the tails, the reset pull-down and the term groups."""
     devices, ports = amplifier_devices(texts)
     groups = {}
-    for name, kind, sub_unit, *_ in PARTS:
-        if kind == "latch":
-            members = [(device, latch_side(device, OUTPUTS[sub_unit], ports)) for device in devices]
-        else:
-            members = [(device, switch_side(device)) for device in devices]
-        members = [(device, sign) for device, sign in members if sign]
-        if not any(sign > 0 for _, sign in members) or not any(sign < 0 for _, sign in members):
-            raise BenchError(f"{name}: found {len(members)} devices, and not on both sides of the sub-unit")
-        groups[name] = members
+    for sub_unit, outputs in OUTPUTS.items():
+        latch = [(device, latch_side(device, outputs, ports)) for device in devices]
+        groups[f"{sub_unit}_latch"] = [(device, sign) for device, sign in latch if sign]
+        groups[f"{sub_unit}_reset"] = inner_resets(devices, groups[f"{sub_unit}_latch"])
+    groups["reset_pulldown"] = reset_pulldown(devices, groups["sa1_reset"] + groups["sa2_reset"])
     for sub_unit, inputs in INPUTS.items():
         pair, tails = tail_devices(devices, inputs, ports)
         groups[f"{sub_unit}_input"] = pair
         groups[f"{sub_unit}_tail"] = tails
+
+    for name in TERM_GROUPS:
+        groups[name] = []
+    for device in devices:
+        name = term_group(device)
+        if name in TERM_GROUPS:
+            groups[name].append((device, term_side(device, name)))
+    for device in sense_line_devices(texts):
+        if device.model == KIT_DEVICES[1] and path_side(device, TESTER_PATHS):
+            groups["tester_pfet"].append((device, path_side(device, TESTER_PATHS)))
+
+    for name, members in groups.items():
+        if name.endswith("_tail") or name == "reset_pulldown":
+            continue
+        if not any(sign > 0 for _, sign in members) or not any(sign < 0 for _, sign in members):
+            raise BenchError(f"{name}: found {len(members)} devices, and not on both sides")
     return groups
 
 
@@ -852,11 +1029,12 @@ class Searcher:
     With a band, every unsettled decision of a search must lie that close to the trip
     it finds, and their number is not limited."""
 
-    def __init__(self, spice, vdd, unsettled, band=None):
+    def __init__(self, spice, vdd, unsettled, band=None, fast=False):
         self.spice = spice
         self.vdd = vdd
         self.unsettled = unsettled
         self.band = band
+        self.decide = fast_decision if fast else decision
         self.decisions = 0
         self.pending = []
 
@@ -866,7 +1044,7 @@ class Searcher:
         def decide(value):
             self.decisions += 1
             count = self.unsettled.count
-            bit = decision(self.spice, value * scale, q1, q0, self.vdd, self.unsettled)
+            bit = self.decide(self.spice, value * scale, q1, q0, self.vdd, self.unsettled)
             if self.unsettled.count > count:
                 self.pending.append(value * scale)
             return bit
@@ -878,7 +1056,7 @@ class Searcher:
         if self.band is not None:
             for dv in self.pending:
                 if abs(dv - trip) > self.band:
-                    raise NgspiceError(f"{name}: dout unsettled at {dv * 1e3:.3f} mV, {abs(dv - trip) * 1e3:.3f} mV from the trip")
+                    raise NgspiceError(f"{name}: unsettled at {dv * 1e3:.3f} mV, {abs(dv - trip) * 1e3:.3f} mV from the trip")
         if abs(trip) >= WINDOW:
             print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
         return trip * 1e3
@@ -892,17 +1070,21 @@ def at_edge(trip_mv):
 
 
 # SENSITIVITY RUN
-# In the deck without mismatch each part's devices are stepped together, and the
-# shifts of its sub-unit alone, of SA1+SA2 and of SA1-SA2 give the part's weights.
+# In the deck without mismatch each group's devices are stepped together, and the
+# trip shifts give the rest weights, the parts' weights, the share slopes and the
+# terms' shifts.
 
 @dataclass
 class Sensitivity:
     trips_mv: dict  # configuration name, trip without mismatch
     delvto: dict  # device path, its delvto without mismatch
+    rest: dict  # sub-unit, weights of its rest in SA1+SA2 and SA1-SA2
+    input_per_mv: dict  # sub-unit, its own shift per mV of step on its input pair, for guesses
     shifts_mv: dict  # part name, shift of its sub-unit alone over the step
     weights: dict  # part name, (plus, minus)
-    share_slope: float  # SA1's share shift per mV of tail difference
-    input_per_mv: float  # shift of SA1 alone per mV of step on its input pair, for guesses
+    share_slopes: dict  # share step name, SA1's share shift per mV of difference
+    part_curves: dict  # sub-unit, slope and curvature of its part share over the tail difference
+    term_shifts: dict  # term step name, shifts of the configurations searched
 
 
 def set_step(spice, members, delvto, step):
@@ -910,72 +1092,146 @@ def set_step(spice, members, delvto, step):
         set_delvto(spice, device, delvto[device.path] + side * step)
 
 
+def set_common_step(spice, members, delvto, step):
+    for device, _ in members:
+        set_delvto(spice, device, delvto[device.path] + step)
+
+
+def weights_from_step(name, shift, plus, minus):
+    try:
+        return part_weights(shift, plus, minus)
+    except ModelError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def check_window(name, trips):
+    if any(at_edge(trip) for trip in trips):
+        raise BenchError(f"{name}: a stepped trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
+
+
 def sensitivity_run(searcher, spice, texts):
-    # The sub-units' trips and the stepped trips of a sub-unit alone count only by a
-    # weight of about a half in the parts' weights, so they take the bisection's grid.
+    # The sub-units' trips count only by a weight of about a half in the weights, so
+    # they take the bisection's grid.
     trips_mv = {}
     for name in ("sa1", "sa2"):
         trips_mv[name] = searcher.trip_mv(name, 0.0, NOMINAL_SPREAD_MV)
     shares = configurations(trips_mv["sa1"], trips_mv["sa2"], 0.5, 0.5)
     for name in ("plus", "minus"):
-        trips_mv[name] = searcher.trip_mv(name, shares[name], GUIDED_SPREAD_MV, FINE_STEPS)
+        trips_mv[name] = searcher.trip_mv(name, shares[name], NOMINAL_SPREAD_MV, FINE_STEPS)
     if any(at_edge(trip) for trip in trips_mv.values()):
         raise BenchError(f"a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
 
     groups = carried_devices(texts)
     delvto = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
 
+    # REST WEIGHTS
+    # SA1's input step also imposes the imbalance of the share steps. An input step
+    # is close to an offset of twice its size.
+    rest, input_per_mv = {}, {}
+    per_mv, plus_weight, minus_weight = FIRST_GUESS["input"]
+    for sub_unit in ("sa1", "sa2"):
+        set_step(spice, groups[f"{sub_unit}_input"], delvto, INPUT_STEP)
+        alone = searcher.trip_mv(sub_unit, trips_mv[sub_unit] + 2e3 * per_mv * INPUT_STEP, SUB_UNIT_SPREAD_MV)
+        shift = alone - trips_mv[sub_unit]
+        plus = searcher.trip_mv("plus", trips_mv["plus"] + plus_weight * shift, GUIDED_SPREAD_MV, FINE_STEPS)
+        minus_guess = trips_mv["minus"] + minus_weight * MINUS_SIGN[sub_unit] * shift
+        minus = searcher.trip_mv("minus", minus_guess, GUIDED_SPREAD_MV, FINE_STEPS)
+        check_window(f"{sub_unit}_input", (alone, plus, minus))
+        rest[sub_unit] = weights_from_step(f"{sub_unit}_input", shift, plus - trips_mv["plus"], minus - trips_mv["minus"])
+        input_per_mv[sub_unit] = shift / (INPUT_STEP * 1e3)
+        if sub_unit == "sa1":
+            share_slopes = share_steps(searcher, spice, groups, delvto, trips_mv, alone, plus)
+            per_mv = input_per_mv["sa1"] / 2
+            plus_weight, minus_weight = 1 - rest["sa1"][0], 1 - rest["sa1"][1]
+        set_step(spice, groups[f"{sub_unit}_input"], delvto, 0.0)
+    if rest["sa1"][1] <= 0 or rest["sa2"][1] >= 0:
+        raise BenchError(f"the input steps give rest weights of the wrong sign in SA1-SA2: {rest['sa1'][1]:.3f}, {rest['sa2'][1]:.3f}")
+
     # CARRIED PARTS
-    shifts_mv, weights = {}, {}
-    for name, kind, sub_unit, step, grid in PARTS:
+    shifts_mv, weights, curves = {}, {}, {}
+    for name, kind, sub_unit, step in PARTS:
         # A part of a kind already stepped guides the guesses.
         guide = next((other for other, other_kind, *_ in PARTS if other in weights and other_kind == kind), None)
         if guide is None:
             per_mv, plus_weight, minus_weight = FIRST_GUESS[kind]
-            alone_mv, alone_spread_mv = trips_mv[sub_unit] + per_mv * step * 1e3, SUB_UNIT_SPREAD_MV
+            alone_mv = trips_mv[sub_unit] + per_mv * step * 1e3
             minus_weight *= MINUS_SIGN[sub_unit]
         else:
             guide_unit = next(part[2] for part in PARTS if part[0] == guide)
-            alone_mv, alone_spread_mv = trips_mv[sub_unit] + shifts_mv[guide], SUB_UNIT_SPREAD_MV
+            alone_mv = trips_mv[sub_unit] + shifts_mv[guide]
             plus_weight = weights[guide][0]
             minus_weight = weights[guide][1] * MINUS_SIGN[sub_unit] * MINUS_SIGN[guide_unit]
 
         set_step(spice, groups[name], delvto, step)
-        alone = searcher.trip_mv(sub_unit, alone_mv, alone_spread_mv)
+        alone = searcher.trip_mv(sub_unit, alone_mv, SUB_UNIT_SPREAD_MV)
         shift = alone - trips_mv[sub_unit]
-        plus = searcher.trip_mv("plus", trips_mv["plus"] + plus_weight * shift, GUIDED_SPREAD_MV, grid)
-        minus = searcher.trip_mv("minus", trips_mv["minus"] + minus_weight * shift, GUIDED_SPREAD_MV, grid)
-        set_step(spice, groups[name], delvto, 0.0)
-
-        if any(at_edge(trip) for trip in (alone, plus, minus)):
-            raise BenchError(f"{name}: a stepped trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
+        plus = searcher.trip_mv("plus", trips_mv["plus"] + plus_weight * shift, GUIDED_SPREAD_MV, FINE_STEPS)
+        minus = searcher.trip_mv("minus", trips_mv["minus"] + minus_weight * shift, GUIDED_SPREAD_MV, FINE_STEPS)
+        check_window(name, (alone, plus, minus))
         shifts_mv[name] = shift
+        weights[name] = weights_from_step(name, shift, plus - trips_mv["plus"], minus - trips_mv["minus"])
+
+        if kind not in SHARE_CURVE_KINDS:
+            set_step(spice, groups[name], delvto, 0.0)
+            continue
+
+        # PART SHARE
+        # What the rests' share shift moves is taken off, and the guesses take the
+        # rests' tail slope for the part too.
+        contribution = plus - trips_mv["plus"]
+        moved = {}
+        for sign in (1, -1):
+            set_common_step(spice, groups["sa1_tail"], delvto, sign * PART_TAIL_STEP)
+            set_common_step(spice, groups["sa2_tail"], delvto, -sign * PART_TAIL_STEP)
+            rest_shift = share_slopes["tail"] * 2e3 * sign * PART_TAIL_STEP
+            rests = rest_shift * (trips_mv["sa1"] - trips_mv["sa2"])
+            guess = plus + rests + rest_shift * contribution / rest[sub_unit][0] * MINUS_SIGN[sub_unit]
+            moved[sign] = searcher.trip_mv("plus", guess, GUIDED_SPREAD_MV, FINE_STEPS) - plus - rests
+        set_common_step(spice, groups["sa1_tail"], delvto, 0.0)
+        set_common_step(spice, groups["sa2_tail"], delvto, 0.0)
+        set_step(spice, groups[name], delvto, 0.0)
         try:
-            weights[name] = part_weights(shift, plus - trips_mv["plus"], minus - trips_mv["minus"])
+            curves[sub_unit] = part_share_curve(moved[1], moved[-1], contribution, rest[sub_unit][0], 2e3 * PART_TAIL_STEP)
         except ModelError as error:
-            raise BenchError(f"{name}: {error}") from None
+            raise BenchError(f"{name} share: {error}") from None
 
-    # SHARE SHIFT
-    # An input step is close to an offset of twice its size, which places the guess.
-    set_step(spice, groups["sa1_input"], delvto, IMBALANCE_STEP)
-    imposed = searcher.trip_mv("sa1", trips_mv["sa1"] + 2e3 * IMBALANCE_STEP, SUB_UNIT_SPREAD_MV)
+    # TERMS
+    term_shifts = {}
+    for name, members, step, guesses in TERM_STEPS:
+        for group in members:
+            set_step(spice, groups[group], delvto, step)
+        found = {}
+        for configuration, per_mv in guesses.items():
+            grid = STEPS if configuration in OUTPUTS else FINE_STEPS
+            found[configuration] = searcher.trip_mv(configuration, trips_mv[configuration] + per_mv * step * 1e3, TERM_SPREAD_MV, grid)
+        for group in members:
+            set_step(spice, groups[group], delvto, 0.0)
+        check_window(name, found.values())
+        term_shifts[name] = {configuration: trip - trips_mv[configuration] for configuration, trip in found.items()}
+        if set(members) & set(SAME_IN_BOTH):
+            term_shifts[name]["minus"] = term_shifts[name]["plus"]
+
+    return groups, Sensitivity(trips_mv, delvto, rest, input_per_mv, shifts_mv, weights, share_slopes, curves, term_shifts)
+
+
+def share_steps(searcher, spice, groups, delvto, trips_mv, imposed, reference):
+    """Share slopes at the imbalance that SA1's input step imposes, which is held by the caller."""
     imbalance = imposed - trips_mv["sa2"]
-    reference = searcher.trip_mv("plus", trips_mv["plus"] + (imposed - trips_mv["sa1"]) / 2, GUIDED_SPREAD_MV, FINE_STEPS)
-    set_step(spice, groups["sa1_tail"], delvto, TAIL_STEP)
-    set_step(spice, groups["sa2_tail"], delvto, -TAIL_STEP)
-    moved_guess = reference + SHARE_SLOPE_GUESS * imbalance * 2e3 * TAIL_STEP
-    moved = searcher.trip_mv("plus", moved_guess, NOMINAL_SPREAD_MV, FINE_STEPS)
-    for group in ("sa1_input", "sa1_tail", "sa2_tail"):
-        set_step(spice, groups[group], delvto, 0.0)
-
-    if any(at_edge(trip) for trip in (imposed, reference, moved)):
-        raise BenchError(f"share step: a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
-    try:
-        slope = share_slope(moved - reference, imbalance, 2e3 * TAIL_STEP)
-    except ModelError as error:
-        raise BenchError(f"share step: {error}") from None
-    input_per_mv = (imposed - trips_mv["sa1"]) / (IMBALANCE_STEP * 1e3)
-    return groups, Sensitivity(trips_mv, delvto, shifts_mv, weights, slope, input_per_mv)
+    slopes = {}
+    guess = SHARE_SLOPE_GUESS
+    for name, group, step in SHARE_STEPS:
+        set_common_step(spice, groups[f"sa1_{group}"], delvto, step)
+        set_common_step(spice, groups[f"sa2_{group}"], delvto, -step)
+        moved = searcher.trip_mv("plus", reference + guess * imbalance * 2e3 * step, GUIDED_SPREAD_MV, FINE_STEPS)
+        set_common_step(spice, groups[f"sa1_{group}"], delvto, 0.0)
+        set_common_step(spice, groups[f"sa2_{group}"], delvto, 0.0)
+        check_window(f"{name} share step", (moved,))
+        try:
+            slopes[name] = share_slope(moved - reference, imbalance, 2e3 * step)
+        except ModelError as error:
+            raise BenchError(f"{name} share step: {error}") from None
+        guess = slopes[name]
+    return slopes
 
 
 # PARTS OF THE SAMPLE
@@ -988,9 +1244,13 @@ def deviation(members, drawn, nominal):
     return sum(side * (drawn[device.path] - nominal[device.path]) for device, side in members) / len(members)
 
 
+def common_deviation(members, drawn, nominal):
+    return sum(drawn[device.path] - nominal[device.path] for device, _ in members) / len(members)
+
+
 def sample_parts(searcher, spice, groups, drawn, sensitivity, trips_mv):
     parts = {}
-    for name, _, sub_unit, step, _ in PARTS:
+    for name, kind, sub_unit, step in PARTS:
         members = groups[name]
         predicted_mv = sensitivity.shifts_mv[name] * deviation(members, drawn, sensitivity.delvto) / step
 
@@ -1003,24 +1263,59 @@ def sample_parts(searcher, spice, groups, drawn, sensitivity, trips_mv):
             raise BenchError(f"{name}: {sub_unit} with the part removed trips outside +-{WINDOW * 1e3:g} mV")
 
         plus_weight, minus_weight = sensitivity.weights[name]
-        parts[name] = Part(sub_unit, trips_mv[sub_unit] - removed, plus_weight, minus_weight)
+        mv = trips_mv[sub_unit] - removed
+        if kind in SHARE_CURVE_KINDS:
+            parts[name] = Part(sub_unit, mv, plus_weight, minus_weight)
+        else:
+            parts[name] = Term(sub_unit, mv, plus_weight * mv, minus_weight * mv)
     return parts
 
 
-def predicted_sub_units(groups, drawn, sensitivity):
-    """The sub-units' trips that the steps predict from the sample's deviations, as guesses.
-    SA2's input pair is taken to move its trip as SA1's does."""
+def sample_terms(groups, drawn, sensitivity):
+    """Each term group's terms for the sample's own deviation. A group held by both
+    sub-units carries its combined shifts in SA1's term."""
+    terms = {}
+    for name, members, step, _ in TERM_STEPS:
+        shifts = sensitivity.term_shifts[name]
+        for group in members:
+            holders, moves = TERM_GROUPS[group]
+            deviation_mv = 1e3 * deviation(groups[group], drawn, sensitivity.delvto)
+            combined = [shifts[configuration] if configuration in moves else 0.0 for configuration in ("plus", "minus")]
+            owners = holders or ("sa2",)
+            for index, sub_unit in enumerate(owners):
+                alone = shifts[sub_unit] if sub_unit in holders else 0.0
+                carried = combined if index == 0 else [0.0, 0.0]
+                terms[f"{group}_{sub_unit}"] = step_term(sub_unit, (alone, *carried), deviation_mv, step * 1e3)
+    return terms
+
+
+def predicted_sub_units(groups, drawn, sensitivity, terms):
+    """The sub-units' trips that the steps predict from the sample's deviations, as guesses."""
     predicted = {sub_unit: sensitivity.trips_mv[sub_unit] for sub_unit in OUTPUTS}
-    for name, _, sub_unit, step, _ in PARTS:
+    for name, _, sub_unit, step in PARTS:
         predicted[sub_unit] += sensitivity.shifts_mv[name] * deviation(groups[name], drawn, sensitivity.delvto) / step
     for sub_unit in OUTPUTS:
-        predicted[sub_unit] += sensitivity.input_per_mv * 1e3 * deviation(groups[f"{sub_unit}_input"], drawn, sensitivity.delvto)
+        predicted[sub_unit] += sensitivity.input_per_mv[sub_unit] * 1e3 * deviation(groups[f"{sub_unit}_input"], drawn, sensitivity.delvto)
+    for term in terms.values():
+        predicted[term.sub_unit] += term.mv
     return predicted
 
 
-def tail_difference_mv(groups, drawn, sensitivity):
-    """SA1's tail deviation less SA2's, the mean over each tail's devices."""
-    return 1e3 * (deviation(groups["sa1_tail"], drawn, sensitivity.delvto) - deviation(groups["sa2_tail"], drawn, sensitivity.delvto))
+def sample_part_shifts(sensitivity, differences):
+    """Each sub-unit's part share shift: its own curve over the tail difference, and the
+    latch common mode's slope, which SA2 takes with the opposite sign."""
+    tail = differences["tail"]
+    common = share_shift({name: slope for name, slope in sensitivity.share_slopes.items() if name != "tail"},
+                         {name: value for name, value in differences.items() if name != "tail"})
+    return tuple(slope * tail + curvature * tail**2 + sign * common
+                 for (slope, curvature), sign in ((sensitivity.part_curves[unit], MINUS_SIGN[unit]) for unit in ("sa1", "sa2")))
+
+
+def share_differences_mv(groups, drawn, sensitivity):
+    """SA1's mean deviation less SA2's, for each share step's group."""
+    return {name: 1e3 * (common_deviation(groups[f"sa1_{group}"], drawn, sensitivity.delvto)
+                         - common_deviation(groups[f"sa2_{group}"], drawn, sensitivity.delvto))
+            for name, group, _ in SHARE_STEPS}
 
 
 # MODEL BIAS POINT
@@ -1028,7 +1323,6 @@ def tail_difference_mv(groups, drawn, sensitivity):
 # sense lines split about the precharge level by vin. d1 and d2 carry SA1's and SA2's
 # differential output currents.
 
-GAIN_FREQUENCY = 1e6  # Hz, flat gain, below every pole
 CAPACITANCE_FREQUENCY = 1e8  # Hz
 NOISE_SWEEP = f"dec 10 {NOISE_FLOOR_HZ:g} 100g"
 HOLDERS = ("voutp", "voutn", "voutp2", "voutn2")
@@ -1070,16 +1364,14 @@ def bias_point(spice, settings, held):
     set_temperature(spice, settings["temp"])
     spice.command("option sparse")  # KLU gives wrong .noise results
 
-    # TRANSCONDUCTANCE SHARES, both tails on
+    # HELD OUTPUTS, both tails on
+    # A net name missing from the netlist gives a new, unconnected node rather than an error.
     set_configuration(spice, 0, 0, vdd)
     operating_point(spice)
     held_currents = [abs(spice.vector(f"i({source})")[0]) for source in HOLDERS]
     spice.command("destroy all")
-
-    # A net name missing from the netlist gives a new, unconnected node rather than an error.
     if min(held_currents) < 0.01 * max(held_currents):
         raise NgspiceError("a held output carries no current in SA1+SA2: " + ", ".join(f"{current:.3g} A" for current in held_currents))
-    gains = ac_point(spice, GAIN_FREQUENCY, ("v(d1)", "v(d2)"))
 
     # HELD CONFIGURATION
     _, q1, q0 = next(configuration for configuration in CONFIGURATIONS if configuration[0] == held)
@@ -1104,8 +1396,6 @@ def bias_point(spice, settings, held):
     spice.command("destroy all")
 
     return {
-        "gm1": abs(gains["v(d1)"]),
-        "gm2": abs(gains["v(d2)"]),
         "threshold": threshold,
         "capacitance": sum(sum(capacitances[source] for source in side) for side in sides) / len(sides),
         "current": sum(sum(currents[source] for source in side) for side in sides) / len(sides),
@@ -1114,16 +1404,14 @@ def bias_point(spice, settings, held):
     }
 
 
-def model_figures(trips_mv, held, bias, parts, share_shift):
-    w1, w2 = weights(bias["gm1"], bias["gm2"])
+def model_figures(trips_mv, own_mv, held, bias, sensitivity, carried, shift, part_shifts):
     time = integration_time(bias["capacitance"], bias["threshold"], bias["current"])
     noise_mv = input_noise_mv(bias["frequencies"], bias["spectrum"], noise_bandwidth(time))
+    (w1, m1), (w2, m2) = sensitivity.rest["sa1"], sensitivity.rest["sa2"]
     return {
-        "w1": w1,
-        "w2": w2,
         "integration_ps": time * 1e12,
         "noise_mv": noise_mv,
-        "model_error_mv": model_error_mv(trips_mv, w1, w2, parts.values(), share_shift),
+        "model_error_mv": model_error_mv({**trips_mv, **own_mv}, w1, w2, carried, shift, (m1, m2), part_shifts),
         "dv_fail_mv": dv_fail_mv(trips_mv[held], noise_mv),
     }
 
@@ -1141,21 +1429,37 @@ def run(settings):
         # is done, so that no circuit is selected twice. The mismatch draw of a deck
         # does not depend on what was loaded before it.
         load(spice, write_nominal_deck(settings), settings["temp"])
-        model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
+        nominal_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND, fast=True)
         texts = [deck_text(settings["SIGNOFF_NETLIST"]), *(deck_text(path) for path in settings["fixture"])]
-        groups, sensitivity = sensitivity_run(model_searcher, spice, texts)
+        groups, sensitivity = sensitivity_run(nominal_searcher, spice, texts)
+        model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
         load(spice, write_deck(settings), settings["temp"])
         searcher = Searcher(spice, settings["vdd"], unsettled)
         drawn = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
-        guesses = predicted_sub_units(groups, drawn, sensitivity)
+        terms = sample_terms(groups, drawn, sensitivity)
+        guesses = predicted_sub_units(groups, drawn, sensitivity, terms)
         trips_mv = {name: searcher.trip_mv(name, guesses[name], SUB_UNIT_SPREAD_MV) for name in ("sa1", "sa2")}
-        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, trips_mv)
-        tails_mv = tail_difference_mv(groups, drawn, sensitivity)
-        share_shift = sensitivity.share_slope * tails_mv
-        predicted = configurations(trips_mv["sa1"], trips_mv["sa2"], 0.5, 0.5, parts.values(), share_shift)
+
+        # SUB-UNITS FOR THE MODEL
+        pulldown = groups["reset_pulldown"]
+        for device, _ in pulldown:
+            set_delvto(spice, device, sensitivity.delvto[device.path])
+        own_mv = {name: model_searcher.trip_mv(name, trips_mv[name], GUIDED_SPREAD_MV) for name in ("sa1", "sa2")}
+        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, own_mv)
+        for device, _ in pulldown:
+            set_delvto(spice, device, drawn[device.path])
+        differences = share_differences_mv(groups, drawn, sensitivity)
+        try:
+            shift = share_shift(sensitivity.share_slopes, differences)
+            part_shifts = sample_part_shifts(sensitivity, differences)
+            carried = [*parts.values(), *terms.values()]
+            (w1, m1), (w2, m2) = sensitivity.rest["sa1"], sensitivity.rest["sa2"]
+            predicted = configurations(own_mv["sa1"], own_mv["sa2"], w1, w2, carried, shift, (m1, m2), part_shifts)
+        except ModelError as error:
+            raise BenchError(f"model: {error}") from None
         for name in ("plus", "minus"):
             trips_mv[name] = searcher.trip_mv(name, predicted[name], PREDICTED_SPREAD_MV)
 
@@ -1168,7 +1472,7 @@ def run(settings):
         bias = bias_point(spice, settings, names[code])
 
     try:
-        figures = model_figures(trips_mv, names[code], bias, parts, share_shift)
+        figures = model_figures(trips_mv, own_mv, names[code], bias, sensitivity, carried, shift, part_shifts)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     search_code, search_failed = pick([trips_mv[name] for name in names])
@@ -1187,18 +1491,33 @@ def run(settings):
     print(f"search_mv = {trips_mv[names[search_code]]:.3f}")
     print(f"trim_fail = {int(failed)}")
     print(f"unsettled_decisions = {unsettled.count}")
-    for name in ("w1", "w2", "integration_ps", "noise_mv", "model_error_mv", "dv_fail_mv"):
+    for name in ("integration_ps", "noise_mv", "model_error_mv", "dv_fail_mv"):
         print(f"{name} = {figures[name]:.4g}")
+    for sub_unit, trip in own_mv.items():
+        print(f"{sub_unit}_own_mv = {trip:.3f}")
+    for sub_unit, (plus, minus) in sensitivity.rest.items():
+        print(f"{sub_unit}_rest_plus = {plus:.4f}")
+        print(f"{sub_unit}_rest_minus = {minus:.4f}")
     for name, part in parts.items():
         print(f"{name}_mv = {part.mv:.3f}")
-        print(f"{name}_plus = {part.plus:.4f}")
-        print(f"{name}_minus = {part.minus:.4f}")
-    print(f"share_slope = {sensitivity.share_slope:.5g}")
-    print(f"tail_difference_mv = {tails_mv:.3f}")
-    print(f"share_shift = {share_shift:.4f}")
+        print(f"{name}_plus = {sensitivity.weights[name][0]:.4f}")
+        print(f"{name}_minus = {sensitivity.weights[name][1]:.4f}")
+    for name, term in terms.items():
+        print(f"{name}_mv = {term.mv:.3f}")
+        print(f"{name}_plus_mv = {term.plus_mv:.3f}")
+        print(f"{name}_minus_mv = {term.minus_mv:.3f}")
+    for name, slope in sensitivity.share_slopes.items():
+        print(f"{name}_share_slope = {slope:.5g}")
+        print(f"{name}_difference_mv = {differences[name]:.3f}")
+    for sub_unit, (slope, curvature) in sensitivity.part_curves.items():
+        print(f"{sub_unit}_part_share_slope = {slope:.5g}")
+        print(f"{sub_unit}_part_share_curvature = {curvature:.5g}")
+    print(f"share_shift = {shift:.4f}")
+    print(f"sa1_part_share_shift = {part_shifts[0]:.4f}")
+    print(f"sa2_part_share_shift = {part_shifts[1]:.4f}")
     print(f"model_unsettled_decisions = {model_unsettled.count}")
-    print(f"model_decisions = {model_searcher.decisions}")
-    print(f"decisions = {searcher.decisions + model_searcher.decisions + test_searcher.decisions}")
+    print(f"model_decisions = {nominal_searcher.decisions + model_searcher.decisions}")
+    print(f"decisions = {searcher.decisions + nominal_searcher.decisions + model_searcher.decisions + test_searcher.decisions}")
 
 
 def trip_shifts(after_zero, after_one):

@@ -199,6 +199,47 @@ def test_a_few_unsettled_decisions_pass_and_more_fail():
         unsettled.add(0.9, 1.8, "at the trip")
 
 
+# FAST DECISION
+
+class OutputsSpice:
+    """Answers a transient with fixed outp and outn, its last point a rounding short of the stop."""
+
+    def __init__(self, outp, outn):
+        self.outputs = {"outp": outp, "outn": outn}
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        if name == "time":
+            return [0.0, 1e-9, offset.FAST_STOP * (1 - 1e-9)]
+        return [0.9, 0.9, self.outputs[name]]
+
+
+@pytest.mark.parametrize("outp, outn, bit, unsettled", [(1.7, 0.1, 1, 0), (0.2, 1.6, 0, 0), (0.95, 0.9, 1, 1), (0.9, 0.95, 0, 1)])
+def test_fast_decision_reads_the_outputs(outp, outn, bit, unsettled):
+    spice = OutputsSpice(outp, outn)
+    count = offset.Unsettled(limit=math.inf)
+    assert offset.fast_decision(spice, 1e-3, 0, 1, 1.8, count) == bit
+    assert count.count == unsettled
+    assert f"tran {offset.TRAN_STEP:g} {offset.FAST_STOP:g}" in spice.commands
+    assert spice.commands[-1] == "destroy all"
+
+
+def test_sensitivity_run_reads_the_outputs(tmp_path):
+    # outputs turned over against data out put every trip without mismatch at the window's edge
+    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
+    old = "boutp outp 0 v = v(decide)\nboutn outn 0 v = {vdd} - v(decide)"
+    assert old in signals
+    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, "boutp outp 0 v = {vdd} - v(decide)\nboutn outn 0 v = v(decide)"))
+    fixture = tmp_path / "comparator.sp"
+    fixture.write_text(STAND_IN.read_text())
+    result = run_bench(signoff_environment(tmp_path, fixture))
+    assert result.returncode != 0
+    assert "without mismatch is outside" in result.stderr
+
+
 # WHOLE BENCH
 
 def header_text(vdd, temp, seed=None):
@@ -281,8 +322,8 @@ def test_model_on_stand_in(tmp_path):
     assert result.returncode == 0, result.stderr
 
     values = results(result.stdout)
-    assert values["w1"] == pytest.approx(0.75, rel=1e-3)
-    assert values["w2"] == pytest.approx(0.25, rel=1e-3)
+    assert values["sa1_rest_plus"] == pytest.approx(0.75, abs=0.02)
+    assert values["sa2_rest_plus"] == pytest.approx(0.25, abs=0.02)
     assert values["integration_ps"] == pytest.approx(27.78, rel=1e-3)
 
     kt = 1.380649e-23 * 300.15
@@ -290,10 +331,12 @@ def test_model_on_stand_in(tmp_path):
     assert values["noise_mv"] == pytest.approx(noise_mv, rel=0.01)
     assert values["dv_fail_mv"] == pytest.approx(abs(values["sa1_mv"]) + 6 * noise_mv, rel=0.01)
 
-    plus = 0.75 * values["sa1_mv"] + 0.25 * values["sa2_mv"]
-    minus = 0.75 * values["sa1_mv"] - 0.25 * values["sa2_mv"]
+    # without mismatch every part, term and share shift is zero, and SA2 sits at the window's edge
+    plus = values["sa1_rest_plus"] * values["sa1_mv"] + values["sa2_rest_plus"] * values["sa2_mv"]
+    minus = values["sa1_rest_minus"] * values["sa1_mv"] + values["sa2_rest_minus"] * values["sa2_mv"]
     error = max(abs(plus - values["plus_mv"]), abs(minus - values["minus_mv"]))
     assert values["model_error_mv"] == pytest.approx(error, abs=0.01)
+    assert values["sa2_own_mv"] == values["sa2_mv"] == 128.0
 
     log = (tmp_path / "offset.log").read_text()
     assert "> option sparse" in log
@@ -320,14 +363,29 @@ def test_model_fails_without_the_threshold_probe(tmp_path):
     assert "vtp" in result.stderr
 
 
-SOURCES = "".join(f"v{name} {name} 0 0\n" for name in ("q0", "q0b", "q1", "q1b", "tbl", "tblb"))
+# Data out is read only at the corner, so the stand-in's sensitivity run still passes.
+DOUT = "bdout dout 0 v = v(decide)\nrload dout 0 100k\n"
+
+
+@pytest.mark.parametrize("dout, message", [
+    ("bdout dout 0 v = {nosuch}\n", "nosuch"),
+    ("", "dout missing"),
+    ("vdout dout 0 {vdd/2}\n", "unsettled"),
+])
+def test_bench_fails_on_bad_data_out(tmp_path, dout, message):
+    text = STAND_IN.read_text()
+    assert DOUT in text
+    path = tmp_path / "fixture.sp"
+    path.write_text(text.replace(DOUT, dout))
+    (tmp_path / "offset_signals.sp").write_text((ROOT / "tests" / "cases" / "offset_signals.sp").read_text())
+    result = run_bench(signoff_environment(tmp_path, path))
+    assert result.returncode != 0
+    assert message in result.stderr.lower()
 
 
 @pytest.mark.parametrize("fixture, message", [
-    (SOURCES + "bdout dout 0 v = {nosuch}\n", "nosuch"),
-    (SOURCES + "vout out 0 0\n", "dout missing"),
-    (SOURCES + "vdout dout 0 {vdd/2}\n", "unsettled"),
     ("vout out 0 0\n", "no such device"),
+    ("".join(f"v{name} {name} 0 0\n" for name in ("q0", "q0b", "q1", "q1b", "tbl", "tblb")), "outp missing"),
 ])
 def test_bench_fails_on_bad_deck(tmp_path, fixture, message):
     path = tmp_path / "fixture.sp"
@@ -400,12 +458,26 @@ X14 xsa1_tail en xsa1_tail_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X15 xsa2_xp inp2 xsa2_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
 X16 xsa2_xn inn2 xsa2_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
 X17 xsa2_tail_s en xsa2_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X18 vdd rst_b xsa1_xp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X19 xsa1_xn rst_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X20 vdd rst_b xsa2_xp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X21 xsa2_xn rst_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X22 rst_b se vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X23 rst_b se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X24 sbl straight_b inp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X25 sbl cross_b inn2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X26 inp2 cross_b sblb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X27 outp2 straight_b outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X28 outn straight_b outn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X29 outp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X30 vdd en outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X31 outp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 C1 outp vss 1f
 .ends
 """
 
 HIERARCHY = """
-.subckt half en inp inn outp outn vdd vss
+.subckt half en rst_b inp inn outp outn vdd vss
 XM1 tail en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 XM2 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2
 XM3 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2
@@ -413,22 +485,37 @@ XM4 outn outp xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0
 + nf=2
 XM5 outp outn xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=2
 XM6 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+XM7 vdd rst_b xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XM8 vdd rst_b xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XM9 outp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XM10 outn en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 .ends
-.subckt swap straight straight_b cross a b ya yb vdd vss
+.subckt swap straight straight_b cross cross_b a b ya yb vdd vss
 XM1 a straight ya vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
 XM2 a straight_b ya vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 XM3 b straight yb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
+XM4 b straight_b yb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 XM5 a cross yb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
+XM6 a cross_b yb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
+XM8 b cross_b ya vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 .ends
 .subckt sense_amp sbl sblb outp outn vdd vss
-xsa1 en sbl sblb outp outn vdd vss half
-xsa2 en inp2 inn2 outp2 outn2 vdd vss half
-xswin straight straight_b cross sbl sblb inp2 inn2 vdd vss swap
-xswout straight straight_b cross outp2 outn2 outp outn vdd vss swap
+xsa1 en rst_b sbl sblb outp outn vdd vss half
+xsa2 en rst_b inp2 inn2 outp2 outn2 vdd vss half
+xswin straight straight_b cross cross_b sbl sblb inp2 inn2 vdd vss swap
+xswout straight straight_b cross cross_b outp2 outn2 outp outn vdd vss swap
+XPD rst_b se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 """
 
 AMPLIFIER_LINE = "xsa sbl sblb outp outn vdd 0 sense_amp\n"
+
+# the test gate's PMOS, in the fixture
+TESTER = """xtg1 tbl tg_b sbl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xtg2 sblb tg_b tblb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xtg3 tbl tg sbl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2
+"""
 
 
 def found(groups):
@@ -436,23 +523,34 @@ def found(groups):
 
 
 def test_carried_devices_of_a_flat_extraction():
-    groups = found(offset.carried_devices([FLAT, AMPLIFIER_LINE]))
+    groups = found(offset.carried_devices([FLAT, AMPLIFIER_LINE, TESTER]))
     assert groups["sa1_latch"] == [("xsa.x1", 1), ("xsa.x2", -1)]
     assert groups["sa2_latch"] == [("xsa.x3", 1), ("xsa.x4", -1)]
-    assert groups["sa2_switch"] == [("xsa.x7", 1), ("xsa.x8", -1), ("xsa.x9", 1)]
+    assert groups["sa1_reset"] == [("xsa.x18", 1), ("xsa.x19", -1)]
+    assert groups["sa2_reset"] == [("xsa.x20", 1), ("xsa.x21", -1)]
+    assert groups["reset_pulldown"] == [("xsa.x22", 1)]
     assert groups["sa1_input"] == [("xsa.x12", 1), ("xsa.x13", -1)]
     assert groups["sa1_tail"] == [("xsa.x14", 1)]
     assert groups["sa2_input"] == [("xsa.x15", 1), ("xsa.x16", -1)]
     assert groups["sa2_tail"] == [("xsa.x17", 1)]
+    assert groups["input_switch_pfet_straight"] == [("xsa.x24", 1), ("xsa.x8", -1)]
+    assert groups["input_switch_pfet_crossed"] == [("xsa.x25", 1), ("xsa.x26", -1)]
+    assert groups["output_switch_pfet_straight"] == [("xsa.x27", 1), ("xsa.x28", -1)]
+    assert groups["shared_reset"] == [("xsa.x29", 1), ("xsa.x30", -1)]
+    assert groups["tester_pfet"] == [("xtg1", 1), ("xtg2", -1)]
 
 
 def test_carried_devices_of_a_hierarchy():
-    groups = found(offset.carried_devices([HIERARCHY, AMPLIFIER_LINE]))
+    groups = found(offset.carried_devices([HIERARCHY, AMPLIFIER_LINE, TESTER]))
     assert groups["sa1_latch"] == [("xsa.xsa1.xm4", 1), ("xsa.xsa1.xm5", -1)]
     assert groups["sa2_latch"] == [("xsa.xsa2.xm4", 1), ("xsa.xsa2.xm5", -1)]
-    assert groups["sa2_switch"] == [("xsa.xswin.xm1", 1), ("xsa.xswin.xm2", 1), ("xsa.xswin.xm3", -1),
-                                    ("xsa.xswout.xm1", 1), ("xsa.xswout.xm2", 1), ("xsa.xswout.xm3", -1)]
+    assert groups["sa2_reset"] == [("xsa.xsa2.xm7", 1), ("xsa.xsa2.xm8", -1)]
+    assert groups["reset_pulldown"] == [("xsa.xpd", 1)]
     assert groups["sa2_tail"] == [("xsa.xsa2.xm1", 1)]
+    assert groups["input_switch_pfet_straight"] == [("xsa.xswin.xm2", 1), ("xsa.xswin.xm4", -1)]
+    assert groups["input_switch_pfet_crossed"] == [("xsa.xswin.xm6", 1), ("xsa.xswin.xm8", -1)]
+    assert groups["output_switch_pfet_straight"] == [("xsa.xswout.xm2", 1), ("xsa.xswout.xm4", -1)]
+    assert groups["shared_reset"] == [("xsa.xsa1.xm10", -1), ("xsa.xsa1.xm9", 1)]
 
 
 def test_delvto_parameter_path():
@@ -463,22 +561,36 @@ def test_delvto_parameter_path():
 @pytest.mark.parametrize("text, message", [
     (FLAT.replace("X4 outp2 outn2", "X4 outp2 outp2"), "sa2_latch"),
     (FLAT.replace("X2 xsa1_xn outn outp", "X2 xsa1_xn outn vss"), "sa1_latch"),
-    (FLAT.replace("X7 sbl straight inp2", "X7 sbl straight inn2").replace("X9 outp2", "X9 outn2"), "sa2_switch"),
     (FLAT.replace("X17 xsa2_tail_s en xsa2_tail", "X17 xsa2_tail_s en vss"), "tail"),
     (FLAT.replace("X13 xsa1_tail sblb xsa1_xn", "X13 xsa1_tail2 sblb xsa1_xn"), "input pair"),
+    (FLAT.replace("X21 xsa2_xn rst_b vdd", "X21 xsa2_xn rst_b vss"), "sa2_reset"),
+    (FLAT.replace("X21 xsa2_xn rst_b vdd", "X21 xsa2_xn rst vdd"), "gate nets"),
+    (FLAT.replace("X22 rst_b se vss", "X22 rst_b se vdd"), "pulls rst_b"),
+    (FLAT.replace("X24 sbl straight_b inp2", "X24 sbl straight_b inn2"), "input_switch_pfet_straight"),
+    (FLAT.replace("X26 inp2 cross_b sblb", "X26 inp2 cross_b sbl"), "input_switch_pfet_crossed"),
+    (FLAT.replace("X28 outn straight_b outn2 vdd sky130_fd_pr__pfet_01v8", "X28 outn straight outn2 vss sky130_fd_pr__nfet_01v8"),
+     "output_switch_pfet_straight"),
+    (FLAT.replace("X30 vdd en outn", "X30 vdd en outn2"), "shared_reset"),
     (FLAT.replace("sky130_fd_pr__nfet_01v8 w=0.64", "sky130_fd_pr__nfet_01v8_lvt w=0.64"), "neither"),
     (FLAT.replace(".ends", ""), "not closed"),
 ])
 def test_missing_carried_device_raises(text, message):
     with pytest.raises(offset.BenchError, match=message):
-        offset.carried_devices([text, AMPLIFIER_LINE])
+        offset.carried_devices([text, AMPLIFIER_LINE, TESTER])
+
+
+def test_tester_devices_must_be_there():
+    with pytest.raises(offset.BenchError, match="tester_pfet"):
+        offset.carried_devices([FLAT, AMPLIFIER_LINE, TESTER.replace("xtg2 sblb tg_b tblb", "xtg2 sblb tg_b tbl")])
+    with pytest.raises(offset.BenchError, match="tester_pfet"):
+        offset.carried_devices([FLAT, AMPLIFIER_LINE])
 
 
 def test_amplifier_instance_must_be_there():
     with pytest.raises(offset.BenchError, match="xsa"):
-        offset.carried_devices([FLAT, "xamp sbl sblb outp outn vdd 0 sense_amp\n"])
+        offset.carried_devices([FLAT, "xamp sbl sblb outp outn vdd 0 sense_amp\n", TESTER])
     with pytest.raises(offset.BenchError, match="connections"):
-        offset.carried_devices([FLAT, "xsa sbl sblb outp outn 0 sense_amp\n"])
+        offset.carried_devices([FLAT, "xsa sbl sblb outp outn 0 sense_amp\n", TESTER])
 
 
 def test_deck_text_reads_includes(tmp_path):
@@ -540,9 +652,10 @@ def test_unsettled_decision_far_from_the_trip_fails(monkeypatch):
 
 
 # CARRIED PARTS ON THE STAND-IN
-# The stand-in's trips follow the model with part weights 0.44 and 0.45 for SA1's latch,
-# 0.38 and -0.39 for SA2's, 0.05 and 0 for the switches, at shares of 0.75 and 0.25 that
-# move by the tails' difference: 1 per V of follower voltage, so about -0.001 per mV.
+# The stand-in's trips follow the model with rest weights 0.75 and 0.25, part weights
+# 0.44 and 0.45 for SA1's latch and 0.38 and -0.39 for SA2's latch and inner resets,
+# 0.05 for its input switches in SA1+SA2, at shares that move by the tails'
+# difference: 1 per V of follower voltage, so about -0.001 per mV.
 
 def parts_environment(folder, seed, fixture=PARTS):
     environment = signoff_environment(folder, fixture)
@@ -555,16 +668,19 @@ def test_carried_parts_on_stand_in(tmp_path):
     assert result.returncode == 0, result.stderr
     values = results(result.stdout)
 
-    for name, expected in (("sa1_latch_plus", 0.44), ("sa1_latch_minus", 0.45),
-                           ("sa2_latch_plus", 0.38), ("sa2_latch_minus", -0.39)):
-        assert values[name] == pytest.approx(expected, abs=0.02), name
-    assert values["sa2_switch_plus"] == pytest.approx(0.05, abs=0.04)
-    assert values["sa2_switch_minus"] == pytest.approx(0.0, abs=0.04)
-    assert values["share_slope"] == pytest.approx(-0.001, rel=0.05)
+    for name, expected in (("sa1_rest_plus", 0.75), ("sa1_rest_minus", 0.75), ("sa2_rest_plus", 0.25), ("sa2_rest_minus", -0.25),
+                           ("sa1_latch_plus", 0.44), ("sa1_latch_minus", 0.45),
+                           ("sa2_latch_plus", 0.38), ("sa2_latch_minus", -0.39),
+                           ("sa2_reset_plus", 0.38), ("sa2_reset_minus", -0.39)):
+        assert values[name] == pytest.approx(expected, abs=0.03), name
+    assert values["tail_share_slope"] == pytest.approx(-0.001, rel=0.05)
+    assert values["latch_common_share_slope"] == pytest.approx(0.0, abs=1e-4)
+    assert values["sa1_part_share_slope"] == pytest.approx(-0.001, abs=4e-4)
+    assert values["sa2_part_share_slope"] == pytest.approx(0.001, abs=4e-4)
 
     # the parts are large and the shares moved, which the shares alone would miss
     assert min(abs(values[f"{name}_mv"]) for name in ("sa1_latch", "sa2_latch")) > 2.0
-    assert abs(values["share_shift"]) > 0.005
+    assert abs(values["share_shift"]) > 0.002
     assert values["model_error_mv"] < 0.3
     plain = max(abs(0.75 * values["sa1_mv"] + 0.25 * values["sa2_mv"] - values["plus_mv"]),
                 abs(0.75 * values["sa1_mv"] - 0.25 * values["sa2_mv"] - values["minus_mv"]))
@@ -574,12 +690,30 @@ def test_carried_parts_on_stand_in(tmp_path):
     assert deck.index("header.sp") < deck.index("MC_MM_SWITCH=0") < deck.index("netlist.sp")
 
 
+def test_switch_term_on_stand_in(tmp_path):
+    # In SA1+SA2 the switch part counts 0.05 of its part in SA2 alone, and in SA1-SA2 nothing.
+    # The stand-in's other term groups stay off.
+    result = run_bench(parts_environment(tmp_path, 5))
+    assert result.returncode == 0, result.stderr
+    values = results(result.stdout)
+    term = "input_switch_pfet_straight_sa2"
+    assert abs(values[f"{term}_mv"]) > 0.01
+    assert values[f"{term}_plus_mv"] == pytest.approx(0.05 * values[f"{term}_mv"], abs=0.02 * abs(values[f"{term}_mv"]))
+    assert values[f"{term}_minus_mv"] == 0.0
+    for group in ("tester_pfet_sa1", "tester_pfet_sa2", "shared_reset_sa1", "input_switch_pfet_crossed_sa2", "output_switch_pfet_straight_sa2"):
+        assert abs(values[f"{group}_mv"]) + abs(values[f"{group}_plus_mv"]) + abs(values[f"{group}_minus_mv"]) < 0.01, group
+
+
 def test_parts_are_zero_without_mismatch(tmp_path):
     result = run_bench(parts_environment(tmp_path, None))
     assert result.returncode == 0, result.stderr
     values = results(result.stdout)
-    for name in ("sa1_latch_mv", "sa2_latch_mv", "sa2_switch_mv", "tail_difference_mv", "share_shift"):
-        assert values[name] == 0.0
+    names = [name for name in values if name.endswith(("_mv", "_difference_mv", "share_shift"))
+             and not name.startswith(("plus", "minus", "sa1_mv", "sa2_mv", "sa1_own", "sa2_own", "best", "search", "dv_fail", "noise", "model"))]
+    assert "sa2_reset_mv" in names and "tester_pfet_sa1_plus_mv" in names and "tail_difference_mv" in names
+    for name in names + ["sa1_part_share_shift", "sa2_part_share_shift"]:
+        assert values[name] == 0.0, name
+    assert values["sa1_own_mv"] == values["sa1_mv"]
 
 
 def test_removed_parts_are_put_back(tmp_path):
@@ -594,6 +728,8 @@ def test_removed_parts_are_put_back(tmp_path):
     assert first and all(last[parameter] != first[parameter] for parameter in first)
     reads = re.findall(r"^> let delvto_now = (@m\S+)$", log.split("> load")[2], re.MULTILINE)
     assert set(first) <= set(reads)
+    # the reset pull-down is set back for the model's own trips, and its draw put back after
+    assert "@m.xsa.xm21.msky130_fd_pr__nfet_01v8[delvto]" in first
 
 
 def amplifier_without(folder, old, new):
@@ -607,6 +743,7 @@ def amplifier_without(folder, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("XM4 xsa2_xn outn2 outp2", "XM4 xsa2_xn outp2 outn2", "sa2_latch"),
     ("XM12 xsa2_feed en xsa2_t", "XM12 vdd en xsa2_t", "tail"),
+    ("XM21 rst_b vss vss", "XM21 rst_b vss vdd", "pulls rst_b"),
 ])
 def test_bench_fails_without_a_carried_device(tmp_path, old, new, message):
     environment = parts_environment(tmp_path, 3)
@@ -647,7 +784,9 @@ def test_bench_fails_when_a_step_cannot_be_read(tmp_path, old, new, message):
     if message is None:
         # a share slope of zero is a reading, and the model then misses by the shares' move
         assert result.returncode == 0, result.stderr
-        assert results(result.stdout)["share_slope"] == 0.0
+        values = results(result.stdout)
+        assert values["tail_share_slope"] == 0.0
+        assert values["sa1_part_share_slope"] == values["sa2_part_share_slope"] == 0.0
         return
     assert result.returncode != 0
     assert message in result.stderr

@@ -1,5 +1,6 @@
 * Stand-in amplifier for the offset bench: each device the bench finds and steps is a
-* source follower on a 10 uA sink, so that its source follows its delvto, and none decides
+* source follower on a 10 uA sink, a current into a held node or a current into a
+* follower, so that a signal follows its delvto, and none decides
 
 .subckt sense_amp outp outn vdd vss
 
@@ -10,11 +11,12 @@ voutp2 outp2 vss 1.2
 voutn2 outn2 vss 1.2
 vsbl sbl vss 1.8
 vsblb sblb vss 1.8
-vstraight straight vss 1.8
-vcross cross vss 0
+vstraight_b straight_b vss 0
 ven en vss 1.2
 vfeed1 xsa1_feed vss 1.8
 vfeed2 xsa2_feed vss 1.8
+vrst rst_b vss 1.2
+voff off vss 1.8
 
 * LATCH NMOS
 * drain and source either way round, as in the extraction
@@ -27,10 +29,20 @@ i2 xsa1_xn vss 10u
 i3 xsa2_xp vss 10u
 i4 xsa2_xn vss 10u
 
+* INNER RESETS
+* SA2's feed a fraction of a uA from the supply into its inner nodes, which moves the
+* followers on them. SA1's are long and narrow, so that theirs is negligible. The
+* device below their gate holds nothing, because the gate is held.
+XM17 xsa2_xp rst_b vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42
+XM18 vdd rst_b xsa2_xn vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42
+XM19 xsa1_xp rst_b vdd vdd sky130_fd_pr__pfet_01v8 l=50 w=0.42
+XM20 xsa1_xn rst_b vdd vdd sky130_fd_pr__pfet_01v8 l=50 w=0.42
+XM21 rst_b vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+
 * STRAIGHT INPUT SWITCHES
 * Their currents into held nodes, so that SA2's input pair does not follow them
-XM5 sbl straight inp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
-XM6 inn2 straight sblb vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+XM5 inp2 straight_b sbl vdd sky130_fd_pr__pfet_01v8 l=4 w=1
+XM6 sblb straight_b inn2 vdd sky130_fd_pr__pfet_01v8 l=4 w=1
 vinp2 inp2 vss 1.0
 vinn2 inn2 vss 1.0
 
@@ -50,14 +62,24 @@ i10 xsa2_dp vss 10u
 i11 xsa2_dn vss 10u
 i12 xsa2_t vss 10u
 
+* DEVICES THAT STAY OFF
+* crossed input switches, straight output switches and the output resets, each
+* found by the bench and stepped, with its gate at the supply
+XM22 sbl off inn2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XM23 inp2 off sblb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XM24 outp off outp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XM25 outn2 off outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XM26 outp off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XM27 vdd off outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+
 * DEVICES THE BENCH LEAVES
-* latch PMOS, a crossed switch (off), a device from an output to a rail and the
-* inverter of straight
+* latch PMOS, a crossed NMOS switch (off), a device from an output to a rail and
+* the inverter of straight_b
 XM13 outn outp xsa1_hdr vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
-XM14 sbl cross inn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+XM14 sbl vss inn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
 XM15 outp outn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
-XM16 straight_b straight vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+XM16 straight straight_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
 r13 xsa1_hdr vdd 10meg
-r14 straight_b vdd 10meg
+r14 straight vdd 10meg
 
 .ends

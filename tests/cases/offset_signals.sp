@@ -1,14 +1,28 @@
-* The stand-in amplifier's parts as voltages, for the stand-in read paths
+* The stand-in amplifier's parts as voltages, for the stand-in read paths. The
+* including deck gives the decision as v(decide).
 
 xsa aoutp aoutn vdd 0 sense_amp
 vsupply vdd 0 {vdd}
 
 * PARTS, V
 * Each is half the difference of its followers, and the switches' a current
-* difference over 100 ohm.
+* difference over 1 kohm.
 bl1 l1 0 v = 0.5 * (v(xsa.xsa1_xp) - v(xsa.xsa1_xn))
 bl2 l2 0 v = 0.5 * (v(xsa.xsa2_xp) - v(xsa.xsa2_xn))
-bs s 0 v = 100 * (i(v.xsa.vinp2) - i(v.xsa.vinn2))
+bs s 0 v = 1000 * (i(v.xsa.vinp2) - i(v.xsa.vinn2))
 bi1 i1 0 v = 0.5 * (v(xsa.xsa1_dp) - v(xsa.xsa1_dn))
 bi2 i2 0 v = 0.5 * (v(xsa.xsa2_dp) - v(xsa.xsa2_dn))
 bd d 0 v = v(xsa.xsa1_t) - v(xsa.xsa2_t)
+
+* TESTER SIDE
+* The test gate's PMOS join the sense lines to the tester lines and stay off.
+vsbl sbl 0 {vdd}
+vsblb sblb 0 {vdd}
+vtgb tg_b 0 {vdd}
+xtgp tbl tg_b sbl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+xtgn sblb tg_b tblb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+
+* OUTPUTS
+* The sensitivity run reads the decision from outp and outn.
+boutp outp 0 v = v(decide)
+boutn outn 0 v = {vdd} - v(decide)
