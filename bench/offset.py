@@ -21,6 +21,7 @@ from model.readpath import (  # noqa: E402
     Term,
     configurations,
     dv_fail_mv,
+    imbalance_term,
     input_noise_mv,
     integration_time,
     model_error_mv,
@@ -181,8 +182,18 @@ TERM_GROUPS = {
 # so a device on them moves both alike, and SA1-SA2 takes the shift of SA1+SA2.
 SAME_IN_BOTH = ("tester_pfet", "shared_reset")
 
+# The output switch's crossed NMOS act in SA1-SA2 alone, and their shift there
+# changes sign with the sub-units' imbalance (at sf_cold, -0.25 mV for 120 mV on one
+# device without imbalance and +0.44 mV at 18 mV). One seed carried 3 mV of it at
+# sf_cold. They are stepped without imbalance and at SA1's input step, and the
+# sample takes the shift on the line through the two at its own imbalance.
+CROSSED_NFET = "output_switch_nfet_crossed"
+CROSSED_NFET_STEP = 100e-3  # V
+
 # name, groups stepped together, delvto step on each device (V), guessed shift per mV
-# of step of each configuration searched
+# of step of each configuration searched. Later guesses of a step are scaled by how
+# far the first one missed, because each step's shifts follow one another from
+# corner to corner.
 TERM_STEPS = (
     ("tester_pfet", ("tester_pfet",), 45e-3, {"sa1": -0.083, "sa2": -0.067, "plus": -0.063}),
     ("shared_reset", ("shared_reset",), 60e-3, {"sa1": -0.033, "sa2": -0.021, "plus": -0.014}),
@@ -934,11 +945,11 @@ def carried_devices(texts):
         groups[f"{sub_unit}_input"] = pair
         groups[f"{sub_unit}_tail"] = tails
 
-    for name in TERM_GROUPS:
+    for name in (*TERM_GROUPS, CROSSED_NFET):
         groups[name] = []
     for device in devices:
         name = term_group(device)
-        if name in TERM_GROUPS:
+        if name in groups:
             groups[name].append((device, term_side(device, name)))
     for device in sense_line_devices(texts):
         if device.model == KIT_DEVICES[1] and path_side(device, TESTER_PATHS):
@@ -1085,6 +1096,7 @@ class Sensitivity:
     share_slopes: dict  # share step name, SA1's share shift per mV of difference
     part_curves: dict  # sub-unit, slope and curvature of its part share over the tail difference
     term_shifts: dict  # term step name, shifts of the configurations searched
+    crossed: dict  # the crossed NMOS step's shifts of SA1-SA2, balanced and imposed, and the imposed imbalance
 
 
 def set_step(spice, members, delvto, step):
@@ -1141,6 +1153,11 @@ def sensitivity_run(searcher, spice, texts):
         input_per_mv[sub_unit] = shift / (INPUT_STEP * 1e3)
         if sub_unit == "sa1":
             share_slopes = share_steps(searcher, spice, groups, delvto, trips_mv, alone, plus)
+            set_step(spice, groups[CROSSED_NFET], delvto, CROSSED_NFET_STEP)
+            moved = searcher.trip_mv("minus", minus, GUIDED_SPREAD_MV, FINE_STEPS)
+            set_step(spice, groups[CROSSED_NFET], delvto, 0.0)
+            check_window(CROSSED_NFET, (moved,))
+            crossed = {"imposed": moved - minus, "imbalance": alone + trips_mv["sa2"]}
             per_mv = input_per_mv["sa1"] / 2
             plus_weight, minus_weight = 1 - rest["sa1"][0], 1 - rest["sa1"][1]
         set_step(spice, groups[f"{sub_unit}_input"], delvto, 0.0)
@@ -1200,18 +1217,26 @@ def sensitivity_run(searcher, spice, texts):
     for name, members, step, guesses in TERM_STEPS:
         for group in members:
             set_step(spice, groups[group], delvto, step)
-        found = {}
+        found, scale = {}, 1.0
         for configuration, per_mv in guesses.items():
             grid = STEPS if configuration in OUTPUTS else FINE_STEPS
-            found[configuration] = searcher.trip_mv(configuration, trips_mv[configuration] + per_mv * step * 1e3, TERM_SPREAD_MV, grid)
+            guess = scale * per_mv * step * 1e3
+            found[configuration] = searcher.trip_mv(configuration, trips_mv[configuration] + guess, TERM_SPREAD_MV, grid)
+            if len(found) == 1 and guess:
+                scale = min(max((found[configuration] - trips_mv[configuration]) / guess, -3.0), 3.0)
         for group in members:
             set_step(spice, groups[group], delvto, 0.0)
         check_window(name, found.values())
         term_shifts[name] = {configuration: trip - trips_mv[configuration] for configuration, trip in found.items()}
         if set(members) & set(SAME_IN_BOTH):
             term_shifts[name]["minus"] = term_shifts[name]["plus"]
+    set_step(spice, groups[CROSSED_NFET], delvto, CROSSED_NFET_STEP)
+    balanced = searcher.trip_mv("minus", trips_mv["minus"], GUIDED_SPREAD_MV, FINE_STEPS)
+    set_step(spice, groups[CROSSED_NFET], delvto, 0.0)
+    check_window(CROSSED_NFET, (balanced,))
+    crossed["balanced"] = balanced - trips_mv["minus"]
 
-    return groups, Sensitivity(trips_mv, delvto, rest, input_per_mv, shifts_mv, weights, share_slopes, curves, term_shifts)
+    return groups, Sensitivity(trips_mv, delvto, rest, input_per_mv, shifts_mv, weights, share_slopes, curves, term_shifts, crossed)
 
 
 def share_steps(searcher, spice, groups, delvto, trips_mv, imposed, reference):
@@ -1273,7 +1298,8 @@ def sample_parts(searcher, spice, groups, drawn, sensitivity, trips_mv):
 
 def sample_terms(groups, drawn, sensitivity):
     """Each term group's terms for the sample's own deviation. A group held by both
-    sub-units carries its combined shifts in SA1's term."""
+    sub-units carries its combined shifts in SA1's term, and the crossed switches,
+    held by neither, in SA2's."""
     terms = {}
     for name, members, step, _ in TERM_STEPS:
         shifts = sensitivity.term_shifts[name]
@@ -1299,6 +1325,13 @@ def predicted_sub_units(groups, drawn, sensitivity, terms):
     for term in terms.values():
         predicted[term.sub_unit] += term.mv
     return predicted
+
+
+def crossed_term(groups, drawn, sensitivity, own_mv):
+    """The crossed NMOS term at the sample's own imbalance in SA1-SA2, where SA2's offset turns sign."""
+    crossed = sensitivity.crossed
+    return imbalance_term("sa2", crossed["balanced"], crossed["imposed"], crossed["imbalance"], own_mv["sa1"] + own_mv["sa2"],
+                          1e3 * deviation(groups[CROSSED_NFET], drawn, sensitivity.delvto), 1e3 * CROSSED_NFET_STEP)
 
 
 def sample_part_shifts(sensitivity, differences):
@@ -1453,6 +1486,7 @@ def run(settings):
             set_delvto(spice, device, drawn[device.path])
         differences = share_differences_mv(groups, drawn, sensitivity)
         try:
+            terms[f"{CROSSED_NFET}_sa2"] = crossed_term(groups, drawn, sensitivity, own_mv)
             shift = share_shift(sensitivity.share_slopes, differences)
             part_shifts = sample_part_shifts(sensitivity, differences)
             carried = [*parts.values(), *terms.values()]
@@ -1506,6 +1540,9 @@ def run(settings):
         print(f"{name}_mv = {term.mv:.3f}")
         print(f"{name}_plus_mv = {term.plus_mv:.3f}")
         print(f"{name}_minus_mv = {term.minus_mv:.3f}")
+    print(f"crossed_nfet_balanced_mv = {sensitivity.crossed['balanced']:.3f}")
+    print(f"crossed_nfet_imposed_mv = {sensitivity.crossed['imposed']:.3f}")
+    print(f"crossed_nfet_imbalance_mv = {sensitivity.crossed['imbalance']:.3f}")
     for name, slope in sensitivity.share_slopes.items():
         print(f"{name}_share_slope = {slope:.5g}")
         print(f"{name}_difference_mv = {differences[name]:.3f}")

@@ -32,6 +32,7 @@ def offset_value(name, value):
 
 SUB_UNITS = ("sa1", "sa2")
 LEAST_STEP_SHIFT_MV = 1.0  # a smaller shift of the sub-unit alone gives no usable weight
+LEAST_IMBALANCE_MV = 5.0  # a smaller imposed imbalance gives no usable slope
 
 
 @dataclass(frozen=True)
@@ -80,6 +81,22 @@ def step_term(sub_unit, shifts_mv, deviation_mv, step_mv):
     return Term(sub_unit, alone * scale, plus * scale, minus * scale)
 
 
+def imbalance_term(sub_unit, balanced_mv, imposed_mv, imposed_imbalance_mv, imbalance_mv, deviation_mv, step_mv):
+    """A term in SA1-SA2 alone whose shift over a step moves with the sub-units' imbalance.
+
+    balanced_mv and imposed_mv are the step's shifts of SA1-SA2 without imbalance and
+    at imposed_imbalance_mv, and the sample's own shift is taken on the line through
+    them at its own imbalance, either sign alike."""
+    balanced = offset_value("balanced shift", balanced_mv)
+    imposed = offset_value("imposed shift", imposed_mv)
+    reference = offset_value("imposed imbalance", imposed_imbalance_mv)
+    imbalance = offset_value("imbalance", imbalance_mv)
+    if abs(reference) < LEAST_IMBALANCE_MV:
+        raise ModelError(f"the imposed imbalance of {reference:.3f} mV is less than {LEAST_IMBALANCE_MV:g} mV")
+    shift = balanced + (imposed - balanced) * abs(imbalance) / abs(reference)
+    return step_term(sub_unit, (0.0, 0.0, shift), deviation_mv, step_mv)
+
+
 def checked_part(part):
     if part is None:
         raise ModelError("a carried part is missing")
@@ -104,9 +121,6 @@ def checked_part(part):
 # sub-unit's own trip. It shows only where the sub-units' offsets differ. The terms
 # follow the rests' share, and the parts follow shares of their own, which move
 # more steeply with the tails and bend with their difference.
-
-LEAST_IMBALANCE_MV = 5.0  # a smaller imposed imbalance gives no usable share slope
-
 
 def share_slope(plus_shift_mv, imbalance_mv, difference_mv):
     """SA1's share shift per mV of difference, from one step at an imposed imbalance."""

@@ -12,6 +12,7 @@ from model.readpath import (
     Term,
     configurations,
     dv_fail_mv,
+    imbalance_term,
     input_noise_mv,
     integration_time,
     model_error_mv,
@@ -335,6 +336,27 @@ def test_step_term_by_hand():
 def test_bad_step_term_raises(shifts, deviation, step):
     with pytest.raises(ModelError):
         step_term("sa2", shifts, deviation, step)
+
+
+def test_imbalance_term_by_hand():
+    # -0.25 mV without imbalance and +0.5 mV at 20 mV, over a 100 mV step, for a
+    # sample 50 mV along the step at 10 mV of imbalance: halfway, 0.125 mV, half of it
+    assert imbalance_term("sa2", -0.25, 0.5, 20.0, 10.0, 50.0, 100.0) == Term("sa2", 0.0, 0.0, pytest.approx(0.0625))
+    # either sign of imbalance alike, and twice the imposed imbalance goes on along the line
+    assert imbalance_term("sa2", -0.25, 0.5, 20.0, -10.0, 50.0, 100.0).minus_mv == pytest.approx(0.0625)
+    assert imbalance_term("sa2", -0.25, 0.5, -20.0, 40.0, 50.0, 100.0).minus_mv == pytest.approx(0.625)
+    assert imbalance_term("sa2", -0.25, 0.5, 20.0, 0.0, -50.0, 100.0).minus_mv == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("imposed_imbalance, imbalance, step", [
+    (LEAST_IMBALANCE_MV / 2, 10.0, 100.0),
+    (20.0, 10.0, 0.0),
+    (20.0, None, 100.0),
+    ("20 mV", 10.0, 100.0),
+])
+def test_bad_imbalance_term_raises(imposed_imbalance, imbalance, step):
+    with pytest.raises(ModelError):
+        imbalance_term("sa2", -0.25, 0.5, imposed_imbalance, imbalance, 50.0, step)
 
 
 # REST WEIGHTS IN SA1-SA2

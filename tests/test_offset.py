@@ -472,6 +472,7 @@ X28 outn straight_b outn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X29 outp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X30 vdd en outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X31 outp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X32 outn2 cross outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 C1 outp vss 1f
 .ends
 """
@@ -497,6 +498,7 @@ XM3 b straight yb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
 XM4 b straight_b yb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 XM5 a cross yb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
 XM6 a cross_b yb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
+XM7 b cross ya vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
 XM8 b cross_b ya vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 .ends
 .subckt sense_amp sbl sblb outp outn vdd vss
@@ -537,6 +539,7 @@ def test_carried_devices_of_a_flat_extraction():
     assert groups["input_switch_pfet_crossed"] == [("xsa.x25", 1), ("xsa.x26", -1)]
     assert groups["output_switch_pfet_straight"] == [("xsa.x27", 1), ("xsa.x28", -1)]
     assert groups["shared_reset"] == [("xsa.x29", 1), ("xsa.x30", -1)]
+    assert groups["output_switch_nfet_crossed"] == [("xsa.x10", -1), ("xsa.x32", 1)]
     assert groups["tester_pfet"] == [("xtg1", 1), ("xtg2", -1)]
 
 
@@ -551,6 +554,7 @@ def test_carried_devices_of_a_hierarchy():
     assert groups["input_switch_pfet_crossed"] == [("xsa.xswin.xm6", 1), ("xsa.xswin.xm8", -1)]
     assert groups["output_switch_pfet_straight"] == [("xsa.xswout.xm2", 1), ("xsa.xswout.xm4", -1)]
     assert groups["shared_reset"] == [("xsa.xsa1.xm10", -1), ("xsa.xsa1.xm9", 1)]
+    assert groups["output_switch_nfet_crossed"] == [("xsa.xswout.xm5", -1), ("xsa.xswout.xm7", 1)]
 
 
 def test_delvto_parameter_path():
@@ -571,6 +575,7 @@ def test_delvto_parameter_path():
     (FLAT.replace("X28 outn straight_b outn2 vdd sky130_fd_pr__pfet_01v8", "X28 outn straight outn2 vss sky130_fd_pr__nfet_01v8"),
      "output_switch_pfet_straight"),
     (FLAT.replace("X30 vdd en outn", "X30 vdd en outn2"), "shared_reset"),
+    (FLAT.replace("X32 outn2 cross outp", "X32 outn cross outp"), "output_switch_nfet_crossed"),
     (FLAT.replace("sky130_fd_pr__nfet_01v8 w=0.64", "sky130_fd_pr__nfet_01v8_lvt w=0.64"), "neither"),
     (FLAT.replace(".ends", ""), "not closed"),
 ])
@@ -700,7 +705,8 @@ def test_switch_term_on_stand_in(tmp_path):
     assert abs(values[f"{term}_mv"]) > 0.01
     assert values[f"{term}_plus_mv"] == pytest.approx(0.05 * values[f"{term}_mv"], abs=0.02 * abs(values[f"{term}_mv"]))
     assert values[f"{term}_minus_mv"] == 0.0
-    for group in ("tester_pfet_sa1", "tester_pfet_sa2", "shared_reset_sa1", "input_switch_pfet_crossed_sa2", "output_switch_pfet_straight_sa2"):
+    for group in ("tester_pfet_sa1", "tester_pfet_sa2", "shared_reset_sa1", "input_switch_pfet_crossed_sa2", "output_switch_pfet_straight_sa2",
+                  "output_switch_nfet_crossed_sa2"):
         assert abs(values[f"{group}_mv"]) + abs(values[f"{group}_plus_mv"]) + abs(values[f"{group}_minus_mv"]) < 0.01, group
 
 
@@ -709,7 +715,8 @@ def test_parts_are_zero_without_mismatch(tmp_path):
     assert result.returncode == 0, result.stderr
     values = results(result.stdout)
     names = [name for name in values if name.endswith(("_mv", "_difference_mv", "share_shift"))
-             and not name.startswith(("plus", "minus", "sa1_mv", "sa2_mv", "sa1_own", "sa2_own", "best", "search", "dv_fail", "noise", "model"))]
+             and not name.startswith(("plus", "minus", "sa1_mv", "sa2_mv", "sa1_own", "sa2_own", "best", "search", "dv_fail", "noise", "model",
+                                      "crossed_nfet"))]
     assert "sa2_reset_mv" in names and "tester_pfet_sa1_plus_mv" in names and "tail_difference_mv" in names
     for name in names + ["sa1_part_share_shift", "sa2_part_share_shift"]:
         assert values[name] == 0.0, name

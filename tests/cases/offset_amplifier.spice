@@ -63,14 +63,17 @@ i11 xsa2_dn vss 10u
 i12 xsa2_t vss 10u
 
 * DEVICES THAT STAY OFF
-* crossed input switches, straight output switches and the output resets, each
-* found by the bench and stepped, with its gate at the supply
+* crossed input switches, straight output switches, the output resets and the
+* crossed output NMOS, each found by the bench and stepped, with its gate at the
+* rail that holds it off
 XM22 sbl off inn2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 XM23 inp2 off sblb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 XM24 outp off outp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 XM25 outn2 off outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 XM26 outp off vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 XM27 vdd off outn vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XM28 outp vss outn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+XM29 outp2 vss outn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
 
 * DEVICES THE BENCH LEAVES
 * latch PMOS, a crossed NMOS switch (off), a device from an output to a rail and
