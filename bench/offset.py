@@ -34,6 +34,7 @@ from model.readpath import (  # noqa: E402
     share_slope,
     step_term,
     sweep_in_range,
+    systematic_offsets,
     sweep_trip,
     sweep_zeros,
 )
@@ -52,9 +53,12 @@ SAMPLE_TIME = 3.3e-9
 # The sensitivity run reads the sign of outp less outn at 2.0 ns in place of data
 # out at 3.3 ns, which takes a quarter less CPU a decision. It uses differences of
 # trips read alike, and the sign matched data out from 1.4 ns on at every corner for
-# inputs 1/64 mV either side of the trip.
+# inputs 1/64 mV either side of the trip. On the drawn core at sf_cold the outputs are
+# still within 0.1 vdd of each other at 2.0 ns up to 0.5 mV from a trip, and every
+# such decision kept its sign and had doubled at 2.4 ns, so a decision is unsettled
+# only below 0.02 vdd.
 FAST_STOP = 2.0e-9
-FAST_SETTLED = 0.1  # share of vdd between the outputs
+FAST_SETTLED = 0.02  # share of vdd between the outputs
 
 # PREVIOUS READ
 # The history fixture runs one calibration step at +-50 mV before the searched
@@ -1239,6 +1243,20 @@ def sensitivity_run(searcher, spice, texts):
     return groups, Sensitivity(trips_mv, delvto, rest, input_per_mv, shifts_mv, weights, share_slopes, curves, term_shifts, crossed)
 
 
+def systematic_run(searcher, sensitivity):
+    """SA1+SA2's and SA1-SA2's own offsets without mismatch, from the four trips on the
+    deck without mismatch read on data out as a sample's are, on the fine grid."""
+    trips_mv = {name: searcher.trip_mv(name, sensitivity.trips_mv[name], GUIDED_SPREAD_MV, FINE_STEPS)
+                for name, _, _ in CONFIGURATIONS}
+    if any(at_edge(trip) for trip in trips_mv.values()):
+        raise BenchError(f"a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
+    (w1, m1), (w2, m2) = sensitivity.rest["sa1"], sensitivity.rest["sa2"]
+    try:
+        return systematic_offsets(trips_mv, w1, w2, (m1, m2))
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
+
+
 def share_steps(searcher, spice, groups, delvto, trips_mv, imposed, reference):
     """Share slopes at the imbalance that SA1's input step imposes, which is held by the caller."""
     imbalance = imposed - trips_mv["sa2"]
@@ -1437,14 +1455,14 @@ def bias_point(spice, settings, held):
     }
 
 
-def model_figures(trips_mv, own_mv, held, bias, sensitivity, carried, shift, part_shifts):
+def model_figures(trips_mv, own_mv, held, bias, sensitivity, carried, shift, part_shifts, systematic):
     time = integration_time(bias["capacitance"], bias["threshold"], bias["current"])
     noise_mv = input_noise_mv(bias["frequencies"], bias["spectrum"], noise_bandwidth(time))
     (w1, m1), (w2, m2) = sensitivity.rest["sa1"], sensitivity.rest["sa2"]
     return {
         "integration_ps": time * 1e12,
         "noise_mv": noise_mv,
-        "model_error_mv": model_error_mv({**trips_mv, **own_mv}, w1, w2, carried, shift, (m1, m2), part_shifts),
+        "model_error_mv": model_error_mv({**trips_mv, **own_mv}, w1, w2, carried, shift, (m1, m2), part_shifts, systematic),
         "dv_fail_mv": dv_fail_mv(trips_mv[held], noise_mv),
     }
 
@@ -1466,6 +1484,7 @@ def run(settings):
         texts = [deck_text(settings["SIGNOFF_NETLIST"]), *(deck_text(path) for path in settings["fixture"])]
         groups, sensitivity = sensitivity_run(nominal_searcher, spice, texts)
         model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
+        systematic = systematic_run(model_searcher, sensitivity)
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
@@ -1491,7 +1510,7 @@ def run(settings):
             part_shifts = sample_part_shifts(sensitivity, differences)
             carried = [*parts.values(), *terms.values()]
             (w1, m1), (w2, m2) = sensitivity.rest["sa1"], sensitivity.rest["sa2"]
-            predicted = configurations(own_mv["sa1"], own_mv["sa2"], w1, w2, carried, shift, (m1, m2), part_shifts)
+            predicted = configurations(own_mv["sa1"], own_mv["sa2"], w1, w2, carried, shift, (m1, m2), part_shifts, systematic)
         except ModelError as error:
             raise BenchError(f"model: {error}") from None
         for name in ("plus", "minus"):
@@ -1506,7 +1525,7 @@ def run(settings):
         bias = bias_point(spice, settings, names[code])
 
     try:
-        figures = model_figures(trips_mv, own_mv, names[code], bias, sensitivity, carried, shift, part_shifts)
+        figures = model_figures(trips_mv, own_mv, names[code], bias, sensitivity, carried, shift, part_shifts, systematic)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     search_code, search_failed = pick([trips_mv[name] for name in names])
@@ -1550,6 +1569,8 @@ def run(settings):
         print(f"{sub_unit}_part_share_slope = {slope:.5g}")
         print(f"{sub_unit}_part_share_curvature = {curvature:.5g}")
     print(f"share_shift = {shift:.4f}")
+    print(f"plus_systematic_mv = {systematic[0]:.3f}")
+    print(f"minus_systematic_mv = {systematic[1]:.3f}")
     print(f"sa1_part_share_shift = {part_shifts[0]:.4f}")
     print(f"sa2_part_share_shift = {part_shifts[1]:.4f}")
     print(f"model_unsettled_decisions = {model_unsettled.count}")

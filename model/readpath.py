@@ -163,7 +163,7 @@ def share_shift(slopes, differences_mv):
 
 # CONFIGURATIONS
 
-def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0, minus_weights=None, part_shifts=None):
+def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0, minus_weights=None, part_shifts=None, systematic=(0.0, 0.0)):
     """Offsets of the four configurations from the sub-units' own trips.
 
     In SA1+SA2 both sub-units integrate the same input onto the shared nodes, so
@@ -172,6 +172,9 @@ def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0, minus_weig
     still adds and SA2's offset changes sign, and minus_weights gives the two rests'
     weights there when they are not (w1, -w2). Parts and terms leave their
     sub-unit's rest and enter with their own weights or shifts.
+
+    systematic holds SA1+SA2's and SA1-SA2's own offsets without mismatch (see
+    systematic_offsets), which add as they are.
 
     share_shift moves share from SA2 to SA1, and every term follows it. The parts
     follow part_shifts, SA1's and SA2's own share shifts, which are (share_shift,
@@ -193,6 +196,10 @@ def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0, minus_weig
         raise ModelError(f"minus weights must be positive for sa1 and negative for sa2: {m1}, {m2}")
     if not -w1 < shift < w2:
         raise ModelError(f"a share shift of {shift} leaves a weight at or below zero")
+    if systematic is None or len(systematic) != 2:
+        raise ModelError(f"two systematic offsets expected, got {systematic!r}")
+    systematic_plus = offset_value("SA1+SA2's systematic", systematic[0])
+    systematic_minus = offset_value("SA1-SA2's systematic", systematic[1])
     scale = {"sa1": (w1 + shift) / w1, "sa2": (w2 - shift) / w2}
     if part_shifts is None:
         part_shifts = (shift, -shift)
@@ -214,10 +221,24 @@ def configurations(sa1_mv, sa2_mv, w1, w2, parts=(), share_shift=0.0, minus_weig
         carried[sub_unit][0] += factor * plus
         carried[sub_unit][1] += factor * minus
 
-    own = {"sa1": (w1, m1), "sa2": (w2, m2)}
-    totals = [sum(scale[unit] * own[unit][index] * rest[unit] + carried[unit][index] for unit in SUB_UNITS)
+    share = {"sa1": (w1, m1), "sa2": (w2, m2)}
+    totals = [sum(scale[unit] * share[unit][index] * rest[unit] + carried[unit][index] for unit in SUB_UNITS)
               for index in (0, 1)]
-    return {"plus": totals[0], "minus": totals[1], "sa1": sa1, "sa2": sa2}
+    return {"plus": totals[0] + systematic_plus, "minus": totals[1] + systematic_minus, "sa1": sa1, "sa2": sa2}
+
+
+# SYSTEMATIC OFFSETS
+# Without mismatch SA1+SA2 and SA1-SA2 still trip off their sub-units' weighted
+# trips, by what the shared nodes, the switches and their drawn wiring add and
+# neither sub-unit has alone. The trips of all four configurations on the deck
+# without mismatch give it once a corner, and it enters every sample as a constant.
+
+def systematic_offsets(trips_mv, w1, w2, minus_weights=None):
+    """SA1+SA2's and SA1-SA2's trips without mismatch less what their sub-units' trips give."""
+    weighted = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2, minus_weights=minus_weights)
+    plus = offset_value("plus without mismatch", trips_mv.get("plus"))
+    minus = offset_value("minus without mismatch", trips_mv.get("minus"))
+    return plus - weighted["plus"], minus - weighted["minus"]
 
 
 # SEQUENCER RULE
@@ -272,9 +293,9 @@ def weights(gm1, gm2):
     return gm1 / (gm1 + gm2), gm2 / (gm1 + gm2)
 
 
-def model_error_mv(trips_mv, w1, w2, parts=(), share_shift=0.0, minus_weights=None, part_shifts=None):
+def model_error_mv(trips_mv, w1, w2, parts=(), share_shift=0.0, minus_weights=None, part_shifts=None, systematic=(0.0, 0.0)):
     """Larger miss of the model's SA1+SA2 and SA1-SA2 against their own trips."""
-    model = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2, parts, share_shift, minus_weights, part_shifts)
+    model = configurations(trips_mv.get("sa1"), trips_mv.get("sa2"), w1, w2, parts, share_shift, minus_weights, part_shifts, systematic)
     plus = offset_value("plus", trips_mv.get("plus"))
     minus = offset_value("minus", trips_mv.get("minus"))
     return max(abs(model["plus"] - plus), abs(model["minus"] - minus))

@@ -24,6 +24,7 @@ from model.readpath import (
     share_slope,
     step_term,
     sweep_in_range,
+    systematic_offsets,
     sweep_zeros,
     weights,
 )
@@ -437,6 +438,62 @@ def test_model_error_with_every_new_input():
     trips = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, TERM2], 0.05, (0.48, -0.52), (0.1, -0.05))
     measured = {"plus": trips["plus"] + 0.3, "minus": trips["minus"] - 0.7, "sa1": 10.0, "sa2": -6.0}
     assert model_error_mv(measured, 0.5, 0.5, [LATCH1, TERM2], 0.05, (0.48, -0.52), (0.1, -0.05)) == pytest.approx(0.7)
+
+
+# SYSTEMATIC OFFSETS
+
+def test_systematic_offsets_by_hand():
+    # weighted trips 0.6 * 2 + 0.4 * -1 = 0.8 and 0.6 * 2 - 0.45 * -1 = 1.65
+    nominal = {"plus": 1.0, "minus": 0.9, "sa1": 2.0, "sa2": -1.0}
+    assert systematic_offsets(nominal, 0.6, 0.4, (0.6, -0.45)) == pytest.approx((0.2, -0.75))
+
+
+def test_systematic_offsets_with_unequal_trips_in_either_order():
+    # the sub-units' trips swapped with their weights give the same plus
+    one = systematic_offsets({"plus": 1.0, "minus": 0.0, "sa1": 2.0, "sa2": -1.0}, 0.6, 0.4)
+    other = systematic_offsets({"plus": 1.0, "minus": 0.0, "sa1": -1.0, "sa2": 2.0}, 0.4, 0.6)
+    assert one[0] == pytest.approx(0.2)
+    assert other[0] == pytest.approx(0.2)
+    assert one[1] == pytest.approx(-1.6)
+    assert other[1] == pytest.approx(1.6)
+
+
+def test_systematic_offsets_add_as_they_are():
+    plain = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, TERM2], 0.05)
+    trips = configurations(10.0, -6.0, 0.5, 0.5, [LATCH1, TERM2], 0.05, systematic=(0.25, -0.8))
+    assert trips["plus"] == pytest.approx(plain["plus"] + 0.25)
+    assert trips["minus"] == pytest.approx(plain["minus"] - 0.8)
+    assert trips["sa1"] == 10.0 and trips["sa2"] == -6.0
+
+
+def test_systematic_offsets_of_opposite_sign_to_the_trips():
+    trips = configurations(4.0, 2.0, 0.5, 0.5, systematic=(-3.5, 1.5))
+    assert trips["plus"] == pytest.approx(-0.5)
+    assert trips["minus"] == pytest.approx(2.5)
+
+
+def test_model_error_with_systematic_offsets():
+    measured = {"plus": 2.5, "minus": 1.0, "sa1": 4.0, "sa2": 2.0}
+    assert model_error_mv(measured, 0.5, 0.5) == pytest.approx(0.5)
+    assert model_error_mv(measured, 0.5, 0.5, systematic=(-0.5, 0.0)) == pytest.approx(0.0)
+    assert model_error_mv(measured, 0.5, 0.5, systematic=(0.0, 1.5)) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("nominal", [
+    {"plus": 1.0, "sa1": 2.0, "sa2": -1.0},
+    {"plus": 1.0, "minus": None, "sa1": 2.0, "sa2": -1.0},
+    {"plus": "x", "minus": 0.0, "sa1": 2.0, "sa2": -1.0},
+    {"plus": 1.0, "minus": 0.0, "sa1": math.nan, "sa2": -1.0},
+])
+def test_systematic_offsets_need_every_trip(nominal):
+    with pytest.raises(ModelError):
+        systematic_offsets(nominal, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("systematic", [None, (0.2,), (0.2, None), (0.2, "x"), (math.inf, 0.0)])
+def test_missing_or_garbled_systematic_offsets_raise(systematic):
+    with pytest.raises(ModelError):
+        configurations(10.0, -6.0, 0.5, 0.5, systematic=systematic)
 
 
 # NOISE AND FAILURE DIFFERENTIAL

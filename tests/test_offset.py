@@ -217,7 +217,7 @@ class OutputsSpice:
         return [0.9, 0.9, self.outputs[name]]
 
 
-@pytest.mark.parametrize("outp, outn, bit, unsettled", [(1.7, 0.1, 1, 0), (0.2, 1.6, 0, 0), (0.95, 0.9, 1, 1), (0.9, 0.95, 0, 1)])
+@pytest.mark.parametrize("outp, outn, bit, unsettled", [(1.7, 0.1, 1, 0), (0.2, 1.6, 0, 0), (0.92, 0.9, 1, 1), (0.9, 0.92, 0, 1), (0.95, 0.9, 1, 0)])
 def test_fast_decision_reads_the_outputs(outp, outn, bit, unsettled):
     spice = OutputsSpice(outp, outn)
     count = offset.Unsettled(limit=math.inf)
@@ -331,9 +331,13 @@ def test_model_on_stand_in(tmp_path):
     assert values["noise_mv"] == pytest.approx(noise_mv, rel=0.01)
     assert values["dv_fail_mv"] == pytest.approx(abs(values["sa1_mv"]) + 6 * noise_mv, rel=0.01)
 
+    # the deck without mismatch puts SA2 at 20 mV: 12.3 - (0.75 * 5.2 + 0.25 * 20) and -37.1 - (0.75 * 5.2 - 0.25 * 20)
+    assert values["plus_systematic_mv"] == pytest.approx(3.4, abs=0.6)
+    assert values["minus_systematic_mv"] == pytest.approx(-36.0, abs=0.6)
+
     # without mismatch every part, term and share shift is zero, and SA2 sits at the window's edge
-    plus = values["sa1_rest_plus"] * values["sa1_mv"] + values["sa2_rest_plus"] * values["sa2_mv"]
-    minus = values["sa1_rest_minus"] * values["sa1_mv"] + values["sa2_rest_minus"] * values["sa2_mv"]
+    plus = values["sa1_rest_plus"] * values["sa1_mv"] + values["sa2_rest_plus"] * values["sa2_mv"] + values["plus_systematic_mv"]
+    minus = values["sa1_rest_minus"] * values["sa1_mv"] + values["sa2_rest_minus"] * values["sa2_mv"] + values["minus_systematic_mv"]
     error = max(abs(plus - values["plus_mv"]), abs(minus - values["minus_mv"]))
     assert values["model_error_mv"] == pytest.approx(error, abs=0.01)
     assert values["sa2_own_mv"] == values["sa2_mv"] == 128.0
