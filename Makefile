@@ -123,11 +123,13 @@ test: deps all
 clean:
 	rm -rf build
 
-# sub-unit sigmas and the linear fit of the combined trips on the sub-units, outside CI
+# sub-unit sigmas, the linear fit of the combined trips on the sub-units and the model's error, outside CI
+# signoff sim exits non-zero while a row of the run is missed, so fit.py reads every sample and fails on a missing one.
 FIT_CORNER ?= ff_hot
 FIT_SAMPLES ?= 300
 fit: all
-	signoff sim signoff/readpath.toml offset $(VIEW) --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit
+	signoff sim signoff/readpath.toml offset $(VIEW) --corner $(FIT_CORNER) --samples $(FIT_SAMPLES) --out build/signoff/fit \
+	  || test -d build/signoff/fit/spec/offset
 	python3 bench/fit.py build/signoff/fit/spec/offset $(FIT_CORNER)
 
 # sequencer benches in Icarus, compiled on every run so that a patched copy of the RTL is never stale

@@ -808,45 +808,60 @@ Model
 -----
 
 The model gives the two combined configurations from the sub-units' own trips
-(o1 for SA1 alone, o2 for SA2 alone) at the same corner:
+at the same corner (o1 for SA1 alone, o2 for SA2 alone). Each trip is split
+into the parts that the shared nodes do not weigh like the input pairs, and a
+rest r1 or r2:
 
-- SA1+SA2: o+ = w1 o1 + w2 o2
-- SA1-SA2: o- = w1 o1 - w2 o2
+- SA1+SA2: o+ = w1+ r1 + w2+ r2 + sum of the parts' and terms' shifts in SA1+SA2 + s+
+- SA1-SA2: o- = w1- r1 + w2- r2 + sum of their shifts in SA1-SA2 + s-
 
-Both sub-units integrate the same input onto the shared nodes, so each one's
-offset counts by its share of the input transconductance,
-w_k = Gm_k / (Gm1 + Gm2), and w1 + w2 = 1. Crossing SA2's inputs and outputs
-together leaves its signal adding and changes the sign of its offset, so the
-same weights serve SA1-SA2. The offset bench prints model_error_mv, the larger
-of \|o+ - plus_mv\| and \|o- - minus_mv\|, for every sample.
+Both sub-units integrate the same input onto the shared nodes, so each rest
+counts by about half. SA1-SA2 crosses SA2's inputs and outputs together, so
+the signal still adds and SA2's weight turns negative. s+ and s- are the
+configurations' own offsets without mismatch. The offset bench prints
+model_error_mv, the larger of \|o+ - plus_mv\| and \|o- - minus_mv\|, for every
+sample. Every parameter comes from runs that the bench makes at the corner, on
+the same deck with mismatch switched off, never from the combined trips of the
+samples that the row judges.
 
-Weights
-~~~~~~~
+Sensitivity run
+~~~~~~~~~~~~~~~
 
-The weights come from a bias point that the offset bench runs at the corner,
-after its searches, in the same ngspice process (``bench/model_bias.sp``):
+Each sample first loads the deck without mismatch and steps the threshold
+(delvto) of one group of devices at a time. Devices are found by their nets in
+the amplifier, so the same code serves the schematic and the flat extraction.
+The searches read the sign of outp less outn at 2.0 ns, on a grid of 1/8 mV.
 
-- The corner's header is included with mismatch switched off after it
-  (``.param MC_MM_SWITCH=0``), so the weights belong to the corner and not to
-  the seed.
-- se is held high, so the tails are on and the resets released, and the sense
-  lines sit at the precharge level, split about it by the input source.
-- The shared outputs and SA2's own outputs (outp2, outn2, reached by their
-  flattened names) are held at the reset level by voltage sources. Holding
-  only the shared outputs does not work: SA2's DC current drops about 0.4 V
-  across the output switch, and SA2's latch behind that resistance regenerates,
-  which at tt gave SA2 a held transconductance of the wrong sign.
-- Gm1 and Gm2 are the differential currents of the two pairs of sources per
-  volt of input, from a 1 MHz small-signal run in SA1+SA2.
+============================  ==========  ==================================================
+Group                         Step (mV)   Gives
+============================  ==========  ==================================================
+Input pair, each sub-unit     20          the rests' weights in SA1+SA2 and SA1-SA2
+Latch NMOS, each sub-unit     12          the latch parts' weights
+SA2's inner resets            120         that part's weights
+Tails, latch common mode      25, 20      the shift of share with the sub-units' imbalance
+Tails, at each latch step     +-50        the latch parts' own share over the tail difference
+Tester PMOS, shared resets    45, 60      terms in the sub-units and both configurations
+Switch PMOS, straight         60          terms in SA2 alone and SA1+SA2
+Input switch PMOS, crossed    60          a term in SA1-SA2
+Output switch NMOS, crossed   100         a term in SA1-SA2, without imbalance and at 40 mV
+All four trips                none        s+ and s-, read on data out as a sample's trips
+============================  ==========  ==================================================
 
-Because the extraction is capacitance only, SA1 and SA2 have the same DC
-circuit once both are held, and the weights come out at 0.5 and 0.5 at tt and
-ss_cold, the two corners we ran. The 300-sample fit on the schematic at ff_hot gave 0.46 and
-0.40; the difference is the latch NMOS share, which the parallel sub-units
-weigh less than the input pairs (see Offset shares and sizing). The bias point
-cannot tell the latch's part of a sub-unit's trip from the input pair's, so a
-correction of the latch share alone could not be computed from it without a
-variance split taken from another run.
+A sample then searches its own sub-unit trips, and again with the latch NMOS
+or SA2's inner resets of that sub-unit set back to their threshold without
+mismatch. The differences are the sample's parts. The terms are the step's
+shifts times the sample's own deviation along the step, with no search. The
+crossed NMOS term is taken on the line through its two steps at the sample's
+own imbalance, because its shift changes sign with it. The sub-units' trips
+for the model are searched with the device that pulls the inner resets' gate
+down at its threshold without mismatch, because its mismatch moves a
+sub-unit's latch part alone by 5 to 8% and hardly moves the combined trips.
+The prediction then guides the search of SA1+SA2 and SA1-SA2 at the sample.
+
+The bias point (``bench/model_bias.sp``) now gives the noise estimate alone.
+It holds the shared outputs and SA2's own outputs at the reset level with se
+high, with mismatch switched off after the corner's header. Holding only the
+shared outputs lets SA2's latch regenerate behind the output switch.
 
 Input noise
 ~~~~~~~~~~~
@@ -872,111 +887,126 @@ bandwidth of the decision's integration:
 dv_fail_mv, the bitline differential for a 1e-9 read failure rate, is the held
 configuration's residual offset plus 6.0 noise sigmas: \|best_mv\| + 6.0 sigma.
 
+
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-Offset runs of 30 samples on the drawn core (extracted), ``signoff sim
-signoff/readpath.toml offset --corner tt --samples 30 -j 3`` and the same at
-ss_cold. The least-squares line is a check of the model's form only, fitted on
-the same samples, and is not used by the model.
-
-=================================  ===========  ===========
-Figure (30 samples, extracted)     tt           ss_cold
-=================================  ===========  ===========
-w1, w2 from the bias point         0.5, 0.5     0.5, 0.5
-model_error_mv, largest            6.75         7.625
-Samples over 2 mV                  16           15
-Residual rms, SA1+SA2, SA1-SA2     2.22, 2.15   2.41, 1.90
-Least-squares weights, largest     5.6          6.9
-Integration time T (ps)            96 - 151     207 - 321
-Noise sigma, estimate (mV)         1.48 - 2.03  1.02 - 1.38
-dv_fail_mv                         9.3 - 20.8   7.0 - 19.3
-cpu_s, mean and largest, 10 ps     21.0, 23.0   24.9, 31.4
-=================================  ===========  ===========
-
-The full run on a clean clone (``.ci/run``, 20 ps transient step, 30 seeds,
-extracted core) gives the model_agreement row at every corner:
+Offset runs of 30 samples at each corner on the drawn core (extracted),
+``signoff sim signoff/readpath.toml offset --corner CORNER --samples 30``, with
+the model as it stands. The linear fit is a check of the circuit only, fitted
+on the same samples and not used by the model.
 
 =================================  ========  ========  ========  ========  ========
-Figure                             tt        ss_cold   ff_hot    sf_cold   fs_hot
+Figure (30 samples, extracted)     tt        ss_cold   ff_hot    sf_cold   fs_hot
 =================================  ========  ========  ========  ========  ========
-model_error_mv, largest            6.88      7.50      8.12      5.00      7.74
-Samples over 2 mV                  16        15        24        10        22
-Noise sigma, estimate (mV)         1.5-2.0   1.0-1.4   2.6-4.1   1.0-1.3   2.8-4.1
-dv_fail_mv, largest                20.8      19.2      34.4      16.3      35.5
+model_error_mv, largest            1.43      3.44      2.08      2.67      2.10
+model_error_mv, rms                0.64      1.42      0.91      1.18      0.65
+Samples over 2 mV                  0         4         1         2         1
+Linear fit rms, plus and minus     2.3, 1.7  2.9, 1.8  2.4, 2.0  2.7, 2.1  2.3, 1.5
+Rest weights, SA1+SA2              .48 .52   .51 .49   .48 .51   .51 .51   .48 .51
+s+ and s- (mV)                     -0.31     -0.07     -0.56     -0.25     -0.50
+                                   -0.61     -0.50     -0.60     -0.82     -0.55
+Noise sigma, estimate (mV)         1.4-1.8   1.0-1.3   2.5-3.3   0.9-1.2   2.7-3.5
+dv_fail_mv, largest                22.3      22.8      29.4      17.2      33.7
+cpu_s, mean and largest            27.7 31.7 29.8 34.3 32.6 40.0 33.1 42.5 29.2 34.1
 =================================  ========  ========  ========  ========  ========
 
-Without mismatch (``--samples 0`` at tt, extracted) the model is within
-0.625 mV, with 1.49 mV of noise and a dv_fail_mv of 9.3 mV in SA1-SA2.
+The model meets 2 mV at tt and misses by 0.1 to 1.4 mV on 8 of the 150
+samples elsewhere, so model_agreement stays on the pending list. What it still
+misses is 0.6 to 1.4 mV rms, against the 0.35 mV the error budget allows. That
+part is spread over the samples: a line in the sub-units' trips, their
+difference or their squares, fitted on the same samples at ss_cold and
+sf_cold, leaves 0.7 to 0.9 mV rms of the signed errors. The model's searches
+take about 85% of a sample's decisions (225 of 267 in one sf_cold sample),
+most of them in the sensitivity run, which is the same for every sample at a
+corner. One sample takes at most 34.3 s of CPU at ss_cold, within the 40 s
+allowed.
 
-The model_agreement row misses at both corners, and it stays on the pending
-list. The sub-units' trips on the drawn core carry about 2 mV rms that no pair
-of weights reproduces, against 1.06 and 1.24 mV on the schematic at ff_hot
-(see Offset shares and sizing). The bias point adds about 0.7 s of CPU to a
-sample (mostly the second parse of the kit's models), and one sample at
-ss_cold took 31.4 s against the 30 core-seconds allowed, the next largest
-28.9 s.
+The 300-sample run at ff_hot (``make fit``, extracted core, seeds 1 to 300):
+
+====================================  ==========================================
+Figure (300 samples, ff_hot)          Value
+====================================  ==========================================
+model_error_mv, largest and rms       2.81, 0.83
+Samples over 1.2 and over 2 mV        32, 7
+Sigma SA1+SA2, SA1-SA2 (mV)           12.94, 13.87
+Sigma SA1, SA2 (mV)                   18.97, 24.37
+Sigma of the held pick (mV)           5.72, a ratio of 2.26
+Linear fit weights, SA1+SA2           0.440, 0.418
+Linear fit weights, SA1-SA2           0.458, -0.413
+Linear fit rms, SA1+SA2, SA1-SA2      2.25, 2.05 mV (largest 12.5, 6.3 mV)
+cpu_s, mean and largest               33.7, 41.0
+====================================  ==========================================
+
+The first core's linear fit left 1.06 and 1.24 mV rms on its schematic and
+about 1.8 mV on its extraction. The second core's leaves 2.25 and 2.05 mV
+extracted, because its latch NMOS carry a larger part of each sub-unit's trip
+and weigh 0.36 to 0.40 in SA1+SA2 (Charge budget). The model takes that part
+out of the residual, and what it still misses (0.83 mV rms) is more than twice
+the 0.35 mV of the error budget.
 
 Attempts
 ~~~~~~~~
 
-1. Transconductance shares at 1 MHz with every output held (the model):
-   0.5 and 0.5, 6.75 mV at tt and 7.625 mV at ss_cold.
-2. Shares at the integration bandwidth 1/(2T), about 5 GHz at tt, on the
-   argument that the pairs integrate for T only. SA2's input switch puts a
-   pole near 3 GHz into SA2's transconductance (189.6 uS at 1 MHz, about
-   89 uS at 5.2 GHz against 195 uS for SA1, bias point at tt). The weights
-   become 0.69 and 0.31, and the tt samples above give 11.6 mV. The input is
-   settled on the sense lines before se, so the switch's RC does not filter
-   it, and this was not kept.
+The first core's model took its weights from the bias point (0.5 and 0.5 at
+every corner) and missed by 5.0 to 8.12 mV. Weights at the integration
+bandwidth (0.69 and 0.31) gave 11.6 mV at tt, and least-squares weights fitted
+on the same samples still left 5.6 mV at tt and 6.9 mV at ss_cold, so no pair
+of weights meets the row. On the second core:
 
-3. The best any pair of weights can do, as analysis and not as a model:
-   least-squares weights fitted on the same 30 samples, which the model may
-   not use because it would then be judged on its own fit. They still leave
-   5.6 mV at tt and 6.9 mV at ss_cold, so no choice of two weights, from the
-   bias point or elsewhere, meets 2 mV on these samples. The row stays on the
-   pending list with the figures of the first attempt.
-
-We found no correction of the latch share that the bias point can compute:
-the model only sees each sub-unit's whole trip, and splitting it into an
-input-pair part and a latch part needs the per-device shares of a
-contribution run.
+1. Each sub-unit's latch NMOS carried as a part with weights from a 12 mV
+   step, and the rests' share moved by the tails' difference. Full run on a
+   clean clone (``.ci/run``, extracted): 4.61 mV at sf_cold, 11 of 150 samples
+   over 2 mV.
+2. The rest weights from input-pair steps (0.47 and 0.53 at tt, where the bias
+   point gives 0.5 and 0.5), SA2's inner resets as a part, the latch parts'
+   own share over the tails, terms for the tester PMOS, the shared resets and
+   the switch PMOS, and the crossed NMOS term. On the schematic, before the
+   sense-gate inverters were doubled: 1.09 mV at tt, 1.43 at ss_cold, 2.14 at
+   ff_hot, 3.58 at sf_cold and 1.07 at fs_hot, 2 of 150 over 2 mV. On the
+   drawn core at sf_cold: 3.29 mV, 7 of 30 over.
+3. The configurations' own offsets without mismatch, s+ and s-. At sf_cold
+   without mismatch SA1-SA2 sat 0.88 mV off the rests' sum, and that offset
+   was in every sample. With s+ and s- the drawn core gives the table above
+   (3.44 mV at ss_cold, 8 of 150 over).
 
 Planted fault
 ~~~~~~~~~~~~~
 
-model_agreement misses at every corner, so no fault can turn one of its items
-from passing to failing. The row ``model_agreement_nominal`` of
-``signoff/readpath.toml`` judges the same figure without mismatch, where the
-model is within 0.375 to 0.625 mV at the five corners (full run, extracted
-core), and it carries the planted fault ``latch_input_pmos_wide``: the PMOS
-of the output latch's input inverter on outp drawn at the keeper's 1.68 um in
-place of 0.84 um. On a patched copy (``signoff sim signoff/readpath.toml
-offset --samples 0``, extracted core) every trip moves, SA1 alone by 11 mV at
-tt and 21 mV at ff_hot, SA2 alone behind its switches by about half as much,
-and the model error rises to 1.375 mV at tt and 3.876 mV at ff_hot. A load
-that every configuration sees still breaks the model, because it enters
-SA1-SA2 with the sign of SA1's share while the model subtracts SA2's.
+The planted circuit fault ``latch_input_pmos_wide`` draws the PMOS of the
+output latch's input inverter on outp at the keeper's 1.68 um in place of
+0.84 um. On a patched copy (offset run at ff_hot, ``--samples 0``, extracted
+core) SA1 alone moves from 0.875 to -24.4 mV, SA1+SA2 from 0.125 to
+-12.6 mV, and the model's integration time from 49.8 to 77.2 ps, its noise
+estimate from 2.47 to 3.20 mV and dv_fail_mv from 14.95 to 23.08 mV. It is
+caught by ``systematic_sa1``. Until the third attempt it was caught by
+``model_agreement_nominal``, where the model missed by 3.25 mV at ff_hot
+(second attempt, schematic), but s+ and s-
+are read on the same deck, so the model now follows a load that every
+configuration sees (0.12 mV with the fault).
 
 Failures met
 ~~~~~~~~~~~~
 
-- Only the shared outputs held: SA2 regenerated behind the output switch and
-  its held transconductance came out with the wrong sign (+46 uS against
-  -190 uS for SA1 at tt, bias point without mismatch). Fix: SA2's own
-  outputs are held too.
+- Only the shared outputs held at the bias point: SA2 regenerated behind the
+  output switch and its held transconductance came out with the wrong sign
+  (+46 uS against -190 uS for SA1 at tt). Fix: SA2's own outputs are held too.
 - The first ss_cold run failed every sample, because the bench treated gmin
   stepping as a failed operating point. Only the fallback to a transient
   operating point ("Transient op started") now fails the run.
-- A planted layout fault (the crossed PMOS of the swap switch drawn at
-  0.42 um) could not be used for the model row. LVS no longer matches the
-  faulted core, so the extraction's internal nets lose their schematic names,
-  outp2 and outn2 no longer exist, and the bias point's holding sources land
-  on new, unconnected nodes. The operating point then fell back to a
-  transient one and the bench stopped, which is a crash and not a catch. The
-  bench now also fails when a held output carries no current. A fault for
-  this row must leave the netlist matched (a wiring or capacitance slip) or
-  the bias point must find SA2's outputs without their names.
+- A planted layout fault could not be used for the model. LVS no longer
+  matches the faulted core, so the extraction's internal nets lose their
+  names and the bias point's holding sources land on new nodes. The bench
+  now also fails when a held output carries no current.
+- On the drawn core at sf_cold every sample stopped in the sensitivity run:
+  the outputs were still within 0.1 VDD of each other at 2.0 ns up to
+  0.44 mV from a trip, outside the 0.25 mV band allowed for unsettled
+  decisions. At 2.4 ns the same decisions had kept their sign and doubled, so
+  a fast decision now counts as unsettled below 0.02 VDD, and the read time
+  stays at 2.0 ns.
+- With s+ and s- the model's error without mismatch fell to 0.06 mV at
+  sf_cold, which signoff took for a figure without its unit's prefix. The
+  offset bench now lists model_error_mv as printed in mV.
 
 Sequencer flow
 --------------

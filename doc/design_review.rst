@@ -52,9 +52,8 @@ which are tracked with their status in the second table.
        decode level (``hdr_b``) turns off when that sub-unit is not selected.
      - model_agreement (model_error_mv at tt on 30 seeds) and a model unit test
        with a latch term. Built: every single configuration holds one
-       sub-unit, but model_agreement still misses, 5.0 to 8.12 mV over the
-       corners in the full run, ``.ci/run`` on a clean clone (T6). Listed in
-       signoff/pending.
+       sub-unit. model_agreement still misses, by up to 3.44 mV on the second
+       core (U3). Listed in signoff/pending.
    * - R3
      - The sense lines had no precharge of their own, and the column select
        rises after the bitline precharge ends. A sense line left at 0 V by the
@@ -114,9 +113,9 @@ which are tracked with their status in the second table.
      - ``make switch-sweep`` (recorded in the design notes): the least
        conductance is 0.64 uS at ss_cold and 3.1 uS at 1.4 V, so the case
        holds. read_low_supply and sense_delay at ss_cold pass.
-       model_agreement misses at every corner, 7.50 mV at ss_cold and
-       5.00 mV at sf_cold in the full run, so the switch's share cannot be
-       told apart there. Listed in signoff/pending.
+       The second core's model carries the switch PMOS and the crossed
+       NMOS as terms, and still misses by up to 3.44 mV at ss_cold (U3).
+       Listed in signoff/pending.
    * - R8
      - The trip of the sequencer (-64 plus the count of zeros) was a ceiling,
        while the offset bench rounded. Trips of +2.6 and -2.6 mV give a tie in
@@ -243,8 +242,9 @@ what was built for each and what covers it now.
        its reset did: measured to the next decision it took 236.5 fJ, not
        222.6 fJ. Four schematic steps reach 215.6 fJ; the rst driver costs
        about as much as the crowbar it removes. The inner-node resets stay
-       (2.1 mV of memory at ss_cold without them). The drawn core takes
-       343 to 344 fJ (third cut). Open, listed in signoff/pending with its attempts.
+       (2.1 mV of memory at ss_cold without them). The first drawn core took
+       343 to 344 fJ (third cut), and the second core takes 236 to 238 fJ
+       (U1). Open, listed in signoff/pending with its attempts.
    * - T2
      - A tester-ready level says nothing about which code has settled, so a
        tester lagging 25 cycles gives stale zeros and a wrong pick.
@@ -309,5 +309,82 @@ what was built for each and what covers it now.
        40 fJ. The model is built with weights from the bias point (0.5 and
        0.5 at every corner), and on the drawn core its largest error over
        30 seeds is 5.0 to 8.12 mV over the five corners (model_agreement in
-       the full run), where no pair of weights gets below 5.6 mV at tt. Open,
-       listed in signoff/pending.
+       the full run), where no pair of weights gets below 5.6 mV at tt. The
+       second core's model carries the parts that do not average (U3, U4).
+       Open, listed in signoff/pending.
+
+The plan was changed again after the first drawn core was measured: a compact
+second core that spends less charge, a model that carries the parts of a
+sub-unit's trip that do not average, and later a 16-column macro. One reader
+with only the specification and the changed plan worked its cases from the
+first drawn core's figures. U2 and U5 belong to the macro, which is not built
+yet.
+
+.. list-table:: Review of the second core and the macro
+   :header-rows: 1
+   :widths: 5 27 8 22 20 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - Wiring alone cannot close energy. The first drawn core's wiring costs
+       71 fC, and its schematic already spends 120 fC of device charge
+       against the 111 fC that 200 fJ allows. A latch NMOS shrunk to save
+       charge raises the pre-search sigma from 12.8 to about 15.5 mV.
+     - serious
+     - A charge budget per node on the schematic, 73 fC for a 180 fJ target
+       and 84 fC at the limit, taken first from the sense gate and the
+       reset network, before the core is drawn.
+     - ``make branches`` per node on the schematic with estimated wiring;
+       sense_energy on the extracted core.
+     - Four schematic steps took the charge from 119.8 to 86.3 fC (155.3 fJ),
+       and the gate and channel charge alone is 67.9 fC. Three drawn cuts in
+       276 um2 end at 236 to 238 fJ, the excess being 93 fF of wiring. Open,
+       listed in signoff/pending with its attempts (design notes, second
+       core).
+   * - U2
+     - The macro bench at the column bench's length takes 32 to 48 minutes a
+       corner in one ngspice process.
+     - serious
+     - The shortest deck that writes and reads a checkerboard, with its CPU
+       a corner measured before it lands.
+     - The macro bench's CPU a corner and the CI time.
+     - Not built: the macro comes after the second core.
+   * - U3
+     - The 2 mV row judges 300 predictions. At 0.5 mV rms of model error the
+       worst of 300 passes 1.5 mV only about half the time, and trip
+       quantization and parameter error add to it.
+     - serious
+     - Model error budget: 0.35 mV rms of non-averaging residual at every
+       corner, parameters within 0.15 mV, trips on a 1/8 mV grid where the
+       CPU allows.
+     - model_agreement at five corners; ``make fit`` at ff_hot.
+     - The sensitivity run's searches and the combined trips of a sample are
+       on the 1/8 mV grid, the sub-units' trips on 1/4 mV. The model's error
+       is 0.6 to 1.4 mV rms and up to 3.44 mV, 8 of 150 samples over 2 mV
+       (30 samples a corner, extracted). Open, listed in signoff/pending.
+   * - U4
+     - A circuit that averages the latch NMOS needs about 13 times their gate
+       area, and a model that splits each trip needs more searches a sample.
+     - serious
+     - The model carries the parts that do not average, from a sensitivity
+       run and each sub-unit's trip with part of its mismatch removed; its
+       CPU goes into the CI budget.
+     - cpu_s at ss_cold; model_agreement; the attempts tables.
+     - Built: latch and inner-reset parts, terms for the tester PMOS, resets
+       and switches, share shifts and the configurations' own offsets. One
+       sample takes at most 34.3 s of CPU at ss_cold against 40 s. No circuit
+       remedy was tried.
+   * - U5
+     - At 16 columns about 300 flops hang on the sequencer's sweep strobe and
+       configuration index, and the one-column setup slack of 0.150 ns may
+       not hold.
+     - serious
+     - The strobe and index registered per column group a cycle early; the
+       flow signs off the 16-column build.
+     - sequencer_flow at 16 columns, slow and fast corners with 5% derate.
+     - Not built: the macro comes after the second core.
