@@ -613,46 +613,38 @@ edges within 0.025 ns of each other, and every systematic row is still met
 Crossings
 ---------
 
-We ran each block's shortest benches once on the final circuit at the
+We ran each block's shortest benches once on the second core at the
 crossings of ``signoff/crossings/readpath.toml`` (``make crossings``): the
 sense and column benches, and the offset bench on the first 4 seeds. The
 amplifier core is the drawn core's extraction, the rest schematics.
 
-==============================  =========  ======  ======  ======  ========
-Crossing                        se to      Read    Access  Least   Trim
-                                dout (ns)  errors  (ns)    at se   fails
-                                                           (mV)
-==============================  =========  ======  ======  ======  ========
-ss, 1.62 V, 105 C               1.265      0       1.60    483     0
-ff, 1.62 V, 105 C               0.823      0       1.23    945     0
-ff, 1.98 V, -40 C               0.546      0       1.01    1576    0
-ss, 1.62 V, -40 C, low R and C  1.193      0       1.62    595     0
-ff, 1.98 V, 105 C, high R, C    0.613      0       1.04    1369    0
-==============================  =========  ======  ======  ======  ========
+==============================  =========  ======  ======  ======  ========  ========
+Crossing                        se to      Read    Access  Least   Model     Trim
+                                dout (ns)  errors  (ns)    at se   error     fails
+                                                           (mV)    (mV)
+==============================  =========  ======  ======  ======  ========  ========
+ss, 1.62 V, 105 C               1.186      0       1.54    521     1.59      0
+ff, 1.62 V, 105 C               0.804      0       1.21    1022    1.07      0
+ff, 1.98 V, -40 C               0.520      0       0.98    1652    1.06      0
+ss, 1.62 V, -40 C, low R and C  1.122      0       1.54    705     1.50      0
+ff, 1.98 V, 105 C, high R, C    0.597      0       1.03    1461    0.71      0
+==============================  =========  ======  ======  ======  ========  ========
 
-- Every crossing reads the checkerboard without error, and every offset
-  sample finds all four trips with the pick in range.
-- ss, 1.62 V, 105 C misses the 1.2 ns limit of se to data out in SA2 alone
-  (1.265 ns falling, 1.237 ns rising), where every other configuration is
-  within 1.02 ns. The same bench on the schematics gives 0.894 ns
-  (``signoff sim signoff/crossings/readpath.toml sense --corner ss_hot
-  --schematic``). SA2 reaches the shared nodes through the output switch, and
-  the drawn core's wiring on those nodes leaves the low shared node at 335 mV
-  late in the decision, against 139 mV on the schematic. The mend is a
-  shorter output path for SA2 in a fourth cut of the core, which this cut does
-  not have, so the case is kept as the row ``sense_delay_slow_hot`` of
-  ``signoff/readpath.toml`` and listed in ``signoff/pending``.
-- The passives swapped against the transistors give the same figures as the
-  locked corners with the same process, supply and temperature (ss_cold
-  1.193 ns, 595 mV at se), because the read path has no resistor or
-  capacitor of the kit.
-- The energy and the 1.4 V reads are judged at the typical corner only. The
-  crossings print them for reference (269 to 435 fJ, and 40 read errors at
-  1.4 V with the slow process, which is below the specification's supply
-  range).
-- Sigmas from 4 seeds say little. They ranged from 3.2 to 5.5 mV before the
-  search and 1.9 to 3.2 mV after it. One sample took at most 29.9 s of CPU
-  (ff, 1.98 V, -40 C).
+- Every crossing reads the checkerboard without error, also at 1.4 V, and
+  every offset sample finds all four trips with the pick in range. Every
+  systematic offset is within 0.875 mV.
+- ss, 1.62 V, 105 C is the slowest read, 1.186 ns in SA2 alone against the
+  1.2 ns limit. The first drawn core took 1.265 ns there.
+- The passives swapped against the transistors give the same se to data out
+  as the locked corner with the same process, supply and temperature
+  (ss_cold 1.122 ns), because the read path has no resistor or capacitor of
+  the kit.
+- The energy and the read power are judged at the typical corner only. The
+  crossings print the energy for reference: 181 to 195 fJ at 1.62 V and 286
+  and 307 fJ at 1.98 V.
+- Sigmas from 4 seeds say little. They ranged from 10.5 to 15.2 mV before the
+  search and 4.6 to 6.1 mV after it. One sample took at most 35.7 s of CPU
+  (30.9 s on average).
 
 Runs outside CI
 ---------------
