@@ -147,21 +147,20 @@ ff_hot (1.98 V, 105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 105 C).
 Figure                                      Limit       Worst              Where     Source
 ==========================================  ==========  =================  ========  ==========
 Checkerboard read, every configuration      0 errors    0                  all       extracted
-Wordline rise to data out                   2.5 ns      1.62 ns            ss_cold   extracted
-Read path power at 250 MHz                  0.2 mW      0.127 mW           tt        extracted
-se to data out, 50 mV, every configuration  1.2 ns      1.193 ns           ss_cold   extracted
-Same, the drawn core's own configuration    1.2 ns      1.195 ns           ss_cold   extracted
-Same at ss, 1.62 V, 105 C                   1.2 ns      1.265 ns (missed)  SA2       extracted
-Energy per decision, SA1+SA2                200 fJ      343.9 fJ (missed)  tt        extracted
-Offset sigma SA1+SA2, before the search     15 mV       12.8 mV            ff_hot    extracted
-Offset sigma after the search, held pick    7 mV        5.12 mV            fs_hot    extracted
-Model error, SA1+SA2 and SA1-SA2            2 mV        8.12 mV (missed)   ff_hot    model
-Same without mismatch                       2 mV        0.625 mV           ff_hot    model
-Differential for 1e-9 failures (dv_fail)                35.5 mV            fs_hot    model
-Systematic offset, SA1-SA2                  1 mV        0.375 mV           all       extracted
-Systematic offset, SA1, SA2, SA1+SA2        1 mV        3.9 mV (missed)    ff_hot    extracted
+Wordline rise to data out                   2.5 ns      1.536 ns           ss_cold   extracted
+Read path power at 250 MHz                  0.2 mW      0.108 mW           tt        extracted
+se to data out, 50 mV, every configuration  1.2 ns      1.122 ns           ss_cold   extracted
+Same, the drawn core's own configuration    1.2 ns      1.127 ns           ss_cold   extracted
+Same at ss, 1.62 V, 105 C                   1.2 ns      1.186 ns           SA2       extracted
+Energy per decision, SA1+SA2                200 fJ      237.4 fJ (missed)  tt        extracted
+Offset sigma SA1+SA2, before the search     15 mV       14.09 mV           fs_hot    extracted
+Offset sigma after the search, held pick    7 mV        6.49 mV            fs_hot    extracted
+Model error, SA1+SA2 and SA1-SA2            2 mV        3.44 mV (missed)   ss_cold   model
+Same without mismatch                       2 mV        0.126 mV           ss_cold   model
+Differential for 1e-9 failures (dv_fail)                33.7 mV            fs_hot    model
+Systematic offset, every configuration      1 mV        0.875 mV           ff_hot    extracted
 Correct reads at 1.4 V (stretch)            0 errors    0                  tt        extracted
-Pre to post sigma ratio (stretch)           2.5         2.50                         extracted
+Pre to post sigma ratio (stretch)           2.5         2.17                         extracted
 Sequencer bench failures                    0           0                            RTL
 Sequencer unknown outputs after reset       0           0                            RTL
 Sequencer clock period                      4.0 ns      4.0 ns                       flow
@@ -172,21 +171,23 @@ Router violations                           0           0                       
 
 The rows without mismatch and the row at ss, 1.62 V, 105 C are our own
 design targets beside the specification's rows. Rising and falling data out
-are within 0.03 ns of each other in every configuration. The least
-sense-line differential at se is 595 mV (ss_cold), against 150 mV planned.
-One sub-unit alone has an offset sigma of 14.6 to 23.2 mV over the corners.
+are within 0.025 ns of each other in every configuration. The least
+sense-line differential at se is 705 mV (ss_cold), against 150 mV planned.
+One sub-unit alone has an offset sigma of 15.7 to 28.7 mV over the corners.
+The model misses 2 mV in 8 of the 150 samples (30 seeds at five corners), by
+up to 1.44 mV, and meets it on every seed at tt.
 
 ================================  ===========================================
 Area                              Figure
 ================================  ===========================================
-Drawn amplifier core              588.8 um2 (``sense_amp.area_um2``)
+Drawn amplifier core              276.17 um2 (``sense_amp.area_um2``)
 Sequencer, routed on sky130hd     5,732 um2 of cells (631 cells, 97
                                   flip-flops) in a 12,915 um2 die
 ================================  ===========================================
 
 dv_fail_mv is an estimate: the held configuration's residual offset plus six
 sigmas of input noise from ``.noise`` at the amplifier's bias point. The
-noise sigma is 1.0 to 4.1 mV over the corners.
+noise sigma is 0.9 to 3.5 mV over the corners.
 
 Plots
 -----
@@ -195,7 +196,7 @@ The plots are made by ``make plots`` (``doc/plots.py``) from the same run.
 
 .. image:: offset_search.png
 
-Offset of SA1+SA2 and of the held pick at ff_hot, the corner with the widest
+Offset of SA1+SA2 and of the held pick at fs_hot, the corner with the widest
 spread before the search, on the extracted core.
 
 .. image:: sense_delay.png
@@ -217,8 +218,8 @@ Not verified
 ------------
 
 - The model's agreement with the transistors misses the specification's
-  2 mV. The combined configurations' trips on the drawn core follow the
-  sub-units' trips only to within 5.6 mV or more, whatever the weights.
+  2 mV in 8 of 150 samples, by up to 3.44 mV at ss_cold. Over 300 seeds at
+  ff_hot it misses by 0.83 mV rms (``make fit``, extracted core).
 - dv_fail_mv is an estimate. ngspice has no periodic noise analysis and its
   devices are silent in a transient, so the input noise is taken from
   ``.noise`` at a held bias point and integrated up to the decision's
@@ -229,7 +230,7 @@ Not verified
 - The sequencer is simulated as RTL against a behavioural read path. Its
   gate-level netlist from the flow was not simulated, and no tester was
   connected to the transistor-level read path through it.
-- The energy per decision, the systematic offset of the drawn core and se to
-  data out at ss, 1.62 V and 105 C miss their limits or targets (Results).
+- The energy per decision misses its limit (Results). The drawn core's
+  wiring, 93 fF in all, takes it from 155.3 fJ on the schematic to 237 fJ.
 - Mismatch is judged on 30 seeds at each corner. Sigmas from 30 samples lie
   up to about 25% above the true value at their 95th percentile.

@@ -363,8 +363,9 @@ yet.
        corner, parameters within 0.15 mV, trips on a 1/8 mV grid where the
        CPU allows.
      - model_agreement at five corners; ``make fit`` at ff_hot.
-     - The sensitivity run's searches and the combined trips of a sample are
-       on the 1/8 mV grid, the sub-units' trips on 1/4 mV. The model's error
+     - The sensitivity run's combined trips are searched on the 1/8 mV grid
+       and a sample's trips on 1/4 mV, which keeps one sample within 40 s of
+       CPU at ss_cold. The model's error
        is 0.6 to 1.4 mV rms and up to 3.44 mV, 8 of 150 samples over 2 mV
        (30 samples a corner, extracted). Open, listed in signoff/pending.
    * - U4

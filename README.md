@@ -52,30 +52,29 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Checkerboard read back, every configuration | 0 errors | 0 | all five corners | extracted |
-| Wordline rise to data out | 2.5 ns | 1.62 ns | ss_cold | extracted |
-| Read path power at 250 MHz | 0.2 mW | 0.127 mW | tt | extracted |
-| Sense enable to data out, 50 mV, every configuration | 1.2 ns | 1.193 ns | ss_cold | extracted |
-| Same, drawn core's own configuration | 1.2 ns | 1.195 ns | ss_cold | extracted |
-| Same at ss, 1.62 V, 105 C (own row) | 1.2 ns | 1.265 ns (missed) | SA2 alone | extracted |
-| Amplifier energy per decision, SA1+SA2 | 200 fJ | 343.9 fJ (missed) | tt | extracted |
-| Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 12.8 mV | ff_hot | extracted |
-| Offset sigma after the search, held pick, 30 seeds | 7 mV | 5.12 mV | fs_hot | extracted |
-| Model against transistors, each seed | 2 mV | 8.12 mV (missed) | ff_hot | model |
-| Same without mismatch (own row) | 2 mV | 0.625 mV | ss_cold, ff_hot | model |
-| Differential for a 1e-9 read failure rate (estimate) | | 35.5 mV | fs_hot | model |
-| Systematic offset, SA1-SA2 (own row) | 1 mV | 0.375 mV | all five corners | extracted |
-| Systematic offset, SA1, SA2 and SA1+SA2 (own rows) | 1 mV | 3.9 mV (missed) | ff_hot | extracted |
+| Wordline rise to data out | 2.5 ns | 1.536 ns | ss_cold | extracted |
+| Read path power at 250 MHz | 0.2 mW | 0.108 mW | tt | extracted |
+| Sense enable to data out, 50 mV, every configuration | 1.2 ns | 1.122 ns | ss_cold | extracted |
+| Same, drawn core's own configuration | 1.2 ns | 1.127 ns | ss_cold | extracted |
+| Same at ss, 1.62 V, 105 C (own row) | 1.2 ns | 1.186 ns | SA2 alone | extracted |
+| Amplifier energy per decision, SA1+SA2 | 200 fJ | 237.4 fJ (missed) | tt | extracted |
+| Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 14.09 mV | fs_hot | extracted |
+| Offset sigma after the search, held pick, 30 seeds | 7 mV | 6.49 mV | fs_hot | extracted |
+| Model against transistors, each seed | 2 mV | 3.44 mV (missed, 8 of 150 samples) | ss_cold | model |
+| Same without mismatch (own row) | 2 mV | 0.126 mV | ss_cold | model |
+| Differential for a 1e-9 read failure rate (estimate) | | 33.7 mV | fs_hot | model |
+| Systematic offset, every configuration (own rows) | 1 mV | 0.875 mV | SA1 at ff_hot, SA2 at fs_hot | extracted |
 | Correct reads at 1.4 V (stretch) | 0 errors | 0 | tt | extracted |
-| Pre to post sigma ratio (stretch, 2.5) | | 2.50 | worst of each row | extracted |
+| Pre to post sigma ratio (stretch, 2.5) | | 2.17 | worst of each row | extracted |
 | Sequencer bench failures, reset bench unknown outputs | 0 | 0, 0 | | RTL in Icarus |
 | Sequencer period, setup and hold slack (5% derate) | 4.0 ns, 0 ns, 0 ns | 4.0, 0.150, 0.043 ns | slow, fast | routed flow |
 | Sequencer router violations | 0 | 0 | | routed flow |
-| Drawn core area (`sense_amp.area_um2`) | | 588.8 um² | | layout |
+| Drawn core area (`sense_amp.area_um2`) | | 276.17 um² | | layout |
 | Sequencer area on sky130hd | | 5,732 um² of cells, 12,915 um² die | | routed flow |
 
-Rising and falling data out are within 0.03 ns of each other in every configuration and corner, and the least sense-line differential at se is 595 mV (ss_cold). One sub-unit alone has an offset sigma of 14.6 to 23.2 mV over the corners on the extracted core. One offset sample takes 17.3 s of CPU on average and 22.8 s at most at ss_cold. The drawn core is DRC clean and matches its schematic. The five planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, the output latch's input PMOS on outp drawn twice as wide, by the model's row without mismatch, and ties given to the later configuration in the sequencer, by its bench.
+Rising and falling data out are within 0.025 ns of each other in every configuration and corner, and the least sense-line differential at se is 705 mV (ss_cold). One sub-unit alone has an offset sigma of 15.7 to 28.7 mV over the corners on the extracted core. One offset sample takes 31.4 to 33.7 s of CPU on average at each corner and 36.9 s at most at ss_cold. The whole run took 16 minutes on 8 cores. The drawn core is DRC clean and matches its schematic. The five planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, the output latch's input PMOS on outp drawn twice as wide, by SA1's systematic row (it also moves the model's noise estimate and dv_fail_mv), and ties given to the later configuration in the sequencer, by its bench.
 
-Measured outside CI and kept in the design notes: after a real read of a 1 or of a 0 the trips agree within 0.25 mV at every corner (schematic); the energy on the schematic is 215.6 fJ; the linear fit of the combined trips on the sub-units' trips leaves 1.06 and 1.24 mV rms (300 samples at ff_hot, schematic); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct. The missed rows are listed in `signoff/pending`, which CI prints.
+Measured outside CI and kept in the design notes: the energy on the schematic is 155.3 fJ, and its gate and channel charge alone 122 fJ; over 300 samples at ff_hot (`make fit`, extracted) the model misses by 0.83 mV rms and 2.81 mV at most, 7 samples over 2 mV, and the linear fit of the combined trips on the sub-units' trips leaves 2.25 and 2.05 mV rms; after a real read of a 1 or of a 0 the trips agree within 1.0 mV at every corner (schematic, `make prior-one`); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct, with se to data out at most 1.186 ns. The missed rows are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
