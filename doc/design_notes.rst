@@ -203,23 +203,28 @@ columns were run on its own schematic, in a checkout of the circuit as it
 landed, with the branch bench of this cut. The decision reads a 1, so outn and
 outn2 are the losing side.
 
-===============================  ===========  ===========  ===========
-Node, fC a decision (tt)         First core   First core   Second core
-                                 schematic    + wiring     schematic
-===============================  ===========  ===========  ===========
-outn, outn2 (losing side)        15.3, 14.9   25.1, 24.7   16.0, 15.5
-outp, outp2 (winning side)       -3.9, -3.9   -4.0, -4.0   -1.7, -1.7
-Inner nodes, SA1 (xp, xn)        14.2, 13.6   21.1, 20.4   7.8, 7.8
-Inner nodes, SA2 (xp, xn)        14.4, 13.8   21.2, 20.6   7.5, 7.6
-Headers, SA1 and SA2             5.1, 5.2     6.3, 6.3     4.3, 4.3
-se_b                             4.9          7.3          (none)
-rst_b                            7.8          10.7         9.6
-rst                              9.7          26.2         (rst is en)
-en                               8.5          16.7         9.2
-Switches and configuration       0.0          0.0          0.0
-Total (fC)                       119.8        198.7        86.3
-Energy at 1.8 V (fJ)             215.6        357.6        155.3
-===============================  ===========  ===========  ===========
+===============================  ===========  ===========  ===========  ===========
+Node, fC a decision (tt)         First core   First core   Second core  Second core
+                                 schematic    + wiring     schematic    extracted
+===============================  ===========  ===========  ===========  ===========
+outn, outn2 (losing side)        15.3, 14.9   25.1, 24.7   16.0, 15.5   23.0, 22.5
+outp, outp2 (winning side)       -3.9, -3.9   -4.0, -4.0   -1.7, -1.7   -5.1, -5.0
+Inner nodes, SA1 (xp, xn)        14.2, 13.6   21.1, 20.4   7.8, 7.8     10.3, 10.3
+Inner nodes, SA2 (xp, xn)        14.4, 13.8   21.2, 20.6   7.5, 7.6     9.9, 9.9
+Headers, SA1 and SA2             5.1, 5.2     6.3, 6.3     4.3, 4.3     8.8, 8.7
+se_b                             4.9          7.3          (none)       (none)
+rst_b                            7.8          10.7         9.6          18.3
+rst                              9.7          26.2         (rst is en)  (rst is en)
+en                               8.5          16.7         9.2          20.2
+Switches and configuration       0.0          0.0          0.0          0.0
+Total (fC)                       119.8        198.7        86.3         131.9
+Energy at 1.8 V (fJ)             215.6        357.6        155.3        237.4
+===============================  ===========  ===========  ===========  ===========
+
+The last column is the drawn second core (sixth cut), from ``make branches``
+on its flat extraction at tt. Its wiring adds 45.6 fC to the schematic: 14.0 fC
+on the losing outputs, 11.0 fC on en, 9.7 fC on the inner nodes, 8.9 fC on the
+headers and 8.7 fC on rst_b, with 6.7 fC more returned on the winning side.
 
 The first core's schematic with its own wiring gives 357.6 fJ, against 343.9 fJ
 extracted (the coupling capacitors count to ground here), so the estimate
