@@ -55,6 +55,20 @@ class Term:
     minus_mv: float
 
 
+def nonzero_step(name, value):
+    step = offset_value(name, value)
+    if step == 0:
+        raise ModelError(f"the {name} is zero")
+    return step
+
+
+def usable_imbalance(name, value):
+    imbalance = offset_value(name, value)
+    if abs(imbalance) < LEAST_IMBALANCE_MV:
+        raise ModelError(f"the {name} of {imbalance:.3f} mV is less than {LEAST_IMBALANCE_MV:g} mV")
+    return imbalance
+
+
 def part_weights(alone_mv, plus_mv, minus_mv):
     """Weights of a part in SA1+SA2 and SA1-SA2 from the trip shifts of one step on its devices."""
     alone = offset_value("step shift of the sub-unit alone", alone_mv)
@@ -74,9 +88,7 @@ def step_term(sub_unit, shifts_mv, deviation_mv, step_mv):
     alone, plus, minus = (offset_value(f"{sub_unit} term's {name} shift", value)
                           for name, value in zip(("alone", "plus", "minus"), shifts_mv))
     deviation = offset_value(f"{sub_unit} term's deviation", deviation_mv)
-    step = offset_value(f"{sub_unit} term's step", step_mv)
-    if step == 0:
-        raise ModelError(f"{sub_unit} term's step is zero")
+    step = nonzero_step(f"{sub_unit} term's step", step_mv)
     scale = deviation / step
     return Term(sub_unit, alone * scale, plus * scale, minus * scale)
 
@@ -89,10 +101,8 @@ def imbalance_term(sub_unit, balanced_mv, imposed_mv, imposed_imbalance_mv, imba
     them at its own imbalance, either sign alike."""
     balanced = offset_value("balanced shift", balanced_mv)
     imposed = offset_value("imposed shift", imposed_mv)
-    reference = offset_value("imposed imbalance", imposed_imbalance_mv)
+    reference = usable_imbalance("imposed imbalance", imposed_imbalance_mv)
     imbalance = offset_value("imbalance", imbalance_mv)
-    if abs(reference) < LEAST_IMBALANCE_MV:
-        raise ModelError(f"the imposed imbalance of {reference:.3f} mV is less than {LEAST_IMBALANCE_MV:g} mV")
     shift = balanced + (imposed - balanced) * abs(imbalance) / abs(reference)
     return step_term(sub_unit, (0.0, 0.0, shift), deviation_mv, step_mv)
 
@@ -125,12 +135,8 @@ def checked_part(part):
 def share_slope(plus_shift_mv, imbalance_mv, difference_mv):
     """SA1's share shift per mV of difference, from one step at an imposed imbalance."""
     plus_shift = offset_value("plus shift over the step", plus_shift_mv)
-    imbalance = offset_value("imposed imbalance", imbalance_mv)
-    difference = offset_value("step difference", difference_mv)
-    if abs(imbalance) < LEAST_IMBALANCE_MV:
-        raise ModelError(f"the imposed imbalance of {imbalance:.3f} mV is less than {LEAST_IMBALANCE_MV:g} mV")
-    if difference == 0:
-        raise ModelError("the step difference is zero")
+    imbalance = usable_imbalance("imposed imbalance", imbalance_mv)
+    difference = nonzero_step("step difference", difference_mv)
     return plus_shift / (imbalance * difference)
 
 
@@ -144,11 +150,9 @@ def part_share_curve(rise_mv, fall_mv, contribution_mv, share, difference_mv):
     fall = offset_value("plus shift over the falling step", fall_mv)
     contribution = offset_value("part's contribution", contribution_mv)
     share = offset_value("share", share)
-    difference = offset_value("step difference", difference_mv)
+    difference = nonzero_step("step difference", difference_mv)
     if abs(contribution) < LEAST_STEP_SHIFT_MV:
         raise ModelError(f"the part contributes {contribution:.3f} mV, less than {LEAST_STEP_SHIFT_MV:g} mV")
-    if difference == 0:
-        raise ModelError("the step difference is zero")
     scale = share / contribution
     return scale * (rise - fall) / (2 * difference), scale * (rise + fall) / (2 * difference**2)
 
