@@ -34,9 +34,9 @@ from model.readpath import (  # noqa: E402
     share_slope,
     step_term,
     sweep_in_range,
-    systematic_offsets,
     sweep_trip,
     sweep_zeros,
+    systematic_offsets,
 )
 
 FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)

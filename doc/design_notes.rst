@@ -958,13 +958,15 @@ of weights meets the row. On the second core:
 2. The rest weights from input-pair steps (0.47 and 0.53 at tt, where the bias
    point gives 0.5 and 0.5), SA2's inner resets as a part, the latch parts'
    own share over the tails, terms for the tester PMOS, the shared resets and
-   the switch PMOS, and the crossed NMOS term. On the schematic, before the
-   sense-gate inverters were doubled: 1.09 mV at tt, 1.43 at ss_cold, 2.14 at
-   ff_hot, 3.58 at sf_cold and 1.07 at fs_hot, 2 of 150 over 2 mV. On the
-   drawn core at sf_cold: 3.29 mV, 7 of 30 over.
+   the switch PMOS, and the crossed NMOS term. Offset runs of 30 samples at
+   each corner on the schematic, before the sense-gate inverters were
+   doubled: 1.09 mV at tt, 1.43 at ss_cold, 2.14 at
+   ff_hot, 3.58 at sf_cold and 1.07 at fs_hot, 2 of 150 over 2 mV. Offset
+   run of 30 samples at sf_cold on the drawn core (extracted): 3.29 mV, 7 of
+   30 over.
 3. The configurations' own offsets without mismatch, s+ and s-. At sf_cold
-   without mismatch SA1-SA2 sat 0.88 mV off the rests' sum, and that offset
-   was in every sample. With s+ and s- the drawn core gives the table above
+   without mismatch SA1-SA2 sat 0.88 mV off the rests' sum (offset run,
+   extracted), and that offset was in every sample. With s+ and s- the drawn core gives the table above
    (3.44 mV at ss_cold, 8 of 150 over).
 
 Planted fault
@@ -1001,6 +1003,10 @@ Failures met
   decisions. At 2.4 ns the same decisions had kept their sign and doubled, so
   a fast decision now counts as unsettled below 0.02 VDD, and the read time
   stays at 2.0 ns.
+- ``make fit`` stopped after its 300 samples and never ran the fit, because
+  ``signoff sim`` exits non-zero while model_agreement is missed. The target
+  now goes on to ``bench/fit.py`` when the run's folder exists, and the fit
+  fails on a sample without its figures.
 - With s+ and s- the model's error without mismatch fell to 0.06 mV at
   sf_cold, which signoff took for a figure without its unit's prefix. The
   offset bench now lists model_error_mv as printed in mV.

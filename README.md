@@ -74,7 +74,7 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 
 Rising and falling data out are within 0.025 ns of each other in every configuration and corner, and the least sense-line differential at se is 705 mV (ss_cold). One sub-unit alone has an offset sigma of 15.7 to 28.7 mV over the corners on the extracted core. One offset sample takes 31.4 to 33.7 s of CPU on average at each corner and 36.9 s at most at ss_cold. The whole run took 16 minutes on 8 cores. The drawn core is DRC clean and matches its schematic. The five planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, the output latch's input PMOS on outp drawn twice as wide, by SA1's systematic row (it also moves the model's noise estimate and dv_fail_mv), and ties given to the later configuration in the sequencer, by its bench.
 
-Measured outside CI and kept in the design notes: the energy on the schematic is 155.3 fJ, and its gate and channel charge alone 122 fJ; over 300 samples at ff_hot (`make fit`, extracted) the model misses by 0.83 mV rms and 2.81 mV at most, 7 samples over 2 mV, and the linear fit of the combined trips on the sub-units' trips leaves 2.25 and 2.05 mV rms; after a real read of a 1 or of a 0 the trips agree within 1.0 mV at every corner (schematic, `make prior-one`); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct, with se to data out at most 1.186 ns. The missed rows are listed in `signoff/pending`, which CI prints.
+Measured outside CI and kept in the design notes: the energy on the schematic is 155.3 fJ (sense run at tt), and its gate and channel charge alone 122 fJ (the same with every junction area at zero); over 300 samples at ff_hot (`make fit`, extracted) the model misses by 0.83 mV rms and 2.81 mV at most, 7 samples over 2 mV, and the linear fit of the combined trips on the sub-units' trips leaves 2.25 and 2.05 mV rms; after a real read of a 1 or of a 0 the trips agree within 1.0 mV at every corner (schematic, `make prior-one`); and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct, with se to data out at most 1.186 ns. The missed rows are listed in `signoff/pending`, which CI prints.
 
 ## Setup and test
 
