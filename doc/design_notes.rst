@@ -916,8 +916,9 @@ difference or their squares, fitted on the same samples at ss_cold and
 sf_cold, leaves 0.7 to 0.9 mV rms of the signed errors. The model's searches
 take about 85% of a sample's decisions (225 of 267 in one sf_cold sample),
 most of them in the sensitivity run, which is the same for every sample at a
-corner. One sample takes at most 34.3 s of CPU at ss_cold, within the 40 s
-allowed.
+corner. One sample takes at most 34.3 s of CPU at ss_cold in these runs and
+36.9 s in the clean-clone run of ``.ci/run``, with the other benches beside it,
+within the 40 s allowed. That run took 16 minutes on 8 cores.
 
 The 300-sample run at ff_hot (``make fit``, extracted core, seeds 1 to 300):
 

@@ -378,7 +378,8 @@ yet.
      - cpu_s at ss_cold; model_agreement; the attempts tables.
      - Built: latch and inner-reset parts, terms for the tester PMOS, resets
        and switches, share shifts and the configurations' own offsets. One
-       sample takes at most 34.3 s of CPU at ss_cold against 40 s. No circuit
+       sample takes at most 34.3 s of CPU at ss_cold run alone and 36.9 s in
+       the clean-clone run of ``.ci/run``, against 40 s. No circuit
        remedy was tried.
    * - U5
      - At 16 columns about 300 flops hang on the sequencer's sweep strobe and
