@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # --schematic for the runs outside CI that can take the schematic in place of the drawn core
 VIEW ?=
 
-.PHONY: all deps netlists layout picture plots sim switch-sweep crossing crossings prior-one contribution branches fit test clean \
+.PHONY: all deps netlists layout picture plots sim switch-sweep crossing crossings contribution branches fit test clean \
 	sequencer-bench sequencer-reset-bench sequencer-cases flow
 
 all: netlists layout bench/column.sp build/bench/fixtures.spice
@@ -80,16 +80,6 @@ crossings: all
 	  done; \
 	done
 	python3 bench/crossings.py $(CROSSINGS_OUT) $(CROSSINGS)
-
-# trip after a real read of a 1 against one after a read of a 0, 8 seeds at every corner, outside CI
-# The schematic of the amplifier is simulated, not the drawn core. PRIOR_SAMPLES=0 runs without mismatch.
-PRIOR_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
-PRIOR_SAMPLES ?= 8
-prior-one: netlists
-	signoff sim signoff/readpath.toml previous_read --schematic --corner $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) \
-	  -j 3 --out build/prior-one/samples-$(PRIOR_SAMPLES); status=$$?; \
-	python3 bench/shift_table.py build/prior-one/samples-$(PRIOR_SAMPLES)/spec/previous_read \
-	  --corners $(PRIOR_CORNERS) --samples $(PRIOR_SAMPLES) || exit 1; exit $$status
 
 # offset share of every amplifier device with mismatch off, outside CI, one folder per corner
 # The bench finds its devices by the schematic's instance paths, so it always runs on the

@@ -2,16 +2,42 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
-
-from shift_table import TableError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "readpath.limits.toml"
 BENCHES = ("sense", "column", "offset")
 MESSAGES = {"column": "column_check: ", "offset": "offset: "}
+FIGURE = re.compile(r"(\w+) = (\S+)")
+
+
+class TableError(Exception):
+    pass
+
+
+def read_figures(log, message):
+    """Figures of one run's log. Anything but a figure or a message of the bench fails the run."""
+    figures = {}
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        if line.startswith(message):
+            if line.startswith(message + "error:"):
+                raise TableError(line)
+            continue
+        match = FIGURE.fullmatch(line.strip())
+        if not match:
+            raise TableError(f"line {number} is not a figure: {line.strip()[:80]!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise TableError(f"line {number}: {match[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"line {number}: {match[1]} is {match[2]}")
+        figures[match[1]] = value
+    return figures
+
 
 # heading, bench, specification row or figure of the bench's own log, reduction
 COLUMNS = (

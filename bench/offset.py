@@ -2,12 +2,15 @@
 import argparse
 import ctypes
 import ctypes.util
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
 import sys
 from bisect import bisect_left
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,34 +43,36 @@ from model.readpath import (  # noqa: E402
 )
 
 FIXTURE = (ROOT / "bench" / "offset_fixture.sp",)
-HISTORY_FIXTURE = (ROOT / "bench" / "offset_history.sp",)
-FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces either, such as the stand-in comparator in tests
+FIXTURE_OVERRIDE = "OFFSET_FIXTURE"  # a file that replaces it, such as the stand-in comparator in tests
 MODEL_FIXTURE = ROOT / "bench" / "model_bias.sp"
 MODEL_FIXTURE_OVERRIDE = "MODEL_FIXTURE"
 
 # TRANSIENT
-TRAN_STEP = 20e-12  # also the largest internal step; 10 ps gave trips within one bisection step for a third more CPU
-TRAN_STOP = 3.4e-9
-SAMPLE_TIME = 3.3e-9
-
-# The sensitivity run reads the sign of outp less outn at 2.0 ns in place of data
-# out at 3.3 ns, which takes a quarter less CPU a decision. It uses differences of
-# trips read alike, and the sign matched data out from 1.4 ns on at every corner for
-# inputs 1/64 mV either side of the trip. On the drawn core at sf_cold the outputs are
-# still within 0.1 vdd of each other at 2.0 ns up to 0.5 mV from a trip, and every
-# such decision kept its sign and had doubled at 2.4 ns, so a decision is unsettled
-# only below 0.02 vdd.
-FAST_STOP = 2.0e-9
-FAST_SETTLED = 0.02  # share of vdd between the outputs
-
-# PREVIOUS READ
-# The history fixture runs one calibration step at +-50 mV before the searched
-# step, whose timing is that of the one-step fixture moved by one cycle.
+# Every decision is the second read of a two-cycle transient, one 4 ns cycle
+# after a read of a 0 or of a 1 at 200 mV, with se low for 2.0 ns between them
+# as at 250 MHz. A trip searched after a read of each kind is a periodic trip,
+# and the rows take the mean of the two.
+# The step is also the largest internal step. On the first drawn core at tt, 40 ps
+# gave four periodic trips within one bisection step of those at 20 ps, for 0.26 s
+# of CPU a decision against 0.46 s.
+TRAN_STEP = 40e-12
 CYCLE = 4e-9
-PREVIOUS_DV = 0.05  # V
-PREVIOUS_SAMPLE_TIME = 4.6e-9  # data out of the previous read, just before the next se
-HISTORY_STOP = CYCLE + TRAN_STOP
-HISTORY_SAMPLE_TIME = CYCLE + SAMPLE_TIME
+SEARCHED_SE = 4.7e-9  # 50% of the searched read's se
+TRAN_STOP = SEARCHED_SE + 2.7e-9
+SAMPLE_TIME = SEARCHED_SE + 2.6e-9
+PRIOR_DV = 0.2  # V, the previous read's differential, beyond any sub-unit's offset
+PRIOR_SAMPLE_TIME = SEARCHED_SE - 0.1e-9  # data out of the previous read
+
+# The sensitivity run reads the sign of outp less outn 1.3 ns after the searched
+# se in place of data out 2.6 ns after it, which takes a sixth less CPU a
+# decision. It uses differences of trips read alike. On the earlier cores the
+# sign matched data out from 0.7 ns after se on at every corner for inputs 1/64 mV
+# either side of the trip, and at sf_cold the outputs were still within 0.1 vdd
+# of each other 1.3 ns after se up to 0.5 mV from a trip, where every such
+# decision kept its sign and had doubled 0.4 ns later, so a decision is unsettled
+# only below 0.02 vdd.
+FAST_STOP = SEARCHED_SE + 1.3e-9
+FAST_SETTLED = 0.02  # share of vdd between the outputs
 
 # TRIP SEARCH
 WINDOW = 0.128  # V, either side of zero
@@ -540,66 +545,58 @@ def set_tester(spice, dv, vdd, sources=("vtbl", "vtblb")):
         spice.command(f"alter {source} dc = {level:.9g}")
 
 
-def transient(spice, stop, times):
+def transient(spice, stop, names, times):
     spice.command(f"tran {TRAN_STEP:g} {stop:g}")
-    time, dout = spice.vector("time"), spice.vector("dout")
-    voltages = [sample(time, dout, at, stop) for at in times]
+    time = spice.vector("time")
+    values = [sample(time, spice.vector(name), at, stop) for name, at in zip(names, times)]
 
     # Drop the plot so a failed run cannot be read back from an earlier one.
     spice.command("destroy all")
-    return voltages
+    return values
 
 
-def decision(spice, dv, q1, q0, vdd, unsettled):
+def previous_read(voltage, prior_dv, vdd, where):
+    # A sub-unit with more offset than the previous differential reads it wrong,
+    # and the searched read would then follow the other bit, so the sample stops.
+    expected = int(prior_dv > 0)
+    if to_bit(voltage, vdd) != (expected, True):
+        raise BenchError(f"{where}: the previous read left dout at {voltage:.4g} V, not a settled {expected}")
+
+
+def decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
     # Sources are changed with alter rather than alterparam and reset, because a
     # reset parses the kit's models again.
+    where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {prior_dv * 1e3:+.0f} mV"
     try:
         set_configuration(spice, q1, q0, vdd)
+        set_tester(spice, prior_dv, vdd, ("vptbl", "vptblb"))
         set_tester(spice, dv, vdd)
-        (voltage,) = transient(spice, TRAN_STOP, [SAMPLE_TIME])
-        bit, settled = to_bit(voltage, vdd)
-        if not settled:
-            unsettled.add(voltage, vdd, f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV")
-        return bit
-    except NgspiceError as error:
-        raise NgspiceError(f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV: {error}") from None
-
-
-def fast_decision(spice, dv, q1, q0, vdd, unsettled):
-    try:
-        set_configuration(spice, q1, q0, vdd)
-        set_tester(spice, dv, vdd)
-        spice.command(f"tran {TRAN_STEP:g} {FAST_STOP:g}")
-        time = spice.vector("time")
-        end = min(FAST_STOP, time[-1])  # the last point may fall a rounding short of the stop
-        outp, outn = (sample(time, spice.vector(name), end, FAST_STOP) for name in ("outp", "outn"))
-        spice.command("destroy all")
-        if abs(outp - outn) < FAST_SETTLED * vdd:
-            unsettled.add(outp - outn, vdd, f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV", "outp less outn")
-        return int(outp > outn)
-    except NgspiceError as error:
-        raise NgspiceError(f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV: {error}") from None
-
-
-def history_decision(spice, dv, previous_dv, q1, q0, vdd, unsettled):
-    """Decide at dv one cycle after a read at previous_dv, in one transient of the history fixture."""
-    where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {previous_dv * 1e3:+.0f} mV"
-    try:
-        set_configuration(spice, q1, q0, vdd)
-        set_tester(spice, previous_dv, vdd, ("vptbl", "vptblb"))
-        set_tester(spice, dv, vdd)
-        previous, voltage = transient(spice, HISTORY_STOP, (PREVIOUS_SAMPLE_TIME, HISTORY_SAMPLE_TIME))
-
-        # A sub-unit with more offset than the previous differential reads it wrong,
-        # and the searched step would then follow the other bit, so the sample stops.
-        expected = int(previous_dv > 0)
-        if to_bit(previous, vdd) != (expected, True):
-            raise BenchError(f"{where}: the previous read left dout at {previous:.4g} V, not a settled {expected}")
-
+        previous, voltage = transient(spice, TRAN_STOP, ("dout", "dout"), (PRIOR_SAMPLE_TIME, SAMPLE_TIME))
+        previous_read(previous, prior_dv, vdd, where)
         bit, settled = to_bit(voltage, vdd)
         if not settled:
             unsettled.add(voltage, vdd, where)
         return bit
+    except NgspiceError as error:
+        raise NgspiceError(f"{where}: {error}") from None
+
+
+def fast_decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
+    where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {prior_dv * 1e3:+.0f} mV"
+    try:
+        set_configuration(spice, q1, q0, vdd)
+        set_tester(spice, prior_dv, vdd, ("vptbl", "vptblb"))
+        set_tester(spice, dv, vdd)
+        spice.command(f"tran {TRAN_STEP:g} {FAST_STOP:g}")
+        time = spice.vector("time")
+        end = min(FAST_STOP, time[-1])  # the last point may fall a rounding short of the stop
+        previous = sample(time, spice.vector("dout"), PRIOR_SAMPLE_TIME, FAST_STOP)
+        outp, outn = (sample(time, spice.vector(name), end, FAST_STOP) for name in ("outp", "outn"))
+        spice.command("destroy all")
+        previous_read(previous, prior_dv, vdd, where)
+        if abs(outp - outn) < FAST_SETTLED * vdd:
+            unsettled.add(outp - outn, vdd, where, "outp less outn")
+        return int(outp > outn)
     except NgspiceError as error:
         raise NgspiceError(f"{where}: {error}") from None
 
@@ -997,12 +994,6 @@ def load(spice, deck, temp):
     set_conditions(spice, temp)
 
 
-def start(settings, log):
-    spice = open_ngspice(log)
-    load(spice, write_deck(settings), settings["temp"])
-    return spice
-
-
 def set_temperature(spice, temp):
     spice.command(f"option temp={temp:.9g}")
 
@@ -1025,24 +1016,28 @@ def reload(spice, temp, **parameters):
 
 # SEARCHES
 
-def search_trips(spice, vdd, unsettled, previous_dv=None):
-    trips_mv = {}
-    for name, q1, q0 in CONFIGURATIONS:
-        if previous_dv is None:
-            trip = find_trip(lambda dv: decision(spice, dv, q1, q0, vdd, unsettled))
-        else:
-            trip = find_trip(lambda dv: history_decision(spice, dv, previous_dv, q1, q0, vdd, unsettled))
-        if abs(trip) >= WINDOW:
-            print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
-        trips_mv[name] = trip * 1e3
-    return trips_mv
+@dataclass
+class Periodic:
+    """A trip searched after a read of a 0 and after a read of a 1, in mV."""
+
+    after_zero: float
+    after_one: float
+
+    @property
+    def mv(self):
+        return (self.after_zero + self.after_one) / 2
+
+    @property
+    def history_mv(self):
+        return abs(self.after_one - self.after_zero)
 
 
 class Searcher:
     """Trip searches in mV on the loaded deck at one supply, with a count of their decisions.
 
-    With a band, every unsettled decision of a search must lie that close to the trip
-    it finds, and their number is not limited."""
+    A single search decides after a read of a 0. With a band, every unsettled decision
+    of a search must lie that close to the trip it finds, and their number is not
+    limited."""
 
     def __init__(self, spice, vdd, unsettled, band=None, fast=False):
         self.spice = spice
@@ -1050,6 +1045,7 @@ class Searcher:
         self.unsettled = unsettled
         self.band = band
         self.decide = fast_decision if fast else decision
+        self.prior_dv = -PRIOR_DV
         self.decisions = 0
         self.pending = []
 
@@ -1059,7 +1055,7 @@ class Searcher:
         def decide(value):
             self.decisions += 1
             count = self.unsettled.count
-            bit = self.decide(self.spice, value * scale, q1, q0, self.vdd, self.unsettled)
+            bit = self.decide(self.spice, value * scale, self.prior_dv, q1, q0, self.vdd, self.unsettled)
             if self.unsettled.count > count:
                 self.pending.append(value * scale)
             return bit
@@ -1078,6 +1074,28 @@ class Searcher:
 
     def zeros(self, name, guess_mv):
         return count_zeros(self.decider(name, 1e-3), guess=sweep_zeros(guess_mv))
+
+    def periodic_mv(self, name, guess_mv, spread_mv, steps=STEPS):
+        """The trips after a read of a 0 and of a 1, the second searched about the first."""
+        try:
+            self.prior_dv = -PRIOR_DV
+            after_zero = self.trip_mv(name, guess_mv, spread_mv, steps)
+            self.prior_dv = PRIOR_DV
+            after_one = self.trip_mv(name, after_zero, GUIDED_SPREAD_MV, steps)
+        finally:
+            self.prior_dv = -PRIOR_DV
+        return Periodic(after_zero, after_one)
+
+    def periodic_zeros(self, name, guess_mv):
+        """The sweep's zero counts after a read of a 0 and of a 1."""
+        try:
+            self.prior_dv = -PRIOR_DV
+            after_zero = self.zeros(name, guess_mv)
+            self.prior_dv = PRIOR_DV
+            after_one = count_zeros(self.decider(name, 1e-3), guess=after_zero)
+        finally:
+            self.prior_dv = -PRIOR_DV
+        return after_zero, after_one
 
 
 def at_edge(trip_mv):
@@ -1125,7 +1143,7 @@ def check_window(name, trips):
         raise BenchError(f"{name}: a stepped trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
 
 
-def sensitivity_run(searcher, spice, texts):
+def sensitivity_run(searcher, spice, groups):
     # The sub-units' trips count only by a weight of about a half in the weights, so
     # they take the bisection's grid.
     trips_mv = {}
@@ -1137,7 +1155,6 @@ def sensitivity_run(searcher, spice, texts):
     if any(at_edge(trip) for trip in trips_mv.values()):
         raise BenchError(f"a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
 
-    groups = carried_devices(texts)
     delvto = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
 
     # REST WEIGHTS
@@ -1240,13 +1257,13 @@ def sensitivity_run(searcher, spice, texts):
     check_window(CROSSED_NFET, (balanced,))
     crossed["balanced"] = balanced - trips_mv["minus"]
 
-    return groups, Sensitivity(trips_mv, delvto, rest, input_per_mv, shifts_mv, weights, share_slopes, curves, term_shifts, crossed)
+    return Sensitivity(trips_mv, delvto, rest, input_per_mv, shifts_mv, weights, share_slopes, curves, term_shifts, crossed)
 
 
 def systematic_run(searcher, sensitivity):
-    """SA1+SA2's and SA1-SA2's own offsets without mismatch, from the four trips on the
-    deck without mismatch read on data out as a sample's are, on the fine grid."""
-    trips_mv = {name: searcher.trip_mv(name, sensitivity.trips_mv[name], GUIDED_SPREAD_MV, FINE_STEPS)
+    """SA1+SA2's and SA1-SA2's own offsets without mismatch, from the four periodic trips
+    on the deck without mismatch read on data out as a sample's are, on the fine grid."""
+    trips_mv = {name: searcher.periodic_mv(name, sensitivity.trips_mv[name], GUIDED_SPREAD_MV, FINE_STEPS).mv
                 for name, _, _ in CONFIGURATIONS}
     if any(at_edge(trip) for trip in trips_mv.values()):
         raise BenchError(f"a trip without mismatch is outside +-{WINDOW * 1e3:g} mV")
@@ -1467,6 +1484,60 @@ def model_figures(trips_mv, own_mv, held, bias, sensitivity, carried, shift, par
     }
 
 
+# SHARED MODEL RUN
+# The sensitivity and systematic runs have no mismatch, so they are the same for
+# every sample of a corner and for its run without mismatch. The first run to
+# get the lock makes them and leaves them beside its run folder, keyed by
+# everything that they read, and the others read them there. The header's seed
+# and mismatch switch are left out of the key, because the deck without mismatch
+# sets the switch to 0 after the header.
+
+SHARED_FOLDER_OVERRIDE = "OFFSET_SHARED"
+
+
+def model_run_key(settings):
+    digest = hashlib.sha256()
+    for line in Path(settings["SIGNOFF_HEADER"]).read_text().splitlines():
+        if not line.startswith("*") and not line.lower().startswith((".option seed", ".param mc_mm_switch")):
+            digest.update(line.encode() + b"\n")
+    for path in (settings["SIGNOFF_NETLIST"], *settings["fixture"]):
+        digest.update(deck_text(path).encode())
+    for path in (Path(__file__), ROOT / "model" / "readpath.py"):
+        digest.update(path.read_bytes())
+    digest.update(f'{settings["vdd"]!r} {settings["temp"]!r}'.encode())
+    return digest.hexdigest()[:24]
+
+
+def restore_sensitivity(data):
+    try:
+        fields = dict(data)
+        for name in ("rest", "weights", "part_curves"):
+            fields[name] = {key: tuple(value) for key, value in fields[name].items()}
+        return Sensitivity(**fields)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the shared model run cannot be read: {error}") from None
+
+
+def shared_model_run(settings, make):
+    """(sensitivity, systematic, shared): the corner's model run, made here by make or read."""
+    folder = Path(os.environ.get(SHARED_FOLDER_OVERRIDE) or Path(settings["SIGNOFF_DIR"]).resolve().parent)
+    key = model_run_key(settings)
+    path = folder / f"offset_model_{key}.json"
+    with open(folder / f"offset_model_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                data = json.loads(path.read_text())
+                return restore_sensitivity(data["sensitivity"]), tuple(data["systematic"]), True
+            except (json.JSONDecodeError, KeyError, TypeError) as error:
+                raise BenchError(f"the shared model run {path} cannot be read: {error}") from None
+        sensitivity, systematic = make()
+        temporary = path.with_suffix(".part")
+        temporary.write_text(json.dumps({"sensitivity": asdict(sensitivity), "systematic": list(systematic)}))
+        temporary.replace(path)
+        return sensitivity, systematic, False
+
+
 # MAIN
 
 def run(settings):
@@ -1475,32 +1546,41 @@ def run(settings):
 
     with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
         spice = open_ngspice(log)
-
-        # The deck without mismatch is loaded first and left once its sensitivity run
-        # is done, so that no circuit is selected twice. The mismatch draw of a deck
-        # does not depend on what was loaded before it.
-        load(spice, write_nominal_deck(settings), settings["temp"])
-        nominal_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND, fast=True)
         texts = [deck_text(settings["SIGNOFF_NETLIST"]), *(deck_text(path) for path in settings["fixture"])]
-        groups, sensitivity = sensitivity_run(nominal_searcher, spice, texts)
-        model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
-        systematic = systematic_run(model_searcher, sensitivity)
+        groups = carried_devices(texts)
+        searchers = []
+
+        # The deck without mismatch is loaded first and left once its runs are done,
+        # so that no circuit is selected twice. The mismatch draw of a deck does not
+        # depend on what was loaded before it.
+        def model_run():
+            load(spice, write_nominal_deck(settings), settings["temp"])
+            searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND, fast=True))
+            sensitivity = sensitivity_run(searchers[-1], spice, groups)
+            searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND))
+            return sensitivity, systematic_run(searchers[-1], sensitivity)
+
+        sensitivity, systematic, shared = shared_model_run(settings, model_run)
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
         load(spice, write_deck(settings), settings["temp"])
         searcher = Searcher(spice, settings["vdd"], unsettled)
+        model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
+        searchers += [searcher, model_searcher]
         drawn = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
         terms = sample_terms(groups, drawn, sensitivity)
         guesses = predicted_sub_units(groups, drawn, sensitivity, terms)
-        trips_mv = {name: searcher.trip_mv(name, guesses[name], SUB_UNIT_SPREAD_MV) for name in ("sa1", "sa2")}
+        periodic = {name: searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV) for name in ("sa1", "sa2")}
 
         # SUB-UNITS FOR THE MODEL
+        # Each part is read after a read of a 0, against its sub-unit's trip after a 0.
         pulldown = groups["reset_pulldown"]
         for device, _ in pulldown:
             set_delvto(spice, device, sensitivity.delvto[device.path])
-        own_mv = {name: model_searcher.trip_mv(name, trips_mv[name], GUIDED_SPREAD_MV) for name in ("sa1", "sa2")}
-        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, own_mv)
+        own = {name: model_searcher.periodic_mv(name, periodic[name].after_zero, GUIDED_SPREAD_MV) for name in ("sa1", "sa2")}
+        own_mv = {name: trip.mv for name, trip in own.items()}
+        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, {name: trip.after_zero for name, trip in own.items()})
         for device, _ in pulldown:
             set_delvto(spice, device, drawn[device.path])
         differences = share_differences_mv(groups, drawn, sensitivity)
@@ -1514,14 +1594,19 @@ def run(settings):
         except ModelError as error:
             raise BenchError(f"model: {error}") from None
         for name in ("plus", "minus"):
-            trips_mv[name] = searcher.trip_mv(name, predicted[name], PREDICTED_SPREAD_MV)
+            periodic[name] = searcher.periodic_mv(name, predicted[name], PREDICTED_SPREAD_MV)
+        trips_mv = {name: periodic[name].mv for name, _, _ in CONFIGURATIONS}
 
+        # PICK AT THE TEST CONDITION
+        # Each configuration is swept after a read of a 0 and of a 1, and the pick
+        # takes the mean of the two zero counts.
         reload(spice, TEST_TEMP, vdd=TEST_VDD)
         test_searcher = Searcher(spice, TEST_VDD, unsettled)
-        counts = {name: test_searcher.zeros(name, trips_mv[name]) for name, _, _ in CONFIGURATIONS}
+        searchers.append(test_searcher)
+        counts = {name: test_searcher.periodic_zeros(name, trips_mv[name]) for name, _, _ in CONFIGURATIONS}
 
         names = [name for name, _, _ in CONFIGURATIONS]
-        code, failed = pick_zeros([counts[name] for name in names])
+        code, failed = pick_zeros([sum(counts[name]) / 2 for name in names])
         bias = bias_point(spice, settings, names[code])
 
     try:
@@ -1530,7 +1615,7 @@ def run(settings):
         raise BenchError(f"model: {error}") from None
     search_code, search_failed = pick([trips_mv[name] for name in names])
 
-    sweep = ", ".join(f"{name} {sweep_trip(counts[name]) / 2:+.1f}" for name in names)
+    sweep = ", ".join(f"{name} {sweep_trip(sum(counts[name]) / 2) / 2:+.2f}" for name in names)
     print(f"offset: sweep at {TEST_VDD:g} V {TEST_TEMP:g} C reads {sweep} mV, picks {names[code]}", file=sys.stderr)
     if failed:
         print("offset: no configuration is in the sequencer's range at test, SA1+SA2 is kept", file=sys.stderr)
@@ -1539,6 +1624,10 @@ def run(settings):
 
     for name in names:
         print(f"{name}_mv = {trips_mv[name]:.3f}")
+    for name in names:
+        print(f"{name}_after_zero_mv = {periodic[name].after_zero:.3f}")
+        print(f"{name}_after_one_mv = {periodic[name].after_one:.3f}")
+    print(f"history_mv = {max(trip.history_mv for trip in periodic.values()):.3f}")
     print(f"best_mv = {trips_mv[names[code]]:.3f}")
     print(f"best_code = {code}")
     print(f"search_mv = {trips_mv[names[search_code]]:.3f}")
@@ -1574,71 +1663,16 @@ def run(settings):
     print(f"sa1_part_share_shift = {part_shifts[0]:.4f}")
     print(f"sa2_part_share_shift = {part_shifts[1]:.4f}")
     print(f"model_unsettled_decisions = {model_unsettled.count}")
-    print(f"model_decisions = {nominal_searcher.decisions + model_searcher.decisions}")
-    print(f"decisions = {searcher.decisions + nominal_searcher.decisions + model_searcher.decisions + test_searcher.decisions}")
-
-
-def trip_shifts(after_zero, after_one):
-    return {name: abs(after_one[name] - after_zero[name]) for name, _, _ in CONFIGURATIONS}
-
-
-def run_prior_one(settings):
-    unsettled = Unsettled()
-
-    with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
-        spice = start(settings, log)
-        after_zero = search_trips(spice, settings["vdd"], unsettled)
-        reload(spice, settings["temp"], prior=1)
-        after_one = search_trips(spice, settings["vdd"], unsettled)
-
-    shifts = trip_shifts(after_zero, after_one)
-    for name, _, _ in CONFIGURATIONS:
-        print(f"{name}_mv = {after_zero[name]:.3f}")
-        print(f"{name}_after_one_mv = {after_one[name]:.3f}")
-        print(f"{name}_shift_mv = {shifts[name]:.3f}")
-    print(f"shift_mv = {max(shifts.values()):.3f}")
-    print(f"unsettled_decisions = {unsettled.count}")
-
-
-def run_previous_read(settings):
-    unsettled = Unsettled()
-
-    with open(Path(settings["SIGNOFF_DIR"]) / "offset.log", "w") as log:
-        spice = start(settings, log)
-        after_zero = search_trips(spice, settings["vdd"], unsettled, -PREVIOUS_DV)
-        after_one = search_trips(spice, settings["vdd"], unsettled, PREVIOUS_DV)
-
-    shifts = trip_shifts(after_zero, after_one)
-    for name, _, _ in CONFIGURATIONS:
-        print(f"{name}_after_zero_mv = {after_zero[name]:.3f}")
-        print(f"{name}_after_one_mv = {after_one[name]:.3f}")
-        print(f"{name}_shift_mv = {shifts[name]:.3f}")
-    print(f"shift_mv = {max(shifts.values()):.3f}")
-    print(f"unsettled_decisions = {unsettled.count}")
+    print(f"model_run_shared = {int(shared)}")
+    print(f"decisions = {sum(searcher.decisions for searcher in searchers)}")
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Offset and trim search of the sense amplifier", allow_abbrev=False)
-    history = parser.add_mutually_exclusive_group()
-    history.add_argument(
-        "--prior-one",
-        action="store_true",
-        help="search again with the output latch alone started high, and print the trip shifts",
-    )
-    history.add_argument(
-        "--previous-read",
-        action="store_true",
-        help="precede every decision by a read at -50 mV, then at +50 mV, in the same transient, and print the trip shifts",
-    )
-    options = parser.parse_args(arguments)
+    parser.parse_args(arguments)
 
     try:
-        if options.previous_read:
-            run_previous_read(read_environment(HISTORY_FIXTURE))
-        elif options.prior_one:
-            run_prior_one(read_environment())
-        else:
-            run(read_environment())
+        run(read_environment())
     except (BenchError, ModelError, OSError) as error:
         print(f"offset: error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* offset fixture: one calibration step as the timing generator runs it
+* offset fixture: a calibration read at +-200 mV, then the searched read one cycle later
 
 .param rsrc=100 rtester=1k
 
@@ -14,21 +14,30 @@ vq1 cfg_bl1 0 0
 vq1b cfg_blb1 0 {vdd}
 
 * TIMING GENERATOR
-* precharge held off and both columns deselected for the whole step
+* Two cycles of the calibration read at 250 MHz: pre_b held high, both columns
+* deselected, tg falling 0.2 ns before se, and se high for 2.0 ns and low for
+* 2.0 ns, as in the read timing. The first se rises at 0.7 ns, the searched
+* one at 4.7 ns, and se stays high to the end.
 vpre pre_b 0 {vdd}
 vsel0 sel0 0 0
 vsel1 sel1 0 0
-* tg falls 0.2 ns before se, as in calibration
-vtg tg_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0)
+vtg tg_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 3.0n 0 3.1n {vdd} 4.45n {vdd} 4.55n 0)
 rtg tg_src tg {rsrc}
-vse se_src 0 pwl(0 0 0.65n 0 0.75n {vdd})
+vse se_src 0 pwl(0 0 0.65n 0 0.75n {vdd} 2.65n {vdd} 2.75n 0 4.65n 0 4.75n {vdd})
 rse se_src se {rsrc}
 
 * TESTER
-* The bench sets these and the configuration sources with alter, so that one
-* mismatch draw serves every decision without a reset.
-vtbl tbl_src 0 {vdd}
-vtblb tblb_src 0 {vdd}
+* vptbl and vptblb hold the previous read's levels, vtbl and vtblb the searched
+* read's, all four set with alter, so that one mismatch draw serves every
+* decision without a reset. The tester moves from one pair to the other after
+* se has fallen, while tg is off.
+vptbl tbl_previous 0 {vdd}
+vptblb tblb_previous 0 {vdd}
+vtbl tbl_searched 0 {vdd}
+vtblb tblb_searched 0 {vdd}
+vmove move 0 pwl(0 0 2.8n 0 2.9n 1)
+btbl tbl_src 0 v = v(tbl_previous) + v(move) * (v(tbl_searched) - v(tbl_previous))
+btblb tblb_src 0 v = v(tblb_previous) + v(move) * (v(tblb_searched) - v(tblb_previous))
 rtbl tbl_src tbl {rtester}
 rtblb tblb_src tblb {rtester}
 
@@ -54,7 +63,5 @@ xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2
 cdout dout 0 10f
 
 * LATCH STATE
-* Data out starts low, as in the upward sweep before the trip. The bench sets
-* prior to 1 to start it high, as after a read of a 1.
-.param prior=0
-.ic v(q)={prior*vdd}
+* No initial condition: the previous read sets the output latch, and the
+* amplifier enters the searched read as that read and 2.0 ns of reset left it.

@@ -12,7 +12,6 @@ import offset
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "offset_comparator.sp"
 HELD_PICK = ROOT / "tests" / "cases" / "offset_held_pick.sp"
-PRIOR = ROOT / "tests" / "cases" / "offset_prior.sp"
 MODEL_STAND_IN = ROOT / "tests" / "cases" / "model_bias.sp"
 STAND_IN_KIT = ROOT / "tests" / "cases" / "contribution_kit.spice"
 STAND_IN_AMPLIFIER = ROOT / "tests" / "cases" / "offset_amplifier.spice"
@@ -169,7 +168,7 @@ def test_bad_messages_raise(message):
 
 def test_sample_interpolates():
     time = [0.0, 3.0e-9, 3.5e-9]
-    assert offset.sample(time, [0.0, 0.0, 1.0], 3.4e-9) == pytest.approx(0.8)
+    assert offset.sample(time, [0.0, 0.0, 1.0], 3.4e-9, 3.5e-9) == pytest.approx(0.8)
 
 
 @pytest.mark.parametrize("time, values", [
@@ -181,7 +180,7 @@ def test_sample_interpolates():
 ])
 def test_bad_transient_raises(time, values):
     with pytest.raises(offset.NgspiceError):
-        offset.sample(time, values, 3.3e-9)
+        offset.sample(time, values, 3.3e-9, 3.4e-9)
 
 
 def test_bits():
@@ -202,10 +201,12 @@ def test_a_few_unsettled_decisions_pass_and_more_fail():
 # FAST DECISION
 
 class OutputsSpice:
-    """Answers a transient with fixed outp and outn, its last point a rounding short of the stop."""
+    """Answers a transient with fixed outp and outn, its last point a rounding short of the
+    stop, and data out of the previous read low until the searched se."""
 
-    def __init__(self, outp, outn):
+    def __init__(self, outp, outn, previous=0.0):
         self.outputs = {"outp": outp, "outn": outn}
+        self.previous = previous
         self.commands = []
 
     def command(self, text):
@@ -213,7 +214,9 @@ class OutputsSpice:
 
     def vector(self, name):
         if name == "time":
-            return [0.0, 1e-9, offset.FAST_STOP * (1 - 1e-9)]
+            return [0.0, offset.SEARCHED_SE, offset.FAST_STOP * (1 - 1e-9)]
+        if name == "dout":
+            return [self.previous, self.previous, 0.9]
         return [0.9, 0.9, self.outputs[name]]
 
 
@@ -221,18 +224,26 @@ class OutputsSpice:
 def test_fast_decision_reads_the_outputs(outp, outn, bit, unsettled):
     spice = OutputsSpice(outp, outn)
     count = offset.Unsettled(limit=math.inf)
-    assert offset.fast_decision(spice, 1e-3, 0, 1, 1.8, count) == bit
+    assert offset.fast_decision(spice, 1e-3, -offset.PRIOR_DV, 0, 1, 1.8, count) == bit
     assert count.count == unsettled
     assert f"tran {offset.TRAN_STEP:g} {offset.FAST_STOP:g}" in spice.commands
+    assert "alter vptbl dc = 1.6" in spice.commands
     assert spice.commands[-1] == "destroy all"
+
+
+@pytest.mark.parametrize("previous, prior_dv", [(0.0, offset.PRIOR_DV), (1.8, -offset.PRIOR_DV), (0.9, -offset.PRIOR_DV)])
+def test_fast_decision_fails_on_a_wrong_previous_read(previous, prior_dv):
+    spice = OutputsSpice(1.7, 0.1, previous)
+    with pytest.raises(offset.BenchError, match="previous read"):
+        offset.fast_decision(spice, 1e-3, prior_dv, 0, 1, 1.8, offset.Unsettled())
 
 
 def test_sensitivity_run_reads_the_outputs(tmp_path):
     # outputs turned over against data out put every trip without mismatch at the window's edge
     signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
-    old = "boutp outp 0 v = v(decide)\nboutn outn 0 v = {vdd} - v(decide)"
+    old = "boutp outp 0 v = v(read)\nboutn outn 0 v = {vdd} - v(read)"
     assert old in signals
-    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, "boutp outp 0 v = {vdd} - v(decide)\nboutn outn 0 v = v(decide)"))
+    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, "boutp outp 0 v = {vdd} - v(read)\nboutn outn 0 v = v(read)"))
     fixture = tmp_path / "comparator.sp"
     fixture.write_text(STAND_IN.read_text())
     result = run_bench(signoff_environment(tmp_path, fixture))
@@ -266,6 +277,7 @@ def signoff_environment(folder, fixture):
         SIGNOFF_SEED="1",
         OFFSET_FIXTURE=str(fixture),
         MODEL_FIXTURE=str(MODEL_STAND_IN),
+        OFFSET_SHARED=str(folder),
     )
 
 
@@ -368,13 +380,13 @@ def test_model_fails_without_the_threshold_probe(tmp_path):
 
 
 # Data out is read only at the corner, so the stand-in's sensitivity run still passes.
-DOUT = "bdout dout 0 v = v(decide)\nrload dout 0 100k\n"
+DOUT = "bdout dout 0 v = v(read)\nrload dout 0 100k\n"
 
 
 @pytest.mark.parametrize("dout, message", [
     ("bdout dout 0 v = {nosuch}\n", "nosuch"),
     ("", "dout missing"),
-    ("vdout dout 0 {vdd/2}\n", "unsettled"),
+    ("vdout dout 0 {vdd/2}\n", "not a settled"),
 ])
 def test_bench_fails_on_bad_data_out(tmp_path, dout, message):
     text = STAND_IN.read_text()
@@ -387,14 +399,29 @@ def test_bench_fails_on_bad_data_out(tmp_path, dout, message):
     assert message in result.stderr.lower()
 
 
-@pytest.mark.parametrize("fixture, message", [
-    ("vout out 0 0\n", "no such device"),
-    ("".join(f"v{name} {name} 0 0\n" for name in ("q0", "q0b", "q1", "q1b", "tbl", "tblb")), "outp missing"),
+@pytest.mark.parametrize("fixture", [
+    "vout out 0 0\n",
+    "".join(f"v{name} {name} 0 0\n" for name in ("q0", "q0b", "q1", "q1b", "ptbl", "ptblb", "tbl", "tblb", "dout")),
 ])
-def test_bench_fails_on_bad_deck(tmp_path, fixture, message):
+def test_bench_fails_without_the_amplifier(tmp_path, fixture):
     path = tmp_path / "fixture.sp"
     path.write_text(fixture)
     result = run_bench(signoff_environment(tmp_path, path))
+    assert result.returncode != 0
+    assert "instances named xsa" in result.stderr
+
+
+@pytest.mark.parametrize("old, message", [
+    ("boutp outp 0 v = v(read)\n", "outp missing"),
+    ("vptbl ptbl 0 {vdd}\n", "no such device"),
+])
+def test_bench_fails_on_bad_deck(tmp_path, old, message):
+    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
+    assert old in signals
+    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, ""))
+    fixture = tmp_path / "comparator.sp"
+    fixture.write_text(STAND_IN.read_text())
+    result = run_bench(signoff_environment(tmp_path, fixture))
     assert result.returncode != 0
     assert message in result.stderr.lower()
 
@@ -647,7 +674,7 @@ def test_delvto_that_is_not_taken_raises():
 
 
 def test_unsettled_decision_far_from_the_trip_fails(monkeypatch):
-    def decide(spice, dv, q1, q0, vdd, unsettled):
+    def decide(spice, dv, prior_dv, q1, q0, vdd, unsettled):
         if abs(dv - 2e-3) < 1e-9:
             unsettled.add(0.9, vdd, "far")
         return int(dv > 5.1e-3)
@@ -719,8 +746,8 @@ def test_parts_are_zero_without_mismatch(tmp_path):
     assert result.returncode == 0, result.stderr
     values = results(result.stdout)
     names = [name for name in values if name.endswith(("_mv", "_difference_mv", "share_shift"))
-             and not name.startswith(("plus", "minus", "sa1_mv", "sa2_mv", "sa1_own", "sa2_own", "best", "search", "dv_fail", "noise", "model",
-                                      "crossed_nfet"))]
+             and not name.startswith(("plus", "minus", "sa1_mv", "sa2_mv", "sa1_own", "sa2_own", "sa1_after", "sa2_after", "history",
+                                      "best", "search", "dv_fail", "noise", "model", "crossed_nfet"))]
     assert "sa2_reset_mv" in names and "tester_pfet_sa1_plus_mv" in names and "tail_difference_mv" in names
     for name in names + ["sa1_part_share_shift", "sa2_part_share_shift"]:
         assert values[name] == 0.0, name
@@ -845,92 +872,98 @@ def test_pick_made_at_test_is_kept_at_corner(tmp_path, test_mv, corner_mv, code,
     assert values["search_mv"] == pytest.approx(search_mv, abs=0.25)
 
 
-# TRIP AFTER A ONE
+# PERIODIC TRIPS
 
-def test_prior_one_gives_trip_shift(tmp_path):
-    result = run_bench(signoff_environment(tmp_path, PRIOR), "--prior-one")
-    assert result.returncode == 0, result.stderr
-
-    values = results(result.stdout)
-    shifts_mv = {"plus": 0.7, "minus": 0.0, "sa1": 1.1, "sa2": 0.0}
-    for name, shift_mv in shifts_mv.items():
-        assert values[f"{name}_shift_mv"] == pytest.approx(shift_mv, abs=0.25)
-    assert values["plus_mv"] == pytest.approx(12.3, abs=0.25)
-    assert values["sa1_after_one_mv"] == pytest.approx(4.1, abs=0.25)
-    assert values["shift_mv"] == pytest.approx(1.1, abs=0.25)
-
-
-def test_prior_one_fails_without_latch_state(tmp_path):
-    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--prior-one")
-    assert result.returncode != 0
-    assert "prior" in result.stderr
-
-
-# TRIP AFTER A PREVIOUS READ
-
-HISTORY = ROOT / "tests" / "cases" / "offset_history.sp"
-
-
-def history_fixture(folder, zero_mv, shift_mv):
-    lines = [f".param zero_{name}={zero / 1e3:g} shift_{name}={shift / 1e3:g}"
-             for name, zero, shift in zip(NAMES, zero_mv, shift_mv)]
-    fixture = folder / "fixture.sp"
-    fixture.write_text("\n".join([*lines, f'.include "{HISTORY}"']) + "\n")
+def shifted_stand_in(folder, shift_mv, old=None, new=None):
+    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
+    assert ".param history_shift=0\n" in signals
+    (folder / "offset_signals.sp").write_text(signals.replace(".param history_shift=0\n", f".param history_shift={shift_mv / 1e3:g}\n"))
+    text = STAND_IN.read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    fixture = folder / "comparator.sp"
+    fixture.write_text(text)
     return fixture
 
 
-def test_previous_read_gives_trip_shift(tmp_path):
-    zero_mv = (12.3, -37.1, 5.2, -20.0)
-    shift_mv = (0.7, 0.0, -1.1, 2.6)
-    fixture = history_fixture(tmp_path, zero_mv, shift_mv)
-    result = run_bench(signoff_environment(tmp_path, fixture), "--previous-read")
+@pytest.mark.parametrize("shift_mv", [0.7, -2.6])
+def test_trips_after_a_zero_and_after_a_one(tmp_path, shift_mv):
+    result = run_bench(signoff_environment(tmp_path, shifted_stand_in(tmp_path, shift_mv)))
     assert result.returncode == 0, result.stderr
 
+    # SA2 trips at 150 mV, beyond the window's edge after either read
     values = results(result.stdout)
-    for name, zero, shift in zip(NAMES, zero_mv, shift_mv):
-        assert values[f"{name}_after_zero_mv"] == pytest.approx(zero, abs=0.25)
-        assert values[f"{name}_after_one_mv"] == pytest.approx(zero + shift, abs=0.25)
-        assert values[f"{name}_shift_mv"] == pytest.approx(abs(shift), abs=0.25)
-    assert values["shift_mv"] == pytest.approx(2.6, abs=0.25)
-    assert values["unsettled_decisions"] == 0
+    for name, trip_mv in {**STAND_IN_TRIPS, "sa2": 150.0}.items():
+        after_zero, after_one = (min(max(trip, -128.0), 128.0) for trip in (trip_mv, trip_mv + shift_mv))
+        assert values[f"{name}_after_zero_mv"] == pytest.approx(after_zero, abs=0.25)
+        assert values[f"{name}_after_one_mv"] == pytest.approx(after_one, abs=0.25)
+        assert values[f"{name}_mv"] == pytest.approx((after_zero + after_one) / 2, abs=0.25)
+    assert values["history_mv"] == pytest.approx(abs(shift_mv), abs=0.25)
 
 
-def test_previous_read_misread_fails(tmp_path):
-    fixture = history_fixture(tmp_path, (12.3, -37.1, 5.2, 61.0), (0.0, 0.0, 0.0, 0.0))
-    result = run_bench(signoff_environment(tmp_path, fixture), "--previous-read")
+def test_a_misread_previous_read_fails(tmp_path):
+    # with mismatch, SA2 trips beyond the previous read's 200 mV
+    fixture = shifted_stand_in(tmp_path, 0.0, ".param sa2_trip = {0.020 + 0.130 * MC_MM_SWITCH}", ".param sa2_trip = {0.020 + 0.230 * MC_MM_SWITCH}")
+    result = run_bench(signoff_environment(tmp_path, fixture))
     assert result.returncode != 0
-    assert "previous read" in result.stderr
+    assert "previous read left dout" in result.stderr
     assert "q1q0 11" in result.stderr
 
 
-def test_previous_read_fails_on_one_step_fixture(tmp_path):
-    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--previous-read")
-    assert result.returncode != 0
-    assert "vptbl" in result.stderr
-
-
-def test_previous_read_and_prior_one_exclude_each_other(tmp_path):
-    result = run_bench(signoff_environment(tmp_path, STAND_IN), "--previous-read", "--prior-one")
-    assert result.returncode != 0
-    assert "not allowed" in result.stderr
-
-
-def test_previous_read_takes_one_transient_a_decision(tmp_path):
-    fixture = history_fixture(tmp_path, (12.3, -37.1, 5.2, -20.0), (0.7, 0.0, -1.1, 2.6))
-    result = run_bench(signoff_environment(tmp_path, fixture), "--previous-read")
+def test_every_decision_is_one_transient_of_two_reads(tmp_path):
+    result = run_bench(signoff_environment(tmp_path, STAND_IN))
     assert result.returncode == 0, result.stderr
-
     log = (tmp_path / "offset.log").read_text()
     transients = [line for line in log.splitlines() if line.startswith("> tran ")]
-    assert len(transients) == 2 * len(NAMES) * offset.STEPS
-    assert all(line == f"> tran {offset.TRAN_STEP:g} {offset.HISTORY_STOP:g}" for line in transients)
-    assert "reset" not in log
+    assert transients
+    assert set(transients) == {f"> tran {offset.TRAN_STEP:g} {offset.TRAN_STOP:g}", f"> tran {offset.TRAN_STEP:g} {offset.FAST_STOP:g}"}
+    alters = [line for line in log.splitlines() if line.startswith("> alter vptbl dc")]
+    assert len(alters) == len(transients)
+    assert {line.split("= ")[1] for line in alters} == {"1.6", "1.8"}
 
 
-# HISTORY TIMING
+# SHARED MODEL RUN
 
-ONE_STEP = ROOT / "bench" / "offset_fixture.sp"
-TWO_STEP = ROOT / "bench" / "offset_history.sp"
+def test_model_run_is_shared_by_the_samples_of_a_corner(tmp_path):
+    runs = []
+    for name in ("one", "two"):
+        folder = tmp_path / name
+        folder.mkdir()
+        environment = parts_environment(folder, 3)
+        environment["OFFSET_SHARED"] = str(tmp_path)
+        runs.append(run_bench(environment))
+        assert runs[-1].returncode == 0, runs[-1].stderr
+    first, second = (results(run.stdout) for run in runs)
+    assert first["model_run_shared"] == 0 and second["model_run_shared"] == 1
+    assert second["decisions"] < first["decisions"]
+    for name in ("plus_mv", "minus_mv", "model_error_mv", "sa1_rest_plus", "sa2_latch_minus", "plus_systematic_mv"):
+        assert second[name] == first[name], name
+    assert "offset_nominal.sp" not in (tmp_path / "two" / "offset.log").read_text()
+
+
+def test_model_run_is_not_shared_across_corners(tmp_path):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    assert run_bench(environment).returncode == 0
+    result = run_bench(corner_environment(tmp_path, STAND_IN))
+    assert result.returncode == 0, result.stderr
+    assert results(result.stdout)["model_run_shared"] == 0
+    assert len(list(tmp_path.glob("offset_model_*.json"))) == 2
+
+
+def test_garbled_shared_model_run_fails(tmp_path):
+    environment = signoff_environment(tmp_path, STAND_IN)
+    assert run_bench(environment).returncode == 0
+    (shared,) = tmp_path.glob("offset_model_*.json")
+    shared.write_text(shared.read_text()[:-20])
+    result = run_bench(environment)
+    assert result.returncode != 0
+    assert "shared model run" in result.stderr
+
+
+# FIXTURE TIMING
+
+FIXTURE = ROOT / "bench" / "offset_fixture.sp"
 
 
 def pwl(deck, source):
@@ -948,55 +981,41 @@ def edges(points):
     return [(start, end, high > low) for (start, low), (end, high) in zip(points, points[1:]) if high != low]
 
 
-def section(deck, title):
-    """Lines under a heading in capitals, up to the next one."""
-    lines = deck.read_text().splitlines()
-    start = lines.index(f"* {title}") + 1
-    end = next((index for index in range(start, len(lines)) if re.fullmatch(r"\* [A-Z ,]+", lines[index])), len(lines))
-    return [line for line in lines[start:end] if line.strip()]
+def middle(edge):
+    return (edge[0] + edge[1]) / 2
 
 
-def test_previous_step_timing():
-    tg, se = edges(pwl(TWO_STEP, "vtg")), edges(pwl(TWO_STEP, "vse"))
+def test_read_timing():
+    tg, se = edges(pwl(FIXTURE, "vtg")), edges(pwl(FIXTURE, "vse"))
     assert [rising for *_, rising in tg] == [False, True, False]
     assert [rising for *_, rising in se] == [True, False, True]
+    assert all(end - start == pytest.approx(100e-12) for start, end, _ in tg + se)
 
-    # tg falls 0.2 ns before se rises, in both steps
+    # tg falls 0.2 ns before se rises, in both reads
     for tg_fall, se_rise in ((tg[0], se[0]), (tg[2], se[2])):
-        assert se_rise[0] - tg_fall[0] == pytest.approx(0.2e-9)
+        assert middle(se_rise) - middle(tg_fall) == pytest.approx(0.2e-9)
 
-    # se high for about 1.5 ns, then low for the rest of a 4 ns cycle
-    high = (se[1][0] + se[1][1]) / 2 - (se[0][0] + se[0][1]) / 2
-    assert 1.4e-9 <= high <= 1.6e-9
-    assert se[2][0] - se[0][0] == pytest.approx(offset.CYCLE)
+    # se high for 2.0 ns and low for 2.0 ns, one 4 ns cycle from read to read
+    assert middle(se[1]) - middle(se[0]) == pytest.approx(2.0e-9)
+    assert middle(se[2]) - middle(se[1]) == pytest.approx(2.0e-9)
+    assert middle(se[2]) - middle(se[0]) == pytest.approx(offset.CYCLE)
+    assert middle(se[2]) == pytest.approx(offset.SEARCHED_SE)
+
+    # tg rises at the cycle start, 1.65 ns before se
+    assert middle(se[2]) - middle(tg[1]) == pytest.approx(1.65e-9)
 
     # the tester moves after se has fallen and before tg turns on again
-    move = edges(pwl(TWO_STEP, "vmove"))
+    move = edges(pwl(FIXTURE, "vmove"))
     assert len(move) == 1
     assert se[1][1] <= move[0][0] and move[0][1] <= tg[1][0]
 
 
-def test_searched_step_is_the_one_step_fixture_a_cycle_later():
-    for source in ("vtg", "vse"):
-        one = edges(pwl(ONE_STEP, source))
-        two = edges(pwl(TWO_STEP, source))[-len(one):]
-        assert [rising for *_, rising in two] == [rising for *_, rising in one]
-        moved = [time - offset.CYCLE for start, end, _ in two for time in (start, end)]
-        assert moved == pytest.approx([time for start, end, _ in one for time in (start, end)])
-    assert offset.HISTORY_STOP - offset.CYCLE == pytest.approx(offset.TRAN_STOP)
-    assert offset.HISTORY_SAMPLE_TIME - offset.CYCLE == pytest.approx(offset.SAMPLE_TIME)
+def test_reads_are_sampled_in_their_own_cycles():
+    se = edges(pwl(FIXTURE, "vse"))
+    assert se[1][1] < offset.PRIOR_SAMPLE_TIME < se[2][0]
+    assert se[2][1] < offset.FAST_STOP < offset.SAMPLE_TIME < offset.TRAN_STOP
 
 
-def test_previous_bit_is_read_before_the_next_se():
-    se = edges(pwl(TWO_STEP, "vse"))
-    assert se[1][1] < offset.PREVIOUS_SAMPLE_TIME < se[2][0]
-
-
-def test_history_fixture_has_the_same_circuit():
-    for title in ("SENSE LINES WITH THEIR LOADS", "AMPLIFIER, LATCH AND DRIVER", "SUPPLY", "CONFIGURATION"):
-        assert section(TWO_STEP, title) == section(ONE_STEP, title)
-
-
-def test_history_fixture_forces_no_state():
-    lines = [line.strip().lower() for line in TWO_STEP.read_text().splitlines()]
+def test_fixture_forces_no_state():
+    lines = [line.strip().lower() for line in FIXTURE.read_text().splitlines()]
     assert not any(line.startswith((".ic", ".nodeset")) for line in lines)

@@ -21,7 +21,7 @@ bplus plus 0 v = 0.0123 + (0.75 + v(d)) * v(i1) + (0.25 - v(d)) * v(i2) + 0.44 *
 bminus minus 0 v = -0.0371 + (0.75 + v(d)) * v(i1) - (0.25 - v(d)) * v(i2) + 0.45 * v(l1) - 0.39 * v(l2)
 btrip trip 0 v = v(q1) > {vdd/2} ? (v(q0) > {vdd/2} ? v(sa2) : v(sa1)) : (v(q0) > {vdd/2} ? v(minus) : v(plus))
 rtrip trip 0 1meg
-bdecide decide 0 v = v(tbl) - v(tblb) > v(trip) ? {vdd} : 0
+bdecide decide 0 v = v(tbl) - v(tblb) > v(after) ? {vdd} : 0
 rdecide decide 0 1meg
-bdout dout 0 v = v(decide)
+bdout dout 0 v = v(read)
 rload dout 0 100k

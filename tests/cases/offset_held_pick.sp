@@ -26,7 +26,7 @@ rtrip trip 0 1meg
 rparts parts 0 1meg
 
 * DECISION
-bdecide decide 0 v = v(tbl) - v(tblb) > v(trip) ? {vdd} : 0
+bdecide decide 0 v = v(tbl) - v(tblb) > v(after) ? {vdd} : 0
 rdecide decide 0 1meg
-bdout dout 0 v = v(decide)
+bdout dout 0 v = v(read)
 rload dout 0 100k
