@@ -11,7 +11,7 @@ from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from offset import Ngspice, NgspiceError, decision, find_trip
+from offset import PRIOR_DV, Ngspice, NgspiceError, decision, find_trip
 from wire_loads import WireLoadError, add_loads, read_loads
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,8 +59,7 @@ GROUPS = (
     ("input_pair", "sa_half", ("inp", "inn"), None),
     ("latch_nmos", "sa_half", ("outp", "outn"), "nfet"),
     ("latch_pmos", "sa_half", ("outp", "outn"), "pfet"),
-    ("output_reset", "sa_half", ("en",), "pfet"),
-    ("inner_reset", "sa_half", ("rst_b",), None),
+    ("resets", "sa_half", ("en",), "pfet"),
     ("tail_header", "sa_half", ("en", "sel", "hdr_b"), None),
     ("switch_straight", "swap_switch", ("straight", "straight_b"), None),
     ("switch_crossed", "swap_switch", ("cross", "cross_b"), None),
@@ -408,7 +407,7 @@ def measure(job):
             def decide(dv):
                 tally.decisions += 1
                 tally.dv = dv
-                return decision(spice, dv, q1, q0, vdd, tally)
+                return decision(spice, dv, -PRIOR_DV, q1, q0, vdd, tally)
             return decide
 
         nominal = {}

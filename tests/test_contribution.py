@@ -51,18 +51,18 @@ def test_group_summary_on_known_numbers():
     devices = [
         device("input_pair", "xm2", 2.0, {"plus": 1.5, "sa1": 0.0}),
         device("input_pair", "xm3", 2.0, {"plus": -2.0, "sa1": 0.0}),
-        device("output_reset", "xm9", 10.0, {"plus": 0.0, "sa1": 0.5}),
+        device("resets", "xm9", 10.0, {"plus": 0.0, "sa1": 0.5}),
         device("latch_nmos", "xm4", 1.0, {"plus": 0.0, "sa1": 0.0}),
     ]
     totals, summary = contribution.group_summary(devices, ["plus", "sa1"])
 
     assert totals["plus"] == pytest.approx(5.0)
     assert totals["sa1"] == pytest.approx(5.0)
-    assert list(summary) == ["input_pair", "latch_nmos", "output_reset"]
+    assert list(summary) == ["input_pair", "latch_nmos", "resets"]
     sigma, share = summary["input_pair"]
     assert sigma == pytest.approx({"plus": 5.0, "sa1": 0.0})
     assert share == pytest.approx({"plus": 100.0, "sa1": 0.0})
-    assert summary["output_reset"][1]["sa1"] == pytest.approx(100.0)
+    assert summary["resets"][1]["sa1"] == pytest.approx(100.0)
     assert summary["latch_nmos"][1] == {"plus": 0.0, "sa1": 0.0}
 
 
@@ -158,7 +158,7 @@ def test_devices_from_netlist():
     found = [(item.path, item.group, item.kind, item.w, item.l) for item in devices]
     assert found == [
         ("xsa.xsa1.xm2", "input_pair", "nfet", 2.4, 0.3),
-        ("xsa.xsa1.xm9", "output_reset", "pfet", 0.42, 0.15),
+        ("xsa.xsa1.xm9", "resets", "pfet", 0.42, 0.15),
         ("xlatch.xm1", "latch_input", "pfet", 0.84, 0.15),
     ]
     assert devices[0].parameter == "@m.xsa.xsa1.xm2.msky130_fd_pr__nfet_01v8[delvto]"

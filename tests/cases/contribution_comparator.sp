@@ -6,6 +6,8 @@ vq0 q0 0 0
 vq0b q0b 0 {vdd}
 vq1 q1 0 0
 vq1b q1b 0 {vdd}
+vptbl ptbl 0 {vdd}
+vptblb ptblb 0 {vdd}
 vtbl tbl 0 {vdd}
 vtblb tblb 0 {vdd}
 vsupply vdd 0 {vdd}
@@ -58,5 +60,7 @@ bsa2 sa2 0 v = -0.02 + v(xsa.xsa2.dp) - v(xsa.xsa2.dn) + 0.5 * (v(xsa.xswin.ds) 
 bplus plus 0 v = 0.0123 + 0.5 * (v(sa1) + v(sa2)) + 0.1 * (v(xlatch.q) - v(vdd))
 bminus minus 0 v = -0.0371 + 0.5 * (v(xsa.xsa1.dp) - v(xsa.xsa1.dn) - v(xsa.xsa2.dp) + v(xsa.xsa2.dn)) + 0.5 * (v(xsa.xswin.dc) - v(xsa.xswout.dc))
 btrip trip 0 v = v(q1) > {vdd/2} ? (v(q0) > {vdd/2} ? v(sa2) : v(sa1)) : (v(q0) > {vdd/2} ? v(minus) : v(plus))
-bdout dout 0 v = v(tbl) - v(tblb) > v(trip) ? {vdd} : 0
+* The previous read decides on its own levels until the searched se at 4.7 ns.
+vsearched searched 0 pwl(0 0 4.65n 0 4.75n 1)
+bdout dout 0 v = v(searched) > 0.5 ? (v(tbl) - v(tblb) > v(trip) ? {vdd} : 0) : (v(ptbl) - v(ptblb) > v(trip) ? {vdd} : 0)
 rload dout 0 100k
