@@ -166,15 +166,17 @@ proc dummy {name x y width length y_pad out} {
 # Drawn in its own x, mirror-symmetric about x = 0 with the p and n nets
 # swapped; +x is toward the cell's axis, and y = 0 is the vss rail.
 #
-#   pmos     vdd M9 outp M7 hdr | vdd M8 hdr M8 vdd | hdr M6 outn M10 vdd
+#   pmos     outp M7 hdr | vdd M8 hdr M8 vdd | hdr M6 outn
 #   latch    xp A outn | outp B xn | xn M12 vdd M11 xp | xp A outn | outp B xn
 #   input a  D | xp A tail B xn | D
 #   input b  D | xn B tail A xp | D
 #   tail     M1 on the axis, turned, over vss M13 tail_s M13 vss
 #
 # A is M2 or M4, B is M3 or M5. The input pair is a common-centroid quad, and
-# the latch NMOS are interdigitated A B A B. Every pair crosses the axis once,
-# one net bridging on third metal over the other's second-metal turn.
+# the latch NMOS are interdigitated A B A B around the inner-node resets M11
+# and M12, which are PMOS in a well that reaches up to the PMOS row's. Every
+# pair crosses the axis once, one net bridging on third metal over the other's
+# second-metal turn.
 #
 # out_bridge names the output that bridges (outp or outn), so that each line of
 # a shared output pair bridges once, here or in the output switch. xn_stub is
@@ -182,9 +184,15 @@ proc dummy {name x y width length y_pad out} {
 # it differs between the sub-units because the middle column's wiring sits on
 # the +x side of each.
 proc sa_half {unit x0 sign out_bridge xn_stub} {
-    global y_en_tail y_rst
+    global y_en_tail y_en_bar
     frame $x0 $sign
-    set edge 2.75
+    set edge 3.0
+
+    # LATCH COLUMNS
+    # The inner and outer fingers start at x_in and x_out, far enough out for
+    # the reset well's spacing to the inner ones.
+    set x_in 1.25
+    set x_out 2.25
 
     # LEVELS
     set y_sp 0.53
@@ -196,12 +204,10 @@ proc sa_half {unit x0 sign out_bridge xn_stub} {
     set y_a [expr {$y_pa + 0.775}]
     set y_x [expr {$y_a + 0.775}]
     set y_x2 [expr {$y_x + 0.5}]
-    set y_r [expr {$y_x2 + 0.285}]
-    set y_L [expr {$y_r + 0.485}]
+    set y_r [expr {$y_x2 + 0.235}] ;# reset gate contact, clear of the p+ diffusion
+    set y_L [expr {$y_x2 + 0.77}]
     set y_ap [expr {$y_L - 0.725}]
     set y_br [expr {$y_L - 0.65}]
-    set y_rb [expr {$y_L - 0.3}]
-    set y_r4 $y_rst
     set y_c [expr {$y_L + 0.725}]
     set y_3 [expr {$y_c + 0.45}]
     set y_vb [expr {$y_c + 0.05}]
@@ -215,8 +221,9 @@ proc sa_half {unit x0 sign out_bridge xn_stub} {
     rect m1 [expr {$edge - 0.18}] [expr {$y_V - 0.17}] $edge [expr {$y_V + 0.17}]
     # the well steps back from +x below the rail, to keep its spacing from the
     # output switch's PMOS well
-    rect nwell [expr {-$edge - 0.18}] [expr {$y_P - 0.43}] 1.765 [expr {$y_V + 0.4}]
-    rect nwell 1.765 [expr {$y_V - 0.45}] $edge [expr {$y_V + 0.4}]
+    set x_well [expr {$x_in + 0.765}]
+    rect nwell [expr {-$edge - 0.18}] [expr {$y_P - 0.56}] $x_well [expr {$y_V + 0.4}]
+    rect nwell $x_well [expr {$y_V - 0.45}] $edge [expr {$y_V + 0.4}]
 
     # SELECT, two fingers on the tail_s strip, joined below
     chain $unit nfet 0.84 0.15 -0.44 $y_S {M13a M13b}
@@ -275,55 +282,54 @@ proc sa_half {unit x0 sign out_bridge xn_stub} {
     hwire m2 $y_pa -$edge -0.35
 
     # LATCH NMOS AND INNER-NODE RESETS
-    chain $unit nfet 0.9 0.15 -2.44 $y_L M4a
-    chain $unit nfet 0.9 0.15 -1.44 $y_L M5a
-    chain $unit nfet 0.42 0.15 -0.44 $y_L {M12 M11}
-    chain $unit nfet 0.9 0.15 1.0 $y_L M4b
-    chain $unit nfet 0.9 0.15 2.0 $y_L M5b
+    set x_i [expr {$x_in + 0.44}]
+    set x_o [expr {$x_out + 0.44}]
+    chain $unit nfet 0.9 0.15 -$x_o $y_L M4a
+    chain $unit nfet 0.9 0.15 -$x_i $y_L M5a
+    chain $unit pfet 0.42 0.15 -0.44 $y_L {M12 M11}
+    chain $unit nfet 0.9 0.15 $x_in $y_L M4b
+    chain $unit nfet 0.9 0.15 $x_out $y_L M5b
+    rect nwell -0.765 [expr {$y_L - 0.52}] 0.765 [expr {$y_P - 0.3}] ;# reset well, joined to the PMOS row's
 
-    # rst_b on both reset gates, from a second-metal bar across the sub-unit
-    # above the inner-node twist, in at the +x edge. A matching leg at the -x
-    # edge cost 0.7 fJ a decision, and the xn stub below balances the pair
-    # without it.
-    rect poly -0.295 [expr {$y_r - 0.165}] 0.295 [expr {$y_r + 0.165}]
+    # en on both reset gates, from the fourth-metal bar that crosses the cell
+    # over the latch rows
+    rect poly -0.295 [expr {$y_r - 0.165}] 0.295 [expr {$y_L - 0.3}]
     pcon 0 $y_r h
     mcon 0 $y_r h
-    vwire m1 0 $y_r $y_rb
-    via1 0 $y_rb h
-    hwire m2 $y_rb -2.1 2.1
-    vwire m2 2.1 $y_r4 $y_rb
-    hwire m2 $y_r4 2.1 $edge
+    vwire m1 0 $y_r $y_en_bar
+    stack 0 $y_en_bar m4
+    pad m3 0 $y_en_bar 0.66 0.38
 
     foreach s {-1 1} {
         # inner nodes: the row a drain and the outer latch finger on li,
-        # the row b drain on first metal up to the bridge of the inner fingers
+        # the row b drain on first metal up to the reset and the inner finger
         vwire li [expr {$s * 0.59}] $y_a $y_x 0.17
-        hwire li $y_x [expr {$s * 0.59}] [expr {$s * 2.44}] 0.17
-        vwire li [expr {$s * 2.44}] $y_x $y_L 0.17
+        hwire li $y_x [expr {$s * 0.59}] [expr {$s * $x_o}] 0.17
+        vwire li [expr {$s * $x_o}] $y_x $y_L 0.17
         mcon [expr {$s * 0.59}] [expr {$y_b + 0.25}] v
         vwire m1 [expr {$s * 0.58}] [expr {$y_b + 0.25}] $y_br
-        hwire li $y_br [expr {$s * 0.44}] [expr {$s * 1.0}] 0.17
-        foreach x {0.44 1.0} { vwire li [expr {$s * $x}] $y_br $y_L 0.17 }
+        hwire li $y_br [expr {$s * 0.44}] [expr {$s * $x_in}] 0.17
+        foreach x [list 0.44 $x_in] { vwire li [expr {$s * $x}] $y_br $y_L 0.17 }
         mcon [expr {$s * 0.58}] $y_br v
 
         # cross-coupling: the outer finger's gate from the inner finger's
         # drain below the row, the inner gate from the outer drain above it
-        gate_pad [expr {$s * 2.22}] 0.15 [expr {$y_L - 0.45}] [expr {$s * 2.0}] $y_ap h
-        vwire li [expr {$s * 1.44}] $y_ap $y_L 0.17
-        hwire li $y_ap [expr {$s * 1.44}] [expr {$s * 2.0}] 0.17
-        vwire li [expr {$s * 2.0}] $y_L $y_c 0.17
-        mcon [expr {$s * 2.0}] $y_c h
-        vwire poly [expr {$s * 1.22}] [expr {$y_L + 0.45}] [expr {$y_P - 0.21}] 0.15
-        gate_pad [expr {$s * 1.22}] 0.15 [expr {$y_L + 0.45}] [expr {$s * 0.95}] $y_c h
-        mcon [expr {$s * 0.95}] $y_c h
-        hwire m1 $y_c [expr {$s * 0.95}] [expr {$s * 2.0}] 0.23
-        vwire li [expr {$s * 1.44}] $y_L $y_P 0.17
+        gate_pad [expr {$s * ($x_out + 0.22)}] 0.15 [expr {$y_L - 0.45}] [expr {$s * $x_out}] $y_ap h
+        vwire li [expr {$s * $x_i}] $y_ap $y_L 0.17
+        hwire li $y_ap [expr {$s * $x_i}] [expr {$s * $x_out}] 0.17
+        vwire li [expr {$s * $x_out}] $y_L $y_c 0.17
+        mcon [expr {$s * $x_out}] $y_c h
+        vwire poly [expr {$s * ($x_in + 0.22)}] [expr {$y_L + 0.45}] [expr {$y_P - 0.21}] 0.15
+        gate_pad [expr {$s * ($x_in + 0.22)}] 0.15 [expr {$y_L + 0.45}] [expr {$s * ($x_in - 0.05)}] $y_c h
+        mcon [expr {$s * ($x_in - 0.05)}] $y_c h
+        hwire m1 $y_c [expr {$s * ($x_in - 0.05)}] [expr {$s * $x_out}] 0.23
+        vwire li [expr {$s * $x_i}] $y_L $y_P 0.17
     }
 
     # xn's li reaches in over the inn gate and down from the outer finger, to
     # carry as much wiring as xp with its bridge
     hwire li $y_x 0.25 0.59 0.17
-    if {$xn_stub > 0} { vwire li 2.44 $y_x [expr {$y_x - $xn_stub}] 0.17 }
+    if {$xn_stub > 0} { vwire li $x_o $y_x [expr {$y_x - $xn_stub}] 0.17 }
 
     # xp and xn cross the axis in a twist: xp bridges on third metal, xn
     # turns on second metal, each half on either track
@@ -344,13 +350,13 @@ proc sa_half {unit x0 sign out_bridge xn_stub} {
 
     # OUTPUT PMOS AND HEADER
     # The output resets sit in the output switch, next to the shared outputs.
-    chain $unit pfet 0.42 0.15 -1.44 $y_P M7
+    chain $unit pfet 0.42 0.15 -$x_i $y_P M7
     chain $unit pfet 0.5 0.15 -0.44 $y_P {M8a M8b}
-    chain $unit pfet 0.42 0.15 1.0 $y_P M6
+    chain $unit pfet 0.42 0.15 $x_in $y_P M6
 
     # hdr on first metal, vdd of the inner-node resets up to the header's vdd strips
-    foreach x {-1.0 0 1.0} { mcon $x $y_P v }
-    hwire m1 $y_P -1.0 1.0 0.23
+    foreach x [list -$x_in 0 $x_in] { mcon $x $y_P v }
+    hwire m1 $y_P -$x_in $x_in 0.23
     vwire li 0 $y_L $y_vb 0.17
     hwire li $y_vb -0.44 0.44 0.17
     foreach s {-1 1} { vwire li [expr {$s * 0.44}] $y_vb $y_V 0.17 }
@@ -368,8 +374,8 @@ proc sa_half {unit x0 sign out_bridge xn_stub} {
     # outp and outn cross the axis in a twist: out_bridge bridges on third
     # metal, the other turns on second metal, and both leave toward +x
     foreach s {-1 1} {
-        up [expr {$s * 0.95}] $y_c h
-        up [expr {$s * 1.44}] $y_3 h
+        up [expr {$s * ($x_in - 0.05)}] $y_c h
+        up [expr {$s * $x_i}] $y_3 h
     }
     frame $x0 [expr {$out_bridge eq "outn" ? $sign : -$sign}]
     via2 -0.35 $y_c v
@@ -495,22 +501,19 @@ proc swap_switch {unit x0 sign y_n y_p t_ab t_y controls p_width ends bridges {x
     frame 0 1
 }
 
-# ENABLE AND RESET
+# ENABLE
 # se -> rst_b -> en under the input switch, between the tails. The devices
 # are turned so that their gates run across from NMOS to PMOS: en PMOS, en
-# NMOS, rst_b NMOS and rst_b PMOS from left to right. The en devices are
-# folded about their output strip to halve the drain junction on en. The
-# rst_b devices stay single fingers, because 0.42 um fingers are slower and
-# set the slowest read.
+# NMOS, rst_b NMOS and rst_b PMOS from left to right. All but the rst_b PMOS
+# are folded about their output strip to halve its drain junction.
 proc enable_gates {} {
     frame 0 1
     set g1 0.88
     set g2 1.32
-    foreach name {M28 M27} kind {pfet nfet} width {0.64 0.42} x {-2.18 -0.995} {
+    foreach name {M28 M27 M25} kind {pfet nfet nfet} width {1.0 0.42 0.63} x {-2.36 -0.995 0.42} {
         mos gate_${name}a $kind $width 0.15 $x $g1 90
         mos gate_${name}b $kind $width 0.15 $x $g2 90
     }
-    mos gate_M25 nfet 0.84 0.15 0.42 $g1 90
     mos gate_M26 pfet 0.84 0.15 1.915 $g1 90
 
     # rst_b gates from the en PMOS to a contact between the NMOS, se gates
@@ -519,27 +522,25 @@ proc enable_gates {} {
     vwire poly -0.51 $g1 $g2 0.15
     gcon -0.51 1.1
     hwire poly $g1 0.42 1.915 0.15
-    rect poly 0.98 0.385 1.31 $g1
+    hwire poly $g2 0.42 1.145 0.15
+    rect poly 0.98 0.385 1.31 [expr {$g2 + 0.075}]
     pcon 1.145 0.55 v
     mcon 1.145 0.55 v
     pad m1 1.145 0.55 0.29 0.29
 
     # outputs on li along the strips at 1.1: en up to the tail bar, rst_b
-    # out to the fourth-metal trunk
+    # back to the en gates
     hwire li 1.1 -2.18 -0.995 0.17
     up -1.38 1.1 v
     vwire m2 -1.38 1.1 1.64
-    hwire li 1.1 -0.51 2.56 0.17
-    up 2.56 1.1 h
-    via2 2.56 1.1
-    via3 2.56 1.1
-    pad m3 2.56 1.1 0.38 0.66
+    hwire li 1.1 -0.51 1.915 0.17
 
     # vss strips down to the rail
-    vwire li -0.995 0 0.66 0.17
-    mcon -0.995 1.54 v
-    vwire m1 -0.995 0 1.54
-    vwire li 0.42 0 0.66 0.17
+    foreach x {-0.995 0.42} {
+        vwire li $x 0 0.66 0.17
+        mcon $x 1.54 v
+        vwire m1 $x 0 1.54
+    }
 
     # vdd strips to the trunks, and well ties above the rows. Both wells reach
     # up into the input switch's well, because apart they would be closer to it
@@ -556,7 +557,7 @@ proc enable_gates {} {
         mcon $x 2.2 h
         hwire m1 2.2 $x $to 0.23
     }
-    rect nwell -2.81 0.335 -1.55 1.865
+    rect nwell -3.17 0.335 -1.55 1.865
     rect nwell -2.81 1.865 -1.86 4.2
     rect nwell 1.185 0.335 2.85 1.5
     rect nwell 1.9 1.5 2.85 4.2
@@ -703,10 +704,10 @@ proc l_cfg {name c wl bl blb q qb} {
 }
 
 # FLOOR PLAN
-set x_half 5.6
-set x_edge [expr {$x_half - 2.75}]
+set x_half 5.85
+set x_edge [expr {$x_half - 3.0}]
 set y_en_tail 1.64
-set y_rst 6.45
+set y_en_bar 7.6
 set x_en -2.65
 set y_en_reset 7.4 ;# as far from the end of SA2's lower output track as from the upper
 
@@ -715,8 +716,9 @@ load sense_amp
 drc off
 snap internal
 
-sa_half sa1 [expr {-$x_half}] 1 outp 0.8
-sa_half sa2 $x_half -1 outn 0.2
+# xn stubs set on the extracted trips without mismatch at the five corners
+sa_half sa1 [expr {-$x_half}] 1 outp 1.1
+sa_half sa2 $x_half -1 outn 0.85
 
 # SWAP SWITCHES
 # Both switches take SA1's lines straight in and SA2's jogged down to their
@@ -771,11 +773,11 @@ foreach s {-1 1} { rect m1 [expr {$s * ($x_edge - 0.2)}] 9.785 [expr {$s * $x_ra
 foreach s {-1 1} {
     frame 0 $s
     rect m1 7.9 9.785 9.265 10.125
-    via1 9.1 9.955 v
-    via2 9.1 9.955
-    vwire m3 9.1 $lg(y_vr) 9.955 0.3
-    via1 9.1 $lg(y_vr) h
-    via2 9.1 $lg(y_vr)
+    via1 9.2 9.955 v
+    via2 9.2 9.955
+    vwire m3 9.2 $lg(y_vr) 9.955 0.3
+    via1 9.2 $lg(y_vr) h
+    via2 9.2 $lg(y_vr)
 }
 frame 0 1
 
@@ -795,26 +797,12 @@ vwire m3 $x_en $y_en_m3 $y_en_reset 0.3
 via2 $x_en $y_en_reset v
 pad m3 $x_en $y_en_reset 0.38 0.66
 
-# RST_B
-# up the right of the middle column on fourth metal, between SA2's input jogs,
-# then out to the edge and down to second metal clear of outp2's reset strip
-set x_rst 2.56
-vwire m4 $x_rst 1.1 5.2 0.3
-hwire m4 5.2 $x_rst 2.7 0.3
-vwire m4 2.7 5.2 6.0 0.3
-via2 2.7 6.0
-via3 2.7 6.0
-pad m3 2.7 6.0 0.38 0.66
-vwire m2 2.7 6.0 $y_rst
-
-# across under the output switch's PMOS row, stepping down at both ends away
-# from SA2's output jog
-set y_rst_bar 6.705
-hwire m2 $y_rst_bar -2.3 2.3
-foreach s {-1 1} {
-    vwire m2 [expr {$s * 2.3}] $y_rst $y_rst_bar
-    hwire m2 $y_rst [expr {$s * 2.3}] [expr {$s * $x_edge}]
-}
+# across the cell on fourth metal, over the latch rows, to the inner resets on
+# both sub-units' axes. The inner nodes and outputs fall as en rises, so en's
+# coupling to them costs twice its charge. A second-metal bar across each
+# sub-unit cost 4 to 7 fJ more a decision.
+via3 $x_en $y_en_bar
+hwire m4 $y_en_bar -$x_half $x_half 0.3
 
 # LOGIC
 set pins {}
@@ -889,9 +877,9 @@ foreach gate {gh1 gh2} s {-1 1} {
     vwire m1 $x $lg(y_jn) -2.71
     stack $x -2.71 m4
     pad m3 $x -2.71 0.66 0.38
-    hwire m4 -2.71 $x [expr {$s * 8.7}] 0.3
-    vwire m4 [expr {$s * 8.7}] -2.71 10.5 0.3
-    hwire m4 10.5 [expr {$s * 8.7}] [expr {$s * $x_half}] 0.3
+    hwire m4 -2.71 $x [expr {$s * 9.2}] 0.3
+    vwire m4 [expr {$s * 9.2}] -2.71 10.5 0.3
+    hwire m4 10.5 [expr {$s * 9.2}] [expr {$s * $x_half}] 0.3
 }
 
 # PORTS
