@@ -6,7 +6,6 @@ S {}
 E {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=en}
 C {devices/ipin.sym} -300 -300 0 0 {name=p10 lab=sel}
-C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=rst_b}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=hdr_b}
 C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=inn}
@@ -64,23 +63,23 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=en}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
-T {output resets on the enable itself} 60 435 0 0 0.2 0.2 {}
+T {output and inner resets on the enable itself} 60 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=en}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=rst_b}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l43 lab=xp}
-T {inner nodes reset by NMOS to VDD - Vt: a third less swing than a PMOS reset} 860 435 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=rst_b}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=xn}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=xp}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=en}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l43 lab=vdd}
+T {inner nodes reset by PMOS to VDD, so every decision starts from the same level whatever the last one was. An NMOS reset to VDD - Vt was a third less swing but had not settled after 2 ns low} 860 435 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=xn}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=en}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M13 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=tail_s}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=sel}

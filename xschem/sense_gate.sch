@@ -12,7 +12,6 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=q1b}
 C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=en}
 C {devices/opin.sym} -400 -190 0 0 {name=p7 lab=sel1}
 C {devices/opin.sym} -400 -185 0 0 {name=p17 lab=sel2}
-C {devices/opin.sym} -300 -180 0 0 {name=p16 lab=rst_b}
 C {devices/opin.sym} -400 -160 0 0 {name=p8 lab=hdr1_b}
 C {devices/opin.sym} -400 -140 0 0 {name=p9 lab=hdr2_b}
 C {devices/opin.sym} -400 -120 0 0 {name=p10 lab=straight}
@@ -145,12 +144,12 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l94 lab=straight}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l95 lab=straight_b}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M25 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=rst_b}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=se}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=vss}
-T {rst_b resets the inner nodes, and falls one gate ahead of the enable. Both inverters are sized for the drawn wiring, which sets the slowest read} 60 1235 0 0 0.2 0.2 {}
+T {two inverters from se to en. Their rising edge sets the slowest read, SA2 alone at ss, 1.62 V and 105 C, so the rst_b pull-down and the en pull-up are wide} 60 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=se}
@@ -161,8 +160,8 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l105 lab=en}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=rst_b}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 lab=vss}
-T {en drives both tails and the output resets, so the resets release as the tails turn on} 860 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=1.28 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {en drives both tails and every reset, so the resets release as the tails turn on and cannot fight them} 860 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=rst_b}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 lab=en}
