@@ -100,12 +100,12 @@ branches: all
 flow:
 	flow/run.sh
 
-# the only package the tests need beyond the machine's tools
+# the only packages the tests need beyond the machine's tools
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check pytest
+	python3 -m pip install --quiet --disable-pip-version-check pytest pytest-xdist
 
 test: deps all
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n auto tests
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done

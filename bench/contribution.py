@@ -407,7 +407,7 @@ def measure(job):
             def decide(dv):
                 tally.decisions += 1
                 tally.dv = dv
-                return decision(spice, dv, -PRIOR_DV, q1, q0, vdd, tally)
+                return decision(spice, dv, -PRIOR_DV, q1, q0, vdd, tally)[0]
             return decide
 
         nominal = {}

@@ -21,7 +21,6 @@ from model.readpath import (  # noqa: E402
     NOISE_FLOOR_HZ,
     ModelError,
     Part,
-    Term,
     configurations,
     dv_fail_mv,
     imbalance_term,
@@ -52,7 +51,7 @@ MODEL_FIXTURE_OVERRIDE = "MODEL_FIXTURE"
 # after a read of a 0 or of a 1 at 200 mV, with se low for 2.0 ns between them
 # as at 250 MHz. A trip searched after a read of each kind is a periodic trip,
 # and the rows take the mean of the two.
-# The step is also the largest internal step. On the first drawn core at tt, 40 ps
+# The step is also the largest internal step. On the NMOS-reset core at tt, 40 ps
 # gave four periodic trips within one bisection step of those at 20 ps, for 0.26 s
 # of CPU a decision against 0.46 s.
 TRAN_STEP = 40e-12
@@ -62,6 +61,14 @@ TRAN_STOP = SEARCHED_SE + 2.7e-9
 SAMPLE_TIME = SEARCHED_SE + 2.6e-9
 PRIOR_DV = 0.2  # V, the previous read's differential, beyond any sub-unit's offset
 PRIOR_SAMPLE_TIME = SEARCHED_SE - 0.1e-9  # data out of the previous read
+
+# A trip is the sense-line differential at the searched se, as the amplifier sees
+# it, not the tester's. The tester and the test gate move the sense lines by
+# 200 mV in the 1.45 ns that tg is high, and at ss_cold they are still up to
+# 0.5 mV off the tester's level at se, with the sign of the previous read. The
+# bench adds that difference, read in the two decisions that bracket the trip on
+# the search's grid, to the tester's trip.
+SENSE_LINES = ("sbl", "sblb")  # the fixture's nets
 
 # The sensitivity run reads the sign of outp less outn 1.3 ns after the searched
 # se in place of data out 2.6 ns after it, which takes a sixth less CPU a
@@ -104,7 +111,6 @@ INPUTS = {"sa1": ("sbl", "sblb"), "sa2": ("inp2", "inn2")}
 SUPPLY = "vdd"
 STRAIGHT_PATHS = (("sbl", "inp2", 1), ("outp", "outp2", 1), ("sblb", "inn2", -1), ("outn", "outn2", -1))
 CROSSED_PATHS = (("sbl", "inn2", 1), ("outp", "outn2", 1), ("sblb", "inp2", -1), ("outn", "outp2", -1))
-SENSE_LINES = ("sbl", "sblb")  # the fixture's nets
 TESTER_LINES = ("tbl", "tblb")
 RESET_PATHS = ((OUTPUTS["sa1"][0], SUPPLY, 1), (OUTPUTS["sa1"][1], SUPPLY, -1))  # on the shared outputs
 TESTER_PATHS = ((SENSE_LINES[0], TESTER_LINES[0], 1), (SENSE_LINES[1], TESTER_LINES[1], -1))
@@ -121,28 +127,14 @@ SETTLE_BAND = 0.25e-3  # V
 # Guesses for the first part of each kind: the shift of its sub-unit alone per mV
 # of step, and the weights of that shift in SA1+SA2 and SA1-SA2 (SA2's minus weight
 # turns sign).
-FIRST_GUESS = {"latch": (1.3, 0.4, 0.4), "reset": (-0.03, 0.55, 0.55), "input": (0.97, 0.48, 0.48)}
+FIRST_GUESS = {"latch": (1.3, 0.4, 0.4), "input": (0.97, 0.48, 0.48)}
 SHARE_SLOPE_GUESS = -1e-3  # per mV of difference
 
 # name, kind, sub-unit, delvto step on each device (V, its sign set by the device's side)
 PARTS = (
     ("sa1_latch", "latch", "sa1", 12e-3),
     ("sa2_latch", "latch", "sa2", 12e-3),
-    ("sa2_reset", "reset", "sa2", 120e-3),
 )
-
-# SA2's inner resets enter SA1+SA2 at 0.58 of their part alone against 0.53 for its
-# rest (tt), and their part grows faster than linearly (7.5 mV in one tt sample
-# where a linear step predicts 0.9 mV), so they are carried as a part too. It
-# follows the rest's share. SA1's inner resets enter at its rest's weight.
-SHARE_CURVE_KINDS = ("latch",)
-
-# RESET TIMING
-# The device that pulls the inner resets' gate down sets how long those resets
-# overlap the enable. Its mismatch shrinks a sub-unit's latch part alone (by 5 to 8%
-# at 100 mV either way, tt) and hardly moves SA1+SA2 or SA1-SA2, so the model takes
-# the sub-units' trips and parts with it at its delvto without mismatch.
-GROUND = "vss"
 
 # REST WEIGHTS
 # What is left of a sub-unit's trip once its parts are out is mostly its input
@@ -564,6 +556,7 @@ def previous_read(voltage, prior_dv, vdd, where):
 
 
 def decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
+    """(bit, sense-line differential at the searched se) of one decision."""
     # Sources are changed with alter rather than alterparam and reset, because a
     # reset parses the kit's models again.
     where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {prior_dv * 1e3:+.0f} mV"
@@ -571,12 +564,13 @@ def decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
         set_configuration(spice, q1, q0, vdd)
         set_tester(spice, prior_dv, vdd, ("vptbl", "vptblb"))
         set_tester(spice, dv, vdd)
-        previous, voltage = transient(spice, TRAN_STOP, ("dout", "dout"), (PRIOR_SAMPLE_TIME, SAMPLE_TIME))
+        names = ("dout", "dout", *SENSE_LINES)
+        previous, voltage, line, line_b = transient(spice, TRAN_STOP, names, (PRIOR_SAMPLE_TIME, SAMPLE_TIME, SEARCHED_SE, SEARCHED_SE))
         previous_read(previous, prior_dv, vdd, where)
         bit, settled = to_bit(voltage, vdd)
         if not settled:
             unsettled.add(voltage, vdd, where)
-        return bit
+        return bit, line - line_b
     except NgspiceError as error:
         raise NgspiceError(f"{where}: {error}") from None
 
@@ -591,12 +585,13 @@ def fast_decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
         time = spice.vector("time")
         end = min(FAST_STOP, time[-1])  # the last point may fall a rounding short of the stop
         previous = sample(time, spice.vector("dout"), PRIOR_SAMPLE_TIME, FAST_STOP)
+        line, line_b = (sample(time, spice.vector(name), SEARCHED_SE, FAST_STOP) for name in SENSE_LINES)
         outp, outn = (sample(time, spice.vector(name), end, FAST_STOP) for name in ("outp", "outn"))
         spice.command("destroy all")
         previous_read(previous, prior_dv, vdd, where)
         if abs(outp - outn) < FAST_SETTLED * vdd:
             unsettled.add(outp - outn, vdd, where, "outp less outn")
-        return int(outp > outn)
+        return int(outp > outn), line - line_b
     except NgspiceError as error:
         raise NgspiceError(f"{where}: {error}") from None
 
@@ -901,46 +896,14 @@ def term_side(device, group):
     return path_side(device, CROSSED_PATHS if group.endswith("crossed") else STRAIGHT_PATHS)
 
 
-def inner_resets(devices, latch):
-    """The devices that join a sub-unit's inner nodes to the supply, each with the side of
-    the latch NMOS on its node."""
-    every_output = {net for pair in OUTPUTS.values() for net in pair}
-    inner = {}
-    for device, side in latch:
-        (node,) = {device.drain, device.source} - every_output
-        inner[node] = side
-    members = []
-    for device in devices:
-        ends = {device.drain, device.source}
-        if SUPPLY in ends and len(ends) == 2 and device.gate not in every_output:
-            (node,) = ends - {SUPPLY}
-            if node in inner:
-                members.append((device, inner[node]))
-    return members
-
-
-def reset_pulldown(devices, resets):
-    """The devices that pull the inner resets' common gate to ground."""
-    gates = {device.gate for device, _ in resets}
-    if len(gates) != 1:
-        raise BenchError(f"the inner resets have {len(gates)} gate nets, expected one")
-    (gate,) = gates
-    members = [(device, 1) for device in devices if {device.drain, device.source} == {gate, GROUND}]
-    if not members:
-        raise BenchError(f"no device pulls {gate} to {GROUND}")
-    return members
-
-
 def carried_devices(texts):
     """Each group's devices and the sign of each device's step: the parts, the input
-    pairs, the tails, the reset pull-down and the term groups."""
+    pairs, the tails and the term groups."""
     devices, ports = amplifier_devices(texts)
     groups = {}
     for sub_unit, outputs in OUTPUTS.items():
         latch = [(device, latch_side(device, outputs, ports)) for device in devices]
         groups[f"{sub_unit}_latch"] = [(device, sign) for device, sign in latch if sign]
-        groups[f"{sub_unit}_reset"] = inner_resets(devices, groups[f"{sub_unit}_latch"])
-    groups["reset_pulldown"] = reset_pulldown(devices, groups["sa1_reset"] + groups["sa2_reset"])
     for sub_unit, inputs in INPUTS.items():
         pair, tails = tail_devices(devices, inputs, ports)
         groups[f"{sub_unit}_input"] = pair
@@ -957,7 +920,7 @@ def carried_devices(texts):
             groups["tester_pfet"].append((device, path_side(device, TESTER_PATHS)))
 
     for name, members in groups.items():
-        if name.endswith("_tail") or name == "reset_pulldown":
+        if name.endswith("_tail"):
             continue
         if not any(sign > 0 for _, sign in members) or not any(sign < 0 for _, sign in members):
             raise BenchError(f"{name}: found {len(members)} devices, and not on both sides")
@@ -1016,6 +979,15 @@ def reload(spice, temp, **parameters):
 
 # SEARCHES
 
+def line_offset(lines, trip, width):
+    """Mean of the sense-line differential less the tester's in the decisions that
+    bracket the trip, half a grid width either side of it."""
+    near = {dv: line - dv for dv, line in lines if abs(abs(dv - trip) - width / 2) <= 1e-6 * width}
+    if len(near) != 2:
+        raise BenchError(f"{len(near)} decisions bracket the trip at {trip * 1e3:.3f} mV, expected 2")
+    return sum(near.values()) / 2
+
+
 @dataclass
 class Periodic:
     """A trip searched after a read of a 0 and after a read of a 1, in mV."""
@@ -1048,6 +1020,7 @@ class Searcher:
         self.prior_dv = -PRIOR_DV
         self.decisions = 0
         self.pending = []
+        self.lines = []
 
     def decider(self, name, scale):
         _, q1, q0 = next(configuration for configuration in CONFIGURATIONS if configuration[0] == name)
@@ -1055,22 +1028,29 @@ class Searcher:
         def decide(value):
             self.decisions += 1
             count = self.unsettled.count
-            bit = self.decide(self.spice, value * scale, self.prior_dv, q1, q0, self.vdd, self.unsettled)
+            bit, line = self.decide(self.spice, value * scale, self.prior_dv, q1, q0, self.vdd, self.unsettled)
             if self.unsettled.count > count:
                 self.pending.append(value * scale)
+            self.lines.append((value * scale, line))
             return bit
         return decide
 
     def trip_mv(self, name, guess_mv, spread_mv, steps=STEPS):
-        self.pending = []
-        trip = find_trip(self.decider(name, 1), steps=steps, guess=guess_mv * 1e-3, spread=spread_mv * 1e-3)
+        """The trip as the sense-line differential at se, or the window's edge. Without a
+        guess the search is the bisection."""
+        self.pending, self.lines = [], []
+        if guess_mv is None:
+            trip = find_trip(self.decider(name, 1), steps=steps)
+        else:
+            trip = find_trip(self.decider(name, 1), steps=steps, guess=guess_mv * 1e-3, spread=spread_mv * 1e-3)
         if self.band is not None:
             for dv in self.pending:
                 if abs(dv - trip) > self.band:
                     raise NgspiceError(f"{name}: unsettled at {dv * 1e3:.3f} mV, {abs(dv - trip) * 1e3:.3f} mV from the trip")
         if abs(trip) >= WINDOW:
             print(f"offset: {name} trip is outside +-{WINDOW * 1e3:g} mV, reported at the edge", file=sys.stderr)
-        return trip * 1e3
+            return trip * 1e3
+        return (trip + line_offset(self.lines, trip, 2 * WINDOW / 2**steps)) * 1e3
 
     def zeros(self, name, guess_mv):
         return count_zeros(self.decider(name, 1e-3), guess=sweep_zeros(guess_mv))
@@ -1209,10 +1189,6 @@ def sensitivity_run(searcher, spice, groups):
         shifts_mv[name] = shift
         weights[name] = weights_from_step(name, shift, plus - trips_mv["plus"], minus - trips_mv["minus"])
 
-        if kind not in SHARE_CURVE_KINDS:
-            set_step(spice, groups[name], delvto, 0.0)
-            continue
-
         # PART SHARE
         # What the rests' share shift moves is taken off, and the guesses take the
         # rests' tail slope for the part too.
@@ -1323,11 +1299,7 @@ def sample_parts(searcher, spice, groups, drawn, sensitivity, trips_mv):
             raise BenchError(f"{name}: {sub_unit} with the part removed trips outside +-{WINDOW * 1e3:g} mV")
 
         plus_weight, minus_weight = sensitivity.weights[name]
-        mv = trips_mv[sub_unit] - removed
-        if kind in SHARE_CURVE_KINDS:
-            parts[name] = Part(sub_unit, mv, plus_weight, minus_weight)
-        else:
-            parts[name] = Term(sub_unit, mv, plus_weight * mv, minus_weight * mv)
+        parts[name] = Part(sub_unit, trips_mv[sub_unit] - removed, plus_weight, minus_weight)
     return parts
 
 
@@ -1518,24 +1490,44 @@ def restore_sensitivity(data):
         raise BenchError(f"the shared model run cannot be read: {error}") from None
 
 
-def shared_model_run(settings, make):
-    """(sensitivity, systematic, shared): the corner's model run, made here by make or read."""
-    folder = Path(os.environ.get(SHARED_FOLDER_OVERRIDE) or Path(settings["SIGNOFF_DIR"]).resolve().parent)
-    key = model_run_key(settings)
-    path = folder / f"offset_model_{key}.json"
-    with open(folder / f"offset_model_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            try:
-                data = json.loads(path.read_text())
-                return restore_sensitivity(data["sensitivity"]), tuple(data["systematic"]), True
-            except (json.JSONDecodeError, KeyError, TypeError) as error:
-                raise BenchError(f"the shared model run {path} cannot be read: {error}") from None
-        sensitivity, systematic = make()
-        temporary = path.with_suffix(".part")
-        temporary.write_text(json.dumps({"sensitivity": asdict(sensitivity), "systematic": list(systematic)}))
-        temporary.replace(path)
-        return sensitivity, systematic, False
+class SharedModelRun:
+    """The corner's model run, read from beside the run folder or made here."""
+
+    def __init__(self, settings):
+        folder = Path(os.environ.get(SHARED_FOLDER_OVERRIDE) or Path(settings["SIGNOFF_DIR"]).resolve().parent)
+        key = model_run_key(settings)
+        self.path = folder / f"offset_model_{key}.json"
+        self.lock = open(folder / f"offset_model_{key}.lock", "w")
+        self.made = False
+
+    def close(self):
+        self.lock.close()
+
+    def take(self, wait):
+        """Hold the lock. Without wait, say whether it was free."""
+        try:
+            fcntl.flock(self.lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            return False
+        return True
+
+    def get(self, make):
+        """(sensitivity, systematic) under the lock, which is then given back."""
+        try:
+            if self.path.is_file():
+                try:
+                    data = json.loads(self.path.read_text())
+                    return restore_sensitivity(data["sensitivity"]), tuple(data["systematic"])
+                except (json.JSONDecodeError, KeyError, TypeError) as error:
+                    raise BenchError(f"the shared model run {self.path} cannot be read: {error}") from None
+            sensitivity, systematic = make()
+            temporary = self.path.with_suffix(".part")
+            temporary.write_text(json.dumps({"sensitivity": asdict(sensitivity), "systematic": list(systematic)}))
+            temporary.replace(self.path)
+            self.made = True
+            return sensitivity, systematic
+        finally:
+            fcntl.flock(self.lock, fcntl.LOCK_UN)
 
 
 # MAIN
@@ -1560,29 +1552,43 @@ def run(settings):
             searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND))
             return sensitivity, systematic_run(searchers[-1], sensitivity)
 
-        sensitivity, systematic, shared = shared_model_run(settings, model_run)
+        # While another run of the corner makes the model run, this one searches its
+        # own four trips without guesses, which finds the same trips with more
+        # decisions, and then waits.
+        shared = SharedModelRun(settings)
+        try:
+            periodic = {}
+            if shared.take(wait=False):
+                sensitivity, systematic = shared.get(model_run)
+                load(spice, write_deck(settings), settings["temp"])
+            else:
+                load(spice, write_deck(settings), settings["temp"])
+                early = Searcher(spice, settings["vdd"], unsettled)
+                searchers.append(early)
+                periodic = {name: early.periodic_mv(name, None, None) for name, _, _ in CONFIGURATIONS}
+                shared.take(wait=True)
+                sensitivity, systematic = shared.get(model_run)
+                if shared.made:
+                    load(spice, write_deck(settings), settings["temp"])
+        finally:
+            shared.close()
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
-        load(spice, write_deck(settings), settings["temp"])
         searcher = Searcher(spice, settings["vdd"], unsettled)
         model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
         searchers += [searcher, model_searcher]
         drawn = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
         terms = sample_terms(groups, drawn, sensitivity)
         guesses = predicted_sub_units(groups, drawn, sensitivity, terms)
-        periodic = {name: searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV) for name in ("sa1", "sa2")}
+        for name in ("sa1", "sa2"):
+            if name not in periodic:
+                periodic[name] = searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV)
 
         # SUB-UNITS FOR THE MODEL
         # Each part is read after a read of a 0, against its sub-unit's trip after a 0.
-        pulldown = groups["reset_pulldown"]
-        for device, _ in pulldown:
-            set_delvto(spice, device, sensitivity.delvto[device.path])
-        own = {name: model_searcher.periodic_mv(name, periodic[name].after_zero, GUIDED_SPREAD_MV) for name in ("sa1", "sa2")}
-        own_mv = {name: trip.mv for name, trip in own.items()}
-        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, {name: trip.after_zero for name, trip in own.items()})
-        for device, _ in pulldown:
-            set_delvto(spice, device, drawn[device.path])
+        own_mv = {name: periodic[name].mv for name in ("sa1", "sa2")}
+        parts = sample_parts(model_searcher, spice, groups, drawn, sensitivity, {name: periodic[name].after_zero for name in ("sa1", "sa2")})
         differences = share_differences_mv(groups, drawn, sensitivity)
         try:
             terms[f"{CROSSED_NFET}_sa2"] = crossed_term(groups, drawn, sensitivity, own_mv)
@@ -1594,7 +1600,8 @@ def run(settings):
         except ModelError as error:
             raise BenchError(f"model: {error}") from None
         for name in ("plus", "minus"):
-            periodic[name] = searcher.periodic_mv(name, predicted[name], PREDICTED_SPREAD_MV)
+            if name not in periodic:
+                periodic[name] = searcher.periodic_mv(name, predicted[name], PREDICTED_SPREAD_MV)
         trips_mv = {name: periodic[name].mv for name, _, _ in CONFIGURATIONS}
 
         # PICK AT THE TEST CONDITION
@@ -1663,7 +1670,7 @@ def run(settings):
     print(f"sa1_part_share_shift = {part_shifts[0]:.4f}")
     print(f"sa2_part_share_shift = {part_shifts[1]:.4f}")
     print(f"model_unsettled_decisions = {model_unsettled.count}")
-    print(f"model_run_shared = {int(shared)}")
+    print(f"model_run_shared = {int(not shared.made)}")
     print(f"decisions = {sum(searcher.decisions for searcher in searchers)}")
 
 

@@ -1,8 +1,10 @@
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -217,6 +219,8 @@ class OutputsSpice:
             return [0.0, offset.SEARCHED_SE, offset.FAST_STOP * (1 - 1e-9)]
         if name == "dout":
             return [self.previous, self.previous, 0.9]
+        if name in ("sbl", "sblb"):
+            return [1.8, 1.8, 1.8]
         return [0.9, 0.9, self.outputs[name]]
 
 
@@ -224,7 +228,7 @@ class OutputsSpice:
 def test_fast_decision_reads_the_outputs(outp, outn, bit, unsettled):
     spice = OutputsSpice(outp, outn)
     count = offset.Unsettled(limit=math.inf)
-    assert offset.fast_decision(spice, 1e-3, -offset.PRIOR_DV, 0, 1, 1.8, count) == bit
+    assert offset.fast_decision(spice, 1e-3, -offset.PRIOR_DV, 0, 1, 1.8, count) == (bit, 0.0)
     assert count.count == unsettled
     assert f"tran {offset.TRAN_STEP:g} {offset.FAST_STOP:g}" in spice.commands
     assert "alter vptbl dc = 1.6" in spice.commands
@@ -489,12 +493,10 @@ X14 xsa1_tail en xsa1_tail_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X15 xsa2_xp inp2 xsa2_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
 X16 xsa2_xn inn2 xsa2_tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3
 X17 xsa2_tail_s en xsa2_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X18 vdd rst_b xsa1_xp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X19 xsa1_xn rst_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X20 vdd rst_b xsa2_xp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X21 xsa2_xn rst_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X22 rst_b se vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X23 rst_b se vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X18 vdd en xsa1_xp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X19 xsa1_xn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X20 vdd en xsa2_xp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+X21 xsa2_xn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 X24 sbl straight_b inp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 X25 sbl cross_b inn2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 X26 inp2 cross_b sblb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -509,7 +511,7 @@ C1 outp vss 1f
 """
 
 HIERARCHY = """
-.subckt half en rst_b inp inn outp outn vdd vss
+.subckt half en inp inn outp outn vdd vss
 XM1 tail en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 XM2 xp inp tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2
 XM3 xn inn tail vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 nf=2
@@ -517,8 +519,8 @@ XM4 outn outp xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0
 + nf=2
 XM5 outp outn xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=2
 XM6 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XM7 vdd rst_b xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-XM8 vdd rst_b xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XM7 vdd en xp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XM8 vdd en xn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XM9 outp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XM10 outn en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 .ends
@@ -533,11 +535,10 @@ XM7 b cross ya vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.64
 XM8 b cross_b ya vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0
 .ends
 .subckt sense_amp sbl sblb outp outn vdd vss
-xsa1 en rst_b sbl sblb outp outn vdd vss half
-xsa2 en rst_b inp2 inn2 outp2 outn2 vdd vss half
+xsa1 en sbl sblb outp outn vdd vss half
+xsa2 en inp2 inn2 outp2 outn2 vdd vss half
 xswin straight straight_b cross cross_b sbl sblb inp2 inn2 vdd vss swap
 xswout straight straight_b cross cross_b outp2 outn2 outp outn vdd vss swap
-XPD rst_b se vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 .ends
 """
 
@@ -559,9 +560,6 @@ def test_carried_devices_of_a_flat_extraction():
     groups = found(offset.carried_devices([FLAT, AMPLIFIER_LINE, TESTER]))
     assert groups["sa1_latch"] == [("xsa.x1", 1), ("xsa.x2", -1)]
     assert groups["sa2_latch"] == [("xsa.x3", 1), ("xsa.x4", -1)]
-    assert groups["sa1_reset"] == [("xsa.x18", 1), ("xsa.x19", -1)]
-    assert groups["sa2_reset"] == [("xsa.x20", 1), ("xsa.x21", -1)]
-    assert groups["reset_pulldown"] == [("xsa.x22", 1)]
     assert groups["sa1_input"] == [("xsa.x12", 1), ("xsa.x13", -1)]
     assert groups["sa1_tail"] == [("xsa.x14", 1)]
     assert groups["sa2_input"] == [("xsa.x15", 1), ("xsa.x16", -1)]
@@ -578,8 +576,6 @@ def test_carried_devices_of_a_hierarchy():
     groups = found(offset.carried_devices([HIERARCHY, AMPLIFIER_LINE, TESTER]))
     assert groups["sa1_latch"] == [("xsa.xsa1.xm4", 1), ("xsa.xsa1.xm5", -1)]
     assert groups["sa2_latch"] == [("xsa.xsa2.xm4", 1), ("xsa.xsa2.xm5", -1)]
-    assert groups["sa2_reset"] == [("xsa.xsa2.xm7", 1), ("xsa.xsa2.xm8", -1)]
-    assert groups["reset_pulldown"] == [("xsa.xpd", 1)]
     assert groups["sa2_tail"] == [("xsa.xsa2.xm1", 1)]
     assert groups["input_switch_pfet_straight"] == [("xsa.xswin.xm2", 1), ("xsa.xswin.xm4", -1)]
     assert groups["input_switch_pfet_crossed"] == [("xsa.xswin.xm6", 1), ("xsa.xswin.xm8", -1)]
@@ -598,9 +594,6 @@ def test_delvto_parameter_path():
     (FLAT.replace("X2 xsa1_xn outn outp", "X2 xsa1_xn outn vss"), "sa1_latch"),
     (FLAT.replace("X17 xsa2_tail_s en xsa2_tail", "X17 xsa2_tail_s en vss"), "tail"),
     (FLAT.replace("X13 xsa1_tail sblb xsa1_xn", "X13 xsa1_tail2 sblb xsa1_xn"), "input pair"),
-    (FLAT.replace("X21 xsa2_xn rst_b vdd", "X21 xsa2_xn rst_b vss"), "sa2_reset"),
-    (FLAT.replace("X21 xsa2_xn rst_b vdd", "X21 xsa2_xn rst vdd"), "gate nets"),
-    (FLAT.replace("X22 rst_b se vss", "X22 rst_b se vdd"), "pulls rst_b"),
     (FLAT.replace("X24 sbl straight_b inp2", "X24 sbl straight_b inn2"), "input_switch_pfet_straight"),
     (FLAT.replace("X26 inp2 cross_b sblb", "X26 inp2 cross_b sbl"), "input_switch_pfet_crossed"),
     (FLAT.replace("X28 outn straight_b outn2 vdd sky130_fd_pr__pfet_01v8", "X28 outn straight outn2 vss sky130_fd_pr__nfet_01v8"),
@@ -677,7 +670,7 @@ def test_unsettled_decision_far_from_the_trip_fails(monkeypatch):
     def decide(spice, dv, prior_dv, q1, q0, vdd, unsettled):
         if abs(dv - 2e-3) < 1e-9:
             unsettled.add(0.9, vdd, "far")
-        return int(dv > 5.1e-3)
+        return int(dv > 5.1e-3), dv
     monkeypatch.setattr(offset, "decision", decide)
     unsettled = offset.Unsettled(limit=math.inf)
     searcher = offset.Searcher(None, 1.8, unsettled, offset.SETTLE_BAND)
@@ -689,7 +682,7 @@ def test_unsettled_decision_far_from_the_trip_fails(monkeypatch):
 
 # CARRIED PARTS ON THE STAND-IN
 # The stand-in's trips follow the model with rest weights 0.75 and 0.25, part weights
-# 0.44 and 0.45 for SA1's latch and 0.38 and -0.39 for SA2's latch and inner resets,
+# 0.44 and 0.45 for SA1's latch and 0.38 and -0.39 for SA2's latch,
 # 0.05 for its input switches in SA1+SA2, at shares that move by the tails'
 # difference: 1 per V of follower voltage, so about -0.001 per mV.
 
@@ -706,8 +699,7 @@ def test_carried_parts_on_stand_in(tmp_path):
 
     for name, expected in (("sa1_rest_plus", 0.75), ("sa1_rest_minus", 0.75), ("sa2_rest_plus", 0.25), ("sa2_rest_minus", -0.25),
                            ("sa1_latch_plus", 0.44), ("sa1_latch_minus", 0.45),
-                           ("sa2_latch_plus", 0.38), ("sa2_latch_minus", -0.39),
-                           ("sa2_reset_plus", 0.38), ("sa2_reset_minus", -0.39)):
+                           ("sa2_latch_plus", 0.38), ("sa2_latch_minus", -0.39)):
         assert values[name] == pytest.approx(expected, abs=0.03), name
     assert values["tail_share_slope"] == pytest.approx(-0.001, rel=0.05)
     assert values["latch_common_share_slope"] == pytest.approx(0.0, abs=1e-4)
@@ -748,7 +740,7 @@ def test_parts_are_zero_without_mismatch(tmp_path):
     names = [name for name in values if name.endswith(("_mv", "_difference_mv", "share_shift"))
              and not name.startswith(("plus", "minus", "sa1_mv", "sa2_mv", "sa1_own", "sa2_own", "sa1_after", "sa2_after", "history",
                                       "best", "search", "dv_fail", "noise", "model", "crossed_nfet"))]
-    assert "sa2_reset_mv" in names and "tester_pfet_sa1_plus_mv" in names and "tail_difference_mv" in names
+    assert "sa2_latch_mv" in names and "tester_pfet_sa1_plus_mv" in names and "tail_difference_mv" in names
     for name in names + ["sa1_part_share_shift", "sa2_part_share_shift"]:
         assert values[name] == 0.0, name
     assert values["sa1_own_mv"] == values["sa1_mv"]
@@ -766,8 +758,6 @@ def test_removed_parts_are_put_back(tmp_path):
     assert first and all(last[parameter] != first[parameter] for parameter in first)
     reads = re.findall(r"^> let delvto_now = (@m\S+)$", log.split("> load")[2], re.MULTILINE)
     assert set(first) <= set(reads)
-    # the reset pull-down is set back for the model's own trips, and its draw put back after
-    assert "@m.xsa.xm21.msky130_fd_pr__nfet_01v8[delvto]" in first
 
 
 def amplifier_without(folder, old, new):
@@ -781,7 +771,6 @@ def amplifier_without(folder, old, new):
 @pytest.mark.parametrize("old, new, message", [
     ("XM4 xsa2_xn outn2 outp2", "XM4 xsa2_xn outp2 outn2", "sa2_latch"),
     ("XM12 xsa2_feed en xsa2_t", "XM12 vdd en xsa2_t", "tail"),
-    ("XM21 rst_b vss vss", "XM21 rst_b vss vdd", "pulls rst_b"),
 ])
 def test_bench_fails_without_a_carried_device(tmp_path, old, new, message):
     environment = parts_environment(tmp_path, 3)
@@ -823,8 +812,9 @@ def test_bench_fails_when_a_step_cannot_be_read(tmp_path, old, new, message):
         # a share slope of zero is a reading, and the model then misses by the shares' move
         assert result.returncode == 0, result.stderr
         values = results(result.stdout)
-        assert values["tail_share_slope"] == 0.0
-        assert values["sa1_part_share_slope"] == values["sa2_part_share_slope"] == 0.0
+        assert values["tail_share_slope"] == pytest.approx(0.0, abs=1e-9)
+        assert values["sa1_part_share_slope"] == pytest.approx(0.0, abs=1e-9)
+        assert values["sa2_part_share_slope"] == pytest.approx(0.0, abs=1e-9)
         return
     assert result.returncode != 0
     assert message in result.stderr
@@ -873,6 +863,32 @@ def test_pick_made_at_test_is_kept_at_corner(tmp_path, test_mv, corner_mv, code,
 
 
 # PERIODIC TRIPS
+
+def test_line_offset_takes_the_two_decisions_that_bracket_the_trip():
+    lines = [(10e-3, 10.4e-3), (5.0e-3, 5.3e-3), (5.25e-3, 5.65e-3), (5.5e-3, 6.5e-3), (-20e-3, -25e-3)]
+    assert offset.line_offset(lines, 5.125e-3, 0.25e-3) == pytest.approx(0.35e-3)
+    assert offset.line_offset(list(reversed(lines)), 5.125e-3, 0.25e-3) == pytest.approx(0.35e-3)
+    assert offset.line_offset(lines, 5.375e-3, 0.25e-3) == pytest.approx(0.7e-3)
+    with pytest.raises(offset.BenchError, match="1 decisions bracket"):
+        offset.line_offset(lines, 9.875e-3, 0.25e-3)
+    with pytest.raises(offset.BenchError, match="0 decisions bracket"):
+        offset.line_offset(lines, 40e-3, 0.25e-3)
+
+
+def test_trips_are_read_on_the_sense_lines(tmp_path):
+    # the sense lines sit 0.3 mV above the tester's differential
+    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
+    old = "bsbl sbl 0 v = v(tbl)\n"
+    assert old in signals
+    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, "bsbl sbl 0 v = v(tbl) + 0.3m\n"))
+    fixture = tmp_path / "comparator.sp"
+    fixture.write_text(STAND_IN.read_text())
+    result = run_bench(signoff_environment(tmp_path, fixture))
+    assert result.returncode == 0, result.stderr
+    values = results(result.stdout)
+    for name, trip_mv in STAND_IN_TRIPS.items():
+        shifted = trip_mv if abs(trip_mv) >= 128.0 else trip_mv + 0.3
+        assert values[f"{name}_mv"] == pytest.approx(shifted, abs=0.13)
 
 def shifted_stand_in(folder, shift_mv, old=None, new=None):
     signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
@@ -940,6 +956,53 @@ def test_model_run_is_shared_by_the_samples_of_a_corner(tmp_path):
     for name in ("plus_mv", "minus_mv", "model_error_mv", "sa1_rest_plus", "sa2_latch_minus", "plus_systematic_mv"):
         assert second[name] == first[name], name
     assert "offset_nominal.sp" not in (tmp_path / "two" / "offset.log").read_text()
+
+
+def held_run(folder, shared_folder, remove_model_run):
+    """A second run started while the test holds the shared model run's lock."""
+    (lock,) = shared_folder.glob("offset_model_*.lock")
+    if remove_model_run:
+        for path in shared_folder.glob("offset_model_*.json"):
+            path.unlink()
+    folder.mkdir()
+    environment = parts_environment(folder, 3)
+    environment["OFFSET_SHARED"] = str(shared_folder)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        process = subprocess.Popen([sys.executable, str(ROOT / "bench" / "offset.py")], cwd=ROOT, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        # the run has found the lock held once its first decision starts
+        log = folder / "offset.log"
+        deadline = time.monotonic() + 60
+        while process.poll() is None and time.monotonic() < deadline:
+            if log.is_file() and "> tran " in log.read_text():
+                break
+            time.sleep(0.1)
+    stdout, stderr = process.communicate(timeout=120)
+    assert process.returncode == 0, stderr
+    return results(stdout), log.read_text()
+
+
+@pytest.mark.parametrize("remove_model_run", [False, True])
+def test_a_run_that_waits_finds_the_same_trips(tmp_path, remove_model_run):
+    (tmp_path / "one").mkdir()
+    environment = parts_environment(tmp_path / "one", 3)
+    environment["OFFSET_SHARED"] = str(tmp_path)
+    first = run_bench(environment)
+    assert first.returncode == 0, first.stderr
+    first = results(first.stdout)
+
+    second, log = held_run(tmp_path / "two", tmp_path, remove_model_run)
+    assert second["model_run_shared"] == int(not remove_model_run)
+    for name in NAMES:
+        for figure in (f"{name}_mv", f"{name}_after_zero_mv", f"{name}_after_one_mv"):
+            assert second[figure] == first[figure], figure
+    for name in ("model_error_mv", "best_code", "history_mv", "sa1_latch_mv", "sa2_latch_mv"):
+        assert second[name] == pytest.approx(first[name], abs=1e-3), name
+    # the four trips are searched on the deck with mismatch before any other load
+    loads = [line for line in log.splitlines() if line.startswith("> load")]
+    assert "offset.sp" in loads[0]
+    assert any("offset_nominal.sp" in line for line in loads) is remove_model_run
 
 
 def test_model_run_is_not_shared_across_corners(tmp_path):

@@ -10,6 +10,8 @@ vptbl ptbl 0 {vdd}
 vptblb ptblb 0 {vdd}
 vtbl tbl 0 {vdd}
 vtblb tblb 0 {vdd}
+bsbl sbl 0 v = v(tbl)
+bsblb sblb 0 v = v(tblb)
 vsupply vdd 0 {vdd}
 vbias bias 0 0.6
 

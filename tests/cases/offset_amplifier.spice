@@ -15,7 +15,6 @@ vstraight_b straight_b vss 0
 ven en vss 1.2
 vfeed1 xsa1_feed vss 1.8
 vfeed2 xsa2_feed vss 1.8
-vrst rst_b vss 1.2
 voff off vss 1.8
 
 * LATCH NMOS
@@ -28,16 +27,6 @@ i1 xsa1_xp vss 10u
 i2 xsa1_xn vss 10u
 i3 xsa2_xp vss 10u
 i4 xsa2_xn vss 10u
-
-* INNER RESETS
-* SA2's feed a fraction of a uA from the supply into its inner nodes, which moves the
-* followers on them. SA1's are long and narrow, so that theirs is negligible. The
-* device below their gate holds nothing, because the gate is held.
-XM17 xsa2_xp rst_b vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42
-XM18 vdd rst_b xsa2_xn vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42
-XM19 xsa1_xp rst_b vdd vdd sky130_fd_pr__pfet_01v8 l=50 w=0.42
-XM20 xsa1_xn rst_b vdd vdd sky130_fd_pr__pfet_01v8 l=50 w=0.42
-XM21 rst_b vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
 
 * STRAIGHT INPUT SWITCHES
 * Their currents into held nodes, so that SA2's input pair does not follow them

@@ -15,9 +15,10 @@ bi2 i2 0 v = 0.5 * (v(xsa.xsa2_dp) - v(xsa.xsa2_dn))
 bd d 0 v = v(xsa.xsa1_t) - v(xsa.xsa2_t)
 
 * TESTER SIDE
-* The test gate's PMOS join the sense lines to the tester lines and stay off.
-vsbl sbl 0 {vdd}
-vsblb sblb 0 {vdd}
+* The sense lines follow the tester lines, and the test gate's PMOS between them
+* stay off.
+bsbl sbl 0 v = v(tbl)
+bsblb sblb 0 v = v(tblb)
 vtgb tg_b 0 {vdd}
 xtgp tbl tg_b sbl vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 xtgn sblb tg_b tblb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
