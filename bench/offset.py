@@ -1542,9 +1542,8 @@ def run(settings):
         groups = carried_devices(texts)
         searchers = []
 
-        # The deck without mismatch is loaded first and left once its runs are done,
-        # so that no circuit is selected twice. The mismatch draw of a deck does not
-        # depend on what was loaded before it.
+        # The mismatch draw of a deck does not depend on what was loaded before it,
+        # so the deck without mismatch can come before or after the sample's deck.
         def model_run():
             load(spice, write_nominal_deck(settings), settings["temp"])
             searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND, fast=True))

@@ -242,14 +242,24 @@ def test_fast_decision_fails_on_a_wrong_previous_read(previous, prior_dv):
         offset.fast_decision(spice, 1e-3, prior_dv, 0, 1, 1.8, offset.Unsettled())
 
 
+def edited_stand_in(folder, old, new, comparator_old=None, comparator_new=None):
+    """The stand-in comparator in folder, beside a copy of its signals with old replaced by new."""
+    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
+    assert old in signals
+    (folder / "offset_signals.sp").write_text(signals.replace(old, new))
+    text = STAND_IN.read_text()
+    if comparator_old is not None:
+        assert comparator_old in text
+        text = text.replace(comparator_old, comparator_new)
+    fixture = folder / "comparator.sp"
+    fixture.write_text(text)
+    return fixture
+
+
 def test_sensitivity_run_reads_the_outputs(tmp_path):
     # outputs turned over against data out put every trip without mismatch at the window's edge
-    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
-    old = "boutp outp 0 v = v(read)\nboutn outn 0 v = {vdd} - v(read)"
-    assert old in signals
-    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, "boutp outp 0 v = {vdd} - v(read)\nboutn outn 0 v = v(read)"))
-    fixture = tmp_path / "comparator.sp"
-    fixture.write_text(STAND_IN.read_text())
+    fixture = edited_stand_in(tmp_path, "boutp outp 0 v = v(read)\nboutn outn 0 v = {vdd} - v(read)",
+                              "boutp outp 0 v = {vdd} - v(read)\nboutn outn 0 v = v(read)")
     result = run_bench(signoff_environment(tmp_path, fixture))
     assert result.returncode != 0
     assert "without mismatch is outside" in result.stderr
@@ -420,12 +430,7 @@ def test_bench_fails_without_the_amplifier(tmp_path, fixture):
     ("vptbl ptbl 0 {vdd}\n", "no such device"),
 ])
 def test_bench_fails_on_bad_deck(tmp_path, old, message):
-    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
-    assert old in signals
-    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, ""))
-    fixture = tmp_path / "comparator.sp"
-    fixture.write_text(STAND_IN.read_text())
-    result = run_bench(signoff_environment(tmp_path, fixture))
+    result = run_bench(signoff_environment(tmp_path, edited_stand_in(tmp_path, old, "")))
     assert result.returncode != 0
     assert message in result.stderr.lower()
 
@@ -877,12 +882,7 @@ def test_line_offset_takes_the_two_decisions_that_bracket_the_trip():
 
 def test_trips_are_read_on_the_sense_lines(tmp_path):
     # the sense lines sit 0.3 mV above the tester's differential
-    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
-    old = "bsbl sbl 0 v = v(tbl)\n"
-    assert old in signals
-    (tmp_path / "offset_signals.sp").write_text(signals.replace(old, "bsbl sbl 0 v = v(tbl) + 0.3m\n"))
-    fixture = tmp_path / "comparator.sp"
-    fixture.write_text(STAND_IN.read_text())
+    fixture = edited_stand_in(tmp_path, "bsbl sbl 0 v = v(tbl)\n", "bsbl sbl 0 v = v(tbl) + 0.3m\n")
     result = run_bench(signoff_environment(tmp_path, fixture))
     assert result.returncode == 0, result.stderr
     values = results(result.stdout)
@@ -891,16 +891,7 @@ def test_trips_are_read_on_the_sense_lines(tmp_path):
         assert values[f"{name}_mv"] == pytest.approx(shifted, abs=0.13)
 
 def shifted_stand_in(folder, shift_mv, old=None, new=None):
-    signals = (ROOT / "tests" / "cases" / "offset_signals.sp").read_text()
-    assert ".param history_shift=0\n" in signals
-    (folder / "offset_signals.sp").write_text(signals.replace(".param history_shift=0\n", f".param history_shift={shift_mv / 1e3:g}\n"))
-    text = STAND_IN.read_text()
-    if old is not None:
-        assert old in text
-        text = text.replace(old, new)
-    fixture = folder / "comparator.sp"
-    fixture.write_text(text)
-    return fixture
+    return edited_stand_in(folder, ".param history_shift=0\n", f".param history_shift={shift_mv / 1e3:g}\n", old, new)
 
 
 @pytest.mark.parametrize("shift_mv", [0.7, -2.6])
