@@ -114,7 +114,8 @@ and temperature.
    lines, waits until they have settled and then sets ``tester_ack`` equal to
    ``tester_req``. The sequencer waits for the acknowledge through two flops,
    then ``settle`` cycles and the read path's latency, and samples dout once.
-   A slow tester costs time, never a wrong trip.
+   A slow tester costs time only, because a trip after a read of a 1 and after
+   a read of a 0 differ by 0.73 mV at most (Results), less than one code.
 5. With z the number of codes that read 0, the trip is (2z - 129)/2 mV. A
    sweep is in range for z from 1 to 128.
 6. The sequencer writes the configuration with the smallest trip magnitude
@@ -140,7 +141,9 @@ Every figure is from one run of ``.ci/run`` on a clean clone, which runs
 signoff/sense_amp.toml`` (SIGNOFF PASS). Extracted means the drawn amplifier
 core's extraction (capacitance only) inside schematics of the column, muxes,
 precharge, test gate, latch and driver. Offsets are over the same 30 seeds at
-every corner. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+every corner. Each trip is the sense-line differential at se, found one
+4 ns cycle after a read of a 1 and again after a read of a 0, with se low for
+2.0 ns between them, and the offset is the mean of the two. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.98 V, 105 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 105 C).
 
 ==========================================  ==========  =================  ========  ==========
@@ -148,19 +151,20 @@ Figure                                      Limit       Worst              Where
 ==========================================  ==========  =================  ========  ==========
 Checkerboard read, every configuration      0 errors    0                  all       extracted
 Wordline rise to data out                   2.5 ns      1.536 ns           ss_cold   extracted
-Read path power at 250 MHz                  0.2 mW      0.108 mW           tt        extracted
-se to data out, 50 mV, every configuration  1.2 ns      1.122 ns           ss_cold   extracted
-Same, the drawn core's own configuration    1.2 ns      1.127 ns           ss_cold   extracted
-Same at ss, 1.62 V, 105 C                   1.2 ns      1.186 ns           SA2       extracted
-Energy per decision, SA1+SA2                200 fJ      237.4 fJ (missed)  tt        extracted
-Offset sigma SA1+SA2, before the search     15 mV       14.09 mV           fs_hot    extracted
-Offset sigma after the search, held pick    7 mV        6.49 mV            fs_hot    extracted
-Model error, SA1+SA2 and SA1-SA2            2 mV        3.44 mV (missed)   ss_cold   model
-Same without mismatch                       2 mV        0.126 mV           ss_cold   model
-Differential for 1e-9 failures (dv_fail)                33.7 mV            fs_hot    model
-Systematic offset, every configuration      1 mV        0.875 mV           ff_hot    extracted
+Read path power at 250 MHz                  0.2 mW      0.111 mW           tt        extracted
+se to data out, 50 mV, every configuration  1.2 ns      1.103 ns           ss_cold   extracted
+Same, the drawn core's own configuration    1.2 ns      1.109 ns           ss_cold   extracted
+Same at ss, 1.62 V, 105 C                   1.2 ns      1.161 ns           SA2       extracted
+Energy per decision, SA1+SA2                200 fJ      261.8 fJ (missed)  tt        extracted
+Offset sigma SA1+SA2, before the search     15 mV       14.34 mV           ff_hot    extracted
+Offset sigma after the search, held pick    7 mV        4.85 mV            ff_hot    extracted
+Trip after a 1 less trip after a 0          1 mV        0.73 mV            ff_hot    extracted
+Model error, SA1+SA2 and SA1-SA2            2 mV        6.04 mV (missed)   ss_cold   model
+Same without mismatch                       2 mV        0.093 mV           fs_hot    model
+Differential for 1e-9 failures (dv_fail)                30.0 mV            fs_hot    model
+Systematic offset, every configuration      1 mV        0.628 mV           ff_hot    extracted
 Correct reads at 1.4 V (stretch)            0 errors    0                  tt        extracted
-Pre to post sigma ratio (stretch)           2.5         2.17                         extracted
+Pre to post sigma ratio (stretch)           2.5         2.96                         extracted
 Sequencer bench failures                    0           0                            RTL
 Sequencer unknown outputs after reset       0           0                            RTL
 Sequencer clock period                      4.0 ns      4.0 ns                       flow
@@ -169,13 +173,14 @@ Worst hold slack, 5% derate                 0 ns        0.043 ns                
 Router violations                           0           0                            flow
 ==========================================  ==========  =================  ========  ==========
 
-The rows without mismatch and the row at ss, 1.62 V, 105 C are our own
-design targets beside the specification's rows. Rising and falling data out
-are within 0.025 ns of each other in every configuration. The least
-sense-line differential at se is 705 mV (ss_cold), against 150 mV planned.
-One sub-unit alone has an offset sigma of 15.7 to 28.7 mV over the corners.
-The model misses 2 mV in 8 of the 150 samples (30 seeds at five corners), by
-up to 1.44 mV, and meets it on every seed at tt.
+The rows without mismatch, the trip after a 1 less the trip after a 0 and
+the row at ss, 1.62 V, 105 C are our own design targets beside the
+specification's rows. Rising and falling data out are within 0.020 ns of
+each other in every configuration. The least sense-line differential at se
+is 704 mV (ss_cold), against 150 mV planned. One sub-unit alone has an offset
+sigma of 15.6 to 23.4 mV over the corners. The model misses 2 mV in 8 of the
+150 samples (30 seeds at five corners), by up to 4.04 mV, and meets it on
+every seed at tt.
 
 ================================  ===========================================
 Area                              Figure
@@ -196,7 +201,7 @@ The plots are made by ``make plots`` (``doc/plots.py``) from the same run.
 
 .. image:: offset_search.png
 
-Offset of SA1+SA2 and of the held pick at fs_hot, the corner with the widest
+Offset of SA1+SA2 and of the held pick at ff_hot, the corner with the widest
 spread before the search, on the extracted core.
 
 .. image:: sense_delay.png
@@ -218,8 +223,8 @@ Not verified
 ------------
 
 - The model's agreement with the transistors misses the specification's
-  2 mV in 8 of 150 samples, by up to 3.44 mV at ss_cold. Over 300 seeds at
-  ff_hot it misses by 0.83 mV rms (``make fit``, extracted core).
+  2 mV in 8 of 150 samples, by up to 6.04 mV at ss_cold. Over 300 seeds at
+  ff_hot it misses by 0.84 mV rms (``make fit``, extracted core).
 - dv_fail_mv is an estimate. ngspice has no periodic noise analysis and its
   devices are silent in a transient, so the input noise is taken from
   ``.noise`` at a held bias point and integrated up to the decision's
@@ -231,6 +236,8 @@ Not verified
   gate-level netlist from the flow was not simulated, and no tester was
   connected to the transistor-level read path through it.
 - The energy per decision misses its limit (Results). The drawn core's
-  wiring, 93 fF in all, takes it from 155.3 fJ on the schematic to 237 fJ.
+  wiring takes it from 175.7 fJ on the schematic to 262 fJ.
+- Each trip follows one earlier read. Trips after several reads of one kind,
+  or after se has been low for longer than 2.0 ns, were not searched.
 - Mismatch is judged on 30 seeds at each corner. Sigmas from 30 samples lie
   up to about 25% above the true value at their 95th percentile.

@@ -355,32 +355,87 @@ for this circuit on the schematic. The limit (111 fC) leaves 25 fC over the
 kept schematic, about 14 fF, for the drawn core's wiring and any difference
 in its junctions.
 
-Reset memory
-~~~~~~~~~~~~
+Inner-node reset at 250 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The NMOS inner resets leave the inner nodes at VDD - Vt, approached in weak
-inversion, so their level at se depends a little on how the previous decision
-ended. Previous-read runs (``bench/offset.py --previous-read`` on the attempt
-netlists, seeds 1 to 3 or 4) gave trips after a 1 and after a 0 within 0.25 to
-0.5 mV at ss_cold, tt and ff_hot, one or two bisection steps, against none to
-one step with PMOS inner resets. On the kept core (``make prior-one``, seeds 1
-to 8 at every corner, schematic) the largest difference is:
+The second core first reset xp and xn through 0.42/0.15 NMOS followers on
+rst_b, towards VDD - Vt, for a third less swing. That was a design failure,
+and the offset bench did not show it.
 
-=========  =====  =====  =====  =====  =======
-Corner     plus   minus  SA1    SA2    Largest
-=========  =====  =====  =====  =====  =======
-tt         0.25   0.25   0.25   0.25   0.25
-ss_cold    0.50   0.50   0.50   0.50   0.50
-ff_hot     0.25   0.50   0.25   0.25   0.50
-sf_cold    0.75   0.75   0.50   1.00   1.00
-fs_hot     0.00   0.25   0.25   0.25   0.25
-=========  =====  =====  =====  =====  =======
+- What the bench did: every decision was a transient of its own from the DC
+  operating point, where the resets have had unlimited time. The previous-read
+  check (schematic, se low for 2.45 ns) compared the trips after a 1 and after
+  a 0 with each other only, never with the operating-point trip.
+- What happens at the read timing: se is low for 2.0 ns, and a follower
+  approaches VDD - Vt in weak inversion. On the drawn core's extraction,
+  without mismatch, xp and xn were at 1.12 to 1.13 V just before the next se
+  at tt (1.40 to 1.42 V at the operating point), 1.28 V at fs_hot (1.60 to
+  1.62 V) and 0.85 V at ss_cold (1.08 to 1.10 V), and the two nodes of a half
+  were 1 to 2 mV apart at tt, 5 mV at fs_hot and 9 to 10 mV at ss_cold, with
+  the sign of the previous decision. The reset devices' own threshold
+  mismatch entered that level as well.
+- Bench: every trip is now found in periodic operation (see Offset bench
+  speed). On the NMOS-reset core this showed the fault at every corner
+  (``signoff sim signoff/readpath.toml offset`` at the five corners, 30
+  samples each, extracted core, trips read as the tester's differential):
 
-So the trip keeps up to 1 mV of the previous read at sf_cold, where the NMOS
-are slow and cold and the weak-inversion tail is longest. We keep the NMOS
-resets: PMOS inner resets on the same circuit cost 6 fC (11 fJ) and about
-1 mV of pre-search sigma (attempts 1 and 2), and 1 mV is within one step of
-the sequencer's 1 mV sweep.
+  =========  ==========  ==========  ===============  ==========
+  Corner     Sigma pre   Sigma post  Largest history  Model error
+  =========  ==========  ==========  ===============  ==========
+  tt         18.42       7.39        11.75            10.45
+  ss_cold    17.56       8.45        18.75            20.41
+  ff_hot     20.14       7.92        15.00            8.34
+  sf_cold    19.36       7.18        27.50            6.61
+  fs_hot     18.66       9.24        10.00            8.04
+  =========  ==========  ==========  ===============  ==========
+
+  All figures are in mV. Every one of the 150 samples missed trip_history,
+  and without mismatch SA1+SA2, SA1-SA2 and SA2 alone sat 1.4 to 3.8 mV off
+  zero at most corners.
+- Fix: xp and xn are reset by 0.42/0.15 PMOS to VDD on en, as the outputs
+  are, so every decision starts with both at VDD (1.800 V at tt and 1.980 V at
+  fs_hot just before se, without mismatch, with no difference between them).
+  rst_b is now internal to the sense gate. The PMOS resets make the
+  integration longer, because the inner nodes must fall from VDD before the
+  latch NMOS conduct, so the rst_b pull-down grows from 0.84 to 1.26 um and the en
+  pull-up from 1.28 to 2.0 um. The PMOS sit where the NMOS resets were, in the
+  middle of each latch row, in a narrow well joined to the PMOS row's well.
+- Drawn cut (seventh): en first took the old rst_b bars on second metal and
+  cost 266 to 270 fJ, because it couples to the inner nodes and outputs,
+  which fall as it rises. It now runs on one fourth-metal bar from SA1's axis
+  to SA2's and drops to each pair of reset gates there (262 fJ). The new
+  route unbalanced SA1 alone by 4 to 6 mV without mismatch, so the xn stubs
+  that balance each pair grew from 0.8 to 1.1 um (SA1) and from 0.2 to
+  0.85 um (SA2). Sense runs at tt and trips without mismatch on each
+  extraction, area unchanged at 276.17 um2.
+
+The attempts were sense runs on edited copies of the NMOS-reset core's
+extraction (se to data out at ss, 1.62 V, 105 C and at ss_cold, energy at tt),
+before the drawn cut:
+
+==========================================  ==============  ==========  ==========
+Edit of the extraction                      105 C (ns)      ss_cold     tt (fJ)
+==========================================  ==============  ==========  ==========
+NMOS resets on rst_b, as drawn              1.186           1.122       237
+PMOS resets on en                           1.222           1.170       255
+PMOS resets on se                           1.204           1.146       271
+PMOS resets on en, wider enable inverters   1.161           1.092       259
+Drawn and extracted (kept)                  1.161           1.103       262
+==========================================  ==============  ==========  ==========
+
+Gating the PMOS with se releases them one gate earlier, but they also turn on
+two gates before the tails turn off, and the crowbar through the input pair
+costs 16 fJ. The energy row was already missed. The PMOS resets add 18 fJ,
+the inner nodes' extra swing, the wider inverters 4 fJ, and the drawn cut
+ends at 262 fJ (175.7 fJ on its schematic, sense run at tt).
+
+With the PMOS resets the periodic trips meet both offset rows and
+trip_history at every corner (Measured figures, ``signoff run
+signoff/readpath.toml``, extracted core). Without mismatch the trips after a 1
+and after a 0 still differ by 0.17 to 0.65 mV over the corners (same run). At
+ss_cold the tester and the test gate leave 0.3 to 0.5 mV of the previous
+read's 200 mV on the sense lines at se, which is why a trip is read as the
+sense-line differential at se.
 
 First cut: amplifier offset
 ---------------------------
@@ -459,6 +514,38 @@ in one sample, against none with 10 ps. The bench fails a sample beyond 4.
 Seed 9 at ss_cold, rerun both ways, had its three unsettled decisions within
 0.25 mV of their trips, and its trips moved by one step in SA1 and SA2 alone
 only.
+
+Periodic decisions
+------------------
+
+Every decision is now the second read of a two-cycle transient at the read
+timing (``bench/offset_fixture.sp``): a calibration read at +200 or -200 mV,
+then the searched read one 4 ns cycle later, with se high for 2.0 ns and low
+for 2.0 ns, tg falling 0.2 ns before each se, and the tester moving between
+its two levels while tg is off. Each trip is searched after a read of a 0,
+then after a read of a 1 from the first trip, and the rows take the mean of
+the two. A trip is the sense-line differential at the searched se, the
+tester's trip plus the difference that the decisions within 1 mV of it read
+on the sense lines. history_mv is the largest difference between the two
+trips over a sample's four configurations, and the row trip_history holds it
+to 1 mV, one step of the sequencer's sweep. At the test condition each
+configuration is swept after a read of each kind, and the pick takes the mean
+of the two zero counts.
+
+A decision now simulates 7.4 ns (6.0 ns for the sensitivity run's reading of
+the outputs) in place of 3.4 ns, and every trip is searched twice. The step
+went from 20 to 40 ps: on the NMOS-reset core at tt (seed 2), four periodic
+trips stayed within one bisection step and a decision took 0.26 s of CPU in
+place of 0.46 s. The sensitivity and systematic runs have no mismatch, so the
+first run at a corner makes them and leaves them beside its run folder, keyed
+by the header without its seed, the netlist, the fixture and the bench's own
+code, and the other samples of the corner read them under a file lock. In the
+full run (``signoff run signoff/readpath.toml``, extracted core) a sample that
+read them took 20.6 to 26.6 s of CPU on average at each corner and 63 to 72
+decisions, and the one that made them 69 to 93 s. The offset runs and the rest
+of the read path's checks took 15.1 minutes on 8 cores. 48 decisions were
+unsettled at the sample time, all at ss_cold and sf_cold, at most 3 in one
+sample.
 
 The pick a part keeps
 ---------------------
@@ -618,52 +705,46 @@ edges within 0.025 ns of each other, and every systematic row is still met
 Crossings
 ---------
 
-We ran each block's shortest benches once on the second core at the
-crossings of ``signoff/crossings/readpath.toml`` (``make crossings``): the
-sense and column benches, and the offset bench on the first 4 seeds. The
-amplifier core is the drawn core's extraction, the rest schematics.
+We ran each block's shortest benches once on the second core with the PMOS
+inner resets at the crossings of ``signoff/crossings/readpath.toml`` (``make
+crossings``): the sense and column benches, and the offset bench on the first
+4 seeds with periodic trips. The amplifier core is the drawn core's
+extraction, the rest schematics.
 
 ==============================  =========  ======  ======  ======  ========  ========
 Crossing                        se to      Read    Access  Least   Model     Trim
                                 dout (ns)  errors  (ns)    at se   error     fails
                                                            (mV)    (mV)
 ==============================  =========  ======  ======  ======  ========  ========
-ss, 1.62 V, 105 C               1.186      0       1.54    521     1.59      0
-ff, 1.62 V, 105 C               0.804      0       1.21    1022    1.07      0
-ff, 1.98 V, -40 C               0.520      0       0.98    1652    1.06      0
-ss, 1.62 V, -40 C, low R and C  1.122      0       1.54    705     1.50      0
-ff, 1.98 V, 105 C, high R, C    0.597      0       1.03    1461    0.71      0
+ss, 1.62 V, 105 C               1.161      0       1.55    522     0.78      0
+ff, 1.62 V, 105 C               0.791      0       1.21    1020    1.05      0
+ff, 1.98 V, -40 C               0.521      0       0.98    1650    1.21      0
+ss, 1.62 V, -40 C, low R and C  1.103      0       1.54    704     1.27      0
+ff, 1.98 V, 105 C, high R, C    0.588      0       1.03    1458    0.84      0
 ==============================  =========  ======  ======  ======  ========  ========
 
 - Every crossing reads the checkerboard without error, also at 1.4 V, and
   every offset sample finds all four trips with the pick in range. Every
-  systematic offset is within 0.875 mV.
-- ss, 1.62 V, 105 C is the slowest read, 1.186 ns in SA2 alone against the
-  1.2 ns limit. The first drawn core took 1.265 ns there.
+  systematic offset is within 0.725 mV, and the trips after a 1 and after a 0
+  differ by 0.73 mV at most.
+- ss, 1.62 V, 105 C is the slowest read, 1.161 ns in SA2 alone against the
+  1.2 ns limit. The NMOS-reset core took 1.186 ns there and the first drawn
+  core 1.265 ns.
 - The passives swapped against the transistors give the same se to data out
   as the locked corner with the same process, supply and temperature
-  (ss_cold 1.122 ns), because the read path has no resistor or capacitor of
+  (ss_cold 1.103 ns), because the read path has no resistor or capacitor of
   the kit.
 - The energy and the read power are judged at the typical corner only. The
-  crossings print the energy for reference: 181 to 195 fJ at 1.62 V and 286
-  and 307 fJ at 1.98 V.
-- Sigmas from 4 seeds say little. They ranged from 10.5 to 15.2 mV before the
-  search and 4.6 to 6.1 mV after it. One sample took at most 35.7 s of CPU
-  (30.9 s on average).
+  crossings print the energy for reference: 205 to 215 fJ at 1.62 V and 310
+  and 330 fJ at 1.98 V.
+- Sigmas from 4 seeds say little. They ranged from 7.9 to 9.9 mV before the
+  search and 5.2 to 7.3 mV after it, where ss, 1.62 V, 105 C reads as a miss
+  of the 7 mV row on its 4 seeds. A sample that read its crossing's shared
+  model run took 19 to 35 s of CPU, and the one that made it 73 to 101 s.
 
 Runs outside CI
 ---------------
 
-- Trip after a read that left data out high (``make prior-one``, schematic).
-  Every decision of the search follows, in the same transient, a complete
-  calibration read at +50 mV or -50 mV, so the amplifier's and the latch's own
-  state after a 1 or a 0 is what the search sees. The largest difference
-  between the trip after a 1 and after a 0, over the four configurations, is
-  0.25 mV (one bisection step) at tt, ss_cold, ff_hot and fs_hot and 0 at
-  sf_cold on 8 seeds, and 0.25 mV at every corner without mismatch. The first
-  cut's version of this run only started the latch at 1 through ``.ic`` and
-  cannot see the amplifier's memory: with the inner-node resets removed it
-  gives 0 mV where the real previous read gives 2.0 mV (ss_cold, seed 1).
 - Swap switch on-conductance (``make switch-sweep``, which runs
   ``bench/switch.sp`` through ``signoff sim``): one straight pair of the
   first-cut swap_switch, with 10 mV across it, swept from 0 V to VDD. The
@@ -824,17 +905,18 @@ samples that the row judges.
 Sensitivity run
 ~~~~~~~~~~~~~~~
 
-Each sample first loads the deck without mismatch and steps the threshold
-(delvto) of one group of devices at a time. Devices are found by their nets in
+The first run at a corner loads the deck without mismatch and steps the
+threshold (delvto) of one group of devices at a time, and the corner's other
+runs read its results (Periodic decisions). Devices are found by their nets in
 the amplifier, so the same code serves the schematic and the flat extraction.
-The searches read the sign of outp less outn at 2.0 ns, on a grid of 1/8 mV.
+The searches decide after a read of a 0 and read the sign of outp less outn
+1.3 ns after the searched se, on a grid of 1/8 mV.
 
 ============================  ==========  ==================================================
 Group                         Step (mV)   Gives
 ============================  ==========  ==================================================
 Input pair, each sub-unit     20          the rests' weights in SA1+SA2 and SA1-SA2
 Latch NMOS, each sub-unit     12          the latch parts' weights
-SA2's inner resets            120         that part's weights
 Tails, latch common mode      25, 20      the shift of share with the sub-units' imbalance
 Tails, at each latch step     +-50        the latch parts' own share over the tail difference
 Tester PMOS, shared resets    45, 60      terms in the sub-units and both configurations
@@ -844,16 +926,17 @@ Output switch NMOS, crossed   100         a term in SA1-SA2, without imbalance a
 All four trips                none        s+ and s-, read on data out as a sample's trips
 ============================  ==========  ==================================================
 
-A sample then searches its own sub-unit trips, and again with the latch NMOS
-or SA2's inner resets of that sub-unit set back to their threshold without
-mismatch. The differences are the sample's parts. The terms are the step's
-shifts times the sample's own deviation along the step, with no search. The
-crossed NMOS term is taken on the line through its two steps at the sample's
-own imbalance, because its shift changes sign with it. The sub-units' trips
-for the model are searched with the device that pulls the inner resets' gate
-down at its threshold without mismatch, because its mismatch moves a
-sub-unit's latch part alone by 5 to 8% and hardly moves the combined trips.
-The prediction then guides the search of SA1+SA2 and SA1-SA2 at the sample.
+A sample then searches its own sub-unit trips, and again after a read of a 0
+with the latch NMOS of that sub-unit set back to their threshold without
+mismatch. The differences from the trips after a 0 are the sample's parts.
+The terms are the step's shifts times the sample's own deviation along the
+step, with no search. The crossed NMOS term is taken on the line through its
+two steps at the sample's own imbalance, because its shift changes sign with
+it. The prediction then guides the search of SA1+SA2 and SA1-SA2 at the
+sample. With the PMOS inner resets a 120 mV step on SA2's resets moved SA2
+alone by 0.5 mV (offset run without mismatch at tt, drawn core, one-step
+bench), so they are no longer a part, and the device that pulled their gate
+down no longer shapes a decision.
 
 The bias point (``bench/model_bias.sp``) now gives the noise estimate alone.
 It holds the shared outputs and SA2's own outputs at the reset level with se
@@ -888,60 +971,68 @@ configuration's residual offset plus 6.0 noise sigmas: \|best_mv\| + 6.0 sigma.
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-Offset runs of 30 samples at each corner on the drawn core (extracted),
-``signoff sim signoff/readpath.toml offset --corner CORNER --samples 30``, with
-the model as it stands. The linear fit is a check of the circuit only, fitted
-on the same samples and not used by the model.
+Offset runs of 30 samples at each corner on the drawn core with the PMOS
+inner resets (extracted), from the full run ``signoff run
+signoff/readpath.toml``, with periodic trips and the model as it stands. The
+linear fit (``bench/fit.py`` on the same runs) is a check of the circuit only,
+fitted on the same samples and not used by the model.
 
 =================================  ========  ========  ========  ========  ========
 Figure (30 samples, extracted)     tt        ss_cold   ff_hot    sf_cold   fs_hot
 =================================  ========  ========  ========  ========  ========
-model_error_mv, largest            1.43      3.44      2.08      2.67      2.10
-model_error_mv, rms                0.64      1.42      0.91      1.18      0.65
+Sigma SA1+SA2, held pick (mV)      12.94     11.50     14.34     11.32     13.52
+                                   4.11      3.94      4.85      3.71      4.52
+Sigma SA1, SA2 (mV)                19.96     17.79     21.64     17.45     20.82
+                                   19.96     16.07     23.40     15.57     22.61
+history_mv, largest                0.40      0.52      0.73      0.52      0.63
+model_error_mv, largest            1.46      6.04      2.15      2.61      2.12
+model_error_mv, rms                0.79      1.54      1.02      1.08      0.78
 Samples over 2 mV                  0         4         1         2         1
-Linear fit rms, plus and minus     2.3, 1.7  2.9, 1.8  2.4, 2.0  2.7, 2.1  2.3, 1.5
-Rest weights, SA1+SA2              .48 .52   .51 .49   .48 .51   .51 .51   .48 .51
-s+ and s- (mV)                     -0.31     -0.07     -0.56     -0.25     -0.50
-                                   -0.61     -0.50     -0.60     -0.82     -0.55
+Linear fit rms, plus and minus     2.6, 2.2  2.6, 2.6  2.5, 2.2  2.5, 2.3  2.6, 2.1
+Rest weights, SA1+SA2              .47 .51   .50 .49   .47 .50   .49 .50   .47 .49
+s+ and s- (mV)                     0.09      0.11      0.30      -0.16     0.43
+                                   0.04      0.46      -0.26     0.13      0.04
 Noise sigma, estimate (mV)         1.4-1.8   1.0-1.3   2.5-3.3   0.9-1.2   2.7-3.5
-dv_fail_mv, largest                22.3      22.8      29.4      17.2      33.7
-cpu_s, mean and largest            27.7 31.7 29.8 34.3 32.6 40.0 33.1 42.5 29.2 34.1
+dv_fail_mv, largest                17.2      16.4      27.3      14.5      30.0
 =================================  ========  ========  ========  ========  ========
 
-The model meets 2 mV at tt and misses by 0.1 to 1.4 mV on 8 of the 150
-samples elsewhere, so model_agreement stays on the pending list. What it still
-misses is 0.6 to 1.4 mV rms, against the 0.35 mV the error budget allows. That
-part is spread over the samples: a line in the sub-units' trips, their
-difference or their squares, fitted on the same samples at ss_cold and
-sf_cold, leaves 0.7 to 0.9 mV rms of the signed errors. The model's searches
-take about 85% of a sample's decisions (225 of 267 in one sf_cold sample),
-most of them in the sensitivity run, which is the same for every sample at a
-corner. One sample takes at most 34.3 s of CPU at ss_cold in these runs and
-36.9 s in the clean-clone run of ``.ci/run``, with the other benches beside it,
-within the 40 s allowed. That run took 16 minutes on 8 cores.
+The model meets 2 mV at tt and misses on 8 of the 150 samples elsewhere, so
+model_agreement stays on the pending list. The largest miss is 6.04 mV at
+ss_cold (sample 22), where SA2 alone trips at 56.2 mV with a latch part of
+38.7 mV and the tails' share shift is -0.077. What the model misses is 0.8 to
+1.5 mV rms, against the 0.35 mV the error budget allows. With the NMOS resets
+and trips from the operating point it missed by 0.6 to 1.4 mV rms and
+3.44 mV at most (clean-clone run of ``.ci/run``), and a line in the sub-units'
+trips, their difference or their squares, fitted on the same samples at
+ss_cold and sf_cold, left 0.7 to 0.9 mV rms of the signed errors.
 
-The 300-sample run at ff_hot (``make fit``, extracted core, seeds 1 to 300):
+The 300-sample run at ff_hot (``make fit``, extracted core with the PMOS inner
+resets, periodic trips, seeds 1 to 300), beside the same run on the NMOS-reset
+core with trips from the operating point:
 
-====================================  ==========================================
-Figure (300 samples, ff_hot)          Value
-====================================  ==========================================
-model_error_mv, largest and rms       2.81, 0.83
-Samples over 1.2 and over 2 mV        32, 7
-Sigma SA1+SA2, SA1-SA2 (mV)           12.94, 13.87
-Sigma SA1, SA2 (mV)                   18.97, 24.37
-Sigma of the held pick (mV)           5.72, a ratio of 2.26
-Linear fit weights, SA1+SA2           0.440, 0.418
-Linear fit weights, SA1-SA2           0.458, -0.413
-Linear fit rms, SA1+SA2, SA1-SA2      2.25, 2.05 mV (largest 12.5, 6.3 mV)
-cpu_s, mean and largest               33.7, 41.0
-====================================  ==========================================
+====================================  ====================  ====================
+Figure (300 samples, ff_hot)          PMOS resets           NMOS resets
+====================================  ====================  ====================
+model_error_mv, largest and rms       2.72, 0.84            2.81, 0.83
+Samples over 1.2 and over 2 mV        47, 4                 32, 7
+Sigma SA1+SA2, SA1-SA2 (mV)           14.68, 14.65          12.94, 13.87
+Sigma SA1, SA2 (mV)                   21.25, 24.16          18.97, 24.37
+Sigma of the held pick (mV)           5.85, a ratio of 2.51 5.72, a ratio of 2.26
+history_mv, largest                   0.84                  not run
+Linear fit weights, SA1+SA2           0.457, 0.452          0.440, 0.418
+Linear fit weights, SA1-SA2           0.453, -0.448         0.458, -0.413
+Linear fit rms, SA1+SA2, SA1-SA2      1.79, 1.94 mV         2.25, 2.05 mV
+cpu_s, mean and largest               23.5, 80.5            33.7, 41.0
+====================================  ====================  ====================
 
 The first core's linear fit left 1.06 and 1.24 mV rms on its schematic and
-about 1.8 mV on its extraction. The second core's leaves 2.25 and 2.05 mV
+about 1.8 mV on its extraction. The second core's leaves 1.79 and 1.94 mV
 extracted, because its latch NMOS carry a larger part of each sub-unit's trip
-and weigh 0.36 to 0.40 in SA1+SA2 (Charge budget). The model takes that part
-out of the residual, and what it still misses (0.83 mV rms) is more than twice
-the 0.35 mV of the error budget.
+(Charge budget). The model takes that part out of the residual, and what it
+still misses (0.84 mV rms) is more than twice the 0.35 mV of the error budget.
+The pre-search sigma over 300 samples, 14.68 mV, is closer to the 15 mV limit
+than the 30 CI seeds show (14.34 mV), and SA1 alone rose from 18.97 to
+21.25 mV with the PMOS resets. We have not resized for it.
 
 Attempts
 ~~~~~~~~
@@ -975,15 +1066,15 @@ Planted fault
 
 The planted circuit fault ``latch_input_pmos_wide`` draws the PMOS of the
 output latch's input inverter on outp at the keeper's 1.68 um in place of
-0.84 um. On a patched copy (offset run at ff_hot, ``--samples 0``, extracted
-core) SA1 alone moves from 0.875 to -24.4 mV, SA1+SA2 from 0.125 to
--12.6 mV, and the model's integration time from 49.8 to 77.2 ps, its noise
-estimate from 2.47 to 3.20 mV and dv_fail_mv from 14.95 to 23.08 mV. It is
-caught by ``systematic_sa1``. Until the third attempt it was caught by
-``model_agreement_nominal``, where the model missed by 3.25 mV at ff_hot
-(second attempt, schematic), but s+ and s-
-are read on the same deck, so the model now follows a load that every
-configuration sees (0.12 mV with the fault).
+0.84 um. In the fault run of ``signoff run signoff/readpath.toml`` (without
+mismatch, extracted core) SA1 alone moves from -0.57 to -22.7 mV at ff_hot,
+SA1+SA2 from -0.25 to -11.7 mV, and the model's integration time from 49.8 to
+77.1 ps, its noise estimate from 2.47 to 3.21 mV and dv_fail_mv from 15.06 to
+22.93 mV. It is caught by ``systematic_sa1``. Until the third attempt it was
+caught by ``model_agreement_nominal``, where the model missed by 3.25 mV at
+ff_hot (second attempt, schematic), but s+ and s- are read on the same deck,
+so the model follows a load that every configuration sees (0.03 mV with the
+fault).
 
 Failures met
 ~~~~~~~~~~~~

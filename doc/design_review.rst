@@ -52,7 +52,7 @@ which are tracked with their status in the second table.
        decode level (``hdr_b``) turns off when that sub-unit is not selected.
      - model_agreement (model_error_mv at tt on 30 seeds) and a model unit test
        with a latch term. Built: every single configuration holds one
-       sub-unit. model_agreement still misses, by up to 3.44 mV on the second
+       sub-unit. model_agreement still misses, by up to 6.04 mV on the second
        core (U3). Listed in signoff/pending.
    * - R3
      - The sense lines had no precharge of their own, and the column select
@@ -114,7 +114,7 @@ which are tracked with their status in the second table.
        conductance is 0.64 uS at ss_cold and 3.1 uS at 1.4 V, so the case
        holds. read_low_supply and sense_delay at ss_cold pass.
        The second core's model carries the switch PMOS and the crossed
-       NMOS as terms, and still misses by up to 3.44 mV at ss_cold (U3).
+       NMOS as terms, and still misses by up to 6.04 mV at ss_cold (U3).
        Listed in signoff/pending.
    * - R8
      - The trip of the sequencer (-64 plus the count of zeros) was a ceiling,
@@ -192,10 +192,10 @@ which are tracked with their status in the second table.
        the kit inverter on dout, and every decision starts with dout at 0, as
        in the upward sweep of the sequencer.
      - ``bench/offset.py`` (offset_sigma_pre, offset_sigma_post).
-     - Fixed in the circuit, and the offset bench includes the latch.
-       ``make prior-one`` runs every decision after a real read of a 1 or of
-       a 0, at every corner on 8 seeds: the trips agree within one 0.25 mV
-       step (schematic).
+     - Fixed in the circuit, and the offset bench includes the latch. Every
+       decision of the bench follows a read of a 1 or of a 0 one cycle
+       earlier, and the two trips differ by 0.73 mV at most over 150 samples
+       (trip_history, extracted, U6).
    * - S3
      - The offset bench searches again at every corner, but a shipped part
        keeps one pick over supply and temperature. With o1 = o2 = 30 mV and
@@ -242,9 +242,10 @@ what was built for each and what covers it now.
        its reset did: measured to the next decision it took 236.5 fJ, not
        222.6 fJ. Four schematic steps reach 215.6 fJ; the rst driver costs
        about as much as the crowbar it removes. The inner-node resets stay
-       (2.1 mV of memory at ss_cold without them). The first drawn core took
-       343 to 344 fJ (third cut), and the second core takes 236 to 238 fJ
-       (U1). Open, listed in signoff/pending with its attempts.
+       (2.1 mV of memory at ss_cold without them), now PMOS to VDD (U6). The
+       first drawn core took 343 to 344 fJ (third cut), and the second core
+       takes 261 to 262 fJ (U1, U6). Open, listed in signoff/pending with its
+       attempts.
    * - T2
      - A tester-ready level says nothing about which code has settled, so a
        tester lagging 25 cycles gives stale zeros and a wrong pick.
@@ -266,15 +267,15 @@ what was built for each and what covers it now.
        inverter from the reset node, with a keeper and dummies for equal
        loads; one inverter of skew allowed.
      - sense_delay per edge (skew_ns in the sense bench), the systematic
-       offset without mismatch (``--samples 0``), and ``make prior-one``
-       (a real previous read at every corner, 8 seeds).
+       offset without mismatch (``--samples 0``), and trip_history (a real
+       previous read in every decision, 30 seeds at every corner).
      - Built in another form, because the latch of the plan made the trip
        depend on the stored bit (up to 19 mV at ff_hot): the outputs dip to
        mid-rail before they resolve, so the direct PMOS conducts during the
        decision. Matched inverters are the only load on the outputs, data out
        is one inverter from qb, and rising and falling data out are within
        0.03 ns at every corner. After a real read of a 1 or a 0 the trips agree
-       within one 0.25 mV step at every corner.
+       within 0.73 mV at every corner (U6).
    * - T4
      - The configuration cells are volatile, so a part that wakes in the field
        holds a different configuration from the one picked at test.
@@ -318,7 +319,7 @@ second core that spends less charge, a model that carries the parts of a
 sub-unit's trip that do not average, and later a 16-column macro. One reader
 with only the specification and the changed plan worked its cases from the
 first drawn core's figures. U2 and U5 belong to the macro, which is not built
-yet.
+yet. U6 came later, from the offset bench run at the read timing.
 
 .. list-table:: Review of the second core and the macro
    :header-rows: 1
@@ -343,7 +344,8 @@ yet.
        sense_energy on the extracted core.
      - Four schematic steps took the charge from 119.8 to 86.3 fC (155.3 fJ),
        and the gate and channel charge alone is 67.9 fC. Three drawn cuts in
-       276 um2 end at 236 to 238 fJ, the excess being 93 fF of wiring. Open,
+       276 um2 end at 236 to 238 fJ, the excess being 93 fF of wiring, and
+       the PMOS inner resets of U6 take the drawn core to 262 fJ. Open,
        listed in signoff/pending with its attempts (design notes, second
        core).
    * - U2
@@ -364,9 +366,8 @@ yet.
        CPU allows.
      - model_agreement at five corners; ``make fit`` at ff_hot.
      - The sensitivity run's combined trips are searched on the 1/8 mV grid
-       and a sample's trips on 1/4 mV, which keeps one sample within 40 s of
-       CPU at ss_cold. The model's error
-       is 0.6 to 1.4 mV rms and up to 3.44 mV, 8 of 150 samples over 2 mV
+       and a sample's trips on 1/4 mV. With periodic trips the model's error
+       is 0.8 to 1.5 mV rms and up to 6.04 mV, 8 of 150 samples over 2 mV
        (30 samples a corner, extracted). Open, listed in signoff/pending.
    * - U4
      - A circuit that averages the latch NMOS needs about 13 times their gate
@@ -376,11 +377,12 @@ yet.
        run and each sub-unit's trip with part of its mismatch removed; its
        CPU goes into the CI budget.
      - cpu_s at ss_cold; model_agreement; the attempts tables.
-     - Built: latch and inner-reset parts, terms for the tester PMOS, resets
-       and switches, share shifts and the configurations' own offsets. One
-       sample takes at most 34.3 s of CPU at ss_cold run alone and 36.9 s in
-       the clean-clone run of ``.ci/run``, against 40 s. No circuit
-       remedy was tried.
+     - Built: latch parts, terms for the tester PMOS, output resets and
+       switches, share shifts and the configurations' own offsets. The PMOS
+       inner resets of U6 are no longer a part. The sensitivity run is made
+       once a corner and shared by its samples, and a sample takes
+       CPU_SHARED s of CPU on average in the clean-clone run of ``.ci/run``.
+       No circuit remedy was tried.
    * - U5
      - At 16 columns about 300 flops hang on the sequencer's sweep strobe and
        configuration index, and the one-column setup slack of 0.150 ns may
@@ -390,3 +392,10 @@ yet.
        flow signs off the 16-column build.
      - sequencer_flow at 16 columns, slow and fast corners with 5% derate.
      - Not built: the macro comes after the second core.
+   * - U6
+     - Trips came from the operating point. At 250 MHz the NMOS inner resets
+       had not settled (sigma 17.6 to 20.1 mV).
+     - serious
+     - PMOS resets on en, trips found in periodic operation.
+     - offset rows, trip_history
+     - Met, 14.34 and 4.85 mV.
