@@ -55,8 +55,7 @@ MODEL_FIXTURE_OVERRIDE = "MODEL_FIXTURE"
 # gave four periodic trips within one bisection step of those at 20 ps, for 0.26 s
 # of CPU a decision against 0.46 s.
 TRAN_STEP = 40e-12
-CYCLE = 4e-9
-SEARCHED_SE = 4.7e-9  # 50% of the searched read's se
+SEARCHED_SE = 4.7e-9  # 50% of the searched read's se, one cycle after the first
 TRAN_STOP = SEARCHED_SE + 2.7e-9
 SAMPLE_TIME = SEARCHED_SE + 2.6e-9
 PRIOR_DV = 0.2  # V, the previous read's differential, beyond any sub-unit's offset
@@ -71,10 +70,10 @@ PRIOR_SAMPLE_TIME = SEARCHED_SE - 0.1e-9  # data out of the previous read
 SENSE_LINES = ("sbl", "sblb")  # the fixture's nets
 
 # The sensitivity run reads the sign of outp less outn 1.3 ns after the searched
-# se in place of data out 2.6 ns after it, which takes a sixth less CPU a
-# decision. It uses differences of trips read alike. On the earlier cores the
-# sign matched data out from 0.7 ns after se on at every corner for inputs 1/64 mV
-# either side of the trip, and at sf_cold the outputs were still within 0.1 vdd
+# se in place of data out 2.6 ns after it, which ends each transient sooner. It
+# uses differences of trips read alike. On the earlier cores the sign matched
+# data out from 0.7 ns after se on at every corner for inputs 1/64 mV either
+# side of the trip, and at sf_cold the outputs were still within 0.1 vdd
 # of each other 1.3 ns after se up to 0.5 mV from a trip, where every such
 # decision kept its sign and had doubled 0.4 ns later, so a decision is unsettled
 # only below 0.02 vdd.
@@ -1036,13 +1035,9 @@ class Searcher:
         return decide
 
     def trip_mv(self, name, guess_mv, spread_mv, steps=STEPS):
-        """The trip as the sense-line differential at se, or the window's edge. Without a
-        guess the search is the bisection."""
+        """The trip as the sense-line differential at se, or the window's edge."""
         self.pending, self.lines = [], []
-        if guess_mv is None:
-            trip = find_trip(self.decider(name, 1), steps=steps)
-        else:
-            trip = find_trip(self.decider(name, 1), steps=steps, guess=guess_mv * 1e-3, spread=spread_mv * 1e-3)
+        trip = find_trip(self.decider(name, 1), steps=steps, guess=guess_mv * 1e-3, spread=spread_mv * 1e-3)
         if self.band is not None:
             for dv in self.pending:
                 if abs(dv - trip) > self.band:
@@ -1503,16 +1498,9 @@ class SharedModelRun:
     def close(self):
         self.lock.close()
 
-    def take(self, wait):
-        """Hold the lock. Without wait, say whether it was free."""
-        try:
-            fcntl.flock(self.lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
-        except BlockingIOError:
-            return False
-        return True
-
     def get(self, make):
-        """(sensitivity, systematic) under the lock, which is then given back."""
+        """(sensitivity, systematic), read or made under the lock."""
+        fcntl.flock(self.lock, fcntl.LOCK_EX)
         try:
             if self.path.is_file():
                 try:
@@ -1542,8 +1530,9 @@ def run(settings):
         groups = carried_devices(texts)
         searchers = []
 
-        # The mismatch draw of a deck does not depend on what was loaded before it,
-        # so the deck without mismatch can come before or after the sample's deck.
+        # The deck without mismatch is loaded first and left once its runs are done,
+        # so that no circuit is selected twice. The mismatch draw of a deck does not
+        # depend on what was loaded before it.
         def model_run():
             load(spice, write_nominal_deck(settings), settings["temp"])
             searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND, fast=True))
@@ -1551,29 +1540,16 @@ def run(settings):
             searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND))
             return sensitivity, systematic_run(searchers[-1], sensitivity)
 
-        # While another run of the corner makes the model run, this one searches its
-        # own four trips without guesses, which finds the same trips with more
-        # decisions, and then waits.
         shared = SharedModelRun(settings)
         try:
-            periodic = {}
-            if shared.take(wait=False):
-                sensitivity, systematic = shared.get(model_run)
-                load(spice, write_deck(settings), settings["temp"])
-            else:
-                load(spice, write_deck(settings), settings["temp"])
-                early = Searcher(spice, settings["vdd"], unsettled)
-                searchers.append(early)
-                periodic = {name: early.periodic_mv(name, None, None) for name, _, _ in CONFIGURATIONS}
-                shared.take(wait=True)
-                sensitivity, systematic = shared.get(model_run)
-                if shared.made:
-                    load(spice, write_deck(settings), settings["temp"])
+            sensitivity, systematic = shared.get(model_run)
         finally:
             shared.close()
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
+        load(spice, write_deck(settings), settings["temp"])
+        periodic = {}
         searcher = Searcher(spice, settings["vdd"], unsettled)
         model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
         searchers += [searcher, model_searcher]
@@ -1581,8 +1557,7 @@ def run(settings):
         terms = sample_terms(groups, drawn, sensitivity)
         guesses = predicted_sub_units(groups, drawn, sensitivity, terms)
         for name in ("sa1", "sa2"):
-            if name not in periodic:
-                periodic[name] = searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV)
+            periodic[name] = searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV)
 
         # SUB-UNITS FOR THE MODEL
         # Each part is read after a read of a 0, against its sub-unit's trip after a 0.
@@ -1599,8 +1574,7 @@ def run(settings):
         except ModelError as error:
             raise BenchError(f"model: {error}") from None
         for name in ("plus", "minus"):
-            if name not in periodic:
-                periodic[name] = searcher.periodic_mv(name, predicted[name], PREDICTED_SPREAD_MV)
+            periodic[name] = searcher.periodic_mv(name, predicted[name], PREDICTED_SPREAD_MV)
         trips_mv = {name: periodic[name].mv for name, _, _ in CONFIGURATIONS}
 
         # PICK AT THE TEST CONDITION

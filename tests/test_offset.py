@@ -958,24 +958,21 @@ def held_run(folder, shared_folder, remove_model_run):
     folder.mkdir()
     environment = parts_environment(folder, 3)
     environment["OFFSET_SHARED"] = str(shared_folder)
+    log = folder / "offset.log"
     with open(lock, "w") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
         process = subprocess.Popen([sys.executable, str(ROOT / "bench" / "offset.py")], cwd=ROOT, env=environment,
                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        # the run has found the lock held once its first decision starts
-        log = folder / "offset.log"
-        deadline = time.monotonic() + 60
-        while process.poll() is None and time.monotonic() < deadline:
-            if log.is_file() and "> tran " in log.read_text():
-                break
-            time.sleep(0.1)
+        time.sleep(2)
+        assert process.poll() is None
+        assert not log.is_file() or "> tran " not in log.read_text()
     stdout, stderr = process.communicate(timeout=120)
     assert process.returncode == 0, stderr
     return results(stdout), log.read_text()
 
 
 @pytest.mark.parametrize("remove_model_run", [False, True])
-def test_a_run_that_waits_finds_the_same_trips(tmp_path, remove_model_run):
+def test_a_run_waits_for_the_model_run_and_finds_the_same_trips(tmp_path, remove_model_run):
     (tmp_path / "one").mkdir()
     environment = parts_environment(tmp_path / "one", 3)
     environment["OFFSET_SHARED"] = str(tmp_path)
@@ -990,9 +987,7 @@ def test_a_run_that_waits_finds_the_same_trips(tmp_path, remove_model_run):
             assert second[figure] == first[figure], figure
     for name in ("model_error_mv", "best_code", "history_mv", "sa1_latch_mv", "sa2_latch_mv"):
         assert second[name] == pytest.approx(first[name], abs=1e-3), name
-    # the four trips are searched on the deck with mismatch before any other load
     loads = [line for line in log.splitlines() if line.startswith("> load")]
-    assert "offset.sp" in loads[0]
     assert any("offset_nominal.sp" in line for line in loads) is remove_model_run
 
 
@@ -1052,7 +1047,7 @@ def test_read_timing():
     # se high for 2.0 ns and low for 2.0 ns, one 4 ns cycle from read to read
     assert middle(se[1]) - middle(se[0]) == pytest.approx(2.0e-9)
     assert middle(se[2]) - middle(se[1]) == pytest.approx(2.0e-9)
-    assert middle(se[2]) - middle(se[0]) == pytest.approx(offset.CYCLE)
+    assert middle(se[2]) - middle(se[0]) == pytest.approx(4e-9)
     assert middle(se[2]) == pytest.approx(offset.SEARCHED_SE)
 
     # tg rises at the cycle start, 1.65 ns before se
