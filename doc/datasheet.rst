@@ -159,8 +159,8 @@ Energy per decision, SA1+SA2                200 fJ      261.8 fJ (missed)  tt   
 Offset sigma SA1+SA2, before the search     15 mV       14.34 mV           ff_hot    extracted
 Offset sigma after the search, held pick    7 mV        4.85 mV            ff_hot    extracted
 Trip after a 1 less trip after a 0          1 mV        0.73 mV            ff_hot    extracted
-Model error, SA1+SA2 and SA1-SA2            2 mV        6.04 mV (missed)   ss_cold   model
-Same without mismatch                       2 mV        0.093 mV           fs_hot    model
+Model error, SA1+SA2 and SA1-SA2            2 mV        6.03 mV (missed)   ss_cold   model
+Same without mismatch                       2 mV        0.094 mV           fs_hot    model
 Differential for 1e-9 failures (dv_fail)                30.0 mV            fs_hot    model
 Systematic offset, every configuration      1 mV        0.628 mV           ff_hot    extracted
 Correct reads at 1.4 V (stretch)            0 errors    0                  tt        extracted
@@ -179,7 +179,7 @@ specification's rows. Rising and falling data out are within 0.020 ns of
 each other in every configuration. The least sense-line differential at se
 is 704 mV (ss_cold), against 150 mV planned. One sub-unit alone has an offset
 sigma of 15.6 to 23.4 mV over the corners. The model misses 2 mV in 8 of the
-150 samples (30 seeds at five corners), by up to 4.04 mV, and meets it on
+150 samples (30 seeds at five corners), by up to 4.03 mV, and meets it on
 every seed at tt.
 
 ================================  ===========================================
@@ -223,7 +223,7 @@ Not verified
 ------------
 
 - The model's agreement with the transistors misses the specification's
-  2 mV in 8 of 150 samples, by up to 6.04 mV at ss_cold. Over 300 seeds at
+  2 mV in 8 of 150 samples, by up to 6.03 mV at ss_cold. Over 300 seeds at
   ff_hot it misses by 0.84 mV rms (``make fit``, extracted core).
 - dv_fail_mv is an estimate. ngspice has no periodic noise analysis and its
   devices are silent in a transient, so the input noise is taken from

@@ -367,15 +367,17 @@ and the offset bench did not show it.
   check (schematic, se low for 2.45 ns) compared the trips after a 1 and after
   a 0 with each other only, never with the operating-point trip.
 - What happens at the read timing: se is low for 2.0 ns, and a follower
-  approaches VDD - Vt in weak inversion. On the drawn core's extraction,
-  without mismatch, xp and xn were at 1.12 to 1.13 V just before the next se
-  at tt (1.40 to 1.42 V at the operating point), 1.28 V at fs_hot (1.60 to
-  1.62 V) and 0.85 V at ss_cold (1.08 to 1.10 V), and the two nodes of a half
-  were 1 to 2 mV apart at tt, 5 mV at fs_hot and 9 to 10 mV at ss_cold, with
-  the sign of the previous decision. The reset devices' own threshold
-  mismatch entered that level as well.
-- Bench: every trip is now found in periodic operation (see Offset bench
-  speed). On the NMOS-reset core this showed the fault at every corner
+  approaches VDD - Vt in weak inversion. In the offset fixture's two-read
+  transient on the drawn core's extraction, without mismatch (a probe run
+  outside the project), xp and xn were at 1.12 to 1.13 V just before the
+  second se at tt (1.40 to 1.42 V at the operating point), 1.28 V at fs_hot
+  (1.60 to 1.62 V) and 0.85 V at ss_cold (1.08 to 1.10 V). The two nodes of a
+  half were 0.6 to 2 mV apart at tt, 4 to 5 mV at fs_hot and 9 to 10 mV at
+  ss_cold, and at fs_hot and ss_cold the difference took the sign of the
+  previous decision. The reset devices' own threshold mismatch entered that
+  level as well.
+- Bench: every trip is now found in periodic operation (Periodic
+  decisions). On the NMOS-reset core this showed the fault at every corner
   (``signoff sim signoff/readpath.toml offset`` at the five corners, 30
   samples each, extracted core, trips read as the tester's differential):
 
@@ -397,8 +399,8 @@ and the offset bench did not show it.
   fs_hot just before se, without mismatch, with no difference between them).
   rst_b is now internal to the sense gate. The PMOS resets make the
   integration longer, because the inner nodes must fall from VDD before the
-  latch NMOS conduct, so the rst_b pull-down grows from 0.84 to 1.26 um and the en
-  pull-up from 1.28 to 2.0 um. The PMOS sit where the NMOS resets were, in the
+  latch NMOS conduct, so the rst_b pull-down grows from 0.84 to 1.26 um and
+  the en pull-up from 1.28 to 2.0 um. The PMOS sit where the NMOS resets were, in the
   middle of each latch row, in a narrow well joined to the PMOS row's well.
 - Drawn cut (seventh): en first took the old rst_b bars on second metal and
   cost 266 to 270 fJ, because it couples to the inner nodes and outputs,
@@ -406,8 +408,8 @@ and the offset bench did not show it.
   to SA2's and drops to each pair of reset gates there (262 fJ). The new
   route unbalanced SA1 alone by 4 to 6 mV without mismatch, so the xn stubs
   that balance each pair grew from 0.8 to 1.1 um (SA1) and from 0.2 to
-  0.85 um (SA2). Sense runs at tt and trips without mismatch on each
-  extraction, area unchanged at 276.17 um2.
+  0.85 um (SA2). The figures are from sense runs at tt and trips without
+  mismatch on each extraction, and the area is unchanged at 276.17 um2.
 
 The attempts were sense runs on edited copies of the NMOS-reset core's
 extraction (se to data out at ss, 1.62 V, 105 C and at ss_cold, energy at tt),
@@ -415,6 +417,7 @@ before the drawn cut:
 
 ==========================================  ==============  ==========  ==========
 Edit of the extraction                      105 C (ns)      ss_cold     tt (fJ)
+                                                            (ns)
 ==========================================  ==============  ==========  ==========
 NMOS resets on rst_b, as drawn              1.186           1.122       237
 PMOS resets on en                           1.222           1.170       255
@@ -430,8 +433,8 @@ the inner nodes' extra swing, the wider inverters 4 fJ, and the drawn cut
 ends at 262 fJ (175.7 fJ on its schematic, sense run at tt).
 
 With the PMOS resets the periodic trips meet both offset rows and
-trip_history at every corner (Measured figures, ``signoff run
-signoff/readpath.toml``, extracted core). Without mismatch the trips after a 1
+trip_history at every corner (Measured figures, clean-clone run of
+``.ci/run``, extracted core). Without mismatch the trips after a 1
 and after a 0 still differ by 0.17 to 0.65 mV over the corners (same run). At
 ss_cold the tester and the test gate leave 0.3 to 0.5 mV of the previous
 read's 200 mV on the sense lines at se, which is why a trip is read as the
@@ -540,10 +543,12 @@ place of 0.46 s. The sensitivity and systematic runs have no mismatch, so the
 first run at a corner makes them and leaves them beside its run folder, keyed
 by the header without its seed, the netlist, the fixture and the bench's own
 code, and the other samples of the corner read them under a file lock. In the
-full run (``signoff run signoff/readpath.toml``, extracted core) a sample that
-read them took 20.6 to 26.6 s of CPU on average at each corner and 63 to 72
-decisions, and the one that made them 69 to 93 s. The offset runs and the rest
-of the read path's checks took 15.1 minutes on 8 cores. 48 decisions were
+clean-clone run of ``.ci/run`` (extracted core) a sample that read them took
+25.8 to 28.8 s of CPU on average at each corner and 63 to 72 decisions, and
+the one that made them 90 to 103 s. The read path's checks took 18.6 minutes
+on 8 cores and the whole run 25 minutes, against 16 minutes before. The
+corner's other samples wait while its model run is made, which leaves seven
+cores idle for about a minute and a half a corner. 48 decisions were
 unsettled at the sample time, all at ss_cold and sf_cold, at most 3 in one
 sample.
 
@@ -645,23 +650,23 @@ the cell, and the output resets share its PMOS row. The two sense-gate
 inverters sit on the axis level with the tails, and the decode and both
 configuration cells form one row under the vss rail.
 
-==========================================  ===========  ===========  ===========
-Figure (extracted)                          Fourth cut   Fifth cut    Sixth cut
-==========================================  ===========  ===========  ===========
-Area (um2)                                  276          276          276
-Wiring, all nets (fF)                       96.0         92.8         93.2
-outp, outn (fF)                             5.5, 5.4     4.6, 4.5     4.5, 4.5
-outp2, outn2 (fF)                           4.7, 4.5     4.6, 4.6     4.6, 4.6
-rst_b, en (fF)                              6.3, 9.8     6.0, 5.7     5.4, 5.9
-Sense-gate inverters (n/p, um)              0.42/0.42,   0.42/0.42,   0.84/0.84,
-                                            0.42/0.64    0.42/0.64    0.84/1.28
-Energy, SA1+SA2, tt (fJ)                    266.5-267.0  237.1-237.5  236.5-237.4
-Worst se to data out, ss_cold (ns)          1.45         1.32         1.15
-Same at ss, 1.62 V, 105 C (ns)              1.45         1.36         1.21
-SA1 alone, no mismatch, five corners (mV)   3.4 to 4.6   -4.6 to -2.6 -0.1 to 0.9
-SA1-SA2, no mismatch, five corners (mV)     3.4 to 4.1   0.6 to 1.1   -0.6 to -0.4
-Model error, no mismatch (mV)               up to 2.6    1.8 to 3.3   0.5 to 0.75
-==========================================  ===========  ===========  ===========
+==========================================  =============  =============  =============
+Figure (extracted)                          Fourth cut     Fifth cut      Sixth cut
+==========================================  =============  =============  =============
+Area (um2)                                  276            276            276
+Wiring, all nets (fF)                       96.0           92.8           93.2
+outp, outn (fF)                             5.5, 5.4       4.6, 4.5       4.5, 4.5
+outp2, outn2 (fF)                           4.7, 4.5       4.6, 4.6       4.6, 4.6
+rst_b, en (fF)                              6.3, 9.8       6.0, 5.7       5.4, 5.9
+Sense-gate inverters (n/p, um)              0.42/0.42,     0.42/0.42,     0.84/0.84,
+                                            0.42/0.64      0.42/0.64      0.84/1.28
+Energy, SA1+SA2, tt (fJ)                    266.5-267.0    237.1-237.5    236.5-237.4
+Worst se to data out, ss_cold (ns)          1.45           1.32           1.15
+Same at ss, 1.62 V, 105 C (ns)              1.45           1.36           1.21
+SA1 alone, no mismatch, five corners (mV)   3.4 to 4.6     -4.6 to -2.6   -0.1 to 0.9
+SA1-SA2, no mismatch, five corners (mV)     3.4 to 4.1     0.6 to 1.1     -0.6 to -0.4
+Model error, no mismatch (mV)               up to 2.6      1.8 to 3.3     0.5 to 0.75
+==========================================  =============  =============  =============
 
 - With every wiring capacitor removed from the fifth cut's extraction the
   energy is the schematic's (148.2 fJ), so the drawn junctions match the
@@ -972,10 +977,10 @@ Measured figures
 ~~~~~~~~~~~~~~~~
 
 Offset runs of 30 samples at each corner on the drawn core with the PMOS
-inner resets (extracted), from the full run ``signoff run
-signoff/readpath.toml``, with periodic trips and the model as it stands. The
-linear fit (``bench/fit.py`` on the same runs) is a check of the circuit only,
-fitted on the same samples and not used by the model.
+inner resets (extracted), from the clean-clone run of ``.ci/run``, with
+periodic trips and the model as it stands. The linear fit (``bench/fit.py`` on
+the same runs) is a check of the circuit only, fitted on the same samples and
+not used by the model.
 
 =================================  ========  ========  ========  ========  ========
 Figure (30 samples, extracted)     tt        ss_cold   ff_hot    sf_cold   fs_hot
@@ -984,20 +989,20 @@ Sigma SA1+SA2, held pick (mV)      12.94     11.50     14.34     11.32     13.52
                                    4.11      3.94      4.85      3.71      4.52
 Sigma SA1, SA2 (mV)                19.96     17.79     21.64     17.45     20.82
                                    19.96     16.07     23.40     15.57     22.61
-history_mv, largest                0.40      0.52      0.73      0.52      0.63
-model_error_mv, largest            1.46      6.04      2.15      2.61      2.12
-model_error_mv, rms                0.79      1.54      1.02      1.08      0.78
+history_mv, largest                0.41      0.52      0.73      0.51      0.63
+model_error_mv, largest            1.45      6.03      2.15      2.60      2.10
+model_error_mv, rms                0.80      1.53      1.02      1.08      0.77
 Samples over 2 mV                  0         4         1         2         1
 Linear fit rms, plus and minus     2.6, 2.2  2.6, 2.6  2.5, 2.2  2.5, 2.3  2.6, 2.1
 Rest weights, SA1+SA2              .47 .51   .50 .49   .47 .50   .49 .50   .47 .49
 s+ and s- (mV)                     0.09      0.11      0.30      -0.16     0.43
-                                   0.04      0.46      -0.26     0.13      0.04
+                                   0.04      0.46      -0.26     0.12      0.04
 Noise sigma, estimate (mV)         1.4-1.8   1.0-1.3   2.5-3.3   0.9-1.2   2.7-3.5
 dv_fail_mv, largest                17.2      16.4      27.3      14.5      30.0
 =================================  ========  ========  ========  ========  ========
 
 The model meets 2 mV at tt and misses on 8 of the 150 samples elsewhere, so
-model_agreement stays on the pending list. The largest miss is 6.04 mV at
+model_agreement stays on the pending list. The largest miss is 6.03 mV at
 ss_cold (sample 22), where SA2 alone trips at 56.2 mV with a latch part of
 38.7 mV and the tails' share shift is -0.077. What the model misses is 0.8 to
 1.5 mV rms, against the 0.35 mV the error budget allows. With the NMOS resets
@@ -1010,20 +1015,20 @@ The 300-sample run at ff_hot (``make fit``, extracted core with the PMOS inner
 resets, periodic trips, seeds 1 to 300), beside the same run on the NMOS-reset
 core with trips from the operating point:
 
-====================================  ====================  ====================
-Figure (300 samples, ff_hot)          PMOS resets           NMOS resets
-====================================  ====================  ====================
-model_error_mv, largest and rms       2.72, 0.84            2.81, 0.83
-Samples over 1.2 and over 2 mV        47, 4                 32, 7
-Sigma SA1+SA2, SA1-SA2 (mV)           14.68, 14.65          12.94, 13.87
-Sigma SA1, SA2 (mV)                   21.25, 24.16          18.97, 24.37
-Sigma of the held pick (mV)           5.85, a ratio of 2.51 5.72, a ratio of 2.26
-history_mv, largest                   0.84                  not run
-Linear fit weights, SA1+SA2           0.457, 0.452          0.440, 0.418
-Linear fit weights, SA1-SA2           0.453, -0.448         0.458, -0.413
-Linear fit rms, SA1+SA2, SA1-SA2      1.79, 1.94 mV         2.25, 2.05 mV
-cpu_s, mean and largest               23.5, 80.5            33.7, 41.0
-====================================  ====================  ====================
+====================================  ======================  ======================
+Figure (300 samples, ff_hot)          PMOS resets             NMOS resets
+====================================  ======================  ======================
+model_error_mv, largest and rms       2.72, 0.84              2.81, 0.83
+Samples over 1.2 and over 2 mV        47, 4                   32, 7
+Sigma SA1+SA2, SA1-SA2 (mV)           14.68, 14.65            12.94, 13.87
+Sigma SA1, SA2 (mV)                   21.25, 24.16            18.97, 24.37
+Sigma of the held pick (mV)           5.85, a ratio of 2.51   5.72, a ratio of 2.26
+history_mv, largest                   0.84                    not run
+Linear fit weights, SA1+SA2           0.457, 0.452            0.440, 0.418
+Linear fit weights, SA1-SA2           0.453, -0.448           0.458, -0.413
+Linear fit rms, SA1+SA2, SA1-SA2      1.79, 1.94 mV           2.25, 2.05 mV
+cpu_s, mean and largest               23.5, 80.5              33.7, 41.0
+====================================  ======================  ======================
 
 The first core's linear fit left 1.06 and 1.24 mV rms on its schematic and
 about 1.8 mV on its extraction. The second core's leaves 1.79 and 1.94 mV

@@ -52,7 +52,7 @@ which are tracked with their status in the second table.
        decode level (``hdr_b``) turns off when that sub-unit is not selected.
      - model_agreement (model_error_mv at tt on 30 seeds) and a model unit test
        with a latch term. Built: every single configuration holds one
-       sub-unit. model_agreement still misses, by up to 6.04 mV on the second
+       sub-unit. model_agreement still misses, by up to 6.03 mV on the second
        core (U3). Listed in signoff/pending.
    * - R3
      - The sense lines had no precharge of their own, and the column select
@@ -114,7 +114,7 @@ which are tracked with their status in the second table.
        conductance is 0.64 uS at ss_cold and 3.1 uS at 1.4 V, so the case
        holds. read_low_supply and sense_delay at ss_cold pass.
        The second core's model carries the switch PMOS and the crossed
-       NMOS as terms, and still misses by up to 6.04 mV at ss_cold (U3).
+       NMOS as terms, and still misses by up to 6.03 mV at ss_cold (U3).
        Listed in signoff/pending.
    * - R8
      - The trip of the sequencer (-64 plus the count of zeros) was a ceiling,
@@ -367,7 +367,7 @@ yet. U6 came later, from the offset bench run at the read timing.
      - model_agreement at five corners; ``make fit`` at ff_hot.
      - The sensitivity run's combined trips are searched on the 1/8 mV grid
        and a sample's trips on 1/4 mV. With periodic trips the model's error
-       is 0.8 to 1.5 mV rms and up to 6.04 mV, 8 of 150 samples over 2 mV
+       is 0.8 to 1.5 mV rms and up to 6.03 mV, 8 of 150 samples over 2 mV
        (30 samples a corner, extracted). Open, listed in signoff/pending.
    * - U4
      - A circuit that averages the latch NMOS needs about 13 times their gate
@@ -381,7 +381,7 @@ yet. U6 came later, from the offset bench run at the read timing.
        switches, share shifts and the configurations' own offsets. The PMOS
        inner resets of U6 are no longer a part. The sensitivity run is made
        once a corner and shared by its samples, and a sample takes
-       CPU_SHARED s of CPU on average in the clean-clone run of ``.ci/run``.
+       25.8 to 28.8 s of CPU on average in the clean-clone run of ``.ci/run``.
        No circuit remedy was tried.
    * - U5
      - At 16 columns about 300 flops hang on the sequencer's sweep strobe and
