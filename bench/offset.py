@@ -554,15 +554,20 @@ def previous_read(voltage, prior_dv, vdd, where):
         raise BenchError(f"{where}: the previous read left dout at {voltage:.4g} V, not a settled {expected}")
 
 
-def decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
-    """(bit, sense-line differential at the searched se) of one decision."""
+def set_reads(spice, dv, prior_dv, q1, q0, vdd):
+    """Set the configuration and both reads' tester levels."""
     # Sources are changed with alter rather than alterparam and reset, because a
     # reset parses the kit's models again.
+    set_configuration(spice, q1, q0, vdd)
+    set_tester(spice, prior_dv, vdd, ("vptbl", "vptblb"))
+    set_tester(spice, dv, vdd)
+
+
+def decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
+    """(bit, sense-line differential at the searched se) of one decision."""
     where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {prior_dv * 1e3:+.0f} mV"
     try:
-        set_configuration(spice, q1, q0, vdd)
-        set_tester(spice, prior_dv, vdd, ("vptbl", "vptblb"))
-        set_tester(spice, dv, vdd)
+        set_reads(spice, dv, prior_dv, q1, q0, vdd)
         names = ("dout", "dout", *SENSE_LINES)
         previous, voltage, line, line_b = transient(spice, TRAN_STOP, names, (PRIOR_SAMPLE_TIME, SAMPLE_TIME, SEARCHED_SE, SEARCHED_SE))
         previous_read(previous, prior_dv, vdd, where)
@@ -577,9 +582,7 @@ def decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
 def fast_decision(spice, dv, prior_dv, q1, q0, vdd, unsettled):
     where = f"q1q0 {q1}{q0}, dv {dv * 1e3:.3f} mV after {prior_dv * 1e3:+.0f} mV"
     try:
-        set_configuration(spice, q1, q0, vdd)
-        set_tester(spice, prior_dv, vdd, ("vptbl", "vptblb"))
-        set_tester(spice, dv, vdd)
+        set_reads(spice, dv, prior_dv, q1, q0, vdd)
         spice.command(f"tran {TRAN_STEP:g} {FAST_STOP:g}")
         time = spice.vector("time")
         end = min(FAST_STOP, time[-1])  # the last point may fall a rounding short of the stop
@@ -1485,37 +1488,24 @@ def restore_sensitivity(data):
         raise BenchError(f"the shared model run cannot be read: {error}") from None
 
 
-class SharedModelRun:
-    """The corner's model run, read from beside the run folder or made here."""
-
-    def __init__(self, settings):
-        folder = Path(os.environ.get(SHARED_FOLDER_OVERRIDE) or Path(settings["SIGNOFF_DIR"]).resolve().parent)
-        key = model_run_key(settings)
-        self.path = folder / f"offset_model_{key}.json"
-        self.lock = open(folder / f"offset_model_{key}.lock", "w")
-        self.made = False
-
-    def close(self):
-        self.lock.close()
-
-    def get(self, make):
-        """(sensitivity, systematic), read or made under the lock."""
-        fcntl.flock(self.lock, fcntl.LOCK_EX)
-        try:
-            if self.path.is_file():
-                try:
-                    data = json.loads(self.path.read_text())
-                    return restore_sensitivity(data["sensitivity"]), tuple(data["systematic"])
-                except (json.JSONDecodeError, KeyError, TypeError) as error:
-                    raise BenchError(f"the shared model run {self.path} cannot be read: {error}") from None
-            sensitivity, systematic = make()
-            temporary = self.path.with_suffix(".part")
-            temporary.write_text(json.dumps({"sensitivity": asdict(sensitivity), "systematic": list(systematic)}))
-            temporary.replace(self.path)
-            self.made = True
-            return sensitivity, systematic
-        finally:
-            fcntl.flock(self.lock, fcntl.LOCK_UN)
+def shared_model_run(settings, make):
+    """(sensitivity, systematic, made): the corner's model run, read or made here by make."""
+    folder = Path(os.environ.get(SHARED_FOLDER_OVERRIDE) or Path(settings["SIGNOFF_DIR"]).resolve().parent)
+    key = model_run_key(settings)
+    path = folder / f"offset_model_{key}.json"
+    with open(folder / f"offset_model_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                data = json.loads(path.read_text())
+                return restore_sensitivity(data["sensitivity"]), tuple(data["systematic"]), False
+            except (json.JSONDecodeError, KeyError, TypeError) as error:
+                raise BenchError(f"the shared model run {path} cannot be read: {error}") from None
+        sensitivity, systematic = make()
+        temporary = path.with_suffix(".part")
+        temporary.write_text(json.dumps({"sensitivity": asdict(sensitivity), "systematic": list(systematic)}))
+        temporary.replace(path)
+        return sensitivity, systematic, True
 
 
 # MAIN
@@ -1540,24 +1530,18 @@ def run(settings):
             searchers.append(Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND))
             return sensitivity, systematic_run(searchers[-1], sensitivity)
 
-        shared = SharedModelRun(settings)
-        try:
-            sensitivity, systematic = shared.get(model_run)
-        finally:
-            shared.close()
+        sensitivity, systematic, made = shared_model_run(settings, model_run)
 
         # The corner is searched first, so that its trips seed the search at the
         # test condition and one reset serves both.
         load(spice, write_deck(settings), settings["temp"])
-        periodic = {}
         searcher = Searcher(spice, settings["vdd"], unsettled)
         model_searcher = Searcher(spice, settings["vdd"], model_unsettled, SETTLE_BAND)
         searchers += [searcher, model_searcher]
         drawn = {device.path: read_delvto(spice, device) for members in groups.values() for device, _ in members}
         terms = sample_terms(groups, drawn, sensitivity)
         guesses = predicted_sub_units(groups, drawn, sensitivity, terms)
-        for name in ("sa1", "sa2"):
-            periodic[name] = searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV)
+        periodic = {name: searcher.periodic_mv(name, guesses[name], SUB_UNIT_SPREAD_MV) for name in ("sa1", "sa2")}
 
         # SUB-UNITS FOR THE MODEL
         # Each part is read after a read of a 0, against its sub-unit's trip after a 0.
@@ -1643,7 +1627,7 @@ def run(settings):
     print(f"sa1_part_share_shift = {part_shifts[0]:.4f}")
     print(f"sa2_part_share_shift = {part_shifts[1]:.4f}")
     print(f"model_unsettled_decisions = {model_unsettled.count}")
-    print(f"model_run_shared = {int(not shared.made)}")
+    print(f"model_run_shared = {int(not made)}")
     print(f"decisions = {sum(searcher.decisions for searcher in searchers)}")
 
 

@@ -548,7 +548,11 @@ clean-clone run of ``.ci/run`` (extracted core) a sample that read them took
 the one that made them 90 to 103 s. The read path's checks took 18.6 minutes
 on 8 cores and the whole run 25 minutes, against 16 minutes before. The
 corner's other samples wait while its model run is made, which leaves seven
-cores idle for about a minute and a half a corner. 48 decisions were
+cores idle for about a minute and a half a corner. Letting the waiting runs
+search their own four trips first, without guesses, did not shorten the wait,
+because the model run takes three to four times as long, and the read path's
+checks took 997 s in a clean-clone run against 908 s in a ``signoff run`` with
+the plain wait, so it was taken out. 48 decisions were
 unsettled at the sample time, all at ss_cold and sf_cold, at most 3 in one
 sample.
 
