@@ -25,6 +25,7 @@ CFG_WL_FALL_NS = 0.9
 
 CONFIGS = {"plus": (0, 0), "minus": (0, 1), "sa1": (1, 0), "sa2": (1, 1)}   # (q1, q0)
 POWER_READS = range(8, 24)      # steady SA1+SA2 reads averaged for power
+ENERGY_READS = range(0, 32)     # every SA1+SA2 read, for the amplifier energy
 
 
 def checker(row, column):
@@ -128,6 +129,7 @@ def deck():
            "",
            "* SUPPLY",
            "vdd vdd 0 {vdd}",
+           "vsa vdd_sa 0 {vdd}",
            ""]
 
     # clocks
@@ -200,7 +202,7 @@ def deck():
 
     out += ["* READ PATH",
             "xrp " + " ".join(f"wl{row}" for row in range(ROWS)),
-            "+ pre_b sel0 sel1 tg tbl tblb se cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 dout vdd 0 readpath",
+            "+ pre_b sel0 sel1 tg tbl tblb se cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 dout vdd vdd_sa 0 readpath",
             "",
             "* DATA OUT LOAD",
             "xload dout 0 0 vdd vdd dout_b sky130_fd_sc_hd__inv_2",
@@ -213,15 +215,24 @@ def deck():
     read_list = reads(plan)
     power_from = read_list[POWER_READS.start]["start_ns"]
     power_to = read_list[POWER_READS.stop - 1]["start_ns"] + PERIOD_NS
+    energy_from = read_list[ENERGY_READS.start]["start_ns"]
+    energy_to = read_list[ENERGY_READS.stop - 1]["start_ns"] + PERIOD_NS
     out += [".control",
-            "save v(vdd) v(dout) v(xrp.sbl) v(xrp.sblb) v(se) i(vdd) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
+            "save v(vdd) v(dout) v(xrp.sbl) v(xrp.sblb) v(se) i(vdd) i(vsa) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
             f"tran 10p {stop:.0f}n",
             "",
             "* POWER",
             "* steady SA1+SA2 reads, clock and tester sources excluded",
             f"meas tran supply_current avg i(vdd) from={power_from:.0f}n to={power_to:.0f}n",
-            "let power = -supply_current * v(vdd)[0] * 1e3",
+            f"meas tran amplifier_current avg i(vsa) from={power_from:.0f}n to={power_to:.0f}n",
+            "let power = -(supply_current + amplifier_current) * v(vdd)[0] * 1e3",
             'echo "power_mw = $&power"',
+            "",
+            "* AMPLIFIER ENERGY",
+            "* a decision a cycle, over every SA1+SA2 read",
+            f"meas tran decision_current avg i(vsa) from={energy_from:.0f}n to={energy_to:.0f}n",
+            f"let energy = -decision_current * v(vdd)[0] * {PERIOD_NS:g}e-9 * 1e15",
+            'echo "energy_fj = $&energy"',
             "",
             "* WAVEFORMS FOR THE READ CHECK",
             "set wr_singlescale",

@@ -1,7 +1,7 @@
 * readpath: two columns, column mux, sense-line precharge, test gate, amplifier, latch and driver
 
 .subckt readpath wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b sel0 sel1 tg tbl tblb se cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 dout vdd vss
++ pre_b sel0 sel1 tg tbl tblb se cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 dout vdd vdd_sa vss
 
 * COLUMNS
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b bl0 blb0 vdd vss column
@@ -15,7 +15,8 @@ xpre pre_b sbl sblb vdd precharge
 xtg tg tbl tblb sbl sblb vdd vss test_gate
 
 * AMPLIFIER AND OUTPUT
-xsa se sbl sblb outp outn cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 vdd vss sense_amp
+* The amplifier has a supply pin of its own, so that its energy can be measured alone.
+xsa se sbl sblb outp outn cfg_wl cfg_bl0 cfg_blb0 cfg_bl1 cfg_blb1 vdd_sa vss sense_amp
 xlatch outn outp q qb vdd vss sr_latch
 xdrv qb dout vdd vss out_driver
 
