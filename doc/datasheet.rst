@@ -25,7 +25,7 @@ give data out.
 Pins
 ----
 
-Read path (``spice/readpath.spice``, one supply):
+Read path (``spice/readpath.spice``):
 
 =================================  =========  ===============================================
 Pin                                Direction  Function
@@ -40,6 +40,7 @@ cfg_wl, cfg_bl0, cfg_blb0,         in         configuration cell write port
 cfg_bl1, cfg_blb1
 dout                               out        data out, high when sbl was above sblb
 vdd, vss                           supply     1.62 to 1.98 V
+vdd_sa                             supply     the amplifier's own supply, at vdd
 =================================  =========  ===============================================
 
 Sequencer (``rtl/sequencer.sv``, on the 250 MHz test clock):
@@ -156,6 +157,7 @@ se to data out, 50 mV, every configuration  1.2 ns      1.103 ns           ss_co
 Same, the drawn core's own configuration    1.2 ns      1.109 ns           ss_cold   extracted
 Same at ss, 1.62 V, 105 C                   1.2 ns      1.161 ns           SA2       extracted
 Energy per decision, SA1+SA2                200 fJ      261.8 fJ (missed)  tt        extracted
+Same in 32 checkerboard reads               200 fJ      204.3 fJ (missed)  tt        extracted
 Offset sigma SA1+SA2, before the search     15 mV       14.34 mV           ff_hot    extracted
 Offset sigma after the search, held pick    7 mV        4.85 mV            ff_hot    extracted
 Trip after a 1 less trip after a 0          1 mV        0.73 mV            ff_hot    extracted
@@ -173,9 +175,11 @@ Worst hold slack, 5% derate                 0 ns        0.043 ns                
 Router violations                           0           0                            flow
 ==========================================  ==========  =================  ========  ==========
 
-The rows without mismatch, the trip after a 1 less the trip after a 0 and
-the row at ss, 1.62 V, 105 C are our own design targets beside the
-specification's rows. Rising and falling data out are within 0.020 ns of
+The rows without mismatch, the trip after a 1 less the trip after a 0, the
+row at ss, 1.62 V, 105 C and the energy in reads are our own design targets
+beside the specification's rows. The energy in reads is the amplifier's own
+supply (vdd_sa) over the 32 SA1+SA2 reads of the checkerboard, a decision a
+cycle. Rising and falling data out are within 0.020 ns of
 each other in every configuration. The least sense-line differential at se
 is 704 mV (ss_cold), against 150 mV planned. One sub-unit alone has an offset
 sigma of 15.6 to 23.4 mV over the corners. The model misses 2 mV in 8 of the
@@ -235,8 +239,9 @@ Not verified
 - The sequencer is simulated as RTL against a behavioural read path. Its
   gate-level netlist from the flow was not simulated, and no tester was
   connected to the transistor-level read path through it.
-- The energy per decision misses its limit (Results). The drawn core's
-  wiring takes it from 175.7 fJ on the schematic to 262 fJ.
+- The energy per decision misses its limit (Results), at +-50 mV and in
+  reads. The drawn core's wiring takes it from 175.7 fJ on the schematic to
+  262 fJ at +-50 mV.
 - Each trip follows one earlier read. Trips after several reads of one kind,
   or after se has been low for longer than 2.0 ns, were not searched.
 - Mismatch is judged on 30 seeds at each corner. Sigmas from 30 samples lie

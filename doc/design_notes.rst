@@ -440,6 +440,89 @@ ss_cold the tester and the test gate leave 0.3 to 0.5 mV of the previous
 read's 200 mV on the sense lines at se, which is why a trip is read as the
 sense-line differential at se.
 
+Energy in reads
+~~~~~~~~~~~~~~~
+
+The energy row was judged only in the sense run at +-50 mV, where it was
+already missed, so what the PMOS inner resets cost in ordinary reads was not
+tracked. The read path now gives the amplifier a supply pin of its own
+(vdd_sa), and the column bench integrates it over the 32 SA1+SA2 reads of the
+checkerboard (own row read_energy). The drawn core with PMOS inner resets
+takes 204.3 fJ a decision there against the 200 fJ limit (column run at tt,
+extracted).
+
+A read leaves about 1.2 V across the sense lines at se (same run), far more
+than 50 mV, so the decision is quick. The branch split of
+``bench/branches.py``, applied to a copy of the column deck outside the
+project over the same 32 reads, puts the largest share in the enable:
+
+================================  ===========
+Node, fC a decision (reads, tt)   Extracted
+================================  ===========
+en                                30.7
+rst_b                             11.5
+Inner nodes, four                 32.3
+Outputs, four                     25.4
+Headers, two                      13.7
+Total                             113.6
+================================  ===========
+
+The en net carries 8.6 fF of wiring in the extraction beside about 8 fF of
+gates and drains. With the route cut into three pieces in a copy of the
+layout, the bars under the tails and the driver's output held 3.8 fF, the
+trunk and the output resets' gate bar 2.2 fF and the bar to the inner resets
+2.8 fF. Edited copies of the extraction (outside the project) gave
+these figures, each from the column deck at tt and the sense deck at ss_cold
+and at ss, 1.62 V, 105 C:
+
+==========================================  ==========  ==========  ==========
+Edit of the extraction                      Reads (fJ)  ss_cold     105 C (ns)
+                                                        (ns)
+==========================================  ==========  ==========  ==========
+None                                        204.5       1.103       1.161
+en pull-down 0.84 to 0.42 um                200.5       1.098       1.155
+and rst_b pull-up 0.84 to 0.42 um           198.6       1.097       1.154
+and rst_b pull-down 1.26 to 1.05 um         197.9       1.101       1.159
+en wiring halved (a bound, not a layout)    186.2       1.061       1.129
+==========================================  ==========  ==========  ==========
+
+The attempts, each drawn, checked by DRC and LVS and extracted:
+
+1. Minimum devices on the edge that starts the reset: rst_b pull-up and en
+   pull-down at 0.42 um, rst_b pull-down at 1.05 um. ``signoff run
+   signoff/readpath.toml`` gave 197.6 fJ in reads, se to data out 1.101 ns at
+   ss_cold and 1.159 ns at ss, 1.62 V, 105 C, trip_history 0.76 mV at most,
+   every systematic row within 0.82 mV, 255.8 fJ at +-50 mV and a model error
+   of up to 4.13 mV (11 of 150 samples over 2 mV). The pre-search row missed
+   at every corner (15.8 to 19.6 mV) and the post-search row at tt, ff_hot and
+   fs_hot (6.6 to 7.9 mV over the five). The kit draws each device's mismatch
+   in netlist order, and the resized devices moved in the flat extraction's
+   device order, so most devices took another device's draws and seeds 1 to
+   30 became a new sample. Over 300 seeds at ff_hot (``make fit``) this core gave 14.70 and
+   6.20 mV, against 14.68 and 5.85 mV for the landed core, and SA1 and SA2
+   alone 21.65 and 24.49 mV against 21.25 and 24.16 mV. In blocks of 30 seeds
+   of that run, seeds 1 to 30 give 19.61 mV and the other nine blocks 12.52 to
+   15.01 mV. Left out, because the offset rows must hold on the seeds that
+   CI draws.
+2. en on fourth metal across both tails, with a short second-metal bar over
+   each pair of tail contacts in place of the second-metal bars that ran
+   under the tails from edge to edge. No device changed, and the extraction's
+   device order stayed the same. 202.8 fJ in reads (column run at tt), and
+   without mismatch SA1 alone moved to -2.12 mV at tt and -2.64 mV at ff_hot
+   and SA1-SA2 to -1.67 and -2.17 mV (offset runs without mismatch). The same
+   bar over the whole of each sub-unit saved nothing (262.5 fJ at +-50 mV,
+   sense run at tt) and moved SA1 alone the same way. Left out.
+3. Both: 196.2 fJ in reads, but with the device order of the first attempt,
+   so the same sample (offset run of 30 samples at ff_hot: 19.32 and 7.89 mV),
+   and SA1 alone at -2.88 mV without mismatch. Left out.
+
+The row stays open at 204.3 fJ. The en wiring is spread over the whole
+route, so moving one part of it saves little, and every circuit fix changes
+devices of the core. What blocks those fixes is the margin of the pre-search
+offset row: 14.7 mV over 300 seeds against 15 mV, so any change to a device
+of the core draws a new set of 30 seeds, which meets or misses that row by
+chance.
+
 First cut: amplifier offset
 ---------------------------
 

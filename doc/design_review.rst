@@ -399,3 +399,10 @@ yet. U6 came later, from the offset bench run at the read timing.
      - PMOS resets on en, trips found in periodic operation.
      - offset rows, trip_history
      - Met, 14.34 and 4.85 mV.
+   * - U7
+     - Reads at tt take 204.3 fJ a decision with the PMOS inner resets.
+     - minor
+     - None landed, three attempts.
+     - read_energy
+     - Open. A resized core met it but redrew the 30 CI seeds, which then
+       missed the offset rows.

@@ -58,6 +58,7 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 | Same, drawn core's own configuration | 1.2 ns | 1.109 ns | ss_cold | extracted |
 | Same at ss, 1.62 V, 105 C (own row) | 1.2 ns | 1.161 ns | SA2 alone | extracted |
 | Amplifier energy per decision, SA1+SA2 | 200 fJ | 261.8 fJ (missed) | tt | extracted |
+| Same in 32 checkerboard reads at 250 MHz (own row) | 200 fJ | 204.3 fJ (missed) | tt | extracted |
 | Offset sigma SA1+SA2 before the search, 30 seeds | 15 mV | 14.34 mV | ff_hot | extracted |
 | Offset sigma after the search, held pick, 30 seeds | 7 mV | 4.85 mV | ff_hot | extracted |
 | Trip after a 1 less trip after a 0, largest (own row) | 1 mV | 0.73 mV | ff_hot | extracted |
