@@ -381,7 +381,7 @@ yet. U6 came later, from the offset bench run at the read timing.
        switches, share shifts and the configurations' own offsets. The PMOS
        inner resets of U6 are no longer a part. The sensitivity run is made
        once a corner and shared by its samples, and a sample takes
-       25.8 to 28.8 s of CPU on average in the clean-clone run of ``.ci/run``.
+       18.3 to 22.4 s of CPU on average in the clean-clone run of ``.ci/run``.
        No circuit remedy was tried.
    * - U5
      - At 16 columns about 300 flops hang on the sequencer's sweep strobe and

@@ -74,7 +74,7 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 | Drawn core area (`sense_amp.area_um2`) | | 276.17 um² | | layout |
 | Sequencer area on sky130hd | | 5,732 um² of cells, 12,915 um² die | | routed flow |
 
-Rising and falling data out are within 0.020 ns of each other in every configuration and corner, and the least sense-line differential at se is 704 mV (ss_cold). One sub-unit alone has an offset sigma of 15.6 to 23.4 mV over the corners on the extracted core. An offset sample that reads its corner's shared model run takes 25.8 to 28.8 s of CPU on average at each corner, and the one that makes it 90 to 103 s. The whole run took 25 minutes on 8 cores. The drawn core is DRC clean and matches its schematic. The five planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, the output latch's input PMOS on outp drawn twice as wide, by SA1's systematic row (it also moves the model's noise estimate and dv_fail_mv), and ties given to the later configuration in the sequencer, by its bench.
+Rising and falling data out are within 0.020 ns of each other in every configuration and corner, and the least sense-line differential at se is 704 mV (ss_cold). One sub-unit alone has an offset sigma of 15.6 to 23.4 mV over the corners on the extracted core. An offset sample that reads its corner's shared model run takes 18.3 to 22.4 s of CPU on average at each corner, and the one that makes it 66 to 75 s. The whole run took 18 minutes on 8 cores. The drawn core is DRC clean and matches its schematic. The five planted faults are caught: SA2's output slip in the core's schematic and a crossed wire on the straight node of the layout, both by LVS, data out wired from q, by the typical read-back row, the output latch's input PMOS on outp drawn twice as wide, by SA1's systematic row (it also moves the model's noise estimate and dv_fail_mv), and ties given to the later configuration in the sequencer, by its bench.
 
 Measured outside CI and kept in the design notes: the energy on the schematic is 175.7 fJ (sense run at tt); over 300 samples at ff_hot (`make fit`, extracted) the pre-search sigma is 14.68 mV and the held pick's 5.85 mV, the trips after a 1 and after a 0 differ by 0.84 mV at most, the model misses by 0.84 mV rms and 2.72 mV at most, 4 samples over 2 mV, and the linear fit of the combined trips on the sub-units' trips leaves 1.79 and 1.94 mV rms; and at the crossings beyond the five corners (`make crossings`, drawn core) every read is correct, with se to data out at most 1.161 ns, and the 4-seed offset runs give post-search sigmas of 5.2 to 7.3 mV. The missed rows are listed in `signoff/pending`, which CI prints.
 
