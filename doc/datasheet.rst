@@ -179,12 +179,12 @@ The rows without mismatch, the trip after a 1 less the trip after a 0, the
 row at ss, 1.62 V, 105 C and the energy in reads are our own design targets
 beside the specification's rows. The energy in reads is the amplifier's own
 supply (vdd_sa) over the 32 SA1+SA2 reads of the checkerboard, a decision a
-cycle. Rising and falling data out are within 0.020 ns of
-each other in every configuration. The least sense-line differential at se
-is 704 mV (ss_cold), against 150 mV planned. One sub-unit alone has an offset
-sigma of 15.6 to 23.4 mV over the corners. The model misses 2 mV in 8 of the
-150 samples (30 seeds at five corners), by up to 4.03 mV, and meets it on
-every seed at tt.
+cycle. Rising and falling data out are within 0.020 ns of each other in
+every configuration. The least sense-line differential at se is 704 mV
+(ss_cold), against 150 mV planned. One sub-unit alone has an offset sigma of
+15.6 to 23.4 mV over the corners. The model misses 2 mV in 8 of the 150
+samples (30 seeds at five corners), by up to 6.03 mV, and meets it on every
+seed at tt.
 
 ================================  ===========================================
 Area                              Figure

@@ -4,12 +4,13 @@ Design notes
 These notes keep the design failures met while building the read path, with
 their cause and fix, the sizing attempts on a missed row, and the runs made
 outside CI. Each figure names the run that made it and says whether it comes
-from the schematic or the extracted core. "Sense run", "offset run" and
-"branch run" mean ``signoff sim signoff/readpath.toml sense`` (``offset``,
-``branches``) at the corner given, with ``--schematic`` where the figure is
-from the schematic. ``make branches`` gives the supply charge of every
-amplifier device over one SA1+SA2 decision, ``make contribution`` the offset
-share of every device, ``make fit`` the 300-sample sigmas and linear fit.
+from the schematic or the extracted core. "Sense run", "column run", "offset
+run" and "branch run" mean ``signoff sim signoff/readpath.toml sense``
+(``column``, ``offset``, ``branches``) at the corner given, with
+``--schematic`` where the figure is from the schematic. ``make branches``
+gives the supply charge of every amplifier device over one SA1+SA2 decision,
+``make contribution`` the offset share of every device, ``make fit`` the
+300-sample sigmas and linear fit.
 
 Energy measurement
 ------------------
