@@ -25,7 +25,6 @@ CFG_WL_FALL_NS = 0.9
 
 CONFIGS = {"plus": (0, 0), "minus": (0, 1), "sa1": (1, 0), "sa2": (1, 1)}   # (q1, q0)
 POWER_READS = range(8, 24)      # steady SA1+SA2 reads averaged for power
-ENERGY_READS = range(0, 32)     # every SA1+SA2 read, for the amplifier energy
 
 
 def checker(row, column):
@@ -63,6 +62,12 @@ def cycles():
 
 def reads(plan=None):
     return [cycle for cycle in (plan or cycles()) if cycle["kind"] == "read"]
+
+
+def energy_window_ns(plan=None):
+    """From the first SA1+SA2 read to the end of the last, a decision a cycle."""
+    plus = [read for read in reads(plan) if read["config"] == "plus"]
+    return plus[0]["start_ns"], plus[-1]["start_ns"] + PERIOD_NS
 
 
 def wordline_50_ns(cycle):
@@ -215,8 +220,7 @@ def deck():
     read_list = reads(plan)
     power_from = read_list[POWER_READS.start]["start_ns"]
     power_to = read_list[POWER_READS.stop - 1]["start_ns"] + PERIOD_NS
-    energy_from = read_list[ENERGY_READS.start]["start_ns"]
-    energy_to = read_list[ENERGY_READS.stop - 1]["start_ns"] + PERIOD_NS
+    energy_from, energy_to = energy_window_ns(plan)
     out += [".control",
             "save v(vdd) v(dout) v(xrp.sbl) v(xrp.sblb) v(se) i(vdd) i(vsa) " + " ".join(f"v(wl{row})" for row in range(ROWS)),
             f"tran 10p {stop:.0f}n",

@@ -38,6 +38,13 @@ def test_configuration_written_before_its_reads():
             assert cycle["config"] == current
 
 
+def test_energy_window_holds_only_sa1_plus_sa2_reads():
+    start, stop = column_plan.energy_window_ns()
+    inside = [cycle for cycle in column_plan.cycles() if start <= cycle["start_ns"] < stop]
+    assert len(inside) == 32
+    assert all(cycle["kind"] == "read" and cycle["config"] == "plus" for cycle in inside)
+
+
 def test_committed_deck_is_the_generated_one():
     deck = Path(__file__).resolve().parent.parent / "bench" / "column.sp"
     assert deck.read_text() == column_plan.deck()
